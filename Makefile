@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, views and tests of the hazel-ring library
+# ----------------------------------------------------------------------------
+
+CELLS     ?= ha_inv_1 ha_fa_bxfa_1
+PYTHON    ?= python3.11
+VENV      := .venv
+PY        := $(VENV)/bin/python
+BUILD     := build
+MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ENGINE    := $(wildcard hazel_ring/engine/*.py) tech/sky130.py
+
+.PHONY: all setup layouts gds lef views test pytest signoff pending clean
+.DELETE_ON_ERROR:
+
+all: setup layouts gds
+
+# ---- set-up -------------------------------------------------------------
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+check-pdk:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "no Magic set-up at $(MAGICRC)"; exit 1; }
+
+# ---- layout engine --------------------------------------------------------
+
+layouts: $(CELLS:%=$(BUILD)/layout/%.mag)
+
+$(BUILD)/layout/%.mag: cdl/%.cdl $(ENGINE) | setup
+	$(PY) -m hazel_ring.engine $* --out $(BUILD)/layout
+
+# ---- stream ---------------------------------------------------------------
+
+gds lef: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: $(BUILD)/layout/%.mag magic/stream.tcl | check-pdk
+	@command -v magic >/dev/null || { echo "stream: magic is not on PATH"; exit 1; }
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) magic/stream.tcl $* $(BUILD) \
+	    > $(BUILD)/gds/$*.stream.log 2>&1 || { cat $(BUILD)/gds/$*.stream.log; exit 1; }
+	test -s $@ && test -s $(BUILD)/lef/$*.lef
+
+# ---- committed views ------------------------------------------------------
+
+views: layouts gds
+	mkdir -p layout lef
+	cp $(CELLS:%=$(BUILD)/layout/%.mag) layout/
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+
+# ---- tests ----------------------------------------------------------------
+
+test: setup layouts gds pytest signoff pending
+
+pytest: setup
+	$(PY) -m pytest -q
+
+signoff: layouts gds
+	signoff run signoff/cells.toml
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,202 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Design review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Design
+========
+
+The plan of the library and the macro (the architecture) was reviewed against
+the specification by reading, with short ngspice runs on the kit's models where
+a number was needed, and the architecture was corrected for each finding.
+Every finding is kept here with its fix and the test or run that covers it, and
+a finding whose covering step is still to come has a row in signoff/pending.
+
+2 Findings
+==========
+
+Table 1 lists the findings R1 to R12 of the design review of the plan with the
+severity given there, followed by the cases S1 and S2 of a second review of the
+plan. S1 and S2 were raised by reading only and are checked when the parts they
+concern exist.
+
+.. list-table:: Table 1. Findings and their coverage
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R1
+     - The EXA and AXA3 rings tied for CIN to COUT pass a low through the hvt
+       pfet leg. It stops near 0.85 V (tt) and 0.81 V (ss), above the
+       switching point of ha_inv_1, and the ring does not oscillate.
+     - breaks a requirement
+     - The EXA and AXA3 rings run from A to COUT with B = 0 and CIN = 1, where
+       the nfet leg passes the low and the pfet leg the high. Every ring must
+       oscillate on its schematic at ss before its layout is drawn (the
+       architecture, section 10).
+     - Not built yet. A ring bench per topology on the schematic at tt and ss
+       comes with ha_fa_axa3_1 and ha_fa_ema_1 in step 4 of the order of work
+       (the architecture, section 16). Listed in signoff/pending
+       (spec:bench:rings_on_schematic).
+   * - R2
+     - The restoring ha_inv_1 reads the pfet-passed COUT low of AXA3 (0.85 V
+       at tt) as a 1. The array then captures a wrong COUT at 010 and 100
+       while the scan simulation, which uses the truth tables, still passes.
+     - breaks a requirement
+     - A restored-level bench per pass-transistor cell, vector and corner, and
+       a sized restoring inverter cell where ha_inv_1 misreads. A level still
+       not within 10% of a rail is listed in signoff/pending and marked not
+       restorable in the scan simulator's expected data (the architecture,
+       section 8).
+     - Not built yet. The restored-level bench at tt and ss comes with step 4.
+       Listed in signoff/pending (spec:bench:restored_level).
+   * - R3
+     - Pass-transistor outputs rise to only 61% (tt) and 56% (ss) of VDD, and
+       an ss fall stops at 51%. The 20% to 80% slew and the 50% delay are not
+       crossed, and the characteriser stops on the failed measurement.
+     - blocks sign-off
+     - Swing is measured on the schematic first. How signoff measures an
+       output with ``levels`` is tried on the first such cell, and an arc that
+       signoff cannot serve stays open in a 'tool:' row with the project's
+       measurement standing in (the architecture, section 8).
+     - Not built yet. The swing bench on the AXA3 schematic opens step 4.
+       Listed in signoff/pending (spec:bench:swing).
+   * - R4
+     - An nfet narrower than 0.42 um, as the specification's 0.36 um floor
+       allows, has no ngspice model at L = 0.15 um and is extracted as
+       special_nfet_01v8, so LVS fails on device kind. A 0.80 um nfet folded
+       into two 0.40 um fingers fails the same way.
+     - blocks sign-off
+     - Fixed. The CDL reader refuses a width under 0.42 um and names the line,
+       and folding never makes a finger under 0.42 um (the architecture,
+       section 2).
+     - tests/test_netlist.py (0.415 um refused, 0.42 um accepted, a folding
+       sweep, and a fold that must fail), and signoff's lvs on every cell.
+   * - R5
+     - A fault rebuilt with ``make layouts`` rewrote layout/\*.mag while
+       signoff read an older GDS, so drop_spacing passed drc and the swap
+       faults were judged on a stale layout. Stages that wrote into committed
+       paths made [[rebuilt]] compare a file with itself.
+     - blocks sign-off
+     - Fixed. Every stage writes under build/, and signoff reads
+       build/layout/CELL.mag and streams it itself. ``make views`` copies to
+       layout/ and lef/, and [[rebuilt]] pairs the committed copies with
+       build/. The drop_spacing fault rebuilds only
+       build/layout/ha_inv_1.mag with ``make layouts``.
+     - signoff's rebuilt and faults checks in every CI run. The test that the
+       review suggests, in which a committed .mag edited by one shape must
+       fail rebuilt, is not written because the project does not test
+       signoff's own checks.
+   * - R6
+     - The plan kept characterisation out of CI and budgeted 75 minutes. The
+       specification requires CI to characterise, route and run signoff
+       whole within 60 minutes.
+     - breaks a requirement
+     - Partly fixed. CI characterises and routes, and the budget adds up to
+       55 minutes on 8 cores (the architecture, section 15). Characterisation
+       joins CI in the next step, with Liberty and the characteriser.
+     - The stage times of each landing are recorded in doc/ci.rst. Listed in
+       signoff/pending (spec:run:characterisation_in_ci).
+   * - R7
+     - ngspice takes about 7.4 s to load the kit's models in each process. At
+       one process per table point the library needs about 19,800 runs and
+       44 CPU-hours.
+     - wastes budget
+     - One process per cell and corner, one cell copy per load index in each
+       transient with both edges, and many flip-flop copies per constraint
+       search, within 12 minutes on 8 cores (the architecture, section 6).
+     - Not built yet. A timed characterisation of the whole library comes with
+       the characteriser in the next step. Listed in signoff/pending
+       (spec:run:characterisation_in_ci).
+   * - R8
+     - With contact columns on a 0.23 um grid a one-column diffusion break
+       leaves 0.21 um between diffusions, under the 0.27 um of difftap.3, so
+       the split rows of BXFA have no feasible width.
+     - blocks sign-off
+     - Fixed as the review gives it. Columns are at the kit's 0.42 um
+       contacted pitch (0.21 um step), a break is three columns, and the edge
+       contacts are 0.42 um in (the architecture, section 4.2). The least-width
+       formula is corrected as noted below the table.
+     - tests/test_engine.py (the formula's width on a small netlist in
+       tests/cases/, and a break one column short proved infeasible by the
+       model), and signoff's drc on ha_fa_bxfa_1.
+   * - R9
+     - The width search started from a diffusion-count bound far below any
+       feasible width and ended at the first infeasible or unfinished solve,
+       so the flip-flop would spend its budget and get no layout.
+     - blocks step 5
+     - Fixed. The search starts at the greedy width and steps down one site
+       while a solution is found. The status of each width (INFEASIBLE or
+       UNKNOWN) is recorded, and the run fails with the widths tried only past
+       the greedy width plus four sites (the architecture, section 4.4).
+     - tests/test_engine.py (the kept width and the status of the next width
+       down are reported, and a netlist past the width cap fails with its
+       message).
+   * - R10
+     - Access points on the met1 track grid in cell coordinates fall on the
+       platform's tracks only at a few site positions, so the objective
+       maximised points that the router rarely sees.
+     - breaks a requirement
+     - Fixed. Access points are counted on the li1 track grid
+       (x = 0.23 + 0.46i, y = 0.17 + 0.34j), with the rail rows excluded (the
+       architecture, section 5).
+     - The engine's count is covered by tests/test_engine.py, which checks one
+       pin of ha_inv_1 against a hand calculation. The independent klayout.db
+       counter and the access table come in step 7 and are listed in
+       signoff/pending (spec:table:access).
+   * - R11
+     - The macro had no Verilator bench, a zero-delay ring that cannot settle,
+       and divider flip-flops clocked by a disabled loop, which check_setup
+       reports as unclocked.
+     - blocks sign-off
+     - A clock on each ring's output with its own entry, asynchronous divided
+       outputs, a SystemVerilog bench fed by the scan simulator's vectors, and
+       [sim] delays on the ring instances (the architecture, section 10).
+     - Not built yet. ``signoff run signoff/structures.toml`` covers it when
+       the macro is built. Listed in signoff/pending (spec:structure:macro).
+   * - R12
+     - The template listed the supplies as VPWR VGND VPB VNB, while the kit's
+       CDL order is VGND VNB VPB VPWR.
+     - minor
+     - Fixed. The reader refuses ports out of the kit's order (inputs, then
+       VGND VNB VPB VPWR, then outputs).
+     - tests/test_netlist.py and signoff's lvs on every cell.
+   * - S1
+     - The COUT of AXA3 gives a 1 lower than its 0. With the study's eight
+       devices the XNOR high, passed through an nfet at about 1.10 V, gates
+       the COUT nfet leg. A COUT high may then stop near 0.5 V while a
+       pfet-passed low stops near 0.85 V, and no inverter can restore that.
+     - breaks a requirement (if it holds)
+     - Not built yet, because ha_fa_axa3_1 is step 4. The rule for its design
+       stands in its pending row. The XNOR and its complement are restored,
+       each output leg is a transmission gate, the core and total device
+       counts are stated, and the measured swing is still reported.
+     - The swing bench on the schematic of ha_fa_axa3_1 checks the case first.
+       Listed in signoff/pending (spec:cell:ha_fa_axa3_1).
+   * - S2
+     - The swing benches apply each vector once. In counting order the
+       previous vector leaves COUT at the level the next vector should pass,
+       so stored charge hides a bad level.
+     - breaks a requirement (if it holds)
+     - Not built yet. Both benches (swing and restored level) will apply all
+       56 ordered pairs of vectors, each held until it settles, and take the
+       worst level per vector.
+     - The swing and restored-level benches in step 4. The rule stands in
+       their pending rows (spec:bench:swing, spec:bench:restored_level).
+
+The least-width formula of the architecture, section 4.2, is
+0.84 + 0.42 N + 0.21 (T - 1) um for N devices in T diffusion strips, and it
+undercounts a break. Between two strips the nearest contacts are 0.63 um apart,
+where a shared contact between neighbours costs no width, so each break adds
+0.63 um. The engine uses 0.84 + 0.42 N + 0.63 (T - 1) um, rounded up to whole
+sites. ha_fa_ema_1 (N = 14, T = 2) still comes to 16 sites (7.35 um). A
+42-device flip-flop in five strips (N = 21, T = 5) comes to 27 sites
+(12.18 um) rather than 23, which is still under the 29 sites of the kit's
+sky130_fd_sc_hd__sedfxtp_1.

@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# __main__.py  Command line of the layout engine
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import sys
+
+from . import grid as g
+from .magwriter import write_mag
+from .model import Limits
+from .netlist import NetlistError, fold, read_cdl
+from .search import WidthError, search
+
+
+def build(name, cdl_dir, out_dir, limits, log):
+    cell = fold(read_cdl(os.path.join(cdl_dir, f"{name}.cdl")),
+                g.NDIFF_MAX * 0.005, g.PDIFF_MAX * 0.005)
+    solution, report = search(cell, limits, log=log)
+    os.makedirs(out_dir, exist_ok=True)
+    command = f"python -m hazel_ring.engine {name}"
+    write_mag(os.path.join(out_dir, f"{name}.mag"), cell, solution, command)
+    summary = {
+        "cell": name,
+        "sites": report.sites,
+        "width_um": round(report.sites * 0.46, 3),
+        "floor_sites": report.floor_sites,
+        "upper_sites": report.upper_sites,
+        "next_width_down": report.below,
+        "tried": [{"sites": s, "status": st, "deterministic_time": round(t, 3)}
+                  for s, st, t in report.tried],
+        "deterministic_time": round(report.deterministic_time, 3),
+        "access": report.access,
+    }
+    with open(os.path.join(out_dir, f"{name}.json"), "w") as handle:
+        json.dump(summary, handle, indent=2, sort_keys=True)
+        handle.write("\n")
+    return summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hazel_ring.engine")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--cdl", default="cdl")
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--limit", type=float, default=Limits.feasibility,
+                        help="deterministic time of each solve")
+    args = parser.parse_args(argv)
+    limits = Limits(args.limit, args.limit)
+    status = 0
+    for name in args.cells:
+        try:
+            summary = build(name, args.cdl, args.out,
+                            limits, log=lambda text: print(text, file=sys.stderr))
+        except (NetlistError, WidthError, OSError) as error:
+            print(f"engine: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"{name}: {summary['sites']} sites, next down {summary['next_width_down']}, "
+              f"access {summary['access']}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,252 @@
+# ----------------------------------------------------------------------------
+# magwriter.py  Shapes of a solved cell and the .mag writer
+# ----------------------------------------------------------------------------
+
+from tech import sky130 as tech
+
+from . import grid as g
+from .model import CellModel, strap_rows, via_pad
+
+PLANES = [
+    ["nwell", "pwell"],
+    ["ndiffc", "pdiffc", "polycont", "scnmos", "scpmoshvt", "ndiff", "pdiff", "poly"],
+    ["ndiffc", "pdiffc", "polycont", "viali", "locali"],
+    ["viali", "metal1"],
+]
+CONTACTS = {"ndiffc", "pdiffc", "polycont", "viali"}
+ORDER = ["nwell", "pwell", "scnmos", "scpmoshvt", "ndiff", "pdiff", "ndiffc", "pdiffc",
+         "poly", "polycont", "locali", "viali", "metal1"]
+
+
+def band(kind, width):
+    if kind == "n":
+        return g.NDIFF_BOTTOM, g.NDIFF_BOTTOM + width
+    return g.PDIFF_TOP - width, g.PDIFF_TOP
+
+
+def shapes(cell, solution):
+    """Every drawn rectangle of the cell, keyed by Magic layer name."""
+    gr = solution.grid
+    W = solution.width
+    xs = gr.columns
+    out = {name: [] for name in ORDER}
+    devices = {d.name: d for d in cell.devices}
+    half_gate = g.GATE // 2
+    ext = g.LI_EXTEND
+
+    # devices, diffusion and contact straps
+    gates = {}
+    for name, (k, flip) in solution.placement.items():
+        gates[devices[name].kind, k] = (devices[name], flip)
+    for (kind, k), (d, flip) in gates.items():
+        y0, y1 = band(kind, g.du(d.w))
+        xg = xs[k]
+        out["scnmos" if kind == "n" else "scpmoshvt"].append((xg - half_gate, y0, xg + half_gate, y1))
+        for side, net in zip((-1, 1), CellModel.sides(d, flip)):
+            c = k + side
+            xc = xs[c]
+            shared = (kind, c + side) in gates
+            outer = xc + side * (g.COLUMN - half_gate if shared else g.DIFF_END)
+            x0, x1 = sorted((xg + side * half_gate, outer))
+            out["ndiff" if kind == "n" else "pdiff"].append((x0, y0, x1, y1))
+            rows, to_rail = strap_rows(kind, g.du(d.w), net)
+            for r in rows:
+                out["ndiffc" if kind == "n" else "pdiffc"].append(g.box(xc, gr.y(r), g.CONTACT, g.CONTACT))
+            bottom = gr.y(rows[0]) - g.HALF_CONTACT - ext
+            top = gr.y(rows[-1]) + g.HALF_CONTACT + ext
+            if to_rail and kind == "n":
+                bottom = 0
+            if to_rail and kind == "p":
+                top = g.HEIGHT
+            out["locali"].append((xc - g.HALF_CONTACT, bottom, xc + g.HALF_CONTACT, top))
+
+    # poly stripes and contacts
+    for k, r in solution.poly_rows.items():
+        xg = xs[k]
+        yc = gr.y(r)
+        pad = g.box(xg, yc, g.POLY_PAD_X, g.POLY_PAD_Y)
+        out["poly"].append(pad)
+        out["polycont"].append(g.box(xg, yc, g.CONTACT, g.CONTACT))
+        out["locali"].append(g.box(xg, yc, g.CONTACT, g.CONTACT + 2 * ext))
+        n, p = gates.get(("n", k)), gates.get(("p", k))
+        bottom = band("n", g.du(n[0].w))[0] - g.POLY_OVERHANG if n else pad[1]
+        top = band("p", g.du(p[0].w))[1] + g.POLY_OVERHANG if p else pad[3]
+        cuts = sorted(band(x[0].kind, g.du(x[0].w)) for x in (n, p) if x)
+        y = bottom
+        for y0, y1 in cuts + [(top, top)]:
+            if y0 > y:
+                out["poly"].append((xg - half_gate, y, xg + half_gate, y0))
+            y = max(y, y1)
+
+    # li1 nodes and the wire between nodes of one net
+    for (k, r), net in solution.li.items():
+        out["locali"].append(g.box(xs[k], gr.y(r), g.CONTACT, g.CONTACT))
+        if solution.li.get((k + 1, r)) == net:
+            out["locali"].append((xs[k], gr.y(r) - g.HALF_CONTACT, xs[k + 1], gr.y(r) + g.HALF_CONTACT))
+        if solution.li.get((k, r + 2)) == net:
+            out["locali"].append((xs[k] - g.HALF_CONTACT, gr.y(r), xs[k] + g.HALF_CONTACT, gr.y(r + 2)))
+    for y in (0, g.HEIGHT):
+        out["locali"].append((0, y - g.RAIL_LI_HALF, W, y + g.RAIL_LI_HALF))
+
+    # met1, mcons and rails
+    half = g.M1_WIDTH // 2
+    for (k, r), net in solution.m1.items():
+        out["metal1"].append(g.box(xs[k], gr.y(r), g.M1_WIDTH, g.M1_WIDTH))
+        if solution.m1.get((k + 1, r)) == net:
+            out["metal1"].append((xs[k], gr.y(r) - half, xs[k + 1], gr.y(r) + half))
+        if solution.m1.get((k, r + 2)) == net:
+            out["metal1"].append((xs[k] - half, gr.y(r), xs[k] + half, gr.y(r + 2)))
+    for (k, r) in solution.vias:
+        out["metal1"].append(via_pad(xs[k], gr.y(r)))
+        out["viali"].append(g.box(xs[k], gr.y(r), g.CONTACT, g.CONTACT))
+    for y in (0, g.HEIGHT):
+        out["metal1"].append((0, y - g.RAIL_HALF, W, y + g.RAIL_HALF))
+        x = g.du(tech.RAIL_MCON_OFFSET)
+        while x + g.HALF_CONTACT <= W:
+            out["viali"].append(g.box(x, y, g.CONTACT, g.CONTACT))
+            x += g.du(tech.RAIL_MCON_PITCH)
+
+    # wells
+    over = g.du(tech.NWELL_OVERHANG)
+    out["nwell"].append((-over, g.du(tech.NWELL_BOTTOM), W + over, g.du(tech.NWELL_TOP)))
+    n_top = max(band("n", g.du(d.w))[1] for d in cell.devices if d.kind == "n")
+    out["pwell"].append((0, g.du(0.105), W, n_top))
+    out["pwell"].append((29, -17, 63, g.du(0.105)))
+    return out
+
+
+def implants(cell, solution):
+    """Full-width implant bands, as the kit's cells draw them, so that they merge
+    with any neighbour's. nsdm and psdm end 0.125 um past the diffusion."""
+    W = solution.width
+    n_top = max(band("n", g.du(d.w))[1] for d in cell.devices if d.kind == "n")
+    p_bottom = min(band("p", g.du(d.w))[0] for d in cell.devices if d.kind == "p")
+    rows = [solution.grid.y(r) for r in solution.poly_rows.values()]
+    npc_grow = g.du(0.1)
+    bands = [("NSDM", (0, -g.du(0.19), W, max(g.du(1.015), n_top + g.DIFF_END))),
+             ("PSDM", (0, min(g.du(1.355), p_bottom - g.DIFF_END), W, g.du(2.91))),
+             ("HVTP", (0, g.du(1.25), W, g.HEIGHT))]
+    if rows:
+        bands.append(("NPC", (0, min(rows) - g.HALF_CONTACT - npc_grow,
+                              W, max(rows) + g.HALF_CONTACT + npc_grow)))
+    return bands
+
+
+# ----------------------------------------------------------------------------
+# Tiling
+# ----------------------------------------------------------------------------
+
+def tile(rects_by_type, priority):
+    """Non-overlapping rectangles for one plane; where types overlap the one
+    earlier in priority wins, as Magic paints a contact over its layers."""
+    xs = sorted({v for t in priority for r in rects_by_type.get(t, []) for v in (r[0], r[2])})
+    ys = sorted({v for t in priority for r in rects_by_type.get(t, []) for v in (r[1], r[3])})
+    if not xs:
+        return {}
+    xi = {v: i for i, v in enumerate(xs)}
+    yi = {v: i for i, v in enumerate(ys)}
+    cells = {}
+    for t in reversed(priority):
+        for r in rects_by_type.get(t, []):
+            for i in range(xi[r[0]], xi[r[2]]):
+                for j in range(yi[r[1]], yi[r[3]]):
+                    cells[i, j] = t
+    result = {t: [] for t in priority}
+    for j in range(len(ys) - 1):
+        i = 0
+        while i < len(xs) - 1:
+            t = cells.get((i, j))
+            if t is None:
+                i += 1
+                continue
+            start = i
+            while i < len(xs) - 1 and cells.get((i, j)) == t:
+                i += 1
+            result[t].append((xs[start], ys[j], xs[i], ys[j + 1]))
+    # join runs with the same x span stacked in y
+    for t, rects in result.items():
+        rects.sort(key=lambda r: (r[0], r[2], r[1]))
+        joined = []
+        for r in rects:
+            if joined and joined[-1][0] == r[0] and joined[-1][2] == r[2] and joined[-1][3] == r[1]:
+                joined[-1] = (r[0], joined[-1][1], r[2], r[3])
+            else:
+                joined.append(r)
+        result[t] = sorted(joined, key=lambda r: (r[1], r[0]))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Writer
+# ----------------------------------------------------------------------------
+
+def port_direction(cell, port):
+    if port in ("VGND", "VNB"):
+        return "ground bidirectional"
+    if port in ("VPWR", "VPB"):
+        return "power bidirectional"
+    return "signal input" if port in cell.inputs else "signal output"
+
+
+def label_node(solution, port):
+    """An li1 node of the port's net for its label: an access point's node for
+    an input, else the lowest leftmost node."""
+    nodes = sorted((r, k) for (k, r), net in solution.li.items() if net == port)
+    points = solution.access.get(port)
+    if points:
+        tx, ty = points[0]
+        xs = solution.grid.columns
+        r = ty // g.ROW
+        for k in range(len(xs)):
+            if (k, r) in solution.li and solution.li[k, r] == port and abs(xs[k] - tx) < g.COLUMN:
+                return k, r
+    r, k = nodes[0]
+    return k, r
+
+
+def write_mag(path, cell, solution, command):
+    drawn = shapes(cell, solution)
+    tiled = {}
+    for plane in PLANES:
+        for t, rects in tile(drawn, plane).items():
+            if t in CONTACTS and t in tiled:
+                continue
+            tiled[t] = rects
+    W = solution.width
+    lines = ["magic", f"# generated by {command}; do not edit", "tech sky130A",
+             "magscale 1 2", "timestamp 0"]
+    for t in ORDER:
+        if tiled.get(t):
+            lines.append(f"<< {t} >>")
+            lines += [f"rect {r[0]} {r[1]} {r[2]} {r[3]}" for r in tiled[t]]
+    lines.append("<< labels >>")
+    for index, port in enumerate(cell.ports, start=1):
+        use = port_direction(cell, port)
+        if port == "VGND":
+            lines += [f"flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND",
+                      f"port {index} nsew {use}"]
+        elif port == "VPWR":
+            lines += [f"flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR",
+                      f"port {index} nsew {use}"]
+        elif port == "VPB":
+            lines += [f"flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB",
+                      f"port {index} nsew {use}"]
+        elif port == "VNB":
+            lines += [f"flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB",
+                      f"port {index} nsew {use}"]
+        else:
+            k, r = label_node(solution, port)
+            x, y = solution.grid.columns[k], solution.grid.y(r)
+            lines += [f"flabel locali s {x - 17} {y - 17} {x + 17} {y + 17} 0 FreeSans 200 0 0 0 {port}",
+                      f"port {index} nsew {use}"]
+    lines += ["<< properties >>",
+              f"string FIXED_BBOX 0 0 {W} {g.HEIGHT}"]
+    lines += [f"string MASKHINTS_{layer} {r[0]} {r[1]} {r[2]} {r[3]}"
+              for layer, r in implants(cell, solution)]
+    lines += [
+              "string LEFclass CORE",
+              "string LEFsite unithd",
+              "string LEFsymmetry X Y R90",
+              "<< end >>"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")

@@ -1,0 +1,32 @@
+# hazel-ring
+
+hazel-ring is a SKY130 standard-cell library, drawn by its own layout engine, and
+a test-structure macro that measures exact and approximate full adders after
+extraction. The cells sit in the 2.72 um rows of sky130_fd_sc_hd and abut its cells.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+    make          # set up .venv, then build every view of every listed cell
+    make test     # set up, rebuild, run pytest and `signoff run signoff/cells.toml`, print the pending list
+
+`make views` copies the built views to the committed folders (layout/, lef/).
+CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty HOME.
+
+## Sign-off
+
+The library is judged by `signoff`, the sign-off command installed on the machine
+(`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off.
+Everything not yet met stands in signoff/pending with its reason.
+
+## Tools
+
+The flow needs these on PATH, with the sky130A kit in $PDK_ROOT:
+
+| tool | use |
+|---|---|
+| Python 3.11 | the engine and its tests (OR-Tools CP-SAT, pytest) |
+| Magic 8.3 | GDS and LEF from the generated .mag files |
+| signoff | DRC, LVS, extraction, LEF, abutment and every other sign-off check |
+| netgen, ngspice, Yosys, OpenROAD, Icarus Verilog, KLayout | used by signoff and by later stages |
