@@ -101,6 +101,7 @@ class CellModel:
         self._straps()
         self._poly_contacts()
         self.li_spacing()
+        self.li_notch()
         self.li_area()
         self.m1_spacing()
         self.ct_spacing()
@@ -245,21 +246,9 @@ class CellModel:
         # nodes whose drawn li1 runs past them to the next row (li.5)
         self.extended = []
 
-    def _block_next_rows(self, node, net, condition):
-        """li.3 and li.5: a shape that runs 0.08 um past node keeps other nets off
-        the next rows in this and the neighbouring columns; its own net reaches
-        a neighbouring column there only through this column, or a notch forms."""
-        k, r = node
-        for dr in (-2, 2):
-            for dk in (-1, 0, 1):
-                v = (k + dk, r + dr)
-                if v not in self.li_any:
-                    continue
-                others = [self.li[v, m] for m in self.nets if m != net]
-                self.m.Add(sum(others) == 0).OnlyEnforceIf(condition)
-                if dk and (k, r + dr) in self.li_any:
-                    self.m.AddBoolOr([self.li[v, net].Not(), self.li[(k, r + dr), net]]
-                                     ).OnlyEnforceIf(condition)
+    def _extend(self, node, net, condition):
+        """Record li1 drawn 0.08 um past node, toward the rows either side."""
+        self.extended.append((node, net, condition))
 
     def _straps(self):
         """Each placed device contacts its two diffusion columns with a licon
@@ -278,8 +267,7 @@ class CellModel:
                 if not to_rail:
                     ends = [rows[0], rows[-1]]
                 for r in ends:
-                    self._block_next_rows((column, r), net, var)
-                    self.extended.append(((column, r), var))
+                    self._extend((column, r), net, var)
         for u in self.li_nodes:
             for n in SUPPLIES:
                 if (u, n) in self.li:
@@ -314,14 +302,15 @@ class CellModel:
                     self.m.AddBoolAnd([self.pc[k, r], on]).OnlyEnforceIf(both)
                     self.m.AddBoolOr([self.pc[k, r].Not(), on.Not(), both])
                     self.m.AddImplication(both, self.li[(k, r), n])
-                    self._block_next_rows((k, r), n, both)
+                    self._extend((k, r), n, both)
 
     # ------------------------------------------------------------------
     # Rules
     # ------------------------------------------------------------------
 
     def li_spacing(self):
-        """li.3: li1 of two nets never in neighbouring columns of one row."""
+        """li.3: li1 of two nets never in neighbouring columns of one row, nor
+        beside li1 that runs past its node toward their row."""
         for (k, r) in self.li_nodes:
             v = (k + 1, r)
             if v not in self.li_any:
@@ -329,13 +318,33 @@ class CellModel:
             for n in self.nets:
                 others = [self.li[v, m] for m in self.nets if m != n]
                 self.m.Add(self.li[(k, r), n] + sum(others) <= 1)
+        for (k, r), net, condition in self.extended:
+            for dr in (-2, 2):
+                for dk in (-1, 0, 1):
+                    v = (k + dk, r + dr)
+                    if v in self.li_any:
+                        others = [self.li[v, m] for m in self.nets if m != net]
+                        self.m.Add(sum(others) == 0).OnlyEnforceIf(condition)
+
+    def li_notch(self):
+        """li.3 within one net: li1 that runs past its node reaches a neighbouring
+        column on the next row only through its own column, or a notch forms."""
+        for (k, r), net, condition in self.extended:
+            for dr in (-2, 2):
+                if (k, r + dr) not in self.li_any:
+                    continue
+                for dk in (-1, 1):
+                    v = (k + dk, r + dr)
+                    if v in self.li_any:
+                        self.m.AddBoolOr([self.li[v, net].Not(), self.li[(k, r + dr), net]]
+                                         ).OnlyEnforceIf(condition)
 
     def li_area(self):
         """li.6: a piece of li1 spans two nodes at least; extended shapes and
         straps to a rail are large enough alone."""
         for (k, r) in self.li_nodes:
             around = [self.li_any.get(v, 0) for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))]
-            alone = [lit for (node, lit) in self.extended if node == (k, r)]
+            alone = [lit for (node, _, lit) in self.extended if node == (k, r)]
             pcs = [self.pc[k, r]] if (k, r) in self.pc else []
             self.m.Add(sum(around) + sum(alone) + sum(pcs) >= self.li_any[k, r])
 
