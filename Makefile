@@ -10,7 +10,7 @@ BUILD     := build
 MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ENGINE    := $(wildcard hazel_ring/engine/*.py) tech/sky130.py
 
-.PHONY: all setup layouts gds lef views test pytest signoff pending clean
+.PHONY: all setup check-pdk layouts gds lef views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: setup layouts gds
@@ -56,7 +56,11 @@ views: layouts gds
 
 # ---- tests ----------------------------------------------------------------
 
-test: setup layouts gds pytest signoff pending
+test: setup
+	$(MAKE) layouts gds
+	$(PY) -m pytest -q
+	signoff run signoff/cells.toml
+	@$(MAKE) --no-print-directory pending
 
 pytest: setup
 	$(PY) -m pytest -q
@@ -66,7 +70,8 @@ signoff: layouts gds
 
 pending:
 	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
 
 clean:
 	rm -rf $(BUILD)

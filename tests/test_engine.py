@@ -14,11 +14,11 @@ from hazel_ring.engine import grid as g
 from hazel_ring.engine.__main__ import main
 from hazel_ring.engine.model import CellModel, Limits
 from hazel_ring.engine.netlist import fold, read_cdl
-from hazel_ring.engine.search import WidthError, greedy_strips, search, width_sites
+from hazel_ring.engine.search import WidthError, find_width, greedy_strips, search, width_sites
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "engine"
-LIMITS = Limits(30, 30)
+LIMITS = Limits(30, 10)
 
 
 def load(path):
@@ -63,7 +63,7 @@ def test_break_one_column_short_is_infeasible():
 # ----------------------------------------------------------------------------
 
 def test_search_reports_width_and_the_width_below():
-    solution, report = search(load(CASES / "buffer.cdl"), LIMITS, log=lambda text: None)
+    report = find_width(load(CASES / "buffer.cdl"), LIMITS, log=lambda text: None)
     assert report.floor_sites == 4
     assert report.sites == 5
     assert report.below == "INFEASIBLE"

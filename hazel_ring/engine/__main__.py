@@ -45,9 +45,11 @@ def main(argv=None):
     parser.add_argument("--cdl", default="cdl")
     parser.add_argument("--out", default="build/layout")
     parser.add_argument("--limit", type=float, default=Limits.feasibility,
-                        help="deterministic time of each solve")
+                        help="deterministic time of each solve at one width")
+    parser.add_argument("--objective-limit", type=float, default=Limits.objective,
+                        help="deterministic time of each objective stage")
     args = parser.parse_args(argv)
-    limits = Limits(args.limit, args.limit)
+    limits = Limits(args.limit, args.objective_limit)
     status = 0
     for name in args.cells:
         try:

@@ -61,13 +61,13 @@ def shapes(cell, solution):
             out["locali"].append((xc - g.HALF_CONTACT, bottom, xc + g.HALF_CONTACT, top))
 
     # poly stripes and contacts
-    for k, r in solution.poly_rows.items():
-        xg = xs[k]
+    for k, (c, r) in solution.poly_rows.items():
+        xg, xc = xs[k], xs[c]
         yc = gr.y(r)
-        pad = g.box(xg, yc, g.POLY_PAD_X, g.POLY_PAD_Y)
-        out["poly"].append(pad)
-        out["polycont"].append(g.box(xg, yc, g.CONTACT, g.CONTACT))
-        out["locali"].append(g.box(xg, yc, g.CONTACT, g.CONTACT + 2 * ext))
+        pad = g.box(xc, yc, g.POLY_PAD_X, g.POLY_PAD_Y)
+        out["poly"].append((min(pad[0], xg - half_gate), pad[1], max(pad[2], xg + half_gate), pad[3]))
+        out["polycont"].append(g.box(xc, yc, g.CONTACT, g.CONTACT))
+        out["locali"].append(g.box(xc, yc, g.CONTACT, g.CONTACT + 2 * ext))
         n, p = gates.get(("n", k)), gates.get(("p", k))
         bottom = band("n", g.du(n[0].w))[0] - g.POLY_OVERHANG if n else pad[1]
         top = band("p", g.du(p[0].w))[1] + g.POLY_OVERHANG if p else pad[3]
@@ -85,6 +85,9 @@ def shapes(cell, solution):
             out["locali"].append((xs[k], gr.y(r) - g.HALF_CONTACT, xs[k + 1], gr.y(r) + g.HALF_CONTACT))
         if solution.li.get((k, r + 2)) == net:
             out["locali"].append((xs[k] - g.HALF_CONTACT, gr.y(r), xs[k] + g.HALF_CONTACT, gr.y(r + 2)))
+    for (k, r), net in solution.li.items():
+        if all(solution.li.get(v) == net for v in ((k + 1, r), (k, r + 2), (k + 1, r + 2))):
+            out["locali"].append((xs[k], gr.y(r), xs[k + 1], gr.y(r + 2)))
     for y in (0, g.HEIGHT):
         out["locali"].append((0, y - g.RAIL_LI_HALF, W, y + g.RAIL_LI_HALF))
 
@@ -96,6 +99,9 @@ def shapes(cell, solution):
             out["metal1"].append((xs[k], gr.y(r) - half, xs[k + 1], gr.y(r) + half))
         if solution.m1.get((k, r + 2)) == net:
             out["metal1"].append((xs[k] - half, gr.y(r), xs[k] + half, gr.y(r + 2)))
+    for (k, r), net in solution.m1.items():
+        if all(solution.m1.get(v) == net for v in ((k + 1, r), (k, r + 2), (k + 1, r + 2))):
+            out["metal1"].append((xs[k], gr.y(r), xs[k + 1], gr.y(r + 2)))
     for (k, r) in solution.vias:
         out["metal1"].append(via_pad(xs[k], gr.y(r)))
         out["viali"].append(g.box(xs[k], gr.y(r), g.CONTACT, g.CONTACT))
@@ -121,7 +127,7 @@ def implants(cell, solution):
     W = solution.width
     n_top = max(band("n", g.du(d.w))[1] for d in cell.devices if d.kind == "n")
     p_bottom = min(band("p", g.du(d.w))[0] for d in cell.devices if d.kind == "p")
-    rows = [solution.grid.y(r) for r in solution.poly_rows.values()]
+    rows = [solution.grid.y(r) for _, r in solution.poly_rows.values()]
     npc_grow = g.du(0.1)
     bands = [("NSDM", (0, -g.du(0.19), W, max(g.du(1.015), n_top + g.DIFF_END))),
              ("PSDM", (0, min(g.du(1.355), p_bottom - g.DIFF_END), W, g.du(2.91))),

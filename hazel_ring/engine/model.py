@@ -18,7 +18,7 @@ class Solution:
     width: int
     grid: g.Grid
     placement: dict            # device name -> (gate column, flipped)
-    poly_rows: dict            # gate column -> row of its poly contact
+    poly_rows: dict            # gate column -> (column, row) of its poly contact
     li: dict                   # (k, r) -> net
     m1: dict                   # (k, r) -> net
     vias: dict                 # (k, r) -> net
@@ -28,8 +28,8 @@ class Solution:
 
 @dataclass
 class Limits:
-    feasibility: float = 60.0  # deterministic time of one solve at one width
-    objective: float = 60.0    # deterministic time of one objective stage
+    feasibility: float = 30.0  # deterministic time of one solve at one width
+    objective: float = 10.0    # deterministic time of one objective stage
 
 
 def strap_rows(kind, height, net):
@@ -104,6 +104,7 @@ class CellModel:
         self.li_notch()
         self.li_area()
         self.m1_spacing()
+        self.m1_edge_margin()
         self.ct_spacing()
         self.m1_area()
         self._connectivity()
@@ -281,28 +282,51 @@ class CellModel:
                 self.m.Add(self.via_any[u] == 0).OnlyEnforceIf(lit)
 
     def _poly_contacts(self):
+        """Each gate column has one poly contact on a track row between the
+        diffusions, on its own column or, at a strip end, on the contact column
+        beside it with a poly bridge."""
         rows = [r for r in self.grid.poly_contact_rows if r in self.track_rows]
         if not rows:
             raise ValueError(f"{self.cell.name}: no routing row for a poly contact")
         self.pc = {}
-        for k in range(self.count):
+        self.pad = {}
+        for k in self.grid.gate_columns:
             choices = []
-            for r in rows:
-                self.pc[k, r] = self._bool(f"pc_{k}_{r}")
-                choices.append(self.pc[k, r])
-                self.m.Add(self.via_any[k, r] == 0).OnlyEnforceIf(self.pc[k, r])
+            for c in (k - 1, k, k + 1):
+                for r in rows:
+                    var = self._bool(f"pc_{k}_{c}_{r}")
+                    self.pc[k, c, r] = var
+                    self.pad.setdefault((c, r), []).append(var)
+                    choices.append(var)
+                    self.m.Add(self.via_any[c, r] == 0).OnlyEnforceIf(var)
             self.m.Add(sum(choices) == self.gate_any[k])
             for n in sorted({d.gate for d in self.devices}):
                 here = [v for (kind, kc, net), v in self.gnet.items() if kc == k and net == n]
                 if not here:
                     continue
                 on = self._or(here, f"gn_{k}_{n}")
-                for r in rows:
-                    both = self._bool(f"pcn_{k}_{r}_{n}")
-                    self.m.AddBoolAnd([self.pc[k, r], on]).OnlyEnforceIf(both)
-                    self.m.AddBoolOr([self.pc[k, r].Not(), on.Not(), both])
-                    self.m.AddImplication(both, self.li[(k, r), n])
-                    self._extend((k, r), n, both)
+                for (kc, c, r), var in self.pc.items():
+                    if kc != k:
+                        continue
+                    both = self._bool(f"pcn_{k}_{c}_{r}_{n}")
+                    self.m.AddBoolAnd([var, on]).OnlyEnforceIf(both)
+                    self.m.AddBoolOr([var.Not(), on.Not(), both])
+                    self.m.AddImplication(both, self.li[(c, r), n])
+                    self._extend((c, r), n, both)
+        self.poly_pad_spacing()
+
+    def poly_pad_spacing(self):
+        """poly.2: a pad, 0.27 um wide, stays three columns from another pad on its
+        row and two from any gate stripe but its own."""
+        for (c, r), lits in self.pad.items():
+            for dc in (1, 2):
+                for other in self.pad.get((c + dc, r), []):
+                    for lit in lits:
+                        self.m.AddBoolOr([lit.Not(), other.Not()])
+        for (k, c, r), var in self.pc.items():
+            for stripe in (c - 1, c, c + 1):
+                if stripe != k and stripe in self.gate_any:
+                    self.m.AddImplication(var, self.gate_any[stripe].Not())
 
     # ------------------------------------------------------------------
     # Rules
@@ -345,7 +369,7 @@ class CellModel:
         for (k, r) in self.li_nodes:
             around = [self.li_any.get(v, 0) for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))]
             alone = [lit for (node, _, lit) in self.extended if node == (k, r)]
-            pcs = [self.pc[k, r]] if (k, r) in self.pc else []
+            pcs = self.pad.get((k, r), [])
             self.m.Add(sum(around) + sum(alone) + sum(pcs) >= self.li_any[k, r])
 
     def m1_spacing(self):
@@ -362,6 +386,15 @@ class CellModel:
             if v in self.m1_any:
                 for n in self.signals:
                     self.m.Add(self.via[(k, r), n] + self.via_any[v] - self.m1[middle, n] <= 1)
+
+    def m1_edge_margin(self):
+        """m1.2 across abutment: met1 keeps half the spacing from the cell's left
+        and right edges, so no pad sits on a column that close."""
+        half = g.M1_SPACE // 2
+        for (k, r) in self.m1_nodes:
+            pad = via_pad(self.grid.x(k), self.grid.y(r))
+            if pad[0] < half or pad[2] > self.width - half:
+                self.m.Add(self.via_any[k, r] == 0)
 
     def ct_spacing(self):
         """ct.2: mcons of any nets two columns apart, or four rows in one column."""
@@ -426,9 +459,9 @@ class CellModel:
             if net == d.gate:
                 for (name, k, flip), var in self.place.items():
                     if name == d.name:
-                        for (kc, r), pc in self.pc.items():
+                        for (kc, c, r), pc in self.pc.items():
                             if kc == k:
-                                self.m.AddBoolOr([var.Not(), pc.Not(), roots["li", (k, r)]])
+                                self.m.AddBoolOr([var.Not(), pc.Not(), roots["li", (c, r)]])
                 return
 
     # ------------------------------------------------------------------
@@ -538,7 +571,7 @@ class CellModel:
 
     def _extract(self, solver, status):
         placement = {name: (k, flip) for (name, k, flip), v in self.place.items() if solver.Value(v)}
-        poly_rows = {k: r for (k, r), v in self.pc.items() if solver.Value(v)}
+        poly_rows = {k: (c, r) for (k, c, r), v in self.pc.items() if solver.Value(v)}
         li = {u: n for (u, n), v in self.li.items() if solver.Value(v)}
         m1 = {u: n for (u, n), v in self.m1.items() if solver.Value(v)}
         vias = {u: n for (u, n), v in self.via.items() if solver.Value(v)}

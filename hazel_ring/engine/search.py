@@ -68,8 +68,9 @@ def width_sites(cell, strips_of):
     return best
 
 
-def search(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=print):
-    """Solve at the greedy width, then one site down while solved."""
+def find_width(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=print):
+    """Solve at the greedy width, then one site down while solved; above it
+    while not."""
     floor = width_sites(cell, least_strips)
     upper = width_sites(cell, greedy_strips)
     report = Report(cell.name, floor, upper)
@@ -102,12 +103,18 @@ def search(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=prin
         report.below = "FLOOR"
     else:
         report.below = "INFEASIBLE" if statuses[best - 1] == cp_model.INFEASIBLE else "UNKNOWN"
+    report.sites = best
+    return report
 
+
+def search(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=print):
+    """The least width, then the layout optimised there."""
+    report = find_width(cell, limits, skip_rules, break_columns, log)
+    best = report.sites
     model = CellModel(cell, best * g.SITE, break_columns, skip_rules)
     solution, status, spent = model.optimise(limits)
     report.deterministic_time += spent
     if solution is None:
         raise WidthError(f"{cell.name}: {best} sites solved once but not again ({status})")
-    report.sites = best
     report.access = {pin: len(points) for pin, points in solution.access.items()}
     return solution, report
