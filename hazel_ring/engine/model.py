@@ -543,10 +543,12 @@ class CellModel:
         status = solver.Solve(self.m)
         return solver, status, solver.deterministic_time
 
-    def optimise(self, limits):
-        """Feasibility, then three lexicographic stages: the least-served input
-        pin, the sum of access points, the wire length."""
-        solver, status, spent = self.feasible(limits)
+    def optimise(self, limits, start=None):
+        """Feasibility (or a solve already made, start), then three lexicographic
+        stages: the least-served input pin, the sum of access points, the wire
+        length."""
+        solver, status, spent = start if start else self.feasible(limits)
+        spent = 0.0 if start else spent
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             return None, status, spent
         counts = list(self.access_count.values())

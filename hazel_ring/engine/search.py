@@ -26,6 +26,7 @@ class Report:
     tried: list = field(default_factory=list)
     deterministic_time: float = 0.0
     access: dict = field(default_factory=dict)
+    solved: tuple = ()              # the model and first solve at the kept width
 
 
 def greedy_strips(devices):
@@ -76,10 +77,13 @@ def find_width(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=
     report = Report(cell.name, floor, upper)
 
     statuses = {}
+    solved = {}
 
     def attempt(sites):
         model = CellModel(cell, sites * g.SITE, break_columns, skip_rules)
         solver, status, spent = model.feasible(limits)
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            solved[sites] = (model, (solver, status, spent))
         report.deterministic_time += spent
         report.tried.append((sites, solver.StatusName(status), spent))
         log(f"{cell.name}: {sites} sites {solver.StatusName(status)}")
@@ -104,6 +108,7 @@ def find_width(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=
     else:
         report.below = "INFEASIBLE" if statuses[best - 1] == cp_model.INFEASIBLE else "UNKNOWN"
     report.sites = best
+    report.solved = solved[best]
     return report
 
 
@@ -111,8 +116,8 @@ def search(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=prin
     """The least width, then the layout optimised there."""
     report = find_width(cell, limits, skip_rules, break_columns, log)
     best = report.sites
-    model = CellModel(cell, best * g.SITE, break_columns, skip_rules)
-    solution, status, spent = model.optimise(limits)
+    model, start = report.solved
+    solution, status, spent = model.optimise(limits, start)
     report.deterministic_time += spent
     if solution is None:
         raise WidthError(f"{cell.name}: {best} sites solved once but not again ({status})")
