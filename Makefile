@@ -10,6 +10,10 @@ BUILD     := build
 MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ENGINE    := $(wildcard hazel_ring/engine/*.py) tech/sky130.py
 
+# The package runs from this folder, so only its dependencies are installed.
+export REQUIREMENTS = import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+    print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))
+
 .PHONY: all setup check-pdk layouts gds lef views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -20,9 +24,10 @@ all: setup layouts gds
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
+	@start=$$(date +%s); \
+	$(PYTHON) -m venv $(VENV) && \
+	$(PY) -m pip install --quiet $$($(PY) -c "$$REQUIREMENTS") && \
+	echo "stage set-up: $$(( $$(date +%s) - start )) s"
 	touch $@
 
 check-pdk:
@@ -57,9 +62,12 @@ views: layouts gds
 # ---- tests ----------------------------------------------------------------
 
 test: setup
-	$(MAKE) layouts gds
-	$(PY) -m pytest -q
-	signoff run signoff/cells.toml
+	@start=$$(date +%s); $(MAKE) layouts gds && \
+	    echo "stage layouts and stream: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(PY) -m pytest -q && \
+	    echo "stage pytest: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/cells.toml && \
+	    echo "stage signoff: $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory pending
 
 pytest: setup

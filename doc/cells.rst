@@ -59,7 +59,7 @@ of the CI run recorded in ``doc/ci.rst``.
    * - ha_fa_bxfa_1
      - SUM = A, COUT = B
      - 8 (0.52 / 0.79)
-     - 10
+     - 9
      - two sky130_fd_sc_hd__buf_1
      - 6
 
@@ -69,6 +69,9 @@ buf_1 sizes, so that they share their ground and supply contacts. The cell keeps
 CIN pin, drawn on li1 with its access points, that connects to no device, so that
 every adder of the library has the same pins in the test structures.
 
-ha_fa_bxfa_1 is four sites wider than two buf_1. The kit's cells reach their poly
+ha_fa_bxfa_1 is three sites wider than two buf_1. The kit's cells reach their poly
 contacts and outputs with li1 shapes off any grid, while the engine routes on the
-track grid with one poly contact row, so a buffer takes five sites here against three.
+track grid with a single row for poly contacts at these device widths. Two poly
+contacts on one row must be three columns apart (poly.2 between their 0.27 um pads),
+so the gates of one strip take their contacts at the strip's ends, and the width
+search proved 8 sites infeasible for this model.
