@@ -14,6 +14,14 @@ PLANES = [
     ["viali", "metal1"],
 ]
 CONTACTS = {"ndiffc", "pdiffc", "polycont", "viali"}
+
+# supply labels on the first rail mcon, as the kit's cells place them
+SUPPLY_LABELS = {
+    "VGND": ("metal1", (29, -17, 63, 17)),
+    "VNB":  ("pwell",  (29, -17, 63, 17)),
+    "VPWR": ("metal1", (29, 527, 63, 561)),
+    "VPB":  ("nwell",  (29, 527, 63, 561)),
+}
 ORDER = ["nwell", "pwell", "scnmos", "scpmoshvt", "ndiff", "pdiff", "ndiffc", "pdiffc",
          "poly", "polycont", "locali", "viali", "metal1"]
 
@@ -227,30 +235,18 @@ def write_mag(path, cell, solution, command):
             lines += [f"rect {r[0]} {r[1]} {r[2]} {r[3]}" for r in tiled[t]]
     lines.append("<< labels >>")
     for index, port in enumerate(cell.ports, start=1):
-        use = port_direction(cell, port)
-        if port == "VGND":
-            lines += [f"flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND",
-                      f"port {index} nsew {use}"]
-        elif port == "VPWR":
-            lines += [f"flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR",
-                      f"port {index} nsew {use}"]
-        elif port == "VPB":
-            lines += [f"flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB",
-                      f"port {index} nsew {use}"]
-        elif port == "VNB":
-            lines += [f"flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB",
-                      f"port {index} nsew {use}"]
+        if port in SUPPLY_LABELS:
+            layer, box_ = SUPPLY_LABELS[port]
         else:
             k, r = label_node(solution, port)
-            x, y = solution.grid.columns[k], solution.grid.y(r)
-            lines += [f"flabel locali s {x - 17} {y - 17} {x + 17} {y + 17} 0 FreeSans 200 0 0 0 {port}",
-                      f"port {index} nsew {use}"]
+            layer, box_ = "locali", g.box(solution.grid.x(k), solution.grid.y(r), g.CONTACT, g.CONTACT)
+        lines += [f"flabel {layer} s {box_[0]} {box_[1]} {box_[2]} {box_[3]} 0 FreeSans 200 0 0 0 {port}",
+                  f"port {index} nsew {port_direction(cell, port)}"]
     lines += ["<< properties >>",
               f"string FIXED_BBOX 0 0 {W} {g.HEIGHT}"]
     lines += [f"string MASKHINTS_{layer} {r[0]} {r[1]} {r[2]} {r[3]}"
               for layer, r in implants(cell, solution)]
-    lines += [
-              "string LEFclass CORE",
+    lines += ["string LEFclass CORE",
               "string LEFsite unithd",
               "string LEFsymmetry X Y R90",
               "<< end >>"]
