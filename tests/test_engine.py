@@ -41,8 +41,8 @@ def test_least_width_formula():
     assert width_sites(cell, greedy_strips) == 7          # 3.15 um in 0.46 um sites
 
 
-def placement_status(cell, width, break_columns=g.BREAK):
-    model = CellModel(cell, width, break_columns=break_columns, routing=False)
+def placement_status(cell, width):
+    model = CellModel(cell, width, routing=False)
     return model.solver(10).Solve(model.m)
 
 
@@ -55,7 +55,6 @@ def test_break_one_column_short_is_infeasible():
     assert len(g.Grid(narrow, 104, 104).contact_columns) == 7
     assert placement_status(cell, narrow) == cp_model.INFEASIBLE
     assert placement_status(cell, wide) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
-    assert placement_status(cell, narrow, break_columns=2) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
 
 
 # ----------------------------------------------------------------------------

@@ -56,11 +56,9 @@ class CellModel:
     columns conflict. Shapes that run past a node by the li.5 extension (licon
     straps, poly contacts) also block the rows either side for other nets."""
 
-    def __init__(self, cell, width, break_columns=g.BREAK, skip_rules=(), routing=True):
+    def __init__(self, cell, width, routing=True):
         self.cell = cell
         self.width = width
-        self.break_columns = break_columns
-        self.skip_rules = set(skip_rules)
         self.devices = list(cell.devices)
         self.by_name = {d.name: d for d in self.devices}
         self.rows = {"n": [d for d in self.devices if d.kind == "n"],
@@ -166,12 +164,12 @@ class CellModel:
         return sum(v for (kk, kc, n), v in self.term.items() if kk == kind and kc == k)
 
     def difftap_spacing(self):
-        """difftap.3: strips end at least break_columns apart, contact to contact;
+        """difftap.3: strips end at least three columns apart, contact to contact;
         two columns apart is legal only as one strip with a gate between."""
         for kind in "np":
             for k in range(self.count):
                 here = self.contact(kind, k)
-                for step in range(1, self.break_columns):
+                for step in range(1, g.BREAK):
                     if k + step >= self.count:
                         continue
                     there = self.contact(kind, k + step)

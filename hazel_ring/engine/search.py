@@ -69,7 +69,7 @@ def width_sites(cell, strips_of):
     return best
 
 
-def find_width(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=print):
+def find_width(cell, limits=Limits(), log=print):
     """Solve at the greedy width, then one site down while solved; above it
     while not."""
     floor = width_sites(cell, least_strips)
@@ -80,7 +80,7 @@ def find_width(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=
     solved = {}
 
     def attempt(sites):
-        model = CellModel(cell, sites * g.SITE, break_columns, skip_rules)
+        model = CellModel(cell, sites * g.SITE)
         solver, status, spent = model.feasible(limits)
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             solved[sites] = (model, (solver, status, spent))
@@ -112,9 +112,9 @@ def find_width(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=
     return report
 
 
-def search(cell, limits=Limits(), skip_rules=(), break_columns=g.BREAK, log=print):
+def search(cell, limits=Limits(), log=print):
     """The least width, then the layout optimised there."""
-    report = find_width(cell, limits, skip_rules, break_columns, log)
+    report = find_width(cell, limits, log)
     best = report.sites
     model, start = report.solved
     solution, status, spent = model.optimise(limits, start)
