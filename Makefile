@@ -81,6 +81,5 @@ pending:
 	@echo "---- signoff/pending ----"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
-
 clean:
 	rm -rf $(BUILD)

@@ -87,29 +87,12 @@ def shapes(cell, solution):
             y = max(y, y1)
 
     # li1 nodes and the wire between nodes of one net
-    for (k, r), net in solution.li.items():
-        out["locali"].append(g.box(xs[k], gr.y(r), g.CONTACT, g.CONTACT))
-        if solution.li.get((k + 1, r)) == net:
-            out["locali"].append((xs[k], gr.y(r) - g.HALF_CONTACT, xs[k + 1], gr.y(r) + g.HALF_CONTACT))
-        if solution.li.get((k, r + 2)) == net:
-            out["locali"].append((xs[k] - g.HALF_CONTACT, gr.y(r), xs[k] + g.HALF_CONTACT, gr.y(r + 2)))
-    for (k, r), net in solution.li.items():
-        if all(solution.li.get(v) == net for v in ((k + 1, r), (k, r + 2), (k + 1, r + 2))):
-            out["locali"].append((xs[k], gr.y(r), xs[k + 1], gr.y(r + 2)))
+    out["locali"] += wires(solution.li, xs, gr, g.CONTACT)
     for y in (0, g.HEIGHT):
         out["locali"].append((0, y - g.RAIL_LI_HALF, W, y + g.RAIL_LI_HALF))
 
     # met1, mcons and rails
-    half = g.M1_WIDTH // 2
-    for (k, r), net in solution.m1.items():
-        out["metal1"].append(g.box(xs[k], gr.y(r), g.M1_WIDTH, g.M1_WIDTH))
-        if solution.m1.get((k + 1, r)) == net:
-            out["metal1"].append((xs[k], gr.y(r) - half, xs[k + 1], gr.y(r) + half))
-        if solution.m1.get((k, r + 2)) == net:
-            out["metal1"].append((xs[k] - half, gr.y(r), xs[k] + half, gr.y(r + 2)))
-    for (k, r), net in solution.m1.items():
-        if all(solution.m1.get(v) == net for v in ((k + 1, r), (k, r + 2), (k + 1, r + 2))):
-            out["metal1"].append((xs[k], gr.y(r), xs[k + 1], gr.y(r + 2)))
+    out["metal1"] += wires(solution.m1, xs, gr, g.M1_WIDTH)
     for (k, r) in solution.vias:
         out["metal1"].append(via_pad(xs[k], gr.y(r)))
         out["viali"].append(g.box(xs[k], gr.y(r), g.CONTACT, g.CONTACT))
@@ -127,6 +110,24 @@ def shapes(cell, solution):
     out["pwell"].append((0, g.du(0.105), W, n_top))
     out["pwell"].append((29, -17, 63, g.du(0.105)))
     return out
+
+
+def wires(nodes, xs, gr, width):
+    """Squares on the nodes of one layer, the wire between neighbouring nodes
+    of one net, and the middle of any 2 x 2 block of one net, which would
+    otherwise leave a hole."""
+    half = width // 2
+    rects = []
+    for (k, r), net in nodes.items():
+        rects.append(g.box(xs[k], gr.y(r), width, width))
+        if nodes.get((k + 1, r)) == net:
+            rects.append((xs[k], gr.y(r) - half, xs[k + 1], gr.y(r) + half))
+        if nodes.get((k, r + 2)) == net:
+            rects.append((xs[k] - half, gr.y(r), xs[k] + half, gr.y(r + 2)))
+    for (k, r), net in nodes.items():
+        if all(nodes.get(v) == net for v in ((k + 1, r), (k, r + 2), (k + 1, r + 2))):
+            rects.append((xs[k], gr.y(r), xs[k + 1], gr.y(r + 2)))
+    return rects
 
 
 def implants(cell, solution):

@@ -545,8 +545,11 @@ class CellModel:
         """Feasibility (or a solve already made, start), then three lexicographic
         stages: the least-served input pin, the sum of access points, the wire
         length."""
-        solver, status, spent = start if start else self.feasible(limits)
-        spent = 0.0 if start else spent
+        if start:
+            solver, status, _ = start
+            spent = 0.0
+        else:
+            solver, status, spent = self.feasible(limits)
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             return None, status, spent
         counts = list(self.access_count.values())
