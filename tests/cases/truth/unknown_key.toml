@@ -1,0 +1,19 @@
+# ----------------------------------------------------------------------------
+# unknown_key.toml  NAND with a key the reader does not know
+# ----------------------------------------------------------------------------
+
+[ha_inv_1]
+kit     = "sky130_fd_sc_hd__inv_1"
+inputs  = ["A"]
+outputs = ["Y"]
+rows    = ["0 1", "1 0"]
+
+[ha_nand2_1]
+kit     = "sky130_fd_sc_hd__nand2_1"
+inputs  = ["A", "B"]
+outputs = ["Y"]
+drive   = 1
+rows    = ["00 1",
+           "01 1",
+           "10 1",
+           "11 0"]

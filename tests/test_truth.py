@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# test_truth.py  Tests of the truth-table reader and its functions
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from hazel_ring import truth
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "truth"
+CELLS = ROOT / "cells"
+
+POSITIVE = "positive_unate"
+NEGATIVE = "negative_unate"
+
+
+def minterms(logic, output):
+    return [index for index, value in enumerate(logic.table[output]) if value]
+
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, words", [
+    ("rows_out_of_order", "row 2 '10 1'"),
+    ("wrong_bit_count",   "row 4 '11 00'"),
+    ("unknown_key",       "unknown key drive"),
+    ("missing_key",       "no kit"),
+    ("duplicate_pin",     "named twice"),
+])
+def test_refused(case, words):
+    path = CASES / f"{case}.toml"
+    with pytest.raises(truth.TruthError) as caught:
+        truth.read(path)
+    assert str(caught.value).startswith(f"{path}: ha_nand2_1: ")
+    assert words in str(caught.value)
+
+
+def test_missing_file():
+    with pytest.raises(FileNotFoundError):
+        truth.read(CASES / "absent.toml")
+
+
+def test_library_cells():
+    logics = truth.read(CELLS / "truth.toml")
+    assert sorted(logics) == ["ha_fa_bxfa_1", "ha_inv_1"]
+    kit = truth.read(CELLS / "kitref.toml")
+    assert logics["ha_inv_1"].table == kit["sky130_fd_sc_hd__inv_1"].table
+
+
+# ----------------------------------------------------------------------------
+# Functions
+# ----------------------------------------------------------------------------
+
+def test_bxfa_sum_is_a():
+    logic = truth.read(CELLS / "truth.toml")["ha_fa_bxfa_1"]
+    assert truth.minimal_cover(minterms(logic, "SUM"), 3) == ["1--"]
+    assert logic.function("SUM", "verilog") == "A"
+    assert logic.function("COUT", "verilog") == "B"
+
+
+def test_inverter():
+    logic = truth.read(CELLS / "kitref.toml")["sky130_fd_sc_hd__inv_1"]
+    assert truth.minimal_cover(minterms(logic, "Y"), 1) == ["0"]
+    assert logic.function("Y") == "(!A)"
+    assert logic.function("Y", "verilog") == "~A"
+
+
+def test_full_adder():
+    logic = truth.read(CELLS / "kitref.toml")["sky130_fd_sc_hd__fa_1"]
+    assert set(truth.minimal_cover(minterms(logic, "COUT"), 3)) == {"11-", "1-1", "-11"}
+    assert set(logic.function("COUT").split(" | ")) == {"(A&B)", "(A&CIN)", "(B&CIN)"}
+    assert len(truth.minimal_cover(minterms(logic, "SUM"), 3)) == 4
+
+
+def test_constant_outputs():
+    assert truth.render(truth.minimal_cover([], 2), ("A", "B"), "verilog") == "1'b0"
+    assert truth.render(truth.minimal_cover([0, 1, 2, 3], 2), ("A", "B"), "verilog") == "1'b1"
+
+
+# ----------------------------------------------------------------------------
+# Arcs
+# ----------------------------------------------------------------------------
+
+def test_full_adder_arcs():
+    logic = truth.read(CELLS / "kitref.toml")["sky130_fd_sc_hd__fa_1"]
+    to_sum = {(state["B"], state["CIN"]): sense
+              for output, state, sense in logic.arcs("A") if output == "SUM"}
+    assert to_sum == {(0, 0): POSITIVE, (1, 1): POSITIVE, (0, 1): NEGATIVE, (1, 0): NEGATIVE}
+    to_carry = {(state["B"], state["CIN"]): sense
+                for output, state, sense in logic.arcs("A") if output == "COUT"}
+    assert to_carry == {(0, 1): POSITIVE, (1, 0): POSITIVE}
+
+
+def test_bxfa_arcs():
+    logic = truth.read(CELLS / "truth.toml")["ha_fa_bxfa_1"]
+    assert list(logic.arcs("CIN")) == []
+    assert {(output, sense) for output, _, sense in logic.arcs("A")} == {("SUM", POSITIVE)}
+    assert {(output, sense) for output, _, sense in logic.arcs("B")} == {("COUT", POSITIVE)}
+    assert len(list(logic.arcs("A"))) == 4
+
+
+def test_inverter_arc():
+    logic = truth.read(CELLS / "truth.toml")["ha_inv_1"]
+    assert list(logic.arcs("A")) == [("Y", {}, NEGATIVE)]
