@@ -1,0 +1,17 @@
+* ha_inv_1, one copy, one edge each way, for comparison with the characteriser
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+.option method=gear reltol=1e-3 trtol=0.2 chgtol=1e-16
+vdd  vdd 0 1.8
+vin  a   0 pwl(0 0 1n 0 {rise_end}n 1.8 10n 1.8 {fall_end}n 0)
+x1   a 0 0 vdd vdd y ha_inv_1
+cout y 0 {load}p
+.control
+set num_threads=1
+tran 1p 20n
+meas tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+meas tran rise_slew  trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
+quit
+.endc
+.end
