@@ -75,3 +75,79 @@ track grid with a single row for poly contacts at these device widths. Two poly
 contacts on one row must be three columns apart (poly.2 between their 0.27 um pads),
 so the gates of one strip take their contacts at the strip's ends, and the width
 search proved 8 sites infeasible for this model.
+
+4 Logic, Liberty and Verilog
+----------------------------
+
+The logic of every cell is written once, as a truth table in ``cells/truth.toml``.
+The Liberty function of each output is the least sum of products of that table, and
+the Verilog model (``python -m hazel_ring.verilog``) assigns the same expression, so
+the two views cannot disagree. BXFA follows the study's Table II: SUM = A and
+COUT = B, which is wrong at 001, 010, 101 and 110. Its CIN pin has a capacitance in
+Liberty and no arc, and no path in Verilog.
+
+Each Verilog model has a specify block with one path per Liberty timing group. The
+delay of a path is the entry of the group's ``cell_rise`` and ``cell_fall`` tables
+at the fourth input transition (0.1225 ns) and the fourth load (the kit cell's
+fourth index, 9.5 fF for inv_1 and 8.8 fF for fa_1) of the typical corner,
+tt_025C_1v80. A pin that moves an output with both senses gets one conditional
+path per sense. The models carry the supplies under ``USE_POWER_PINS`` as the kit's
+do.
+
+5 Characterisation
+------------------
+
+The characteriser (``python -m hazel_ring.charz``) simulates the netlist that
+``signoff extract`` writes, with the kit's models from libs.tech/combined, at the
+three corners of the locked limits. One ngspice process serves one cell at one
+corner and loads the models once. Its deck holds one copy of the cell for every
+input pin, side state and load index, each with its own supply source and a
+load capacitor behind a 0 V source, and one more copy per input vector for
+leakage. A straight ramp (20% to 80% in the index slew, so 0% to 100% in
+slew / 0.6) rises and then falls on every input, and one transient per slew
+index fills the rise and fall rows of every table. The holds after each edge
+grow with the largest load, and an output that has not settled within 2% of its
+rail before the next edge stops the cell with an error.
+
+The index grid is the kit counterpart's 7 x 7 grid. Where a delay table bends
+sharply along the slew axis (neighbouring slopes differ in sign or by more than a
+factor of two, and a parabola through the three points puts the error of straight
+interpolation at a segment's middle above 2% and 1 ps), the midpoint of that
+segment is added, at most three per axis, and a second ngspice process simulates
+the new rows. The load axis uses the same test and needed no point on either cell.
+Delay is taken at 50% of VDD, slew between 20% and 80%. For each input, output and
+sense the table takes, point by point, the side state with the largest delay, with
+that state's slew.
+
+Pin capacitance is the input charge of the rising and the falling edge at
+0.1225 ns, over VDD and the number of copies. Leakage is the supply power of each
+input vector at the DC operating point, and the cell's figure is their mean.
+Internal energy is the supply energy in each edge's window less leakage and less
+the energy that charges the load (VDD times the load's charge, which is C VDD^2 on
+an output rise and nothing on a fall). Where one edge moves two outputs they share
+it equally, and each pin's table is the mean over its side states.
+
+Every measurement has a name and a label in the deck. A measurement that ngspice
+reports as failed, or that is missing or not a number, stops the cell with an error
+that names the cell, corner, arc and point. Simulator settings are Gear
+integration, reltol 1e-3, trtol 0.2, chgtol 1e-16 and the KLU solver. ngspice's
+defaults put the 20% to 80% slew of a 10 ps edge into 1 fF 8% high, while tighter
+settings move it by under 1%.
+
+The table below lists the grids of the run recorded in section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - ha_inv_1
+     - 10 x 7
+     - 9 x 7
+     - 10 x 7
+   * - ha_fa_bxfa_1
+     - 9 x 7
+     - 7 x 7
+     - 10 x 7

@@ -87,10 +87,11 @@ concern exist.
      - blocks sign-off
      - Fixed. Every stage writes under build/, and signoff reads
        build/layout/CELL.mag and streams it itself. ``make views`` copies to
-       layout/ and lef/, and [[rebuilt]] pairs the committed copies with
-       build/. The drop_spacing fault rebuilds only
-       build/layout/ha_inv_1.mag with ``make layouts``.
-     - signoff's rebuilt and faults checks in every CI run. The test that the
+       layout/, lef/, lib/ and verilog/, and four [[rebuilt]] entries pair
+       the committed copies with build/. Each fault rebuilds only its cell's
+       build/layout/CELL.mag with ``make layouts``.
+     - signoff's rebuilt and faults checks in every CI run, with the Liberty
+       and Verilog pairs since the characteriser landed. The test that the
        review suggests, in which a committed .mag edited by one shape must
        fail rebuilt, is not written because the project does not test
        signoff's own checks.
@@ -99,22 +100,25 @@ concern exist.
        specification requires CI to characterise, route and run signoff
        whole within 60 minutes.
      - breaks a requirement
-     - Partly fixed. CI characterises and routes, and the budget adds up to
-       55 minutes on 8 cores (the architecture, section 15). Characterisation
-       joins CI in the next step, with Liberty and the characteriser.
-     - The stage times of each landing are recorded in doc/ci.rst. Listed in
-       signoff/pending (spec:run:characterisation_in_ci).
+     - Partly fixed. CI extracts every cell with ``signoff extract``,
+       characterises that netlist at the three corners, writes Liberty and
+       Verilog, and runs signoff whole on them. The routed block joins CI in
+       step 3 of the order of work (the architecture, section 16).
+     - ``.ci/run`` on a clean clone, timed stage by stage in doc/ci.rst. The
+       routed block is listed in signoff/pending (spec:block:routed).
    * - R7
      - ngspice takes about 7.4 s to load the kit's models in each process. At
        one process per table point the library needs about 19,800 runs and
        44 CPU-hours.
      - wastes budget
-     - One process per cell and corner, one cell copy per load index in each
-       transient with both edges, and many flip-flop copies per constraint
-       search, within 12 minutes on 8 cores (the architecture, section 6).
-     - Not built yet. A timed characterisation of the whole library comes with
-       the characteriser in the next step. Listed in signoff/pending
-       (spec:run:characterisation_in_ci).
+     - Fixed for the cells built. One ngspice process per cell and corner
+       loads the models once and runs one transient per slew index, with one
+       cell copy per side state and load index and both edges in each
+       transient. A second process per cell and corner simulates only the
+       slew points added at bends. Flip-flop constraint searches come with
+       ha_sedff_1.
+     - The characterisation stage of ``.ci/run``, timed in doc/ci.rst against
+       the budget of the architecture, section 15.
    * - R8
      - With contact columns on a 0.23 um grid a one-column diffusion break
        leaves 0.21 um between diffusions, under the 0.27 um of difftap.3, so

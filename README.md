@@ -9,9 +9,12 @@ extraction. The cells sit in the 2.72 um rows of sky130_fd_sc_hd and abut its ce
 On a fresh machine, from the project's root:
 
     make          # set up .venv, then build every view of every listed cell
-    make test     # set up, rebuild, run pytest and `signoff run signoff/cells.toml`, print the pending list
+    make test     # set up, rebuild, characterise, run pytest and signoff, print the pending list
 
-`make views` copies the built views to the committed folders (layout/, lef/).
+`make views` copies the built views to the committed folders (layout/, lef/, lib/,
+verilog/). The cells are characterised with ngspice on the netlists that
+`signoff extract` writes, at the three corners of signoff/cells.limits.toml, and
+`signoff run signoff/kitref.toml` checks the characteriser on two kit cells.
 CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty HOME.
 
 ## Sign-off
@@ -26,7 +29,9 @@ The flow needs these on PATH, with the sky130A kit in $PDK_ROOT:
 
 | tool | use |
 |---|---|
-| Python 3.11 | the engine and its tests (OR-Tools CP-SAT, pytest) |
+| Python 3.11 | the engine, the characteriser, the Liberty and Verilog writers, and their tests (OR-Tools CP-SAT, pytest) |
 | Magic 8.3 | GDS and LEF from the generated .mag files |
 | signoff | DRC, LVS, extraction, LEF, abutment and every other sign-off check |
-| netgen, ngspice, Yosys, OpenROAD, Icarus Verilog, KLayout | used by signoff and by later stages |
+| ngspice 45 | characterisation, with the kit's models from libs.tech/combined |
+| Icarus Verilog | tests of the Verilog models |
+| netgen, Yosys, OpenROAD, KLayout | used by signoff and by later stages |
