@@ -13,8 +13,8 @@ from hazel_ring import truth
 from hazel_ring.charz import deck as decks
 from hazel_ring.charz import run as runs
 from hazel_ring.charz.measure import MeasureError, Registry, parse
-from hazel_ring.charz.tables import (BEND_ERROR, BEND_PS, BEND_RATIO, TableError, bends,
-                                     slowest)
+from hazel_ring.charz.tables import (BEND_ERROR, BEND_MAX, BEND_PS, BEND_RATIO, TableError,
+                                     added_points, bends, slowest)
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "charz"
@@ -127,6 +127,22 @@ def test_bend_just_past_the_least_error_in_share():
         assert sorted(bends(index, [1.0, 1.0 + a, 1.0 + 5 * a])) == expected
 
 
+def test_most_bent_points_are_kept_in_either_order():
+    # Bends of unequal strength at 1, 3 and 5 along one column; with BEND_MAX
+    # points at most, the weakest bend's points are the ones left out.
+    index = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    column = [0.0, 1.0, 4.0, 7.0, 37.0, 67.0, 67.0 + 30.0 * 8]
+    found = bends(index, column)
+    assert len(found) > BEND_MAX
+    assert found[4.5] > found[2.5] > found[0.5]
+    kept = [2.5, 4.5, 5.5]           # 2.5 and 3.5 tie, and the lower point is kept
+    record = {"cell_rise": [[value] for value in column], "cell_fall": [[0.0] for _ in index]}
+    assert added_points([record], index, [0.001])[0] == kept
+    flat = {"cell_rise": [[0.0] for _ in index], "cell_fall": [[value] for value in column]}
+    assert added_points([flat, record], index, [0.001])[0] == kept
+    assert added_points([record, flat], index, [0.001])[0] == kept
+
+
 # ----------------------------------------------------------------------------
 # Reduction
 # ----------------------------------------------------------------------------
@@ -228,18 +244,22 @@ def test_single_copy_deck_agrees(tmp_path):
                           text=True, timeout=600)
     assert done.returncode == 0, done.stdout[-2000:]
     names = Registry("ha_inv_1", TYPICAL)
-    names.labels = {"fall_delay": "fall delay", "rise_slew": "rise slew"}
+    names.labels = {"fall_delay": "fall delay", "rise_slew": "rise slew",
+                    "supply_current": "supply current at A = 0"}
     found = {}
     for line in done.stdout.splitlines():
         words = line.split()
         if len(words) >= 3 and words[0] in names.labels and words[1] == "=":
-            found[words[0]] = float(words[2]) * 1e9
-    assert set(found) == {"fall_delay", "rise_slew"}, done.stdout[-2000:]
+            found[words[0]] = float(words[2])
+    assert set(found) == set(names.labels), done.stdout[-2000:]
 
     arc = result["arcs"][0]
-    assert arc["cell_fall"][slew_index][load_index] == pytest.approx(found["fall_delay"], rel=0.01)
-    assert arc["rise_transition"][slew_index][load_index] == pytest.approx(found["rise_slew"],
-                                                                             rel=0.01)
+    assert arc["cell_fall"][slew_index][load_index] == pytest.approx(found["fall_delay"] * 1e9,
+                                                                       rel=0.01)
+    assert arc["rise_transition"][slew_index][load_index] == pytest.approx(
+        found["rise_slew"] * 1e9, rel=0.01)
+    assert result["leakage_nw"]["0"] == pytest.approx(-1.8 * found["supply_current"] * 1e9,
+                                                      rel=0.01)
 
 
 def test_load_energy_is_c_vdd_squared():

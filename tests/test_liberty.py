@@ -113,6 +113,35 @@ def test_interpolation_against_a_hand_calculation():
     assert near["worst_delay_ps"] == pytest.approx(1e3 * (0.040 + 0.005 + 0.010 + 0.00125))
 
 
+ONE_PIN = '''pin ("A") {
+            direction : "input";
+            capacitance : 0.0024;
+        }'''
+TWO_PINS = ONE_PIN + '''
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.0031;
+        }'''
+
+
+def swap(text, first, second):
+    return text.replace(first, "@").replace(second, first).replace("@", second)
+
+
+def test_worst_delay_and_largest_pin_in_either_order(tmp_path):
+    text = (CASES / "two_cells.lib").read_text()
+    assert ONE_PIN in text
+    two_pins = text.replace(ONE_PIN, TWO_PINS, 1)
+    variants = [(text, 2.4), (swap(text, "cell_rise", "cell_fall"), 2.4),
+                (two_pins, 3.1), (swap(two_pins, "0.0024", "0.0031"), 3.1)]
+    for number, (variant, largest) in enumerate(variants):
+        path = tmp_path / f"variant{number}.lib"
+        path.write_text(variant)
+        found = compare.figures(liberty_reader.read(path), "ha_inv_1", slew=0.1, load=0.008)
+        assert found["worst_delay_ps"] == pytest.approx(75.0)
+        assert found["input_capacitance_ff"] == pytest.approx(largest)
+
+
 @pytest.mark.parametrize("slew, load", [(0.16, 0.008), (0.1, 0.0039), (0.04, 0.008)])
 def test_interpolation_refuses_points_outside_the_grid(slew, load):
     library = liberty_reader.read(CASES / "two_cells.lib")

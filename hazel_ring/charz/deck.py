@@ -175,16 +175,16 @@ def build(logic, netlist, models, corner, slews, loads) -> Deck:
             lines.append(f"alterparam tfall={span.fall}n")
             lines.append("reset")
         lines.append(f"tran {STEP}n {span.end:.6g}n 0 {span.end / STEPS_MIN:.6g}n")
-        lines += _measures(logic, plan, span, position, vdd, registry, measures)
+        lines += _measures(logic, plan, loads, span, position, vdd, registry, measures)
 
     lines += ["quit", ".endc", ".end", ""]
     return Deck("\n".join(lines), registry, plan, windows, measures)
 
 
-def _measures(logic, plan, span, position, vdd, registry, measures):
+def _measures(logic, plan, loads, span, position, vdd, registry, measures):
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     edges = (("rise", span.rise, span.fall), ("fall", span.fall, span.end))
-    late = min(0.01, span.ramp / 4)
+    lead = min(0.01, span.ramp / 4)
     lines = []
 
     def meas(key, label, text):
@@ -200,18 +200,19 @@ def _measures(logic, plan, span, position, vdd, registry, measures):
     for copy in plan:
         where = f"{copy.pin} of copy {copy.index}"
         meas(("current", copy.index, "start"), f"{where} supply current before the edges",
-             f"find i(vs{copy.index}) at={span.rise - late}n")
+             f"find i(vs{copy.index}) at={span.rise - lead}n")
         for edge, start, stop in edges:
             meas(("supply", copy.index, edge), f"{where} {edge} supply charge",
                  f"integ i(vs{copy.index}) from={start}n to={stop}n")
             meas(("current", copy.index, edge), f"{where} supply current after the {edge}",
-                 f"find i(vs{copy.index}) at={stop - late}n")
+                 f"find i(vs{copy.index}) at={stop - lead}n")
 
         for output, sense in copy.outputs:
             node = f"v(o{copy.index}_{output})"
             for edge, start, stop in edges:
                 out = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-                label = f"{copy.pin} {edge} to {output} {out}, load {copy.load}, copy {copy.index}"
+                label = (f"{copy.pin} {edge} to {output} {out}, load {loads[copy.load]} pF, "
+                         f"copy {copy.index}")
                 meas(("delay", copy.index, output, out), f"delay {label}",
                      f"trig v(in_{copy.pin}) val={half} {edge}=1 td={start}n "
                      f"targ {node} val={half} {out}=1 td={start}n")
@@ -220,7 +221,7 @@ def _measures(logic, plan, span, position, vdd, registry, measures):
                      f"trig {node} val={first} {out}=1 td={start}n "
                      f"targ {node} val={second} {out}=1 td={start}n")
                 meas(("settled", copy.index, output, out), f"settled level {label}",
-                     f"find {node} at={stop - late}n")
+                     f"find {node} at={stop - lead}n")
                 meas(("load", copy.index, output, out), f"load charge {label}",
                      f"integ i(vl{copy.index}_{output}) from={start}n to={stop}n")
     return lines

@@ -9,6 +9,9 @@ x1   a 0 0 vdd vdd y ha_inv_1
 cout y 0 {load}p
 .control
 set num_threads=1
+op
+let supply_current = i(vdd)
+print supply_current
 tran 1p 20n
 meas tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
 meas tran rise_slew  trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
