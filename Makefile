@@ -2,24 +2,28 @@
 # Makefile  Build, views and tests of the hazel-ring library
 # ----------------------------------------------------------------------------
 
-CELLS     ?= ha_inv_1 ha_fa_bxfa_1
-KITREF    := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__fa_1
-CORNERS   := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-TYPICAL   := tt_025C_1v80
-PYTHON    ?= python3.11
-VENV      := .venv
-PY        := $(VENV)/bin/python
-BUILD     := build
-MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-ENGINE    := $(wildcard hazel_ring/engine/*.py) tech/sky130.py
-CHARZ     := $(wildcard hazel_ring/charz/*.py) hazel_ring/truth.py signoff/cells.limits.toml
-KIT_LEF    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-LIBS      := $(CORNERS:%=$(BUILD)/lib/hazel_ring__%.lib)
+CELLS      ?= ha_inv_1 ha_fa_bxfa_1
+KITREF     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__fa_1
+CORNERS    := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+TYPICAL    := tt_025C_1v80
+PYTHON     ?= python3.11
+VENV       := .venv
+PY         := $(VENV)/bin/python
+BUILD      := build
+MAGICRC    =  $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ENGINE     := $(wildcard hazel_ring/engine/*.py) tech/sky130.py
+CHARZ      := $(wildcard hazel_ring/charz/*.py) hazel_ring/truth.py signoff/cells.limits.toml
+KIT_LEF    =  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+LIBS       := $(CORNERS:%=$(BUILD)/lib/hazel_ring__%.lib)
 KITREF_LIB := $(BUILD)/kitref/lib/kitref__$(TYPICAL).lib
 
 # The package runs from this folder, so only its dependencies are installed.
 export REQUIREMENTS = import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
     print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))
+
+# The kit reference run's median error, read from signoff's report
+export REFERENCE = import json; report = json.load(open("build/signoff/kitref/report.json")); \
+    print("kit reference:", report["checks"]["reference"]["items"][0]["text"])
 
 .PHONY: all setup check-pdk layouts gds lef extract charz lib verilog kitref views test \
         pytest signoff pending clean
@@ -125,6 +129,7 @@ test: setup
 	    echo "stage signoff: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/kitref.toml && \
 	    echo "stage kit reference: $$(( $$(date +%s) - start )) s"
+	@$(PY) -c "$$REFERENCE"
 	@$(MAKE) --no-print-directory pending
 
 pytest: setup

@@ -151,3 +151,77 @@ The table below lists the grids of the run recorded in section 6.
      - 9 x 7
      - 7 x 7
      - 10 x 7
+
+6 Cells beside the kit
+----------------------
+
+The table below places each cell beside its kit counterpart at the typical corner,
+tt_025C_1v80, with a 0.1 ns input slew and an 8.8 fF load. Every figure comes from
+the project's characteriser, on the netlists that ``signoff extract`` writes from
+the project's layouts and from the kit's own layouts, so both rows of a pair share
+one method. Delays are read from the Liberty tables by bilinear interpolation
+(``python -m hazel_ring.compare``). The worst delay is the largest ``cell_rise`` or
+``cell_fall`` over every arc, the input capacitance is that of the largest input
+pin, and leakage is the mean over the input vectors. The figures come from the
+``make test`` run of commit 352f467 on a clean clone, recorded in doc/ci.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - worst delay (ps)
+     - input capacitance (fF)
+     - leakage (pW)
+   * - ha_inv_1
+     - 3.754
+     - 130.4
+     - 2.407
+     - 4.69
+   * - sky130_fd_sc_hd__inv_1
+     - 3.754
+     - 128.1
+     - 2.422
+     - 4.70
+   * - ha_fa_bxfa_1
+     - 11.261
+     - 170.1
+     - 2.196
+     - 18.46
+   * - sky130_fd_sc_hd__fa_1
+     - 20.019
+     - 646.0
+     - 7.352
+     - 37.00
+
+ha_inv_1 and the kit's inv_1 differ by 2% in delay, because the devices differ by
+only 0.03 um of pfet width. ha_fa_bxfa_1 is not an adder, so its delay is that of a
+buffer, and fa_1 is listed because BXFA takes its place in the array. The kit's own
+Liberty gives 106.8 ps for inv_1 and 589.6 ps for fa_1 at this point, from an older
+characterisation whose pfet rise is 25% to 30% faster than these models give.
+
+7 Characteriser against the kit
+-------------------------------
+
+``signoff run signoff/kitref.toml`` runs signoff's reference check on the
+characteriser's Liberty of sky130_fd_sc_hd__inv_1 and __fa_1 at tt_025C_1v80. The
+median error of their delay and slew tables against the kit's own tables must be
+at most 10%. The same run re-simulates the tables with signoff's arcs check, and
+they pass it. The table below gives the result of the run named in section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured
+     - bar
+   * - median error of 2296 table entries, tt_025C_1v80
+     - 8.34%
+     - 10%
+   * - furthest cell
+     - sky130_fd_sc_hd__inv_1, 9.3%
+     -
+
+The kit's tables are a reference for the median only. Its inv_1 rise delay lies
+25% to 30% under ngspice with the kit's current models on the kit's own extracted
+inverter, while the fall delay agrees within 5%.

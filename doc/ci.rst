@@ -9,9 +9,10 @@ CI times
 -------------
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME, and ``make test`` prints the
-time of each stage. The figures below come from the run of commit 1bd7586 on a clean
-clone on the 8-core development machine (``make -j8 test``), which took 252 s in all.
-The budgets are those of the architecture, section 15.
+time of each stage. The figures below come from the run of commit 352f467 on a clean
+clone on the 8-core development machine (``make -j8 test``), which took 1048 s in
+``make test`` and 17.5 minutes in all. The budgets are those of the architecture,
+section 15.
 
 .. list-table::
    :header-rows: 1
@@ -20,30 +21,46 @@ The budgets are those of the architecture, section 15.
      - measured
      - budget (8 cores)
    * - set-up (venv, OR-Tools, pytest)
-     - 26 s
+     - 22 s
      - 3 min
    * - engine and stream, both cells in parallel
-     - 205 s
+     - 200 s
      - 8 min (whole library)
+   * - extraction (``signoff extract``), library and kit cells
+     - 2 s
+     -
+   * - characterisation, Liberty and Verilog, with the kit reference cells
+     - 668 s
+     - 12 min (whole library)
    * - pytest
-     - 4 s
+     - 13 s
      - 2 min
-   * - ``signoff run signoff/cells.toml`` with the drop_spacing fault
-     - 17 s
+   * - ``signoff run signoff/cells.toml`` with two faults
+     - 138 s
      - 25 min
+   * - ``signoff run signoff/kitref.toml``
+     - 5 s
+     -
    * - CI as a whole
-     - 252 s
+     - 17.5 min
      - 55 min
 
-Characterisation and the routed block are not in CI yet, so they have no time here.
+The characterisation stage waits for the kit's fa_1 at one corner, which takes
+about 11 minutes in one ngspice process (84 copies of a 28-device cell in each of
+seven transients, then three added slews). The library's own cells are done well
+before it. Measured alone after that run (``make -j8 charz`` from an empty
+build/charz), ha_inv_1 and ha_fa_bxfa_1 at three corners took 96 s of wall time on
+8 cores, against the 2 minutes that this step allows. The routed block is not in
+CI yet, so it has no time here.
 
 2 Engine
 --------
 
 Each solve runs on one thread with a fixed seed and is limited in deterministic time
 (30 s for a width, 10 s for each objective stage). The table below gives each cell's
-width search from the same run, as written in ``build/layout/CELL.json``. The time of a
-cell is its share of the stage above, because the two cells were built side by side.
+width search from the run of commit 352f467, as written in ``build/layout/CELL.json``.
+The time of a cell is its share of the stage above, because the two cells were built
+side by side.
 
 .. list-table::
    :header-rows: 1
