@@ -204,3 +204,58 @@ sites. ha_fa_ema_1 (N = 14, T = 2) still comes to 16 sites (7.35 um). A
 42-device flip-flop in five strips (N = 21, T = 5) comes to 27 sites
 (12.18 um) rather than 23, which is still under the 29 sites of the kit's
 sky130_fd_sc_hd__sedfxtp_1.
+
+A second review read the engine after first light. Table 2 lists its findings,
+whose fixes belong to step 4 of the order of work (the architecture, sections
+4.2.1 and 4.4), and the rows that hold them open until then.
+
+.. list-table:: Table 2. Findings on the engine after first light
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R13
+     - Pads on the 0.34 um track rows cannot alternate, so a strip holds
+       three gates at most and EMA needs 21 sites before routing.
+     - blocks the widths of steps 4 and 6
+     - Not built yet. Pad centres on the 0.005 um grid with an li1 stub, and
+       pads of neighbouring gates on rows at least 0.48 um apart.
+     - Comes with step 4 (the pad-rule test in both row orders, a four-gate
+       strip at the formula width, drc on ha_fa_ema_1). Listed in
+       signoff/pending (spec:cell:ha_fa_ema_1).
+   * - R14
+     - A split gate column cannot hold two pads on track rows 0.34 um apart.
+     - blocks steps 5 and 6
+     - Not built yet. Two pads 0.54 um apart in one column, or the n and p
+       gates offset by one column.
+     - Comes with ha_fa_axa3_1 in step 5. Listed in signoff/pending
+       (spec:cell:ha_fa_axa3_1).
+   * - R15
+     - The mirror exclusion in the joint model can drop the only layout with
+       access points.
+     - can lose the best layout
+     - Not built yet. The exclusion only in the placement-only model.
+     - Comes with step 4 (the same best access on ha_inv_1 and ha_fa_bxfa_1
+       with and without the exclusion).
+   * - R16
+     - The placement bound does not prune what costs the time, so BXFA stays
+       far over its 30 s budget.
+     - blocks step 4
+     - Not built yet. A routing cut bound, a greedy placement that keeps the
+       pad rule, and limits set from each cell's budget.
+     - Comes with step 4 (the cut-bound test and the engine benchmark in
+       doc/ci.rst). Listed in signoff/pending
+       (spec:budget:engine_ha_fa_bxfa_1).
+   * - R17
+     - Unequal widths shared by poly.7 and licon.5 alone put a step 0.02 um
+       from the narrower gate's field poly, where poly.4 needs 0.075 um.
+     - DRC failure or wasted width
+     - Today the engine shares diffusion only between equal widths, so the
+       case cannot arise. The rule with the narrower gate two columns away
+       comes with step 4.
+     - Comes with step 4 (refused one column away, accepted two columns
+       away), and signoff's drc on every cell now.

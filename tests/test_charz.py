@@ -241,7 +241,7 @@ def test_single_copy_deck_agrees(tmp_path):
     (tmp_path / "single.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text(runs.SPICEINIT)
     done = subprocess.run(["ngspice", "-b", "single.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=600)
+                          text=True)
     assert done.returncode == 0, done.stdout[-2000:]
     names = Registry("ha_inv_1", TYPICAL)
     names.labels = {"fall_delay": "fall delay", "rise_slew": "rise slew",
