@@ -238,7 +238,9 @@ whose fixes belong to step 4 of the order of work (the architecture, sections
      - The mirror exclusion in the joint model can drop the only layout with
        access points.
      - can lose the best layout
-     - Not built yet. The exclusion only in the placement-only model.
+     - Today the engine excludes no mirror image, so the case cannot arise.
+       The exclusion comes with the placement-only bound in step 4, in that
+       model only.
      - Comes with step 4 (the same best access on ha_inv_1 and ha_fa_bxfa_1
        with and without the exclusion).
    * - R16
