@@ -12,7 +12,8 @@ PY         := $(VENV)/bin/python
 BUILD      := build
 MAGICRC    =  $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ENGINE     := $(wildcard hazel_ring/engine/*.py) tech/sky130.py
-CHARZ      := $(wildcard hazel_ring/charz/*.py) hazel_ring/truth.py signoff/cells.limits.toml
+CHARZ      := $(wildcard hazel_ring/charz/*.py) hazel_ring/truth.py hazel_ring/corners.py \
+              signoff/cells.limits.toml
 KIT_LEF    =  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 LIBS       := $(CORNERS:%=$(BUILD)/lib/hazel_ring__%.lib)
 KITREF_LIB := $(BUILD)/kitref/lib/kitref__$(TYPICAL).lib
@@ -85,7 +86,7 @@ $(BUILD)/charz/%.done: $(BUILD)/extracted/%.spice cells/truth.toml $(CHARZ) | se
 
 lib: $(LIBS)
 
-$(LIBS) &: $(CELLS:%=$(BUILD)/charz/%.done) $(CELLS:%=$(BUILD)/lef/%.lef) hazel_ring/liberty.py
+$(LIBS) &: $(CELLS:%=$(BUILD)/charz/%.done) $(CELLS:%=$(BUILD)/lef/%.lef) hazel_ring/liberty.py hazel_ring/corners.py
 	$(PY) -m hazel_ring.liberty $(CELLS) --results $(BUILD)/charz --out $(BUILD)/lib
 
 verilog: $(CELLS:%=$(BUILD)/verilog/%.v)

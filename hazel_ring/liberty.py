@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from . import truth
+from .corners import CornerError, corners
 from .charz.tables import TableError, mean, slowest
 
 COMMAND = "python -m hazel_ring.liberty"
@@ -166,7 +167,7 @@ def library(name, corner, cells, templates):
         "    slew_upper_threshold_pct_rise : 80;",
         "    slew_upper_threshold_pct_fall : 80;",
         "    slew_derate_from_library : 1;",
-        f"    nom_process : 1;",
+        "    nom_process : 1;",
         f"    nom_voltage : {corner['vdd']};",
         f"    nom_temperature : {corner['temp']};",
         f'    default_operating_conditions : "{corner["name"]}";',
@@ -175,8 +176,8 @@ def library(name, corner, cells, templates):
         f"        voltage : {corner['vdd']};",
         f"        temperature : {corner['temp']};",
         "    }",
-        f'    voltage_map ("VGND", 0);',
-        f'    voltage_map ("VNB", 0);',
+        '    voltage_map ("VGND", 0);',
+        '    voltage_map ("VNB", 0);',
         f'    voltage_map ("VPB", {corner["vdd"]});',
         f'    voltage_map ("VPWR", {corner["vdd"]});',
         "    default_max_transition : 1.5;",
@@ -230,8 +231,6 @@ def write(name, corner, names, logic, results_dir, widths, out):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    from .charz.__main__ import corners
-
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--name", default="hazel_ring")
@@ -254,7 +253,7 @@ def main(argv=None):
             name = f"{args.name}__{corner}"
             write(name, known[corner], args.cells, logic, args.results, widths,
                   Path(args.out) / f"{name}.lib")
-    except (LibertyWriteError, truth.TruthError, OSError) as error:
+    except (LibertyWriteError, CornerError, truth.TruthError, OSError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
     return 0

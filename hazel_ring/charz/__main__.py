@@ -5,18 +5,17 @@
 import argparse
 import os
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import liberty_reader, truth
+from ..corners import CornerError, corners
 from .deck import DeckError
 from .measure import MeasureError
 from .run import CharzError, save, simulate
 
 KIT_LIB    = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 MODELS     = "sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS    = "signoff/cells.limits.toml"
 
 
 def kit_root():
@@ -24,14 +23,6 @@ def kit_root():
     if not root:
         raise CharzError("PDK_ROOT is not set")
     return Path(root)
-
-
-def corners(path=CORNERS):
-    with open(path, "rb") as handle:
-        found = tomllib.load(handle).get("corner", [])
-    if not found:
-        raise CharzError(f"{path}: no corners")
-    return {entry["name"]: entry for entry in found}
 
 
 def kit_grid(cell, library):
@@ -85,7 +76,8 @@ def main(argv=None):
                 folder = Path(args.out) / name / corner
                 jobs.append((logic[name], netlist, root / MODELS, known[corner],
                              slews, loads, folder))
-    except (CharzError, truth.TruthError, liberty_reader.LibertyError, OSError) as error:
+    except (CharzError, CornerError, truth.TruthError, liberty_reader.LibertyError,
+            OSError) as error:
         print(f"charz: {error}", file=sys.stderr)
         return 1
 
@@ -93,10 +85,11 @@ def main(argv=None):
         failures = [f for f in pool.map(job, jobs) if f]
     for failure in failures:
         print(f"charz: {failure}", file=sys.stderr)
+    if failures:
+        return 1
     for item in jobs:
-        if not failures:
-            print(f"charz: {item[0].name} at {item[3]['name']} done")
-    return 1 if failures else 0
+        print(f"charz: {item[0].name} at {item[3]['name']} done")
+    return 0
 
 
 if __name__ == "__main__":

@@ -84,6 +84,13 @@ def copies(logic, loads) -> list[Copy]:
     return result
 
 
+def output_edge(edge: str, sense: str) -> str:
+    """The output's edge when the input makes edge."""
+    if sense == "positive_unate":
+        return edge
+    return "fall" if edge == "rise" else "rise"
+
+
 def window(slew: float, cmax: float) -> Window:
     ramp = slew / RAMP
     hold = ramp + HOLD_NS + HOLD_NS_PF * cmax
@@ -210,7 +217,7 @@ def _measures(logic, plan, loads, span, position, vdd, registry, measures):
         for output, sense in copy.outputs:
             node = f"v(o{copy.index}_{output})"
             for edge, start, stop in edges:
-                out = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+                out = output_edge(edge, sense)
                 label = (f"{copy.pin} {edge} to {output} {out}, load {loads[copy.load]} pF, "
                          f"copy {copy.index}")
                 meas(("delay", copy.index, output, out), f"delay {label}",

@@ -180,14 +180,14 @@ def _window_energy(copy, position, span, vdd, value):
         leak = -vdd * (before + after) / 2 * (stop - start) * 1e-9
         charged = 0.0
         for output, sense in copy.outputs:
-            out = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            out = decks.output_edge(edge, sense)
             load = vdd * value("load", copy.index, output, out, position)
             result[("load", output, out)] = load * 1e12 if out == "rise" else 0.0
             if out == "rise":
                 charged += load
         share = (supply - leak - charged) / len(copy.outputs)
         for output, sense in copy.outputs:
-            out = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            out = decks.output_edge(edge, sense)
             result[(output, out)] = share * 1e12
         before = after
     return result
