@@ -2,11 +2,11 @@
 # Makefile  Build, views and tests of the hazel-ring library
 # ----------------------------------------------------------------------------
 
-CELLS      ?= ha_inv_1 ha_fa_bxfa_1
+PYTHON     ?= python3.11
+CELLS      ?= $(shell $(PYTHON) -m hazel_ring.library)
 KITREF     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__fa_1
 CORNERS    := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL    := tt_025C_1v80
-PYTHON     ?= python3.11
 VENV       := .venv
 PY         := $(VENV)/bin/python
 BUILD      := build
@@ -18,6 +18,19 @@ KIT_LEF    =  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.l
 LIBS       := $(CORNERS:%=$(BUILD)/lib/hazel_ring__%.lib)
 KITREF_LIB := $(BUILD)/kitref/lib/kitref__$(TYPICAL).lib
 
+# Routed block: CI's run is the variant base; others can be tried beside it.
+BLOCK_UTILISATION ?= 65
+BLOCK_VARIANT     ?= base
+BLOCK_DIR  := $(BUILD)/block
+BLOCK_ODB  := $(BLOCK_DIR)/results/sky130hd/block/$(BLOCK_VARIANT)/6_final.odb
+BLOCK_LOG  := $(BLOCK_DIR)/$(BLOCK_VARIANT).flow.log
+BLOCK_VIEWS = $(wildcard $(CELLS:%=$(BUILD)/lef/%.lef) $(CELLS:%=$(BUILD)/gds/%.gds) \
+              $(BUILD)/lib/hazel_ring__$(TYPICAL).lib)
+
+ifeq ($(strip $(CELLS)),)
+$(error no cell list; signoff/cells.toml could not be read)
+endif
+
 # The package runs from this folder, so only its dependencies are installed.
 export REQUIREMENTS = import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
     print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))
@@ -26,8 +39,8 @@ export REQUIREMENTS = import tomllib; p = tomllib.load(open("pyproject.toml", "r
 export REFERENCE = import json; report = json.load(open("build/signoff/kitref/report.json")); \
     print("kit reference:", report["checks"]["reference"]["items"][0]["text"])
 
-.PHONY: all setup check-pdk layouts gds lef extract charz lib verilog kitref views test \
-        pytest signoff pending clean
+.PHONY: all setup check-pdk check-flow layouts gds lef extract charz lib verilog kitref \
+        block views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: setup layouts gds lib verilog
@@ -106,6 +119,41 @@ $(KITREF_LIB): $(KITREF:%=$(BUILD)/kitref/charz/%.done) hazel_ring/liberty.py | 
 	    --results $(BUILD)/kitref/charz --lef '$(KIT_LEF)' --corner $(TYPICAL) \
 	    --out $(BUILD)/kitref/lib
 
+# ---- routed block ---------------------------------------------------------
+
+# The views are not made here, so that a cell that lacks one stops the block
+# by name instead of being built behind it.
+block: $(BLOCK_ODB)
+
+$(BLOCK_ODB): $(BLOCK_VIEWS) flow/block/config.mk flow/block/constraint.sdc flow/block/keep.tcl \
+              flow/block/release.tcl hazel_ring/structures/block.py hazel_ring/library.py \
+              cells/truth.toml signoff/cells.toml | setup check-flow
+	$(PY) -m hazel_ring.structures.block --lef $(BUILD)/lef --out $(BLOCK_DIR)/block.v
+	@for cell in $(CELLS); do \
+	    test -s $(BUILD)/gds/$$cell.gds || { echo "block: $$cell: no GDS at $(BUILD)/gds/$$cell.gds"; exit 1; }; \
+	done
+	@test -s $(BUILD)/lib/hazel_ring__$(TYPICAL).lib || \
+	    { echo "block: no Liberty at $(BUILD)/lib/hazel_ring__$(TYPICAL).lib"; exit 1; }
+	rm -rf $(foreach part,logs objects reports results,$(BLOCK_DIR)/$(part)/sky130hd/block/$(BLOCK_VARIANT))
+	@echo "block: OpenROAD-flow-scripts at $(BLOCK_UTILISATION)% utilisation, log in $(BLOCK_LOG)"
+	@start=$$(date +%s); \
+	env -u MAKEFLAGS -u MFLAGS $(MAKE) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(abspath flow/block/config.mk) HAZEL_CELLS="$(CELLS)" HAZEL_BUILD=$(abspath $(BUILD)) \
+	    WORK_HOME=$(abspath $(BLOCK_DIR)) FLOW_VARIANT=$(BLOCK_VARIANT) \
+	    CORE_UTILIZATION=$(BLOCK_UTILISATION) NUM_CORES=$$(nproc) > $(BLOCK_LOG) 2>&1 || \
+	    { tail -40 $(BLOCK_LOG); echo "block: the flow failed, see $(BLOCK_LOG)"; exit 1; }; \
+	echo "block: the flow took $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+	test -s $@
+	@grep -h -e 'Number of violations' -e '^Total wire length =' \
+	    $(BLOCK_DIR)/logs/sky130hd/block/$(BLOCK_VARIANT)/5_2_route.log
+	@sed -n '/^Cell type report/,/^ *Total /p; /^Design area/p' \
+	    $(BLOCK_DIR)/logs/sky130hd/block/$(BLOCK_VARIANT)/6_report.log
+	@grep -h -A2 'report_worst_slack' $(BLOCK_DIR)/reports/sky130hd/block/$(BLOCK_VARIANT)/6_finish.rpt | tail -1
+
+check-flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD-flow-scripts at $(FLOW_HOME)"; exit 1; }
+
 # ---- committed views ------------------------------------------------------
 
 views: layouts gds lib verilog
@@ -124,6 +172,8 @@ test: setup
 	    echo "stage extraction: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) lib verilog kitref && \
 	    echo "stage characterisation, Liberty and Verilog: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) block && \
+	    echo "stage routed block: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(PY) -m pytest -q && \
 	    echo "stage pytest: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/cells.toml && \
@@ -136,7 +186,7 @@ test: setup
 pytest: setup
 	$(PY) -m pytest -q
 
-signoff: layouts gds lib verilog kitref
+signoff: layouts gds lib verilog kitref block
 	signoff run signoff/cells.toml
 	signoff run signoff/kitref.toml
 

@@ -181,7 +181,8 @@ def test_stream_fails_by_name_without_magic(tmp_path):
     if shutil.which("magic", path=env["PATH"]):
         pytest.fail("magic is on the reduced PATH, so the test cannot hide it")
     result = subprocess.run(
-        ["make", "-o", "setup", "-o", "build/layout/ha_inv_1.mag", "build/gds/ha_inv_1.gds"],
+        ["make", "CELLS=ha_inv_1", "-o", "setup", "-o", "build/layout/ha_inv_1.mag",
+         "build/gds/ha_inv_1.gds"],
         cwd=tmp_path, env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "magic is not on PATH" in result.stdout + result.stderr

@@ -9,12 +9,16 @@ extraction. The cells sit in the 2.72 um rows of sky130_fd_sc_hd and abut its ce
 On a fresh machine, from the project's root:
 
     make          # set up .venv, then build every view of every listed cell
-    make test     # set up, rebuild, characterise, run pytest and signoff, print the pending list
+    make test     # set up, rebuild, characterise, route the block, run pytest and signoff,
+                  # print the pending list
 
 `make views` copies the built views to the committed folders (layout/, lef/, lib/,
 verilog/). The cells are characterised with ngspice on the netlists that
 `signoff extract` writes, at the three corners of signoff/cells.limits.toml, and
 `signoff run signoff/kitref.toml` checks the characteriser on two kit cells.
+`make block` places and routes a block of every listed cell with
+OpenROAD-flow-scripts (doc/block.rst). The cell list is `cells` in
+signoff/cells.toml, and every other reader takes it from there.
 CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty HOME.
 
 ## Sign-off
@@ -25,7 +29,8 @@ Everything not yet met stands in signoff/pending with its reason.
 
 ## Tools
 
-The flow needs these on PATH, with the sky130A kit in $PDK_ROOT:
+The flow needs these on PATH, with the sky130A kit in $PDK_ROOT and
+OpenROAD-flow-scripts in $FLOW_HOME:
 
 | tool | use |
 |---|---|
@@ -34,4 +39,5 @@ The flow needs these on PATH, with the sky130A kit in $PDK_ROOT:
 | signoff | DRC, LVS, extraction, LEF, abutment and every other sign-off check |
 | ngspice 45 | characterisation, with the kit's models from libs.tech/combined |
 | Icarus Verilog | tests of the Verilog models |
-| netgen, Yosys, OpenROAD, KLayout | used by signoff and by later stages |
+| OpenROAD, Yosys, KLayout | the routed block, through OpenROAD-flow-scripts on its sky130hd platform |
+| netgen | used by signoff |
