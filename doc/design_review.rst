@@ -100,12 +100,11 @@ concern exist.
        specification requires CI to characterise, route and run signoff
        whole within 60 minutes.
      - breaks a requirement
-     - Partly fixed. CI extracts every cell with ``signoff extract``,
-       characterises that netlist at the three corners, writes Liberty and
-       Verilog, and runs signoff whole on them. The routed block joins CI in
-       step 3 of the order of work (the architecture, section 16).
-     - ``.ci/run`` on a clean clone, timed stage by stage in doc/ci.rst. The
-       routed block is listed in signoff/pending (spec:block:routed).
+     - Fixed. CI extracts every cell with ``signoff extract``, characterises
+       that netlist at the three corners, writes Liberty and Verilog, routes
+       the block of every cell with OpenROAD-flow-scripts, and runs signoff
+       whole on what it has built, routed check included.
+     - ``.ci/run`` on a clean clone, timed stage by stage in doc/ci.rst.
    * - R7
      - ngspice takes about 7.4 s to load the kit's models in each process. At
        one process per table point the library needs about 19,800 runs and
@@ -152,9 +151,10 @@ concern exist.
        (x = 0.23 + 0.46i, y = 0.17 + 0.34j), with the rail rows excluded (the
        architecture, section 5).
      - The engine's count is covered by tests/test_engine.py, which checks one
-       pin of ha_inv_1 against a hand calculation. The independent klayout.db
-       counter and the access table come in step 7 and are listed in
-       signoff/pending (spec:table:access).
+       pin of ha_inv_1 against a hand calculation. The routed block (doc/block.rst)
+       reaches every input pin of 108 instances with no detailed-routing
+       violation left. The independent klayout.db counter and the access table
+       come in step 8 and are listed in signoff/pending (spec:table:access).
    * - R11
      - The macro had no Verilator bench, a zero-delay ring that cannot settle,
        and divider flip-flops clocked by a disabled loop, which check_setup

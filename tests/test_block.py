@@ -163,7 +163,8 @@ def test_added_cell_joins_the_block():
 
 @pytest.mark.parametrize("case, says", [("unknown.toml", "ha_inv_7 is unknown"),
                                         ("duplicate.toml", "ha_inv_1 is listed twice"),
-                                        ("no_list.toml", "no list of cells")])
+                                        ("no_list.toml", "no list of cells"),
+                                        ("bad_name.toml", "'HA-FA-BXFA-1' is not a cell name")])
 def test_garbled_list_is_refused_and_nothing_written(tmp_path, capsys, case, says):
     out = tmp_path / "block.v"
     code = block.main(["--config", str(CASES / case), "--schematics", str(SCHEMATIC),

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hazel_ring import truth
+from hazel_ring import library, truth
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "truth"
@@ -46,7 +46,8 @@ def test_missing_file():
 
 def test_library_cells():
     logics = truth.read(CELLS / "truth.toml")
-    assert sorted(logics) == ["ha_fa_bxfa_1", "ha_inv_1"]
+    listed = library.cells(ROOT / "signoff" / "cells.toml", ROOT / "cdl")
+    assert sorted(logics) == sorted(listed)
     kit = truth.read(CELLS / "kitref.toml")
     assert logics["ha_inv_1"].table == kit["sky130_fd_sc_hd__inv_1"].table
 

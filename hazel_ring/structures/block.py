@@ -14,19 +14,20 @@ from pathlib import Path
 
 from .. import library, truth
 
-MODULE  = "hazel_ring_block"
-COPIES  = 4                 # least instances of each cell
+MODULE    = "hazel_ring_block"
+COMMAND   = "python -m hazel_ring.structures.block"
+COPIES    = 4               # least instances of each cell
+DEPTH     = 8               # most cells on a path from port to port
 
 # A pair of the platform's met4 or met5 straps needs 28.8 um of core, and the
 # core loses up to a row and a site to snapping. This much cell area gives
 # about 33 um at 65% utilisation.
-AREA    = 800.0             # um2, least total cell area
-DEPTH   = 8                 # most cells on a path from port to port
-COMMAND = "python -m hazel_ring.structures.block"
-PIN     = re.compile(r"^\s*PIN\s+(\S+)\s*$")
-END     = re.compile(r"^\s*END\s+(\S+)\s*$")
+AREA      = 800.0           # um2, least total cell area
+
+PIN       = re.compile(r"^\s*PIN\s+(\S+)\s*$")
+END       = re.compile(r"^\s*END\s+(\S+)\s*$")
 DIRECTION = re.compile(r"^\s*DIRECTION\s+(INPUT|OUTPUT|INOUT)\s*;\s*$")
-SIZE    = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;\s*$")
+SIZE      = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;\s*$")
 
 
 class BlockError(Exception):
@@ -193,7 +194,7 @@ def main(argv=None) -> int:
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(verilog(block, args.config))
+    out.write_text(verilog(block, f"{args.config}, {args.truth} and {args.lef}"))
     print(f"block: {len(block.instances)} instances of {len(cells)} cells, "
           f"{len(block.inputs)} inputs, {len(block.outputs)} outputs -> {out}")
     return 0

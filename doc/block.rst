@@ -1,0 +1,160 @@
+.. ----------------------------------------------------------------------------
+.. block.rst  Routed block of every row cell
+.. ----------------------------------------------------------------------------
+
+Routed block
+============
+
+1 Design
+--------
+
+The routed block shows that the library's cells place, route and pass the kit's
+DRC and LVS in a real block, beside the kit's taps and fill. Its netlist is
+written by ``python -m hazel_ring.structures.block`` from the cell list (``cells``
+in ``signoff/cells.toml``), the truth tables and the LEF views in ``build/lef``, so
+the block grows as cells are added to the list.
+
+The generator instantiates the whole list in turn until the cells cover at least
+800 um\ :sup:`2`, and never fewer than four times. Each input takes the oldest
+output of an earlier instance that nothing reads yet, provided the instance then
+lies at most eight cells from a block input and does not take one net twice.
+Otherwise the input becomes a block input. Every output left unread becomes a block
+output. The area floor is set by the platform's power grid: a pair of its met4 or
+met5 straps needs 28.8 um of core, and snapping the core to rows and sites takes up
+to a row and a site off it.
+
+OpenROAD-flow-scripts places and routes the netlist on its sky130hd platform
+(``flow/block/config.mk``). The library enters only through ``ADDITIONAL_LEFS``,
+``ADDITIONAL_GDS`` and ``ADDITIONAL_LIBS``, which point at the views just built in
+``build/``, and synthesis is skipped because the netlist already holds library
+cells. The platform adds sky130_fd_sc_hd__tapvpwrvgnd_1 every 14 um and the kit's
+fill cells. The library's instances are marked dont_touch, so that the resizer
+cannot replace ha_inv_1 by a kit inverter of the same width. The mark is lifted
+for the power-grid stage only, because global_connect skips dont_touch instances.
+
+The constraints (``flow/block/constraint.sdc``) time the ports against a virtual
+clock of 5 ns with 1 ns of input and output delay. Inputs are driven by the kit's
+inv_2 and outputs load 5 fF. The typical Liberty (tt_025C_1v80) is the only one the
+flow reads.
+
+2 Running it
+------------
+
+``make block`` writes ``build/block/block.v`` and runs the flow into
+``build/block`` (variant ``base``, 65% utilisation), and ``make test`` runs it before
+``signoff run``. Other utilisations run beside it as other variants, for example
+``make block BLOCK_UTILISATION=40 BLOCK_VARIANT=util40``, and
+``signoff run signoff/cells.toml --only routed -D block=util40`` judges one of them.
+``make block`` does not build missing views. A cell without a LEF stops it with a
+message that names the cell, and so does a missing GDS or Liberty. The flow's own
+``make lvs`` is not used, because signoff's routed check runs Magic's and KLayout's
+DRC and netgen's LVS on the final GDS.
+
+3 Results
+---------
+
+The block of the current list holds 54 instances each of ha_inv_1 and ha_fa_bxfa_1,
+with 82 block inputs and 28 block outputs. The table below gives the flow's results
+at four requested core utilisations. The base column comes from the CI run of
+commit 0175343 on a clean clone (8 cores). The other columns were run with
+``make block BLOCK_UTILISATION=N BLOCK_VARIANT=utilN`` on the flow set-up and
+generator of the same commit, on the same machine, and judged with
+``signoff run signoff/cells.toml --only routed -D block=utilN``. The effective
+utilisation is the flow's own figure after the core is snapped to rows and sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - util40
+     - base
+     - util80
+     - util90
+   * - requested utilisation
+     - 40%
+     - 65%
+     - 80%
+     - 90%
+   * - core area, um\ :sup:`2`
+     - 1820.50
+     - 1126.08
+     - 935.90
+     - 800.77
+   * - effective utilisation after placement
+     - 46%
+     - 74%
+     - 88%
+     - 101% at floorplan
+   * - detailed-routing violations after each iteration
+     - 49, 76, 61, 0
+     - 42, 27, 39, 1, 0
+     - 53, 26, 45, 2, 1, 1, 0
+     - not reached
+   * - wire length, um
+     - 1441
+     - 1506
+     - 1791
+     - not reached
+   * - antenna violations (global router)
+     - 0
+     - 0
+     - 0
+     - not reached
+   * - worst slack at tt, ns
+     - 2.42
+     - 2.42
+     - 2.39
+     - not reached
+   * - flow wall time, s
+     - 64
+     - 62
+     - 72
+     - stopped in the power grid
+   * - signoff routed
+     - pass
+     - pass
+     - pass
+     - not run
+
+The cells of the base block are listed below, as the flow's final report counts
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - instances
+     - area, um\ :sup:`2`
+   * - ha_inv_1
+     - 54
+     - 202.69
+   * - ha_fa_bxfa_1
+     - 54
+     - 608.08
+   * - sky130_fd_sc_hd__tapvpwrvgnd_1
+     - 14
+     - 17.52
+   * - kit fill cells
+     - 91
+     - 297.79
+
+No buffer was inserted, so every net joins library pins and block ports only, and
+the detailed router reached every input pin of all 108 instances. The worst slack
+is taken from the flow's final report, with the platform's OpenRCX rules. The
+worst path runs from a block input through seven cells (four COUT arcs of
+ha_fa_bxfa_1 and three ha_inv_1) and takes 0.58 ns.
+
+4 Limits
+--------
+
+Every utilisation that reached the router routed clean, up to 80% requested (88%
+after placement), and passed signoff's routed check. At 90% the flow stops in the
+floorplan. The core snaps to 800.77 um\ :sup:`2`, less than the 811 um\ :sup:`2` of
+cells, and its 27.2 um height cannot hold a pair of met5 straps (PDN-0185). This is a
+limit of the floorplan and the platform's power grid for a block this small, not of
+the cells' pin access. CI routes at 65%, which leaves room as cells are added to the
+list.
+
+signoff's routed check judges the cells used, DRC and LVS. It does not judge the
+block's timing, antennas or density, so the figures above for those are the
+flow's own and nothing gates on them.
