@@ -47,8 +47,8 @@ flow reads.
 ``signoff run signoff/cells.toml --only routed -D block=util40`` judges one of them.
 ``make block`` does not build missing views. A cell without a LEF stops it with a
 message that names the cell, and so does a missing GDS or Liberty. The flow's own
-``make lvs`` is not used, because signoff's routed check runs Magic's and KLayout's
-DRC and netgen's LVS on the final GDS.
+``make lvs`` is not used, because signoff's routed check runs DRC (Magic and
+KLayout) and LVS on the final GDS.
 
 3 Results
 ---------
