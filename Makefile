@@ -196,3 +196,15 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- rings ----------------------------------------------------------------
+
+# The ring benches run on the extraction wherever a cell has a layout;
+# RING_NETLIST=--schematic runs them on the schematics.
+RING_NETLIST ?=
+RING_VALUES  := $(BUILD)/signoff/cells.sim.ring_ema/spec/values.csv
+
+.PHONY: rings
+rings: setup
+	signoff sim signoff/cells.toml ring_ema $(RING_NETLIST)
+	$(PY) -m hazel_ring.rings --lib '$(BUILD)/lib/hazel_ring__{corner}.lib' --measured $(RING_VALUES)

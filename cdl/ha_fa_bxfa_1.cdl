@@ -4,8 +4,8 @@
 .SUBCKT ha_fa_bxfa_1 A B CIN VGND VNB VPB VPWR COUT SUM
 *.PININFO A:I B:I CIN:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
 * CIN drives no device. It is kept so that every adder has the same pins.
-* Both stages share one size because the engine shares diffusion only
-* between devices of equal width.
+* Both stages share one size, so that they share their supply contacts
+* without the extra column that unequal widths cost.
 
 * SUM buffer
 XMN0 an   A  VGND VNB sky130_fd_pr__nfet_01v8     w=0.52 l=0.15

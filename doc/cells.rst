@@ -19,20 +19,69 @@ device or finger is narrower than 0.42 um.
 -------------------
 
 Gate and contact columns alternate every 0.21 um, with the first contact column
-0.42 um inside each edge. Two devices share a contact only when their widths are
-equal, because a step in the diffusion beside a gate breaks poly.4 or poly.7. A
-diffusion break puts the nearest contacts of two strips three columns (0.63 um)
-apart, so a row of N devices in T strips needs at least 0.84 + 0.42 N + 0.63 (T - 1) um.
+0.42 um inside each edge. A diffusion break puts the nearest contacts of two strips
+three columns (0.63 um) apart, so a row of N devices in T strips needs at least
+0.84 + 0.42 N + 0.63 (T - 1) um. Devices of equal width share a contact between
+neighbouring gates. A narrower device shares a wider device's contact only from two
+columns away, with plain diffusion in the column between, because the step in the
+diffusion must keep poly.4 from the narrower gate's poly while the wider diffusion
+still runs poly.7 past its own gate. Beside the gate the step would lie 0.02 um
+from the narrower gate's poly, where poly.4 needs 0.075 um.
+
+Each diffusion contact is one licon, 0.42 um from the row edge at its rail side,
+under an li1 strap that keeps li.3 from the rail's li1. A supply strap runs on to
+the rail. An mcon on a signal strap sits 0.05 um past the licon, toward the
+channel, because Magic keeps the two cuts apart on the li1 plane.
+
+Gate contacts sit in the channel between the diffusions at heights on the 0.005 um
+grid. For each device width the engine takes the height nearest that device's
+diffusion that keeps licon.14 (or, for a pfet, licon.9 with psdm.5a), poly.4 to the
+diffusion and li.3 to the mcons of the contacts beside it. The contact's li1 reaches
+the nearest track node through a short stub. The pads of neighbouring gates, 0.42 um
+apart, must be 0.48 um apart in height (poly.2 corner to corner), so a strip holds
+any number of gates where they alternate between a low and a high contact. That
+takes a column whose n and p widths add up to 1.175 um or less. A gate at the start
+of a strip may also take its contact on the contact column beside it, with a poly
+bridge, as the kit's a21oi_1 does. The table below gives the heights of the cells
+built, from ``pad_height`` in the engine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - width (um)
+     - contact height (um)
+   * - nfet
+     - 0.42
+     - 1.06
+   * - nfet
+     - 0.52
+     - 1.06
+   * - nfet
+     - 0.65
+     - 1.16
+   * - pfet
+     - 0.55
+     - 1.615
+   * - pfet
+     - 0.79
+     - 1.375
+   * - pfet
+     - 0.97
+     - 1.195
 
 Routing uses the odd rows of the 0.17 um grid, which are the platform's li1 tracks
 (y = 0.17 + 0.34 j), on li1 and met1. Wires of two nets may use neighbouring rows but
-never neighbouring columns of one row. Every gate column carries one poly contact on
-a track row between the diffusions, and an n gate and a p gate in one column are one
-poly stripe, so one net. The n and p devices on a gate net that drives as many of
-each share their gate columns.
+never neighbouring columns of one row. Shapes off the node grid (gate contacts and
+the mcons of the strap rows) keep every node of another net at li.3 or m1.2, and a
+node of their own net only where it touches them or where its wire closes the gap.
+An n gate and a p gate in one column are one poly stripe, so one net, and the n and
+p devices on a gate net that drives as many of each share their gate columns. A net
+that joins two devices in series and nothing else always shares one contact.
 
 The engine does not yet model an uncontacted shared diffusion (the series node of a
-NAND) or a gate tied to a supply, so those cells wait in ``signoff/pending``.
+NAND), a split gate column, or a gate tied to a supply, so those cells wait in
+``signoff/pending``.
 
 3 Cells built
 -------------
@@ -225,3 +274,188 @@ they pass it. The table below gives the result of the run named in section 6.
 The kit's tables are a reference for the median only. Its inv_1 rise delay lies
 25% to 30% under ngspice with the kit's current models on the kit's own extracted
 inverter, while the fall delay agrees within 5%.
+
+8 ha_fa_ema_1
+-------------
+
+ha_fa_ema_1 is the exact mirror adder (EMA) of the study "Exploring Approximate
+Computing for the Design of Full Adders aiming Energy Efficiency" (Silva and
+Meinhardt, translated from Portuguese), Section III. A carry gate forms the
+inverted carry from A, B and CIN, and a sum gate forms the inverted sum from the
+same inputs and the inverted carry. In each gate the p network mirrors the n
+network. The core holds 24 devices and gives inverted outputs, so two output
+inverters restore COUT and SUM, and the cell holds 28 devices. The logic is the
+exact full adder of sky130_fd_sc_hd__fa_1, whose netlist has the same topology
+with every core device at 0.42 um.
+
+The table below lists the devices of the schematic, all at L = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - nfet
+     - pfet
+     - n width (um)
+     - p width (um)
+   * - carry gate
+     - 5
+     - 5
+     - 0.42
+     - 0.55
+   * - sum gate
+     - 7
+     - 7
+     - 0.42
+     - 0.55
+   * - output inverters
+     - 2
+     - 2
+     - 0.65
+     - 0.97
+
+8.1 Sizing
+~~~~~~~~~~
+
+The core is sized by the engine's gate contact rule rather than by logical
+effort. A strip holds any number of gates only when the poly contacts of
+neighbouring gates alternate between two rows at least 0.48 um apart in the
+channel, and two such rows fit only where the n and p widths of a gate column add
+up to 1.175 um or less. The core nfets are at the template's least width of
+0.42 um, which leaves at most 0.755 um for a core pfet.
+
+The pull-up networks are the slow side of the mirror adder, as the study notes
+together with its high input capacitance. The carry gate raises the inverted
+carry through two hvt pfets in series, and the sum gate raises the inverted sum
+through a stack of three (A, B and CIN) when every input is low. The core pfets
+are therefore 0.55 um, 1.3 times the kit's 0.42 um, so each column takes 0.97 um
+of its 1.175 um. Wider pfets speed the slow edges further, but A and B each drive
+eight core gates and CIN six, and the input capacitance grows with them
+(section 8.2).
+
+The output inverters are n 0.65 um and p 0.97 um, the sizes of ha_inv_1, to drive
+the kit's load range for fa_1 (up to 0.157 pF). A pfet of 0.97 um is the largest
+that fits the p band of the 2.72 um row.
+
+8.2 Schematic check
+~~~~~~~~~~~~~~~~~~~
+
+The table below compares the schematic with the kit's fa_1 netlist and with the
+widest core pfet that the column rule allows. Each was simulated with ngspice on
+2026-12-20 at tt_025C_1v80, with one thread, driven by a straight ramp of 0.1 ns
+(20% to 80%) into 8.8 fF. The worst delay is taken over both edges and every side
+state of the arc. The capacitance is the larger input charge of the two edges
+over VDD. The ring frequency is that of the bench of section 8.3 on the
+schematic, with each row's netlist in the stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - CIN to COUT (ps)
+     - A to SUM (ps)
+     - CIN (fF)
+     - A (fF)
+     - ring (MHz)
+   * - sky130_fd_sc_hd__fa_1
+     - 309.1
+     - 428.9
+     - 2.44
+     - 3.92
+     - 633.0
+   * - ha_fa_ema_1, core p 0.55 um
+     - 266.1
+     - 386.6
+     - 2.77
+     - 4.46
+     - 666.9
+   * - core p 0.75 um
+     - 226.6
+     - 350.9
+     - 3.26
+     - 5.26
+     - 690.5
+
+ha_fa_ema_1 is 14% faster than fa_1 from CIN to COUT and 10% faster from A to
+SUM, for 14% more input capacitance, and its ring runs 5% faster. Widening the
+core pfets to 0.75 um would take another 15% and 9% off these delays for 18% more
+input capacitance, but raise the ring frequency by only 3.5%, because each CIN
+in the ring is driven by an ha_inv_1 that must charge the larger gates. In every
+row the worst edge is a falling input that raises the inverted carry through the
+carry gate's pull-up network. The schematic leaves out wiring and diffusion
+capacitance, so the extracted cell will be slower.
+
+8.3 Ring oscillator bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/ring_ema.sp`` is a gated ring of the kit's
+sky130_fd_sc_hd__nand2_1 and four stages. Each stage is ha_fa_ema_1 from CIN to
+COUT with A = 1 and B = 0, where COUT = CIN, followed by ha_inv_1, so each stage
+inverts once. The enable gate makes the number of inversions odd, so the number
+of stages must stay even. The enable rises at 1 ns, and the bench counts the full
+periods at the enable gate's output from 4 ns to 20 ns. signoff supplies the kit
+cell from the kit's own netlist, so the deck instantiates it by name.
+
+The [[spec]] row ``ring_ema`` of ``signoff/cells.toml`` needs at least 3 full
+periods at tt_025C_1v80 and ss_100C_1v60, so a ring that stops fails. The row
+``ring_ema_frequency`` records the frequency, which ``make rings`` prints beside
+the Liberty prediction of ``python -m hazel_ring.rings``. That prediction sums the
+NLDM delays of both edges through every gate of the ring, each at the next gate's
+pin capacitance and the previous gate's output slew. The gap between the two is a
+figure for sizing the test structures, not a pass mark.
+
+The table below gives the bench on the schematic, from ``signoff sim
+signoff/cells.toml ring_ema --schematic`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - full periods
+     - frequency (MHz)
+   * - tt_025C_1v80
+     - 10
+     - 666.9
+   * - ss_100C_1v60
+     - 6
+     - 418.6
+
+For a first look at the gap, ``python -m hazel_ring.charz`` and
+``python -m hazel_ring.liberty`` were run on the schematic netlists of
+ha_fa_ema_1 and ha_inv_1 at both corners, outside the build. From that Liberty the
+prediction is 637.0 MHz at tt_025C_1v80 and 397.8 MHz at ss_100C_1v60, 4.7% and
+5.2% under the bench. Part of the gap comes from the side state, because the
+Liberty arc from CIN to COUT takes the slower state at each point (A = 0 and
+B = 1 for a falling COUT), while the ring runs at A = 1 and B = 0.
+
+8.4 Beside the kit
+~~~~~~~~~~~~~~~~~~
+
+The table below will place ha_fa_ema_1 beside sky130_fd_sc_hd__fa_1 at
+tt_025C_1v80 with a 0.1 ns input slew and an 8.8 fF load, by the method of
+section 6. It is filled in once the cell has a layout and has been characterised,
+and until then it holds no figures.
+
+.. Filled in after characterisation of ha_fa_ema_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width (sites)
+     - worst delay (ps)
+     - energy (fJ)
+     - input capacitance (fF)
+     - leakage (pW)
+   * - ha_fa_ema_1
+     -
+     -
+     -
+     -
+     -
+   * - sky130_fd_sc_hd__fa_1
+     -
+     -
+     -
+     -
+     -

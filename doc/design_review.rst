@@ -205,9 +205,9 @@ sites. ha_fa_ema_1 (N = 14, T = 2) still comes to 16 sites (7.35 um). A
 (12.18 um) rather than 23, which is still under the 29 sites of the kit's
 sky130_fd_sc_hd__sedfxtp_1.
 
-A second review read the engine after first light. Table 2 lists its findings,
-whose fixes belong to step 4 of the order of work (the architecture, sections
-4.2.1 and 4.4), and the rows that hold them open until then.
+A second review read the engine after first light. Table 2 lists its findings
+and their fixes, which the engine carries from step 4 of the order of work (the
+architecture, sections 4.2.1 and 4.4).
 
 .. list-table:: Table 2. Findings on the engine after first light
    :header-rows: 1
@@ -222,11 +222,16 @@ whose fixes belong to step 4 of the order of work (the architecture, sections
      - Pads on the 0.34 um track rows cannot alternate, so a strip holds
        three gates at most and EMA needs 21 sites before routing.
      - blocks the widths of steps 4 and 6
-     - Not built yet. Pad centres on the 0.005 um grid with an li1 stub, and
-       pads of neighbouring gates on rows at least 0.48 um apart.
-     - Comes with step 4 (the pad-rule test in both row orders, a four-gate
-       strip at the formula width, drc on ha_fa_ema_1). Listed in
-       signoff/pending (spec:cell:ha_fa_ema_1).
+     - Fixed. Gate contacts sit at heights on the 0.005 um grid, taken for
+       each device width from licon.14 (or the psd rule), poly.4 and li.3 to
+       the diffusion contacts beside them, and reach a track node through an
+       li1 stub. Pads of neighbouring gates are held apart by poly.2 on their
+       real shapes, which at 0.42 um spacing needs 0.48 um between centres.
+     - tests/test_engine.py: pads 0.34 and 0.475 um apart refused and 0.48
+       and 0.56 um accepted with either pad the upper one, and the four-gate
+       strip of tests/cases/engine/ solved at the formula's 6 sites and clean
+       in Magic's DRC. signoff's drc on ha_fa_ema_1 waits for its layout
+       (spec:cell:ha_fa_ema_1).
    * - R14
      - A split gate column cannot hold two pads on track rows 0.34 um apart.
      - blocks steps 5 and 6
@@ -238,26 +243,33 @@ whose fixes belong to step 4 of the order of work (the architecture, sections
      - The mirror exclusion in the joint model can drop the only layout with
        access points.
      - can lose the best layout
-     - Today the engine excludes no mirror image, so the case cannot arise.
-       The exclusion comes with the placement-only bound in step 4, in that
-       model only.
-     - Comes with step 4 (the same best access on ha_inv_1 and ha_fa_bxfa_1
-       with and without the exclusion).
+     - Fixed as given. The mirror image is excluded in the placement bound
+       only, whose column indices mirror onto themselves. The joint model
+       never has it.
+     - tests/test_engine.py: the joint model's best access on ha_inv_1 with
+       and without the exclusion. The same comparison on ha_fa_bxfa_1 is
+       described in doc/ci.rst, section 2.
    * - R16
      - The placement bound does not prune what costs the time, so BXFA stays
        far over its 30 s budget.
      - blocks step 4
-     - Not built yet. A routing cut bound, a greedy placement that keeps the
-       pad rule, and limits set from each cell's budget.
-     - Comes with step 4 (the cut-bound test and the engine benchmark in
-       doc/ci.rst). Listed in signoff/pending
-       (spec:budget:engine_ha_fa_bxfa_1).
+     - Partly fixed. A cut bound (the nets that must cross a column boundary
+       against its 13 tracks) sits in the placement bound, the greedy
+       placement keeps the pad rule (jogging a strip's first contact where two
+       cannot alternate) and gives the first width and the solution hint, and
+       every limit comes from the cell's budget. The joint model still spends
+       most of its time finding a routing, so the budgets are not met.
+     - tests/test_engine.py: two crossed chains with the placement fixed, 14
+       crossings refused by the cut bound alone and 12 let through. The
+       engine benchmark in doc/ci.rst. Listed in signoff/pending
+       (spec:budget:engine_ha_fa_bxfa_1, spec:cell:ha_fa_ema_1).
    * - R17
      - Unequal widths shared by poly.7 and licon.5 alone put a step 0.02 um
        from the narrower gate's field poly, where poly.4 needs 0.075 um.
      - DRC failure or wasted width
-     - Today the engine shares diffusion only between equal widths, so the
-       case cannot arise. The rule with the narrower gate two columns away
-       comes with step 4.
-     - Comes with step 4 (refused one column away, accepted two columns
-       away), and signoff's drc on every cell now.
+     - Fixed. A narrower device may reach a wider device's contact two
+       columns from its gate, with the column between left as plain
+       diffusion. Beside the gate the placement model refuses it.
+     - tests/test_engine.py: the rule refused one column away and accepted
+       two columns away, and tests/cases/engine/unequal_pair.cdl infeasible at
+       4 sites and placed at 5 sites only with the two-column reach.

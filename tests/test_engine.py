@@ -11,14 +11,16 @@ import pytest
 from ortools.sat.python import cp_model
 
 from hazel_ring.engine import grid as g
+from hazel_ring.engine import rules
 from hazel_ring.engine.__main__ import main
 from hazel_ring.engine.model import CellModel, Limits
 from hazel_ring.engine.netlist import fold, read_cdl
-from hazel_ring.engine.search import WidthError, find_width, greedy_strips, search, width_sites
+from hazel_ring.engine.search import (WidthError, find_width, greedy_placement, greedy_strips,
+                                      least_strips, search, width_sites)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "engine"
-LIMITS = Limits(30, 10)
+LIMITS = Limits(30, 10, 5)
 
 
 def load(path):
@@ -58,15 +60,75 @@ def test_break_one_column_short_is_infeasible():
 
 
 # ----------------------------------------------------------------------------
+# Gate contacts and shared contacts
+# ----------------------------------------------------------------------------
+
+def test_neighbour_pads_need_048_um_apart():
+    # pads 0.27 x 0.33 um of gates 0.42 um apart: 0.15 um apart in x, so poly.2
+    # (0.21 um corner to corner) needs 0.148 um in y, centres 0.478 um apart
+    for dy in (g.du(0.34), g.du(0.475)):
+        assert not rules.neighbour_pads_legal(dy)
+        assert not rules.neighbour_pads_legal(-dy)
+    for dy in (g.du(0.48), g.du(0.56)):
+        assert rules.neighbour_pads_legal(dy)
+        assert rules.neighbour_pads_legal(-dy)
+
+
+def test_pad_rule_with_the_upper_pad_on_either_side():
+    low, high = g.du(1.06), g.du(1.54)              # 0.48 um apart
+    for upper_left in (True, False):
+        left_y, right_y = (high, low) if upper_left else (low, high)
+        left = rules.pad_poly(0, 0, left_y)
+        right = rules.pad_poly(2 * g.COLUMN, 2 * g.COLUMN, right_y)
+        assert rules.poly_2(left, right)
+        closer = rules.pad_poly(2 * g.COLUMN, 2 * g.COLUMN, right_y + (g.ROW if upper_left else -g.ROW))
+        assert not rules.poly_2(left, closer)        # 0.31 um apart
+
+
+def test_unequal_widths_share_two_columns_from_the_narrower_gate():
+    assert not rules.unequal_share_legal(1)
+    assert rules.unequal_share_legal(2)
+
+    # 4 sites leave no room for a break or the extra column; 5 sites fit only
+    # with the narrower device reaching its shared contact two columns away
+    cell = load(CASES / "unequal_pair.cdl")
+    assert placement_status(cell, 4 * g.SITE) == cp_model.INFEASIBLE
+    model = CellModel(cell, 5 * g.SITE, routing=False)
+    solver = model.solver(10)
+    assert solver.Solve(model.m) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    placed = {name: (k, left, right) for (name, k, _, left, right), v in model.place.items()
+              if solver.Value(v)}
+    k, left, right = placed["XMN0"]
+    assert {k - left, right - k} == {1, 2}
+
+
+def test_four_gate_strip_at_the_formula_width():
+    cell = load(CASES / "four_gate_strip.cdl")
+    assert width_sites(cell, least_strips) == 6      # 0.84 + 4 x 0.42 um
+    sites, placement, pads = greedy_placement(cell)
+    assert sites == 6
+    ys = [y for _, (_, y) in sorted(pads.items())]
+    assert all(rules.neighbour_pads_legal(b - a) for a, b in zip(ys, ys[1:]))
+    report = find_width(cell, Limits(60, 10, 5), log=lambda text: None)
+    assert report.sites == 6
+
+
+# ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
 
 def test_search_reports_width_and_the_width_below():
-    report = find_width(load(CASES / "buffer.cdl"), LIMITS, log=lambda text: None)
-    assert report.floor_sites == 4
-    assert report.sites == 5
+    # two buffers need two strips a row, so the formula's one-strip floor of
+    # 6 sites is refused by the placement bound
+    report = find_width(load(CASES / "two_buffers.cdl"), LIMITS, log=lambda text: None)
+    assert report.floor_sites == 6
+    assert report.sites == 7
     assert report.below == "INFEASIBLE"
-    assert [sites for sites, _, _ in report.tried] == [4, 5]
+    last = report.tried[-1]
+    assert (last.sites, last.status, last.by) == (6, "INFEASIBLE", "bound")
+
+    report = find_width(load(CASES / "buffer.cdl"), LIMITS, log=lambda text: None)
+    assert (report.floor_sites, report.sites, report.below) == (4, 4, "FLOOR")
 
     solution, report = search(load(ROOT / "cdl" / "ha_inv_1.cdl"), LIMITS, log=lambda text: None)
     assert report.sites == 3
@@ -186,3 +248,64 @@ def test_stream_fails_by_name_without_magic(tmp_path):
         cwd=tmp_path, env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "magic is not on PATH" in result.stdout + result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Bounds
+# ----------------------------------------------------------------------------
+
+def crossed_chain(path, devices):
+    """n and p chains on one gate order whose inner nets meet in reverse
+    order: inner net i sits at contact i of the n row and contact N - i of the
+    p row, so every inner net but the middle one crosses the middle."""
+    name = f"crossed_chain_{devices}"
+    gates = [f"G{i}" for i in range(1, devices + 1)]
+    inner = [f"m{i}" for i in range(1, devices)]
+    n_nets = ["VGND"] + inner + ["Y"]
+    p_nets = ["VPWR"] + inner[::-1] + ["Y"]
+    lines = [f".SUBCKT {name} {' '.join(gates)} VGND VNB VPB VPWR Y",
+             f"*.PININFO {' '.join(gate + ':I' for gate in gates)} VGND:I VNB:I VPB:I VPWR:I Y:O"]
+    for i, gate in enumerate(gates):
+        lines.append(f"XMN{i} {n_nets[i]} {gate} {n_nets[i + 1]} VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+        lines.append(f"XMP{i} {p_nets[i]} {gate} {p_nets[i + 1]} VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15")
+    lines.append(".ENDS")
+    cdl = path / f"{name}.cdl"
+    cdl.write_text("\n".join(lines) + "\n")
+    return load(cdl)
+
+
+def chain_status(cell, cut_bound):
+    """The placement bound with every device on its chain position."""
+    sites = width_sites(cell, least_strips)
+    model = CellModel(cell, sites * g.SITE, routing=False, cut_bound=cut_bound)
+    first = model.grid.contact_columns[0] + 1
+    for d in model.devices:
+        k = first + 2 * int(d.name[3:])
+        model.m.Add(model.place[d.name, k, 1, k - 1, k + 1] == 1)     # drain on the left
+    return model.solver(10).Solve(model.m)
+
+
+def best_access(cell, sites, exclude_mirror):
+    model = CellModel(cell, sites * g.SITE, exclude_mirror=exclude_mirror)
+    solution, _, _ = model.optimise(Limits(30, 30, 5))
+    assert model.stages[:2] == ["OPTIMAL", "OPTIMAL"]     # least and total access proved best
+    counts = [len(points) for points in solution.access.values()]
+    return min(counts), sum(counts)
+
+
+def test_mirror_exclusion_loses_no_access_on_inverter():
+    cell = load(ROOT / "cdl" / "ha_inv_1.cdl")
+    assert best_access(cell, 3, False) == best_access(cell, 3, True)
+
+
+@pytest.mark.parametrize("devices, crossing", [(14, 12), (16, 14)])
+def test_cut_bound(tmp_path, devices, crossing):
+    # 6 li1 and 6 met1 track rows and one jogged poly contact: 13 nets may
+    # cross a column boundary
+    cell = crossed_chain(tmp_path, devices)
+    assert chain_status(cell, cut_bound=False) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    status = chain_status(cell, cut_bound=True)
+    if crossing > 13:
+        assert status == cp_model.INFEASIBLE
+    else:
+        assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE)

@@ -44,10 +44,20 @@ def test_missing_file():
         truth.read(CASES / "absent.toml")
 
 
+def waiting_cells():
+    """Cells whose spec:cell row in signoff/pending says they are not drawn yet."""
+    keys = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    return {key.split(":")[2] for key in keys if key.startswith("spec:cell:")}
+
+
 def test_library_cells():
+    # every listed cell has a table; a table ahead of its layout belongs to a
+    # cell still on the pending list
     logics = truth.read(CELLS / "truth.toml")
     listed = library.cells(ROOT / "signoff" / "cells.toml", ROOT / "cdl")
-    assert sorted(logics) == sorted(listed)
+    assert set(listed) <= set(logics)
+    assert set(logics) - set(listed) <= waiting_cells()
     kit = truth.read(CELLS / "kitref.toml")
     assert logics["ha_inv_1"].table == kit["sky130_fd_sc_hd__inv_1"].table
 

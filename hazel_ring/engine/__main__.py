@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import sys
+import time
 
 from . import grid as g
 from .magwriter import write_mag
@@ -15,6 +16,7 @@ from .search import WidthError, search
 
 
 def build(name, cdl_dir, out_dir, limits, log):
+    start = time.perf_counter()
     cell = fold(read_cdl(os.path.join(cdl_dir, f"{name}.cdl")),
                 g.NDIFF_MAX * 0.005, g.PDIFF_MAX * 0.005)
     solution, report = search(cell, limits, log=log)
@@ -28,11 +30,16 @@ def build(name, cdl_dir, out_dir, limits, log):
         "floor_sites": report.floor_sites,
         "upper_sites": report.upper_sites,
         "next_width_down": report.below,
-        "tried": [{"sites": s, "status": st, "deterministic_time": round(t, 3)}
-                  for s, st, t in report.tried],
+        "tried": [{"sites": a.sites, "status": a.status, "by": a.by, "limit_factor": a.factor,
+                   "deterministic_time": round(a.spent, 3)} for a in report.tried],
         "deterministic_time": round(report.deterministic_time, 3),
+        "budget_deterministic_time": round(report.budget, 3),
+        "limit_factor": report.factor,
         "access": report.access,
+        "objective_stages": report.stages,
     }
+    log(f"{name}: {time.perf_counter() - start:.1f} s wall, "
+        f"{report.deterministic_time:.2f} of {report.budget:.2f} deterministic s")
     with open(os.path.join(out_dir, f"{name}.json"), "w") as handle:
         json.dump(summary, handle, indent=2, sort_keys=True)
         handle.write("\n")
@@ -44,12 +51,15 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--cdl", default="cdl")
     parser.add_argument("--out", default="build/layout")
-    parser.add_argument("--limit", type=float, default=Limits.feasibility,
-                        help="deterministic time of each solve at one width")
-    parser.add_argument("--objective-limit", type=float, default=Limits.objective,
+    parser.add_argument("--limit", type=float,
+                        help="deterministic time of each solve at one width; "
+                             "by default set from the cell's budget")
+    parser.add_argument("--objective-limit", type=float,
                         help="deterministic time of each objective stage")
     args = parser.parse_args(argv)
-    limits = Limits(args.limit, args.objective_limit)
+    limits = None
+    if args.limit or args.objective_limit:
+        limits = Limits(args.limit or Limits.feasibility, args.objective_limit or Limits.objective)
     status = 0
     for name in args.cells:
         try:

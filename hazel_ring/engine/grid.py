@@ -52,11 +52,21 @@ M1_SPACE = rule("m1.2")                             # 28
 MCON_SPACE = rule("ct.2")                           # 38
 PAD_SHORT = du(tech.PAD_SHORT)                      # 46
 PAD_LONG = du(tech.PAD_LONG)                        # 58
+POLY_SPACE_HALF = rule("poly.2") // 2               # 21
 POLY_PAD_X = CONTACT + 2 * rule("licon.8")          # 54
 POLY_PAD_Y = CONTACT + 2 * rule("licon.8a")         # 66
 
 # Diffusion ends 0.125 um past an end contact's centre (licon.5a past the cut)
 DIFF_END = HALF_CONTACT + rule("licon.5a")          # 25
+
+# One diffusion contact per strap, as near the rail as li.3 lets a signal
+# strap's li1 (li.5 past the cut) come to the rail's li1.
+LICON_Y = {"n": RAIL_LI_HALF + LI_SPACE + LI_EXTEND + HALF_CONTACT,             # 84
+           "p": HEIGHT - (RAIL_LI_HALF + LI_SPACE + LI_EXTEND + HALF_CONTACT)}  # 460
+
+# An mcon on a strap sits 0.05 um past its licon, toward the channel, because
+# Magic keeps licon and mcon apart on the li1 plane.
+ESCAPE_GAP = du(0.05)
 
 # met1 routing and mcon rows clear the rails by m1.2
 M1_ROWS = [r for r in range(ROWS)
@@ -65,6 +75,18 @@ M1_ROWS = [r for r in range(ROWS)
 VIA_ROWS = [r for r in range(ROWS)
             if r * ROW - PAD_LONG // 2 - RAIL_HALF >= M1_SPACE
             and HEIGHT - RAIL_HALF - (r * ROW + PAD_LONG // 2) >= M1_SPACE]
+
+
+def strap_row(kind):
+    """The track row whose node the strap's li1 reaches."""
+    y = LICON_Y[kind]
+    rows = [r for r in range(1, ROWS, 2) if abs(r * ROW - y) < ROW]
+    return min(rows) if kind == "n" else max(rows)
+
+
+STRAP_ROW = {kind: strap_row(kind) for kind in "np"}              # 3, 13
+VIA_Y = {STRAP_ROW["n"]: LICON_Y["n"] + CONTACT + ESCAPE_GAP,     # 120
+         STRAP_ROW["p"]: LICON_Y["p"] - CONTACT - ESCAPE_GAP}     # 424
 
 
 def rect_distance(a, b):
@@ -115,35 +137,6 @@ class Grid:
     @staticmethod
     def y(r):
         return r * ROW
-
-    # contact rows inside each diffusion band, at least licon.5a inside it
-    @staticmethod
-    def n_contact_rows(height):
-        top = NDIFF_BOTTOM + height
-        return [r for r in range(ROWS)
-                if r * ROW - HALF_CONTACT - NDIFF_BOTTOM >= rule("licon.5a")
-                and top - (r * ROW + HALF_CONTACT) >= rule("licon.5a")
-                and r * ROW < HEIGHT // 2]
-
-    @staticmethod
-    def p_contact_rows(height):
-        bottom = PDIFF_TOP - height
-        return [r for r in range(ROWS)
-                if PDIFF_TOP - (r * ROW + HALF_CONTACT) >= rule("licon.5a")
-                and r * ROW - HALF_CONTACT - bottom >= rule("licon.5a")
-                and r * ROW > HEIGHT // 2]
-
-    @cached_property
-    def poly_contact_rows(self):
-        """Rows where a poly contact keeps licon.14 from n and the psd rule from p."""
-        n_top = NDIFF_BOTTOM + self.n_height
-        p_bottom = PDIFF_TOP - self.p_height
-        psd = du(tech.PSD_POLY_CONTACT[0])
-        return [r for r in range(ROWS)
-                if r * ROW - HALF_CONTACT - n_top >= rule("licon.14")
-                and p_bottom - (r * ROW + HALF_CONTACT) >= psd
-                and r * ROW - POLY_PAD_Y // 2 - n_top >= rule("poly.4")
-                and p_bottom - (r * ROW + POLY_PAD_Y // 2) >= rule("poly.4")]
 
     @cached_property
     def li_rows(self):

@@ -5,7 +5,8 @@
 from tech import sky130 as tech
 
 from . import grid as g
-from .model import CellModel, strap_rows, via_pad
+from . import rules
+from .model import RAILS, CellModel
 
 PLANES = [
     ["nwell", "pwell"],
@@ -26,12 +27,6 @@ ORDER = ["nwell", "pwell", "scnmos", "scpmoshvt", "ndiff", "pdiff", "ndiffc", "p
          "poly", "polycont", "locali", "viali", "metal1"]
 
 
-def band(kind, width):
-    if kind == "n":
-        return g.NDIFF_BOTTOM, g.NDIFF_BOTTOM + width
-    return g.PDIFF_TOP - width, g.PDIFF_TOP
-
-
 def shapes(cell, solution):
     """Every drawn rectangle of the cell, keyed by Magic layer name."""
     gr = solution.grid
@@ -40,50 +35,37 @@ def shapes(cell, solution):
     out = {name: [] for name in ORDER}
     devices = {d.name: d for d in cell.devices}
     half_gate = g.GATE // 2
-    ext = g.LI_EXTEND
 
     # devices, diffusion and contact straps
     gates = {}
-    for name, (k, flip) in solution.placement.items():
-        gates[devices[name].kind, k] = (devices[name], flip)
-    for (kind, k), (d, flip) in gates.items():
-        y0, y1 = band(kind, g.du(d.w))
-        xg = xs[k]
-        out["scnmos" if kind == "n" else "scpmoshvt"].append((xg - half_gate, y0, xg + half_gate, y1))
-        for side, net in zip((-1, 1), CellModel.sides(d, flip)):
-            c = k + side
-            xc = xs[c]
-            shared = (kind, c + side) in gates
-            outer = xc + side * (g.COLUMN - half_gate if shared else g.DIFF_END)
-            x0, x1 = sorted((xg + side * half_gate, outer))
-            out["ndiff" if kind == "n" else "pdiff"].append((x0, y0, x1, y1))
-            rows, to_rail = strap_rows(kind, g.du(d.w), net)
-            for r in rows:
-                out["ndiffc" if kind == "n" else "pdiffc"].append(g.box(xc, gr.y(r), g.CONTACT, g.CONTACT))
-            bottom = gr.y(rows[0]) - g.HALF_CONTACT - ext
-            top = gr.y(rows[-1]) + g.HALF_CONTACT + ext
-            if to_rail and kind == "n":
-                bottom = 0
-            if to_rail and kind == "p":
-                top = g.HEIGHT
-            out["locali"].append((xc - g.HALF_CONTACT, bottom, xc + g.HALF_CONTACT, top))
+    straps = {}
+    for name, (k, flip, left, right) in solution.placement.items():
+        d = devices[name]
+        gates[d.kind, k] = d
+        y0, y1 = rules.band(d.kind, g.du(d.w))
+        out["scnmos" if d.kind == "n" else "scpmoshvt"].append((xs[k] - half_gate, y0, xs[k] + half_gate, y1))
+        out["ndiff" if d.kind == "n" else "pdiff"].append(
+            rules.diffusion(d.kind, g.du(d.w), xs[left], xs[right]))
+        for c, net in zip((left, right), CellModel.sides(d, flip)):
+            straps[d.kind, c] = net
+    for (kind, c), net in straps.items():
+        out["ndiffc" if kind == "n" else "pdiffc"].append(rules.strap_licon(kind, xs[c]))
+        out["locali"].append(rules.strap_li(kind, xs[c], net == RAILS[kind]))
 
-    # poly stripes and contacts
-    for k, (c, r) in solution.poly_rows.items():
-        xg, xc = xs[k], xs[c]
-        yc = gr.y(r)
-        pad = g.box(xc, yc, g.POLY_PAD_X, g.POLY_PAD_Y)
-        out["poly"].append((min(pad[0], xg - half_gate), pad[1], max(pad[2], xg + half_gate), pad[3]))
-        out["polycont"].append(g.box(xc, yc, g.CONTACT, g.CONTACT))
-        out["locali"].append(g.box(xc, yc, g.CONTACT, g.CONTACT + 2 * ext))
+    # poly stripes and gate contacts
+    for k, (c, y, _) in solution.pads.items():
+        pad = rules.pad_poly(xs[k], xs[c], y)
+        out["poly"].append(pad)
+        out["polycont"].append(rules.pad_licon(xs[c], y))
+        out["locali"].append(rules.pad_li(xs[c], y))
         n, p = gates.get(("n", k)), gates.get(("p", k))
-        bottom = band("n", g.du(n[0].w))[0] - g.POLY_OVERHANG if n else pad[1]
-        top = band("p", g.du(p[0].w))[1] + g.POLY_OVERHANG if p else pad[3]
-        cuts = sorted(band(x[0].kind, g.du(x[0].w)) for x in (n, p) if x)
+        bottom = rules.band("n", g.du(n.w))[0] - g.POLY_OVERHANG if n else pad[1]
+        top = rules.band("p", g.du(p.w))[1] + g.POLY_OVERHANG if p else pad[3]
+        cuts = sorted(rules.band(x.kind, g.du(x.w)) for x in (n, p) if x)
         y = bottom
         for y0, y1 in cuts + [(top, top)]:
             if y0 > y:
-                out["poly"].append((xg - half_gate, y, xg + half_gate, y0))
+                out["poly"].append((xs[k] - half_gate, y, xs[k] + half_gate, y0))
             y = max(y, y1)
 
     # li1 nodes and the wire between nodes of one net
@@ -93,9 +75,25 @@ def shapes(cell, solution):
 
     # met1, mcons and rails
     out["metal1"] += wires(solution.m1, xs, gr, g.M1_WIDTH)
-    for (k, r) in solution.vias:
-        out["metal1"].append(via_pad(xs[k], gr.y(r)))
-        out["viali"].append(g.box(xs[k], gr.y(r), g.CONTACT, g.CONTACT))
+    for (k, r), net in solution.vias.items():
+        pad = rules.via_m1(xs[k], r)
+        out["metal1"].append(pad)
+        # fill the notch between a pad and the wire of its own net below or above
+        for dr in (-2, 2):
+            if solution.m1.get((k, r + dr)) != net:
+                continue
+            node = rules.node_m1(xs[k], r + dr)
+            if node[3] < pad[1] < node[3] + g.M1_SPACE:
+                out["metal1"].append((pad[0], node[3], pad[2], pad[1]))
+            elif node[1] - g.M1_SPACE < pad[3] < node[1]:
+                out["metal1"].append((pad[0], pad[3], pad[2], node[1]))
+        out["viali"].append(rules.via_mcon(xs[k], r))
+        out["locali"].append(rules.via_li(xs[k], r))
+    # pads of one net two columns apart, joined at full pad height
+    for (k, r), net in solution.vias.items():
+        if solution.vias.get((k + 2, r)) == net:
+            left, right = rules.via_m1(xs[k], r), rules.via_m1(xs[k + 2], r)
+            out["metal1"].append((left[2], left[1], right[0], left[3]))
     for y in (0, g.HEIGHT):
         out["metal1"].append((0, y - g.RAIL_HALF, W, y + g.RAIL_HALF))
         x = g.du(tech.RAIL_MCON_OFFSET)
@@ -106,7 +104,7 @@ def shapes(cell, solution):
     # wells
     over = g.du(tech.NWELL_OVERHANG)
     out["nwell"].append((-over, g.du(tech.NWELL_BOTTOM), W + over, g.du(tech.NWELL_TOP)))
-    n_top = max(band("n", g.du(d.w))[1] for d in cell.devices if d.kind == "n")
+    n_top = max(rules.band("n", g.du(d.w))[1] for d in cell.devices if d.kind == "n")
     out["pwell"].append((0, g.du(0.105), W, n_top))
     out["pwell"].append((29, -17, 63, g.du(0.105)))
     return out
@@ -134,9 +132,9 @@ def implants(cell, solution):
     """Full-width implant bands, as the kit's cells draw them, so that they merge
     with any neighbour's. nsdm and psdm end 0.125 um past the diffusion."""
     W = solution.width
-    n_top = max(band("n", g.du(d.w))[1] for d in cell.devices if d.kind == "n")
-    p_bottom = min(band("p", g.du(d.w))[0] for d in cell.devices if d.kind == "p")
-    rows = [solution.grid.y(r) for _, r in solution.poly_rows.values()]
+    n_top = max(rules.band("n", g.du(d.w))[1] for d in cell.devices if d.kind == "n")
+    p_bottom = min(rules.band("p", g.du(d.w))[0] for d in cell.devices if d.kind == "p")
+    rows = [y for _, y, _ in solution.pads.values()]
     npc_grow = g.du(0.1)
     bands = [("NSDM", (0, -g.du(0.19), W, max(g.du(1.015), n_top + g.DIFF_END))),
              ("PSDM", (0, min(g.du(1.355), p_bottom - g.DIFF_END), W, g.du(2.91))),

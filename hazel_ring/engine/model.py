@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from . import grid as g
+from . import rules
 from .netlist import SUPPLIES
 
 RAILS = {"n": "VGND", "p": "VPWR"}
@@ -17,8 +18,8 @@ SEED = 20261219
 class Solution:
     width: int
     grid: g.Grid
-    placement: dict            # device name -> (gate column, flipped)
-    poly_rows: dict            # gate column -> (column, row) of its poly contact
+    placement: dict            # device name -> (gate column, flipped, left column, right column)
+    pads: dict                 # gate column -> (pad column, y, stub row)
     li: dict                   # (k, r) -> net
     m1: dict                   # (k, r) -> net
     vias: dict                 # (k, r) -> net
@@ -30,18 +31,55 @@ class Solution:
 class Limits:
     feasibility: float = 30.0  # deterministic time of one solve at one width
     objective: float = 10.0    # deterministic time of one objective stage
+    bound: float = 5.0         # deterministic time of one bound at one width
 
 
-def strap_rows(kind, height, net):
-    """Licon rows of a diffusion contact, and whether its li1 runs to the rail.
-    Licons sit on routing rows, two rows apart as licon.2 needs."""
-    if kind == "n":
-        rows = g.Grid.n_contact_rows(height)[0::2]
-    else:
-        rows = sorted(sorted(g.Grid.p_contact_rows(height), reverse=True)[0::2])
-    if not rows:
-        raise ValueError(f"no contact row for a {height} unit {kind} diffusion")
-    return rows, net == RAILS[kind]
+# ----------------------------------------------------------------------------
+# Gate contact heights
+# ----------------------------------------------------------------------------
+
+def stub_row(y):
+    """The track row that a gate contact's li1 reaches: the one it overlaps
+    most, then the one nearer the channel's middle."""
+    li = rules.pad_li(0, y)
+    best = None
+    for r in range(1, g.ROWS, 2):
+        node = rules.node_li(0, r)
+        overlap = min(li[3], node[3]) - max(li[1], node[1])
+        if overlap <= 0:
+            continue
+        key = (-overlap, abs(r * g.ROW - g.HEIGHT // 2), r)
+        if best is None or key < best[0]:
+            best = (key, r)
+    return best[1]
+
+
+def pad_shape(x_pad, y):
+    """li1 of a gate contact with its stub node."""
+    return rules.cover(rules.pad_li(x_pad, y), rules.node_li(x_pad, stub_row(y)))
+
+
+def pad_height(kind, width):
+    """The gate contact nearest this device's diffusion that keeps licon.14
+    (or the psd rule), poly.4 and li.3 to the escape mcons of the contacts
+    beside it: the lowest for an n device, the highest for a p device."""
+    diff = rules.diffusion(kind, width, -g.COLUMN, g.COLUMN)
+    escape = g.STRAP_ROW[kind]
+    ys = range(0, g.HEIGHT) if kind == "n" else range(g.HEIGHT, 0, -1)
+    for y in ys:
+        if not any(abs(r * g.ROW - y) < g.ROW for r in range(1, g.ROWS, 2)):
+            continue
+        if not rules.pad_contact_legal(kind, width, 0, y, diff):
+            continue
+        shape = pad_shape(0, y)
+        if all(rules.li_3(shape, rules.via_li(x, escape)) for x in (-g.COLUMN, g.COLUMN)):
+            return y
+    raise ValueError(f"no gate contact height beside a {width} unit {kind} device")
+
+
+def pad_heights(cell):
+    ys = {pad_height(d.kind, g.du(d.w)) for d in cell.devices}
+    return sorted(ys)
 
 
 # ----------------------------------------------------------------------------
@@ -53,10 +91,10 @@ class CellModel:
 
     Routing nodes lie on the odd rows, the platform's li1 tracks, so wires of
     two nets on neighbouring rows keep li.3 and m1.2 and only neighbouring
-    columns conflict. Shapes that run past a node by the li.5 extension (licon
-    straps, poly contacts) also block the rows either side for other nets."""
+    columns conflict. Shapes off the node grid (gate contacts, mcons on the
+    strap rows) block the nodes near them through one rule per layer."""
 
-    def __init__(self, cell, width, routing=True):
+    def __init__(self, cell, width, routing=True, exclude_mirror=False, cut_bound=False):
         self.cell = cell
         self.width = width
         self.devices = list(cell.devices)
@@ -68,15 +106,33 @@ class CellModel:
         self.grid = g.Grid(width, n_height, p_height)
         used = {n for d in self.devices for n in (d.drain, d.gate, d.source)}
         self.nets = sorted((used | set(cell.inputs) | set(cell.outputs)) - {"VNB", "VPB"})
-        self.signals = [n for n in self.nets if n not in SUPPLIES]
+        self.gate_nets = sorted({d.gate for d in self.devices})
+        self.series = self._series_nets(cell)
+        self.signals = [n for n in self.nets if n not in SUPPLIES and n not in self.series]
         self.inputs = list(cell.inputs)
         self.count = len(self.grid.columns)
         self.track_rows = [r for r in self.grid.li_rows if r % 2 == 1]
+        self.heights = pad_heights(cell)
         self.m = cp_model.CpModel()
-        self._build(routing)
+        self._build(routing, exclude_mirror, cut_bound)
 
     def _bool(self, name):
         return self.m.NewBoolVar(name)
+
+    @staticmethod
+    def _series_nets(cell):
+        """Nets that join exactly two devices of one row in series and reach
+        nothing else. They always share one contact, so they need no wire."""
+        ports = set(cell.ports)
+        gates = {d.gate for d in cell.devices}
+        series = []
+        for net in sorted({n for d in cell.devices for n in (d.source, d.drain)}):
+            ends = [d for d in cell.devices if net in (d.source, d.drain)]
+            if (len(ends) == 2 and ends[0].kind == ends[1].kind and net not in ports
+                    and net not in gates and net not in SUPPLIES
+                    and all((d.source == net) != (d.drain == net) for d in ends)):
+                series.append(net)
+        return series
 
     def _or(self, literals, name):
         var = self._bool(name)
@@ -88,22 +144,29 @@ class CellModel:
             self.m.AddImplication(lit, var)
         return var
 
-    def _build(self, routing):
+    def _build(self, routing, exclude_mirror, cut_bound):
         self._placement()
         self.difftap_spacing()
+        self.poly_4_shared_contact()
         self.poly_spacing()
         self._pairing()
+        self._pads()
+        self.gate_contact_spacing()
+        if exclude_mirror:
+            self._exclude_mirror()
+        if cut_bound:
+            self._cut_bound()
         if not routing:
             return
         self._nodes()
+        self.routing_window()
         self._straps()
-        self._poly_contacts()
+        self._pad_routing()
         self.li_spacing()
-        self.li_notch()
         self.li_area()
+        self.no_dangling_li()
         self.m1_spacing()
-        self.m1_edge_margin()
-        self.ct_spacing()
+        self.via_rules()
         self.m1_area()
         self._connectivity()
         self._access()
@@ -112,12 +175,37 @@ class CellModel:
     # Placement
     # ------------------------------------------------------------------
 
+    @staticmethod
+    def sides(device, flip):
+        return (device.source, device.drain) if flip == 0 else (device.drain, device.source)
+
+    def _options(self, d):
+        """(gate column, flip, left contact, right contact) of every placement.
+        A device narrower than another on one of its nets may reach that
+        device's contact two columns from its gate (poly.4)."""
+        contacts = set(self.grid.contact_columns)
+        wider = [e for e in self.rows[d.kind] if g.du(e.w) > g.du(d.w)]
+        for k in range(self.count):
+            for flip in (0, 1):
+                left_net, right_net = self.sides(d, flip)
+                lefts = [k - 1]
+                rights = [k + 1]
+                if any(left_net in (e.source, e.drain) for e in wider):
+                    lefts.append(k - 2)
+                if any(right_net in (e.source, e.drain) for e in wider):
+                    rights.append(k + 2)
+                for left in lefts:
+                    for right in rights:
+                        if right - left > 3 or left not in contacts or right not in contacts:
+                            continue
+                        yield k, flip, left, right
+
     def _placement(self):
-        gr = self.grid
         self.place = {}
         self.term = {}
         self.gnet = {}
         self.gate = {}
+        self.plain = {}
         for kind in "np":
             diffusion = sorted({n for d in self.rows[kind] for n in (d.drain, d.source)})
             gates = sorted({d.gate for d in self.rows[kind]})
@@ -128,20 +216,25 @@ class CellModel:
                     self.gnet[kind, k, n] = self._bool(f"gnet_{kind}_{k}_{n}")
             term_from = {key: [] for key in self.term if key[0] == kind}
             gate_from = {key: [] for key in self.gnet if key[0] == kind}
+            plain_from = {k: [] for k in range(self.count)}
             for d in self.rows[kind]:
                 choices = []
-                for k in gr.gate_columns:
-                    for flip in (0, 1):
-                        var = self._bool(f"place_{d.name}_{k}_{flip}")
-                        self.place[d.name, k, flip] = var
-                        choices.append(var)
-                        left, right = self.sides(d, flip)
-                        self.m.AddImplication(var, self.term[kind, k - 1, left])
-                        self.m.AddImplication(var, self.term[kind, k + 1, right])
-                        self.m.AddImplication(var, self.gnet[kind, k, d.gate])
-                        term_from[kind, k - 1, left].append(var)
-                        term_from[kind, k + 1, right].append(var)
-                        gate_from[kind, k, d.gate].append(var)
+                for k, flip, left, right in self._options(d):
+                    var = self._bool(f"place_{d.name}_{k}_{flip}_{left}_{right}")
+                    self.place[d.name, k, flip, left, right] = var
+                    choices.append(var)
+                    left_net, right_net = self.sides(d, flip)
+                    self.m.AddImplication(var, self.term[kind, left, left_net])
+                    self.m.AddImplication(var, self.term[kind, right, right_net])
+                    self.m.AddImplication(var, self.gnet[kind, k, d.gate])
+                    term_from[kind, left, left_net].append(var)
+                    term_from[kind, right, right_net].append(var)
+                    gate_from[kind, k, d.gate].append(var)
+                    for c in range(left + 1, right):
+                        if c != k:
+                            plain_from[c].append(var)
+                if not choices:
+                    raise ValueError(f"{self.cell.name}: {d.name} has no column at this width")
                 self.m.AddExactlyOne(choices)
             for table, sources in ((self.term, term_from), (self.gnet, gate_from)):
                 for key, lits in sources.items():
@@ -149,16 +242,15 @@ class CellModel:
                         self.m.AddBoolOr(lits).OnlyEnforceIf(table[key])
                     else:
                         self.m.Add(table[key] == 0)
+            for net in self.series:
+                if any(net in (d.source, d.drain) for d in self.rows[kind]):
+                    self.m.AddExactlyOne(self.term[kind, k, net] for k in range(self.count))
             for k in range(self.count):
-                here = [v for (name, kc, f), v in self.place.items()
+                here = [v for (name, kc, *_), v in self.place.items()
                         if kc == k and self.by_name[name].kind == kind]
                 self.gate[kind, k] = self._or(here, f"gate_{kind}_{k}")
-                self.m.Add(self.contact(kind, k) + self.gate[kind, k] <= 1)
-            self._equal_width_sharing(kind)
-
-    @staticmethod
-    def sides(device, flip):
-        return (device.source, device.drain) if flip == 0 else (device.drain, device.source)
+                self.plain[kind, k] = self._or(plain_from[k], f"plain_{kind}_{k}")
+                self.m.Add(self.contact(kind, k) + self.gate[kind, k] + self.plain[kind, k] <= 1)
 
     def contact(self, kind, k):
         return sum(v for (kk, kc, n), v in self.term.items() if kk == kind and kc == k)
@@ -178,23 +270,38 @@ class CellModel:
                     else:
                         self.m.Add(here + there <= 1)
 
-    def _equal_width_sharing(self, kind):
-        """Neighbours on one diffusion have equal widths: a step in the diffusion
-        beside a gate breaks poly.4 or poly.7."""
-        for a in self.rows[kind]:
-            for b in self.rows[kind]:
-                if a is b or g.du(a.w) == g.du(b.w):
+    def poly_4_shared_contact(self):
+        """poly.4 and poly.7 at a shared contact: devices of equal width share
+        from neighbouring gates; a narrower device shares with a wider one only
+        from two columns away, and never beside it."""
+        for kind in "np":
+            ends = {}
+            for (name, k, flip, left, right), var in self.place.items():
+                d = self.by_name[name]
+                if d.kind != kind:
                     continue
-                for k in self.grid.gate_columns:
-                    for fa in (0, 1):
-                        for fb in (0, 1):
-                            if (b.name, k + 2, fb) in self.place:
-                                self.m.AddBoolOr([self.place[a.name, k, fa].Not(),
-                                                  self.place[b.name, k + 2, fb].Not()])
+                width = g.du(d.w)
+                ends.setdefault(("right", right, width, right - k), []).append(var)
+                ends.setdefault(("left", left, width, k - left), []).append(var)
+            lits = {key: self._or(v, f"end_{kind}_{'_'.join(map(str, key))}")
+                    for key, v in sorted(ends.items())}
+            for (side, c, wa, da), a in lits.items():
+                if side != "right":
+                    continue
+                for (side2, c2, wb, db), b in lits.items():
+                    if side2 != "left" or c2 != c:
+                        continue
+                    if wa == wb:
+                        legal = da == db == 1
+                    else:
+                        narrow, wide = (da, db) if wa < wb else (db, da)
+                        legal = wide == 1 and rules.unequal_share_legal(narrow)
+                    if not legal:
+                        self.m.AddBoolOr([a.Not(), b.Not()])
 
     def poly_spacing(self):
-        """poly.2: gates in neighbouring columns would meet at their poly pads; an
-        n and a p gate in one column share one stripe, so one net."""
+        """poly.2: gates in neighbouring columns would meet; an n and a p gate in
+        one column share one stripe, so one net."""
         self.gate_any = {k: self._or([self.gate["n", k], self.gate["p", k]], f"gany_{k}")
                          for k in range(self.count)}
         for k in range(self.count - 1):
@@ -205,11 +312,16 @@ class CellModel:
             for (kind2, k2, b), vb in self.gnet.items():
                 if kind2 == "p" and k2 == k and a != b:
                     self.m.AddBoolOr([va.Not(), vb.Not()])
+        self.gn = {}
+        for k in range(self.count):
+            for n in self.gate_nets:
+                here = [v for (kind, kc, net), v in self.gnet.items() if kc == k and net == n]
+                self.gn[k, n] = self._or(here, f"gn_{k}_{n}")
 
     def _pairing(self):
         """Where a gate net drives as many n as p devices, each of its n gates
         has a p gate in the same column, as in complementary cells."""
-        for net in sorted({d.gate for d in self.devices}):
+        for net in self.gate_nets:
             n_count = sum(1 for d in self.rows["n"] if d.gate == net)
             p_count = sum(1 for d in self.rows["p"] if d.gate == net)
             if n_count == p_count > 0:
@@ -217,12 +329,163 @@ class CellModel:
                     self.m.Add(self.gnet["n", k, net] == self.gnet["p", k, net])
 
     # ------------------------------------------------------------------
+    # Gate contacts
+    # ------------------------------------------------------------------
+
+    def _bodies(self):
+        """One literal per drawn diffusion: kind, width and contact columns."""
+        groups = {}
+        for (name, k, flip, left, right), var in self.place.items():
+            d = self.by_name[name]
+            groups.setdefault((d.kind, g.du(d.w), left, right), []).append(var)
+        return {key: self._or(v, f"body_{'_'.join(map(str, key))}")
+                for key, v in sorted(groups.items())}
+
+    def _pads(self):
+        """Each gate column has one contact, on its own column or, at a strip
+        end, on the column beside it with a poly bridge, at one of the cell's
+        contact heights."""
+        xs = self.grid.columns
+        half = g.POLY_SPACE_HALF
+        self.pad = {}
+        for k in self.grid.gate_columns:
+            choices = []
+            for c in (k - 1, k, k + 1):
+                if not 0 <= c < self.count:
+                    continue
+                for y in self.heights:
+                    poly = rules.pad_poly(xs[k], xs[c], y)
+                    if poly[0] < half or poly[2] > self.width - half:
+                        continue
+                    var = self._bool(f"pad_{k}_{c}_{y}")
+                    self.pad[k, c, y] = var
+                    choices.append(var)
+            self.m.Add(sum(choices) == self.gate_any[k])
+        for k in range(self.count):
+            if k not in self.grid.gate_columns:
+                self.m.Add(self.gate_any[k] == 0)
+        self.pad_against_diffusion()
+        self.pad_against_straps()
+
+    def pad_against_diffusion(self):
+        """poly.4 for the pad, licon.14 and the psd rule for its cut, against
+        every diffusion within reach."""
+        xs = self.grid.columns
+        bodies = self._bodies()
+        for (k, c, y), var in self.pad.items():
+            for (kind, width, left, right), body in bodies.items():
+                if abs(left - c) > 4 and abs(right - c) > 4:
+                    continue
+                diff = rules.diffusion(kind, width, xs[left], xs[right])
+                if not rules.pad_contact_legal(kind, width, xs[c], y, diff):
+                    self.m.AddBoolOr([var.Not(), body.Not()])
+
+    def pad_against_straps(self):
+        """li.3 between a gate contact's li1 and the diffusion straps of other
+        nets; a strap on the gate's own net may touch it."""
+        xs = self.grid.columns
+        for (k, c, y), var in self.pad.items():
+            shape = pad_shape(xs[c], y)
+            for (kind, cc, net), term in self.term.items():
+                if abs(cc - c) > 1:
+                    continue
+                strap = rules.strap_li(kind, xs[cc], net == RAILS[kind])
+                if rules.li_3(shape, strap) and not rules.overlaps(shape, strap):
+                    continue
+                clause = [var.Not(), term.Not()]
+                if net in self.gate_nets:
+                    clause.append(self.gn[k, net])
+                self.m.AddBoolOr(clause)
+
+    def gate_contact_spacing(self):
+        """poly.2 between pads, and between a pad and another gate's stripe;
+        li.3 between the li1 of two pads."""
+        xs = self.grid.columns
+        items = sorted(self.pad.items())
+        for i, ((k, c, y), a) in enumerate(items):
+            poly = rules.pad_poly(xs[k], xs[c], y)
+            for stripe in range(max(0, c - 2), min(self.count, c + 3)):
+                if stripe != k and not rules.poly_2(poly, rules.stripe(xs[stripe])):
+                    self.m.AddImplication(a, self.gate_any[stripe].Not())
+            shape = pad_shape(xs[c], y)
+            for (k2, c2, y2), b in items[i + 1:]:
+                if k2 == k or abs(c2 - c) > 4:
+                    continue
+                other = rules.pad_poly(xs[k2], xs[c2], y2)
+                if not rules.poly_2(poly, other) or not rules.li_3(shape, pad_shape(xs[c2], y2)):
+                    self.m.AddBoolOr([a.Not(), b.Not()])
+
+    # ------------------------------------------------------------------
+    # Bounds
+    # ------------------------------------------------------------------
+
+    def _exclude_mirror(self):
+        """Keep the first device in the left half; the column indices of the
+        placement model mirror onto themselves."""
+        contacts = self.grid.contact_columns
+        axis = contacts[0] + contacts[-1]
+        first = self.devices[0].name
+        position = sum(k * v for (name, k, *_), v in self.place.items() if name == first)
+        self.m.Add(2 * position <= axis)
+
+    def _spans(self):
+        """For each net with a device terminal, whether it has one at or left
+        of column j (left) and at or right of it (right)."""
+        if hasattr(self, "span"):
+            return self.span
+        self.span = {}
+        for net in self.signals:
+            present = []
+            for k in range(self.count):
+                lits = [v for (kind, kc, n), v in self.term.items() if kc == k and n == net]
+                if net in self.gate_nets:
+                    lits.append(self.gn[k, net])
+                present.append(lits)
+            if not any(present):
+                continue
+            ors = [self._or(lits, f"at_{net}_{k}") for k, lits in enumerate(present)]
+            left, right = [], []
+            for j in range(self.count):
+                left.append(self._or([ors[j]] + left[-1:], f"left_{net}_{j}"))
+            for j in reversed(range(self.count)):
+                right.insert(0, self._or([ors[j]] + right[:1], f"right_{net}_{j}"))
+            self.span[net] = (left, right)
+        return self.span
+
+    def _cut_bound(self):
+        """Nets with a terminal on each side of a column boundary cross it on a
+        track of li1 or met1, or on one jogged gate contact's poly."""
+        capacity = len(self.track_rows) + len([r for r in g.M1_ROWS if r % 2 == 1]) + 1
+        self.crossing = {}
+        for net, (left, right) in self._spans().items():
+            for j in range(self.count - 1):
+                cross = self._bool(f"cross_{net}_{j}")
+                self.m.AddBoolOr([left[j].Not(), right[j + 1].Not(), cross])
+                self.crossing[net, j] = cross
+        for j in range(self.count - 1):
+            self.m.Add(sum(self.crossing[net, j] for net in self.span
+                           if (net, j) in self.crossing) <= capacity)
+
+    def routing_window(self):
+        """A net's wires stay within one column of its outermost device
+        terminals; a wire further out would only come back."""
+        for net, (left, right) in self._spans().items():
+            for (k, r) in self.li_nodes:
+                outside = []
+                if k - 1 >= 0:
+                    outside.append(right[k - 1])
+                if k + 1 < self.count:
+                    outside.append(left[k + 1])
+                for table in (self.li, self.m1):
+                    for lit in outside:
+                        self.m.AddImplication(table[(k, r), net], lit)
+
+    # ------------------------------------------------------------------
     # Routing nodes
     # ------------------------------------------------------------------
 
     def _nodes(self):
-        cols = range(self.count)
-        self.li_nodes = [(k, r) for k in cols for r in self.track_rows]
+        self.li_nodes = [(k, r) for k in range(self.count) for r in self.track_rows]
         self.m1_nodes = list(self.li_nodes)
         self.li = {}
         self.m1 = {}
@@ -240,99 +503,94 @@ class CellModel:
         self.li_any = {u: sum(self.li[u, n] for n in self.nets) for u in self.li_nodes}
         self.m1_any = {u: sum(self.m1[u, n] for n in self.signals) for u in self.m1_nodes}
         self.via_any = {u: sum(self.via[u, n] for n in self.signals) for u in self.m1_nodes}
-        # supplies own only their straps
-        self.supply_li = {u: [] for u in self.li_nodes}
-        # nodes whose drawn li1 runs past them to the next row (li.5)
-        self.extended = []
-
-    def _extend(self, node, net, condition):
-        """Record li1 drawn 0.08 um past node, toward the rows either side."""
-        self.extended.append((node, net, condition))
+        # shapes that make a node's li1 large enough alone (li.6)
+        self.owners = {u: [] for u in self.li_nodes}
 
     def _straps(self):
-        """Each placed device contacts its two diffusion columns with a licon
-        strap on li1; supply straps run on to the rail."""
-        self.licon_nodes = {}
-        for (name, k, flip), var in self.place.items():
-            d = self.by_name[name]
-            for column, net in zip((k - 1, k + 1), self.sides(d, flip)):
-                rows, to_rail = strap_rows(d.kind, g.du(d.w), net)
-                for r in rows:
-                    self.m.AddImplication(var, self.li[(column, r), net])
-                    self.licon_nodes.setdefault((column, r), []).append(var)
-                    if net in SUPPLIES:
-                        self.supply_li[column, r].append(var)
-                ends = [rows[-1]] if d.kind == "n" else [rows[0]]
-                if not to_rail:
-                    ends = [rows[0], rows[-1]]
-                for r in ends:
-                    self._extend((column, r), net, var)
+        """Each diffusion contact holds its net on the strap row's node. Supply
+        and series nets reach li1 only there."""
+        local = list(SUPPLIES) + self.series
+        held = {u: [] for u in self.li_nodes}
+        for (kind, c, net), term in self.term.items():
+            u = (c, g.STRAP_ROW[kind])
+            if u not in self.li_any:
+                continue
+            self.m.AddImplication(term, self.li[u, net])
+            self.owners[u].append(term)
+            if net in local:
+                held[u].append(term)
         for u in self.li_nodes:
-            for n in SUPPLIES:
+            for n in local:
                 if (u, n) in self.li:
-                    if self.supply_li[u]:
-                        self.m.AddBoolOr(self.supply_li[u]).OnlyEnforceIf(self.li[u, n])
+                    if held[u]:
+                        self.m.AddBoolOr(held[u]).OnlyEnforceIf(self.li[u, n])
                     else:
                         self.m.Add(self.li[u, n] == 0)
-        # an mcon never stacks on a licon
-        for u, lits in self.licon_nodes.items():
-            for lit in lits:
-                self.m.Add(self.via_any[u] == 0).OnlyEnforceIf(lit)
 
-    def _poly_contacts(self):
-        """Each gate column has one poly contact on a track row between the
-        diffusions, on its own column or, at a strip end, on the contact column
-        beside it with a poly bridge."""
-        rows = [r for r in self.grid.poly_contact_rows if r in self.track_rows]
-        if not rows:
-            raise ValueError(f"{self.cell.name}: no routing row for a poly contact")
-        self.pc = {}
-        self.pad = {}
-        for k in self.grid.gate_columns:
-            choices = []
-            for c in (k - 1, k, k + 1):
-                for r in rows:
-                    var = self._bool(f"pc_{k}_{c}_{r}")
-                    self.pc[k, c, r] = var
-                    self.pad.setdefault((c, r), []).append(var)
-                    choices.append(var)
-                    self.m.Add(self.via_any[c, r] == 0).OnlyEnforceIf(var)
-            self.m.Add(sum(choices) == self.gate_any[k])
-            for n in sorted({d.gate for d in self.devices}):
-                here = [v for (kind, kc, net), v in self.gnet.items() if kc == k and net == n]
-                if not here:
+    def _near(self, table, nets, owner, owner_net, shape, stub, node_rect, space):
+        """Nodes of one layer near a shape held under the literal owner, whose
+        net n is owner_net[n]: other nets never, and its own net only where it
+        touches the shape or is a neighbour of the stub, whose wire closes the
+        gap."""
+        xs = self.grid.columns
+        for v in self.li_nodes:
+            if v == stub or abs(v[0] - stub[0]) > 2 or abs(v[1] - stub[1]) > 6:
+                continue
+            rect = node_rect(xs[v[0]], v[1])
+            if g.rect_distance(shape, rect) >= space:
+                continue
+            for m in nets:
+                clause = [owner.Not(), table[v, m].Not()]
+                if m in owner_net:
+                    clause.append(owner_net[m])
+                self.m.AddBoolOr(clause)
+            if g.rect_distance(shape, rect) == 0:
+                continue
+            dk, dr = v[0] - stub[0], v[1] - stub[1]
+            if (dk == 0 and abs(dr) == 2) or (dr == 0 and abs(dk) == 1):
+                continue
+            # a node of the shape's own net here would leave a slot beside it
+            for n, lit in owner_net.items():
+                self.m.AddBoolOr([lit.Not(), table[v, n].Not()])
+
+    def _pad_routing(self):
+        """A gate contact's li1 holds its stub node on the gate's net."""
+        xs = self.grid.columns
+        for (k, c, y), var in self.pad.items():
+            stub = (c, stub_row(y))
+            if stub not in self.li_any:
+                raise ValueError(f"{self.cell.name}: stub row {stub[1]} is not a track row")
+            self.owners[stub].append(var)
+            shape = pad_shape(xs[c], y)
+            owner_net = {}
+            for n in self.gate_nets:
+                both = self._bool(f"padnet_{k}_{c}_{y}_{n}")
+                self.m.AddBoolAnd([var, self.gn[k, n]]).OnlyEnforceIf(both)
+                self.m.AddBoolOr([var.Not(), self.gn[k, n].Not(), both])
+                self.m.AddImplication(both, self.li[stub, n])
+                owner_net[n] = both
+            self._near(self.li, self.nets, var, owner_net, shape, stub, rules.node_li, g.LI_SPACE)
+            # mcons: never on the contact's cut, and their li1 clear of it
+            cut = rules.pad_licon(xs[c], y)
+            for u in self.m1_nodes:
+                if abs(u[0] - c) > 1 or abs(u[1] - stub[1]) > 6:
                     continue
-                on = self._or(here, f"gn_{k}_{n}")
-                for (kc, c, r), var in self.pc.items():
-                    if kc != k:
-                        continue
-                    both = self._bool(f"pcn_{k}_{c}_{r}_{n}")
-                    self.m.AddBoolAnd([var, on]).OnlyEnforceIf(both)
-                    self.m.AddBoolOr([var.Not(), on.Not(), both])
-                    self.m.AddImplication(both, self.li[(c, r), n])
-                    self._extend((c, r), n, both)
-        self.poly_pad_spacing()
-
-    def poly_pad_spacing(self):
-        """poly.2: a pad, 0.27 um wide, stays three columns from another pad on its
-        row and two from any gate stripe but its own."""
-        for (c, r), lits in self.pad.items():
-            for dc in (1, 2):
-                for other in self.pad.get((c + dc, r), []):
-                    for lit in lits:
-                        self.m.AddBoolOr([lit.Not(), other.Not()])
-        for (k, c, r), var in self.pc.items():
-            for stripe in (c - 1, c, c + 1):
-                if stripe != k and stripe in self.gate_any:
-                    self.m.AddImplication(var, self.gate_any[stripe].Not())
+                x = xs[u[0]]
+                if not rules.contacts_apart(cut, rules.via_mcon(x, u[1])):
+                    self.m.Add(self.via_any[u] == 0).OnlyEnforceIf(var)
+                elif u[1] in g.VIA_Y and not rules.li_3(shape, rules.via_li(x, u[1])):
+                    for n in self.signals:
+                        clause = [var.Not(), self.via[u, n].Not()]
+                        if n in owner_net:
+                            clause.append(owner_net[n])
+                        self.m.AddBoolOr(clause)
 
     # ------------------------------------------------------------------
-    # Rules
+    # Rules between nodes
     # ------------------------------------------------------------------
 
     def li_spacing(self):
-        """li.3: li1 of two nets never in neighbouring columns of one row, nor
-        beside li1 that runs past its node toward their row."""
+        """li.3: li1 of two nets never in neighbouring columns of one row."""
         for (k, r) in self.li_nodes:
             v = (k + 1, r)
             if v not in self.li_any:
@@ -340,73 +598,103 @@ class CellModel:
             for n in self.nets:
                 others = [self.li[v, m] for m in self.nets if m != n]
                 self.m.Add(self.li[(k, r), n] + sum(others) <= 1)
-        for (k, r), net, condition in self.extended:
-            for dr in (-2, 2):
-                for dk in (-1, 0, 1):
-                    v = (k + dk, r + dr)
-                    if v in self.li_any:
-                        others = [self.li[v, m] for m in self.nets if m != net]
-                        self.m.Add(sum(others) == 0).OnlyEnforceIf(condition)
-
-    def li_notch(self):
-        """li.3 within one net: li1 that runs past its node reaches a neighbouring
-        column on the next row only through its own column, or a notch forms."""
-        for (k, r), net, condition in self.extended:
-            for dr in (-2, 2):
-                if (k, r + dr) not in self.li_any:
-                    continue
-                for dk in (-1, 1):
-                    v = (k + dk, r + dr)
-                    if v in self.li_any:
-                        self.m.AddBoolOr([self.li[v, net].Not(), self.li[(k, r + dr), net]]
-                                         ).OnlyEnforceIf(condition)
 
     def li_area(self):
-        """li.6: a piece of li1 spans two nodes at least; extended shapes and
-        straps to a rail are large enough alone."""
+        """li.6: a piece of li1 spans two nodes at least, or belongs to a strap or
+        a gate contact, which are large enough alone."""
         for (k, r) in self.li_nodes:
-            around = [self.li_any.get(v, 0) for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))]
-            alone = [lit for (node, _, lit) in self.extended if node == (k, r)]
-            pcs = self.pad.get((k, r), [])
-            self.m.Add(sum(around) + sum(alone) + sum(pcs) >= self.li_any[k, r])
+            held = sum(self.owners[k, r])
+            for n in self.nets:
+                around = [self.li[v, n] for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))
+                          if (v, n) in self.li]
+                self.m.Add(sum(around) + held >= self.li[(k, r), n])
+
+    def no_dangling_li(self):
+        """Every li1 node of a net that is not an input ends nowhere: it has two
+        neighbours on its net, counting an mcon, unless a strap or a gate
+        contact holds it. A branch that ends at no terminal does nothing."""
+        for n in self.signals:
+            if n in self.inputs:
+                continue
+            for (k, r) in self.li_nodes:
+                around = [self.li[v, n] for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))
+                          if (v, n) in self.li]
+                self.m.Add(sum(around) + self.via[(k, r), n] + 2 * sum(self.owners[k, r])
+                           >= 2 * self.li[(k, r), n])
 
     def m1_spacing(self):
-        """m1.2: wires of two nets never in neighbouring columns of one row.
-        Pads are 0.29 um wide, so two pads two columns apart are one net joined
-        by the wire between them."""
+        """m1.2: wires of two nets never in neighbouring columns of one row."""
         for (k, r) in self.m1_nodes:
             v = (k + 1, r)
             if v in self.m1_any:
                 for n in self.signals:
                     others = [self.m1[v, m] for m in self.signals if m != n]
                     self.m.Add(self.m1[(k, r), n] + sum(others) <= 1)
-            v, middle = (k + 2, r), (k + 1, r)
-            if v in self.m1_any:
-                for n in self.signals:
-                    self.m.Add(self.via[(k, r), n] + self.via_any[v] - self.m1[middle, n] <= 1)
 
-    def m1_edge_margin(self):
-        """m1.2 across abutment: met1 keeps half the spacing from the cell's left
-        and right edges, so no pad sits on a column that close."""
+    def via_rules(self):
+        """An mcon with its met1 pad and li1: ct.2 to every other mcon, m1.2 and
+        li.3 to nodes of other nets, met1 pads of one net joined where they
+        come near, half of m1.2 from the cell's sides, and clear of the rail
+        pads and of every licon."""
+        xs = self.grid.columns
         half = g.M1_SPACE // 2
-        for (k, r) in self.m1_nodes:
-            pad = via_pad(self.grid.x(k), self.grid.y(r))
-            if pad[0] < half or pad[2] > self.width - half:
-                self.m.Add(self.via_any[k, r] == 0)
+        rails = [(0, -g.RAIL_HALF, self.width, g.RAIL_HALF),
+                 (0, g.HEIGHT - g.RAIL_HALF, self.width, g.HEIGHT + g.RAIL_HALF)]
+        for u in self.m1_nodes:
+            x = xs[u[0]]
+            pad = rules.via_m1(x, u[1])
+            cut = rules.via_mcon(x, u[1])
+            if (pad[0] < half or pad[2] > self.width - half
+                    or any(not rules.m1_2(pad, rail) for rail in rails)):
+                self.m.Add(self.via_any[u] == 0)
+                continue
+            for kind in "np":
+                licon = rules.strap_licon(kind, x)
+                if not rules.contacts_apart(cut, licon):
+                    self.m.Add(self.via_any[u] + self.contact(kind, u[0]) <= 1)
+            for v in self.m1_nodes:
+                if v <= u or abs(v[0] - u[0]) > 3 or abs(v[1] - u[1]) > 4:
+                    continue
+                other_cut = rules.via_mcon(xs[v[0]], v[1])
+                if not rules.ct_2(cut, other_cut):
+                    self.m.Add(self.via_any[u] + self.via_any[v] <= 1)
+                    continue
+                other_pad = rules.via_m1(xs[v[0]], v[1])
+                if rules.m1_2(pad, other_pad):
+                    continue
+                between = [w for w in self.m1_nodes
+                           if min(u[0], v[0]) <= w[0] <= max(u[0], v[0])
+                           and min(u[1], v[1]) <= w[1] <= max(u[1], v[1]) and w not in (u, v)]
+                for n in self.signals:
+                    self.m.AddBoolOr([self.via[v, n]]).OnlyEnforceIf(
+                        [self.via[u, n], self.via_any_lit(v)])
+                    if between:
+                        self.m.AddBoolOr([self.m1[w, n] for w in between]).OnlyEnforceIf(
+                            [self.via[u, n], self.via[v, n]])
+            # a pad centred on its node meets only the nodes beside it, which
+            # the spacing rules between nodes already hold
+            if u[1] in g.VIA_Y:
+                owner = self.via_any_lit(u)
+                owner_net = {n: self.via[u, n] for n in self.signals}
+                self._near(self.m1, self.signals, owner, owner_net, pad, u, rules.node_m1, g.M1_SPACE)
+                self._near(self.li, self.nets, owner, owner_net, rules.via_li(x, u[1]), u,
+                           rules.node_li, g.LI_SPACE)
 
-    def ct_spacing(self):
-        """ct.2: mcons of any nets two columns apart, or four rows in one column."""
-        for (k, r) in self.m1_nodes:
-            for v in ((k + 1, r), (k, r + 2), (k + 1, r + 2), (k - 1, r + 2)):
-                if v in self.via_any:
-                    self.m.Add(self.via_any[k, r] + self.via_any[v] <= 1)
+    def via_any_lit(self, v):
+        if not hasattr(self, "_via_lits"):
+            self._via_lits = {}
+        if v not in self._via_lits:
+            self._via_lits[v] = self._or([self.via[v, n] for n in self.signals], f"vany_{v[0]}_{v[1]}")
+        return self._via_lits[v]
 
     def m1_area(self):
         """m1.6: a met1 piece ends only at mcons, so it holds two pads."""
         for (k, r) in self.m1_nodes:
-            around = [self.m1_any.get(v, 0) for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))]
-            self.m.Add(sum(around) >= 2 * self.m1_any[k, r] - 2 * self.via_any[k, r])
-            self.m.Add(sum(around) >= self.via_any[k, r])
+            for n in self.signals:
+                around = [self.m1[v, n] for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))
+                          if (v, n) in self.m1]
+                self.m.Add(sum(around) >= 2 * self.m1[(k, r), n] - 2 * self.via[(k, r), n])
+                self.m.Add(sum(around) >= self.via[(k, r), n])
 
     # ------------------------------------------------------------------
     # Connectivity
@@ -442,24 +730,23 @@ class CellModel:
             self._anchor(n, roots)
 
     def _anchor(self, net, roots):
-        """Root each tree at a fixed terminal so that roots carry no choice: a
-        diffusion contact of the first device on the net, else its first gate."""
+        """Root each tree at a fixed terminal so that roots carry no choice: the
+        strap of the first device on the net, else its first gate contact."""
         for d in self.devices:
             if net in (d.source, d.drain):
-                for (name, k, flip), var in self.place.items():
+                for (name, k, flip, left, right), var in self.place.items():
                     if name == d.name:
-                        left, _ = self.sides(d, flip)
-                        column = k - 1 if left == net else k + 1
-                        rows, _ = strap_rows(d.kind, g.du(d.w), net)
-                        self.m.AddImplication(var, roots["li", (column, rows[0])])
+                        left_net, _ = self.sides(d, flip)
+                        column = left if left_net == net else right
+                        self.m.AddImplication(var, roots["li", (column, g.STRAP_ROW[d.kind])])
                 return
         for d in self.devices:
             if net == d.gate:
-                for (name, k, flip), var in self.place.items():
+                for (name, k, *_), var in self.place.items():
                     if name == d.name:
-                        for (kc, c, r), pc in self.pc.items():
+                        for (kc, c, y), pad in self.pad.items():
                             if kc == k:
-                                self.m.AddBoolOr([var.Not(), pc.Not(), roots["li", (c, r)]])
+                                self.m.AddBoolOr([var.Not(), pad.Not(), roots["li", (c, stub_row(y))]])
                 return
 
     # ------------------------------------------------------------------
@@ -491,10 +778,10 @@ class CellModel:
                         continue
                     blockers = []
                     for u in self.m1_nodes:
-                        x, y = xs[u[0]], self.grid.y(u[1])
-                        if g.rect_distance(pad, g.box(x, y, g.M1_WIDTH, g.M1_WIDTH)) < g.M1_SPACE:
+                        x = xs[u[0]]
+                        if g.rect_distance(pad, rules.node_m1(x, u[1])) < g.M1_SPACE:
                             blockers.append(self.m1_any[u])
-                        elif g.rect_distance(pad, via_pad(x, y)) < g.M1_SPACE:
+                        elif g.rect_distance(pad, rules.via_m1(x, u[1])) < g.M1_SPACE:
                             blockers.append(self.via_any[u])
                     ok = self._bool(f"clear_{pin}_{tx}_{ty}_{width}")
                     for b in blockers:
@@ -524,20 +811,34 @@ class CellModel:
                 + sum(self.via_any.values()))
 
     def solver(self, limit):
+        """One thread, a fixed seed and a limit in deterministic time. Presolve's
+        probing is off, because on these models it took most of a limit and
+        the search found layouts three to five times sooner without it."""
         solver = cp_model.CpSolver()
         solver.parameters.random_seed = SEED
         solver.parameters.num_workers = 1
         solver.parameters.max_deterministic_time = limit
+        solver.parameters.cp_model_probing_level = 0
         return solver
 
-    def _hint(self, solver):
+    def hint_placement(self, placement, pads):
+        """Hint a placement {name: (k, flip, left, right)} and pads {k: (c, y)}."""
         self.m.ClearHints()
-        for table in (self.place, self.pc, self.li, self.m1, self.via):
-            for var in table.values():
-                self.m.AddHint(var, solver.Value(var))
+        for key, var in self.place.items():
+            self.m.AddHint(var, placement.get(key[0]) == key[1:])
+        for (k, c, y), var in self.pad.items():
+            self.m.AddHint(var, pads.get(k) == (c, y))
 
-    def feasible(self, limits):
-        solver = self.solver(limits.feasibility)
+    def _hint(self, solver):
+        """Hint every variable of the last solution, so that a stage starts
+        from a complete layout."""
+        self.m.ClearHints()
+        values = solver.ResponseProto().solution
+        for index, value in enumerate(values):
+            self.m.AddHint(self.m.GetIntVarFromProtoIndex(index), value)
+
+    def feasible(self, limit):
+        solver = self.solver(limit)
         status = solver.Solve(self.m)
         return solver, status, solver.deterministic_time
 
@@ -549,12 +850,13 @@ class CellModel:
             solver, status, _ = start
             spent = 0.0
         else:
-            solver, status, spent = self.feasible(limits)
+            solver, status, spent = self.feasible(limits.feasibility)
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             return None, status, spent
         counts = list(self.access_count.values())
         least = self.m.NewIntVar(0, len(self.grid.tracks), "least_access")
         self.m.AddMinEquality(least, counts)
+        self.stages = []
         for sense, expression in (("max", least), ("max", sum(counts)), ("min", self.wire_length())):
             self._hint(solver)
             if sense == "max":
@@ -564,6 +866,7 @@ class CellModel:
             trial = self.solver(limits.objective)
             trial_status = trial.Solve(self.m)
             spent += trial.deterministic_time
+            self.stages.append(trial.StatusName(trial_status))
             if trial_status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
                 break
             solver = trial
@@ -573,8 +876,9 @@ class CellModel:
         return self._extract(solver, status), status, spent
 
     def _extract(self, solver, status):
-        placement = {name: (k, flip) for (name, k, flip), v in self.place.items() if solver.Value(v)}
-        poly_rows = {k: (c, r) for (k, c, r), v in self.pc.items() if solver.Value(v)}
+        placement = {name: (k, flip, left, right)
+                     for (name, k, flip, left, right), v in self.place.items() if solver.Value(v)}
+        pads = {k: (c, y, stub_row(y)) for (k, c, y), v in self.pad.items() if solver.Value(v)}
         li = {u: n for (u, n), v in self.li.items() if solver.Value(v)}
         m1 = {u: n for (u, n), v in self.m1.items() if solver.Value(v)}
         vias = {u: n for (u, n), v in self.via.items() if solver.Value(v)}
@@ -582,10 +886,5 @@ class CellModel:
         for (pin, point), v in self.access.items():
             if solver.Value(v):
                 access[pin].append(point)
-        return Solution(self.width, self.grid, placement, poly_rows, li, m1, vias,
+        return Solution(self.width, self.grid, placement, pads, li, m1, vias,
                         access, solver.StatusName(status))
-
-
-def via_pad(x, y):
-    """The met1 pad of an mcon: 0.29 um wide, so that pads stack on the rows."""
-    return g.box(x, y, g.PAD_LONG, g.PAD_SHORT)

@@ -17,7 +17,9 @@ verilog/). The cells are characterised with ngspice on the netlists that
 `signoff extract` writes, at the three corners of signoff/cells.limits.toml, and
 `signoff run signoff/kitref.toml` checks the characteriser on two kit cells.
 `make block` places and routes a block of every listed cell with
-OpenROAD-flow-scripts (doc/block.rst). The cell list is `cells` in
+OpenROAD-flow-scripts (doc/block.rst). The ring-oscillator benches in benches/ are
+signoff [[bench]] rows, and `make rings` prints each ring's frequency beside the one
+that the Liberty delays of one lap predict. The cell list is `cells` in
 signoff/cells.toml, and every other reader takes it from there.
 CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty HOME.
 
