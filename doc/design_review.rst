@@ -41,9 +41,12 @@ concern exist.
        the nfet leg passes the low and the pfet leg the high. Every ring must
        oscillate on its schematic at ss before its layout is drawn (the
        architecture, section 10).
-     - Not built yet. A ring bench per topology on the schematic at tt and ss
-       comes with ha_fa_axa3_1 and ha_fa_ema_1 in step 4 of the order of work
-       (the architecture, section 16). Listed in signoff/pending
+     - The EMA ring (benches/ring_ema.sp, a signoff [[bench]] with the
+       [[spec]] row ring_ema) oscillates on its schematic, with 10 full
+       periods at tt_025C_1v80 and 6 at ss_100C_1v60 in its window
+       (``signoff sim signoff/cells.toml ring_ema --schematic``, doc/cells.rst,
+       section 8.3). Its run on the extraction waits for the layout
+       (cells:spec:ring_ema), and the AXA3 ring comes with step 5
        (spec:bench:rings_on_schematic).
    * - R2
      - The restoring ha_inv_1 reads the pfet-passed COUT low of AXA3 (0.85 V
