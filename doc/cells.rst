@@ -108,7 +108,7 @@ of the CI run recorded in ``doc/ci.rst``.
    * - ha_fa_bxfa_1
      - SUM = A, COUT = B
      - 8 (0.52 / 0.79)
-     - 9
+     - 7
      - two sky130_fd_sc_hd__buf_1
      - 6
 
@@ -118,12 +118,12 @@ buf_1 sizes, so that they share their ground and supply contacts. The cell keeps
 CIN pin, drawn on li1 with its access points, that connects to no device, so that
 every adder of the library has the same pins in the test structures.
 
-ha_fa_bxfa_1 is three sites wider than two buf_1. The kit's cells reach their poly
-contacts and outputs with li1 shapes off any grid, while the engine routes on the
-track grid with a single row for poly contacts at these device widths. Two poly
-contacts on one row must be three columns apart (poly.2 between their 0.27 um pads),
-so the gates of one strip take their contacts at the strip's ends, and the width
-search proved 8 sites infeasible for this model.
+ha_fa_bxfa_1 is one site wider than two buf_1, at the width floor of its two
+strips a row (7 sites, 3.22 um). Its columns hold 1.31 um of n and p width, so the
+heights open to its gate contacts (1.06 um to 1.375 um) lie less than 0.48 um apart
+and neighbouring gates cannot alternate. One contact of each strip of two gates
+therefore sits on a contact column beside its gate, with a poly bridge. The
+placement bound proves 6 sites infeasible.
 
 4 Logic, Liberty and Verilog
 ----------------------------

@@ -58,37 +58,66 @@ allows. The routed block's figures are in doc/block.rst.
 2 Engine
 --------
 
-Each solve runs on one thread with a fixed seed and is limited in deterministic time
-(30 s for a width, 10 s for each objective stage). The table below gives each cell's
-width search from the run of commit 352f467, as written in ``build/layout/CELL.json``.
-The wall time of a cell is its share of that run's engine stage, because the two
-cells were built side by side. The run of commit 0175343 took 225 s for the stage.
+Each solve runs on one thread with a fixed seed and presolve's probing off, and is
+limited in deterministic time. The limits come from the cell's budget in the
+architecture, section 15 (30 s for a cell of up to 12 devices, 3 minutes for an
+adder of 28), turned into work at 5 wall seconds per deterministic second: a fifth
+of it for one width, a ninth for each of the three objective stages and a fiftieth
+for each placement bound. A width that the joint model leaves unknown is solved
+again at twice its limit, up to 16 times, so that a cell over its budget is
+measured instead of failing. The table below gives each cell's search from the run
+of commit CI_COMMIT, as written in ``build/layout/CELL.json``, with the wall time
+that the engine printed. The two cells were built side by side.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - floor / greedy sites
-     - widths tried (status, deterministic s)
+     - widths tried (status, deterministic s, limit factor)
      - kept
      - next width down
-     - deterministic s in all
-     - wall time
+     - deterministic s (budget)
+     - wall time (budget)
    * - ha_inv_1
      - 3 / 3
-     - 3 (OPTIMAL, 0.02)
+     - 3 (OPTIMAL, 0.01, 1)
      - 3 sites, 1.38 um
      - floor
-     - 0.06
-     - about 1 s
+     - 0.02 (6.0)
+     - 0.6 s (30 s)
    * - ha_fa_bxfa_1
      - 6 / 7
-     - 7 (INFEASIBLE, 5.1), 8 (INFEASIBLE, 24.6), 9 (OPTIMAL, 19.2)
-     - 9 sites, 4.14 um
+     - 7 (UNKNOWN, 1.20, 1), 7 (OPTIMAL, 2.17, 2), 6 (INFEASIBLE by the bound, 0.002)
+     - 7 sites, 3.22 um
      - proved infeasible
-     - 78.8
-     - about 200 s
+     - 7.40 (6.0)
+     - 24.9 s (30 s)
+   * - ha_fa_ema_1
+     - 15 / 16
+     - no layout (see below)
+     -
+     -
+     -
+     - (3 min)
 
-The plan's engine budget is 30 s for a cell of up to 12 devices. ha_inv_1 meets it
-and ha_fa_bxfa_1 does not, so the overrun stands in ``signoff/pending``. Most of the
-time goes to proving 7 and 8 sites infeasible.
+ha_fa_bxfa_1 meets its wall budget with its limits at twice those from the budget.
+Before this step it took about 200 s for 9 sites. Its objective stages ended at
+their limits (FEASIBLE), with one access point on each input. The best access at
+7 sites is a least of one point and a total of five, which two runs of the joint
+model found with and without the mirror exclusion. In both runs the two access
+stages ended OPTIMAL, and the wire-length stage ended OPTIMAL with the exclusion
+and FEASIBLE without it. They took 77.7 and 84.5 deterministic seconds, about 11
+minutes each, in development runs of this step with the same constraints but
+presolve's probing on. Such runs are too long for pytest, which compares the two
+on ha_inv_1.
+
+The engine finds no layout for ha_fa_ema_1, which therefore stays off the cell
+list. In a strip of alternating gate contacts the contacts' mcons take met1 rows 7
+and 9, and the mcons on the strap rows 3 and 13 leave rows 5 and 11 within m1.2 of
+them, so the three input buses and the internal nets find no met1 track. With the
+greedy 16-site placement fixed, the joint model is infeasible in presolve. Without
+it the joint model returned UNKNOWN after 300 deterministic seconds a width at 18,
+19 and 20 sites (before the routing windows were added) and at 24 sites, each run
+on one thread in this session's development runs. The cause and the figures stand
+in signoff/pending.

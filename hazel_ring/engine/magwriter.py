@@ -6,7 +6,7 @@ from tech import sky130 as tech
 
 from . import grid as g
 from . import rules
-from .model import RAILS, CellModel
+from .model import CellModel
 
 PLANES = [
     ["nwell", "pwell"],
@@ -50,7 +50,7 @@ def shapes(cell, solution):
             straps[d.kind, c] = net
     for (kind, c), net in straps.items():
         out["ndiffc" if kind == "n" else "pdiffc"].append(rules.strap_licon(kind, xs[c]))
-        out["locali"].append(rules.strap_li(kind, xs[c], net == RAILS[kind]))
+        out["locali"].append(rules.strap_li(kind, xs[c], net == rules.RAILS[kind]))
 
     # poly stripes and gate contacts
     for k, (c, y, _) in solution.pads.items():

@@ -6,11 +6,11 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
+from . import families
 from . import grid as g
 from . import rules
 from .netlist import SUPPLIES
 
-RAILS = {"n": "VGND", "p": "VPWR"}
 SEED = 20261219
 
 
@@ -32,54 +32,6 @@ class Limits:
     feasibility: float = 30.0  # deterministic time of one solve at one width
     objective: float = 10.0    # deterministic time of one objective stage
     bound: float = 5.0         # deterministic time of one bound at one width
-
-
-# ----------------------------------------------------------------------------
-# Gate contact heights
-# ----------------------------------------------------------------------------
-
-def stub_row(y):
-    """The track row that a gate contact's li1 reaches: the one it overlaps
-    most, then the one nearer the channel's middle."""
-    li = rules.pad_li(0, y)
-    best = None
-    for r in range(1, g.ROWS, 2):
-        node = rules.node_li(0, r)
-        overlap = min(li[3], node[3]) - max(li[1], node[1])
-        if overlap <= 0:
-            continue
-        key = (-overlap, abs(r * g.ROW - g.HEIGHT // 2), r)
-        if best is None or key < best[0]:
-            best = (key, r)
-    return best[1]
-
-
-def pad_shape(x_pad, y):
-    """li1 of a gate contact with its stub node."""
-    return rules.cover(rules.pad_li(x_pad, y), rules.node_li(x_pad, stub_row(y)))
-
-
-def pad_height(kind, width):
-    """The gate contact nearest this device's diffusion that keeps licon.14
-    (or the psd rule), poly.4 and li.3 to the escape mcons of the contacts
-    beside it: the lowest for an n device, the highest for a p device."""
-    diff = rules.diffusion(kind, width, -g.COLUMN, g.COLUMN)
-    escape = g.STRAP_ROW[kind]
-    ys = range(0, g.HEIGHT) if kind == "n" else range(g.HEIGHT, 0, -1)
-    for y in ys:
-        if not any(abs(r * g.ROW - y) < g.ROW for r in range(1, g.ROWS, 2)):
-            continue
-        if not rules.pad_contact_legal(kind, width, 0, y, diff):
-            continue
-        shape = pad_shape(0, y)
-        if all(rules.li_3(shape, rules.via_li(x, escape)) for x in (-g.COLUMN, g.COLUMN)):
-            return y
-    raise ValueError(f"no gate contact height beside a {width} unit {kind} device")
-
-
-def pad_heights(cell):
-    ys = {pad_height(d.kind, g.du(d.w)) for d in cell.devices}
-    return sorted(ys)
 
 
 # ----------------------------------------------------------------------------
@@ -112,7 +64,7 @@ class CellModel:
         self.inputs = list(cell.inputs)
         self.count = len(self.grid.columns)
         self.track_rows = [r for r in self.grid.li_rows if r % 2 == 1]
-        self.heights = pad_heights(cell)
+        self.heights = rules.pad_heights(cell)
         self.m = cp_model.CpModel()
         self._build(routing, exclude_mirror, cut_bound)
 
@@ -146,12 +98,12 @@ class CellModel:
 
     def _build(self, routing, exclude_mirror, cut_bound):
         self._placement()
-        self.difftap_spacing()
-        self.poly_4_shared_contact()
+        families.difftap_3(self)
+        families.poly_4_shared_contact(self)
         self.poly_spacing()
         self._pairing()
         self._pads()
-        self.gate_contact_spacing()
+        families.pad_poly_2(self)
         if exclude_mirror:
             self._exclude_mirror()
         if cut_bound:
@@ -162,12 +114,12 @@ class CellModel:
         self.routing_window()
         self._straps()
         self._pad_routing()
-        self.li_spacing()
-        self.li_area()
-        self.no_dangling_li()
-        self.m1_spacing()
-        self.via_rules()
-        self.m1_area()
+        families.li_3_nodes(self)
+        families.li_6(self)
+        families.no_dangling_li(self)
+        families.m1_2_nodes(self)
+        families.mcon_rules(self)
+        families.m1_6(self)
         self._connectivity()
         self._access()
 
@@ -255,50 +207,6 @@ class CellModel:
     def contact(self, kind, k):
         return sum(v for (kk, kc, n), v in self.term.items() if kk == kind and kc == k)
 
-    def difftap_spacing(self):
-        """difftap.3: strips end at least three columns apart, contact to contact;
-        two columns apart is legal only as one strip with a gate between."""
-        for kind in "np":
-            for k in range(self.count):
-                here = self.contact(kind, k)
-                for step in range(1, g.BREAK):
-                    if k + step >= self.count:
-                        continue
-                    there = self.contact(kind, k + step)
-                    if step == 2:
-                        self.m.Add(here + there - self.gate[kind, k + 1] <= 1)
-                    else:
-                        self.m.Add(here + there <= 1)
-
-    def poly_4_shared_contact(self):
-        """poly.4 and poly.7 at a shared contact: devices of equal width share
-        from neighbouring gates; a narrower device shares with a wider one only
-        from two columns away, and never beside it."""
-        for kind in "np":
-            ends = {}
-            for (name, k, flip, left, right), var in self.place.items():
-                d = self.by_name[name]
-                if d.kind != kind:
-                    continue
-                width = g.du(d.w)
-                ends.setdefault(("right", right, width, right - k), []).append(var)
-                ends.setdefault(("left", left, width, k - left), []).append(var)
-            lits = {key: self._or(v, f"end_{kind}_{'_'.join(map(str, key))}")
-                    for key, v in sorted(ends.items())}
-            for (side, c, wa, da), a in lits.items():
-                if side != "right":
-                    continue
-                for (side2, c2, wb, db), b in lits.items():
-                    if side2 != "left" or c2 != c:
-                        continue
-                    if wa == wb:
-                        legal = da == db == 1
-                    else:
-                        narrow, wide = (da, db) if wa < wb else (db, da)
-                        legal = wide == 1 and rules.unequal_share_legal(narrow)
-                    if not legal:
-                        self.m.AddBoolOr([a.Not(), b.Not()])
-
     def poly_spacing(self):
         """poly.2: gates in neighbouring columns would meet; an n and a p gate in
         one column share one stripe, so one net."""
@@ -364,60 +272,8 @@ class CellModel:
         for k in range(self.count):
             if k not in self.grid.gate_columns:
                 self.m.Add(self.gate_any[k] == 0)
-        self.pad_against_diffusion()
-        self.pad_against_straps()
-
-    def pad_against_diffusion(self):
-        """poly.4 for the pad, licon.14 and the psd rule for its cut, against
-        every diffusion within reach."""
-        xs = self.grid.columns
-        bodies = self._bodies()
-        for (k, c, y), var in self.pad.items():
-            for (kind, width, left, right), body in bodies.items():
-                if abs(left - c) > 4 and abs(right - c) > 4:
-                    continue
-                diff = rules.diffusion(kind, width, xs[left], xs[right])
-                if not rules.pad_contact_legal(kind, width, xs[c], y, diff):
-                    self.m.AddBoolOr([var.Not(), body.Not()])
-
-    def pad_against_straps(self):
-        """li.3 between a gate contact's li1 and the diffusion straps of other
-        nets; a strap on the gate's own net may touch it."""
-        xs = self.grid.columns
-        for (k, c, y), var in self.pad.items():
-            shape = pad_shape(xs[c], y)
-            for (kind, cc, net), term in self.term.items():
-                if abs(cc - c) > 1:
-                    continue
-                strap = rules.strap_li(kind, xs[cc], net == RAILS[kind])
-                if rules.li_3(shape, strap) and not rules.overlaps(shape, strap):
-                    continue
-                clause = [var.Not(), term.Not()]
-                if net in self.gate_nets:
-                    clause.append(self.gn[k, net])
-                self.m.AddBoolOr(clause)
-
-    def gate_contact_spacing(self):
-        """poly.2 between pads, and between a pad and another gate's stripe;
-        li.3 between the li1 of two pads."""
-        xs = self.grid.columns
-        items = sorted(self.pad.items())
-        for i, ((k, c, y), a) in enumerate(items):
-            poly = rules.pad_poly(xs[k], xs[c], y)
-            for stripe in range(max(0, c - 2), min(self.count, c + 3)):
-                if stripe != k and not rules.poly_2(poly, rules.stripe(xs[stripe])):
-                    self.m.AddImplication(a, self.gate_any[stripe].Not())
-            shape = pad_shape(xs[c], y)
-            for (k2, c2, y2), b in items[i + 1:]:
-                if k2 == k or abs(c2 - c) > 4:
-                    continue
-                other = rules.pad_poly(xs[k2], xs[c2], y2)
-                if not rules.poly_2(poly, other) or not rules.li_3(shape, pad_shape(xs[c2], y2)):
-                    self.m.AddBoolOr([a.Not(), b.Not()])
-
-    # ------------------------------------------------------------------
-    # Bounds
-    # ------------------------------------------------------------------
+        families.pad_poly_4_licon_14(self)
+        families.pad_li_3_straps(self)
 
     def _exclude_mirror(self):
         """Keep the first device in the left half; the column indices of the
@@ -527,41 +383,15 @@ class CellModel:
                     else:
                         self.m.Add(self.li[u, n] == 0)
 
-    def _near(self, table, nets, owner, owner_net, shape, stub, node_rect, space):
-        """Nodes of one layer near a shape held under the literal owner, whose
-        net n is owner_net[n]: other nets never, and its own net only where it
-        touches the shape or is a neighbour of the stub, whose wire closes the
-        gap."""
-        xs = self.grid.columns
-        for v in self.li_nodes:
-            if v == stub or abs(v[0] - stub[0]) > 2 or abs(v[1] - stub[1]) > 6:
-                continue
-            rect = node_rect(xs[v[0]], v[1])
-            if g.rect_distance(shape, rect) >= space:
-                continue
-            for m in nets:
-                clause = [owner.Not(), table[v, m].Not()]
-                if m in owner_net:
-                    clause.append(owner_net[m])
-                self.m.AddBoolOr(clause)
-            if g.rect_distance(shape, rect) == 0:
-                continue
-            dk, dr = v[0] - stub[0], v[1] - stub[1]
-            if (dk == 0 and abs(dr) == 2) or (dr == 0 and abs(dk) == 1):
-                continue
-            # a node of the shape's own net here would leave a slot beside it
-            for n, lit in owner_net.items():
-                self.m.AddBoolOr([lit.Not(), table[v, n].Not()])
-
     def _pad_routing(self):
         """A gate contact's li1 holds its stub node on the gate's net."""
         xs = self.grid.columns
         for (k, c, y), var in self.pad.items():
-            stub = (c, stub_row(y))
+            stub = (c, rules.stub_row(y))
             if stub not in self.li_any:
                 raise ValueError(f"{self.cell.name}: stub row {stub[1]} is not a track row")
             self.owners[stub].append(var)
-            shape = pad_shape(xs[c], y)
+            shape = rules.pad_shape(xs[c], y)
             owner_net = {}
             for n in self.gate_nets:
                 both = self._bool(f"padnet_{k}_{c}_{y}_{n}")
@@ -569,7 +399,7 @@ class CellModel:
                 self.m.AddBoolOr([var.Not(), self.gn[k, n].Not(), both])
                 self.m.AddImplication(both, self.li[stub, n])
                 owner_net[n] = both
-            self._near(self.li, self.nets, var, owner_net, shape, stub, rules.node_li, g.LI_SPACE)
+            families.near(self, self.li, self.nets, var, owner_net, shape, stub, rules.node_li, g.LI_SPACE)
             # mcons: never on the contact's cut, and their li1 clear of it
             cut = rules.pad_licon(xs[c], y)
             for u in self.m1_nodes:
@@ -589,116 +419,12 @@ class CellModel:
     # Rules between nodes
     # ------------------------------------------------------------------
 
-    def li_spacing(self):
-        """li.3: li1 of two nets never in neighbouring columns of one row."""
-        for (k, r) in self.li_nodes:
-            v = (k + 1, r)
-            if v not in self.li_any:
-                continue
-            for n in self.nets:
-                others = [self.li[v, m] for m in self.nets if m != n]
-                self.m.Add(self.li[(k, r), n] + sum(others) <= 1)
-
-    def li_area(self):
-        """li.6: a piece of li1 spans two nodes at least, or belongs to a strap or
-        a gate contact, which are large enough alone."""
-        for (k, r) in self.li_nodes:
-            held = sum(self.owners[k, r])
-            for n in self.nets:
-                around = [self.li[v, n] for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))
-                          if (v, n) in self.li]
-                self.m.Add(sum(around) + held >= self.li[(k, r), n])
-
-    def no_dangling_li(self):
-        """Every li1 node of a net that is not an input ends nowhere: it has two
-        neighbours on its net, counting an mcon, unless a strap or a gate
-        contact holds it. A branch that ends at no terminal does nothing."""
-        for n in self.signals:
-            if n in self.inputs:
-                continue
-            for (k, r) in self.li_nodes:
-                around = [self.li[v, n] for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))
-                          if (v, n) in self.li]
-                self.m.Add(sum(around) + self.via[(k, r), n] + 2 * sum(self.owners[k, r])
-                           >= 2 * self.li[(k, r), n])
-
-    def m1_spacing(self):
-        """m1.2: wires of two nets never in neighbouring columns of one row."""
-        for (k, r) in self.m1_nodes:
-            v = (k + 1, r)
-            if v in self.m1_any:
-                for n in self.signals:
-                    others = [self.m1[v, m] for m in self.signals if m != n]
-                    self.m.Add(self.m1[(k, r), n] + sum(others) <= 1)
-
-    def via_rules(self):
-        """An mcon with its met1 pad and li1: ct.2 to every other mcon, m1.2 and
-        li.3 to nodes of other nets, met1 pads of one net joined where they
-        come near, half of m1.2 from the cell's sides, and clear of the rail
-        pads and of every licon."""
-        xs = self.grid.columns
-        half = g.M1_SPACE // 2
-        rails = [(0, -g.RAIL_HALF, self.width, g.RAIL_HALF),
-                 (0, g.HEIGHT - g.RAIL_HALF, self.width, g.HEIGHT + g.RAIL_HALF)]
-        for u in self.m1_nodes:
-            x = xs[u[0]]
-            pad = rules.via_m1(x, u[1])
-            cut = rules.via_mcon(x, u[1])
-            if (pad[0] < half or pad[2] > self.width - half
-                    or any(not rules.m1_2(pad, rail) for rail in rails)):
-                self.m.Add(self.via_any[u] == 0)
-                continue
-            for kind in "np":
-                licon = rules.strap_licon(kind, x)
-                if not rules.contacts_apart(cut, licon):
-                    self.m.Add(self.via_any[u] + self.contact(kind, u[0]) <= 1)
-            for v in self.m1_nodes:
-                if v <= u or abs(v[0] - u[0]) > 3 or abs(v[1] - u[1]) > 4:
-                    continue
-                other_cut = rules.via_mcon(xs[v[0]], v[1])
-                if not rules.ct_2(cut, other_cut):
-                    self.m.Add(self.via_any[u] + self.via_any[v] <= 1)
-                    continue
-                other_pad = rules.via_m1(xs[v[0]], v[1])
-                if rules.m1_2(pad, other_pad):
-                    continue
-                between = [w for w in self.m1_nodes
-                           if min(u[0], v[0]) <= w[0] <= max(u[0], v[0])
-                           and min(u[1], v[1]) <= w[1] <= max(u[1], v[1]) and w not in (u, v)]
-                for n in self.signals:
-                    self.m.AddBoolOr([self.via[v, n]]).OnlyEnforceIf(
-                        [self.via[u, n], self.via_any_lit(v)])
-                    if between:
-                        self.m.AddBoolOr([self.m1[w, n] for w in between]).OnlyEnforceIf(
-                            [self.via[u, n], self.via[v, n]])
-            # a pad centred on its node meets only the nodes beside it, which
-            # the spacing rules between nodes already hold
-            if u[1] in g.VIA_Y:
-                owner = self.via_any_lit(u)
-                owner_net = {n: self.via[u, n] for n in self.signals}
-                self._near(self.m1, self.signals, owner, owner_net, pad, u, rules.node_m1, g.M1_SPACE)
-                self._near(self.li, self.nets, owner, owner_net, rules.via_li(x, u[1]), u,
-                           rules.node_li, g.LI_SPACE)
-
     def via_any_lit(self, v):
         if not hasattr(self, "_via_lits"):
             self._via_lits = {}
         if v not in self._via_lits:
             self._via_lits[v] = self._or([self.via[v, n] for n in self.signals], f"vany_{v[0]}_{v[1]}")
         return self._via_lits[v]
-
-    def m1_area(self):
-        """m1.6: a met1 piece ends only at mcons, so it holds two pads."""
-        for (k, r) in self.m1_nodes:
-            for n in self.signals:
-                around = [self.m1[v, n] for v in ((k - 1, r), (k + 1, r), (k, r - 2), (k, r + 2))
-                          if (v, n) in self.m1]
-                self.m.Add(sum(around) >= 2 * self.m1[(k, r), n] - 2 * self.via[(k, r), n])
-                self.m.Add(sum(around) >= self.via[(k, r), n])
-
-    # ------------------------------------------------------------------
-    # Connectivity
-    # ------------------------------------------------------------------
 
     def _connectivity(self):
         """Each signal net is one tree: every node but the root has one parent
@@ -746,7 +472,7 @@ class CellModel:
                     if name == d.name:
                         for (kc, c, y), pad in self.pad.items():
                             if kc == k:
-                                self.m.AddBoolOr([var.Not(), pad.Not(), roots["li", (c, stub_row(y))]])
+                                self.m.AddBoolOr([var.Not(), pad.Not(), roots["li", (c, rules.stub_row(y))]])
                 return
 
     # ------------------------------------------------------------------
@@ -878,7 +604,7 @@ class CellModel:
     def _extract(self, solver, status):
         placement = {name: (k, flip, left, right)
                      for (name, k, flip, left, right), v in self.place.items() if solver.Value(v)}
-        pads = {k: (c, y, stub_row(y)) for (k, c, y), v in self.pad.items() if solver.Value(v)}
+        pads = {k: (c, y, rules.stub_row(y)) for (k, c, y), v in self.pad.items() if solver.Value(v)}
         li = {u: n for (u, n), v in self.li.items() if solver.Value(v)}
         m1 = {u: n for (u, n), v in self.m1.items() if solver.Value(v)}
         vias = {u: n for (u, n), v in self.via.items() if solver.Value(v)}

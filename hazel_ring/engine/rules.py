@@ -6,6 +6,8 @@ from tech import sky130 as tech
 
 from . import grid as g
 
+RAILS = {"n": "VGND", "p": "VPWR"}         # the supply of each row's rail
+
 # ----------------------------------------------------------------------------
 # Shapes, in Magic units
 # ----------------------------------------------------------------------------
@@ -170,3 +172,51 @@ def unequal_share_legal(columns):
     narrow_edge = -columns * g.COLUMN + half
     wide_edge = g.COLUMN - half
     return narrow_edge + g.rule("poly.4") <= wide_edge - g.rule("poly.7")
+
+
+# ----------------------------------------------------------------------------
+# Gate contact heights
+# ----------------------------------------------------------------------------
+
+def stub_row(y):
+    """The track row that a gate contact's li1 reaches: the one it overlaps
+    most, then the one nearer the channel's middle."""
+    li = pad_li(0, y)
+    best = None
+    for r in range(1, g.ROWS, 2):
+        node = node_li(0, r)
+        overlap = min(li[3], node[3]) - max(li[1], node[1])
+        if overlap <= 0:
+            continue
+        key = (-overlap, abs(r * g.ROW - g.HEIGHT // 2), r)
+        if best is None or key < best[0]:
+            best = (key, r)
+    return best[1]
+
+
+def pad_shape(x_pad, y):
+    """li1 of a gate contact with its stub node."""
+    return cover(pad_li(x_pad, y), node_li(x_pad, stub_row(y)))
+
+
+def pad_height(kind, width):
+    """The gate contact nearest this device's diffusion that keeps licon.14
+    (or the psd rule), poly.4 and li.3 to the escape mcons of the contacts
+    beside it: the lowest for an n device, the highest for a p device."""
+    diff = diffusion(kind, width, -g.COLUMN, g.COLUMN)
+    escape = g.STRAP_ROW[kind]
+    ys = range(0, g.HEIGHT) if kind == "n" else range(g.HEIGHT, 0, -1)
+    for y in ys:
+        if not any(abs(r * g.ROW - y) < g.ROW for r in range(1, g.ROWS, 2)):
+            continue
+        if not pad_contact_legal(kind, width, 0, y, diff):
+            continue
+        shape = pad_shape(0, y)
+        if all(li_3(shape, via_li(x, escape)) for x in (-g.COLUMN, g.COLUMN)):
+            return y
+    raise ValueError(f"no gate contact height beside a {width} unit {kind} device")
+
+
+def pad_heights(cell):
+    ys = {pad_height(d.kind, g.du(d.w)) for d in cell.devices}
+    return sorted(ys)

@@ -8,7 +8,8 @@ from ortools.sat.python import cp_model
 
 from . import grid as g
 from . import rules
-from .model import CellModel, Limits, pad_height
+from .model import CellModel, Limits
+from .rules import pad_height
 
 EXTRA_SITES = 4
 ESCALATIONS = 4                 # doublings of a width's limit while it stays unknown
