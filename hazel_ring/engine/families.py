@@ -5,7 +5,9 @@
 from . import grid as g
 from . import rules
 
-
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
 
 def difftap_3(model):
     """difftap.3: strips end at least three columns apart, contact to contact;
@@ -36,7 +38,7 @@ def poly_4_shared_contact(model):
             width = g.du(d.w)
             ends.setdefault(("right", right, width, right - k), []).append(var)
             ends.setdefault(("left", left, width, k - left), []).append(var)
-        lits = {key: model._or(v, f"end_{kind}_{'_'.join(map(str, key))}")
+        lits = {key: model.any_of(v, f"end_{kind}_{'_'.join(map(str, key))}")
                 for key, v in sorted(ends.items())}
         for (side, c, wa, da), a in lits.items():
             if side != "right":
@@ -53,11 +55,15 @@ def poly_4_shared_contact(model):
                     model.m.AddBoolOr([a.Not(), b.Not()])
 
 
+# ----------------------------------------------------------------------------
+# Gate contacts
+# ----------------------------------------------------------------------------
+
 def pad_poly_4_licon_14(model):
     """poly.4 for the pad, licon.14 and the psd rule for its cut, against
     every diffusion within reach."""
     xs = model.grid.columns
-    bodies = model._bodies()
+    bodies = model.bodies()
     for (k, c, y), var in model.pad.items():
         for (kind, width, left, right), body in bodies.items():
             if abs(left - c) > 4 and abs(right - c) > 4:
@@ -103,10 +109,10 @@ def pad_poly_2(model):
             if not rules.poly_2(poly, other) or not rules.li_3(shape, rules.pad_shape(xs[c2], y2)):
                 model.m.AddBoolOr([a.Not(), b.Not()])
 
-# ------------------------------------------------------------------
-# Bounds
-# ------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
 
 def near(model, table, nets, owner, owner_net, shape, stub, node_rect, space):
     """Nodes of one layer near a shape held under the literal owner, whose
@@ -228,7 +234,7 @@ def mcon_rules(model):
             owner_net = {n: model.via[u, n] for n in model.signals}
             near(model, model.m1, model.signals, owner, owner_net, pad, u, rules.node_m1, g.M1_SPACE)
             near(model, model.li, model.nets, owner, owner_net, rules.via_li(x, u[1]), u,
-                       rules.node_li, g.LI_SPACE)
+                 rules.node_li, g.LI_SPACE)
 
 
 def m1_6(model):
@@ -239,7 +245,3 @@ def m1_6(model):
                       if (v, n) in model.m1]
             model.m.Add(sum(around) >= 2 * model.m1[(k, r), n] - 2 * model.via[(k, r), n])
             model.m.Add(sum(around) >= model.via[(k, r), n])
-
-# ------------------------------------------------------------------
-# Connectivity
-# ------------------------------------------------------------------

@@ -86,7 +86,7 @@ class CellModel:
                 series.append(net)
         return series
 
-    def _or(self, literals, name):
+    def any_of(self, literals, name):
         var = self._bool(name)
         if not literals:
             self.m.Add(var == 0)
@@ -200,8 +200,8 @@ class CellModel:
             for k in range(self.count):
                 here = [v for (name, kc, *_), v in self.place.items()
                         if kc == k and self.by_name[name].kind == kind]
-                self.gate[kind, k] = self._or(here, f"gate_{kind}_{k}")
-                self.plain[kind, k] = self._or(plain_from[k], f"plain_{kind}_{k}")
+                self.gate[kind, k] = self.any_of(here, f"gate_{kind}_{k}")
+                self.plain[kind, k] = self.any_of(plain_from[k], f"plain_{kind}_{k}")
                 self.m.Add(self.contact(kind, k) + self.gate[kind, k] + self.plain[kind, k] <= 1)
 
     def contact(self, kind, k):
@@ -210,7 +210,7 @@ class CellModel:
     def poly_spacing(self):
         """poly.2: gates in neighbouring columns would meet; an n and a p gate in
         one column share one stripe, so one net."""
-        self.gate_any = {k: self._or([self.gate["n", k], self.gate["p", k]], f"gany_{k}")
+        self.gate_any = {k: self.any_of([self.gate["n", k], self.gate["p", k]], f"gany_{k}")
                          for k in range(self.count)}
         for k in range(self.count - 1):
             self.m.Add(self.gate_any[k] + self.gate_any[k + 1] <= 1)
@@ -224,7 +224,7 @@ class CellModel:
         for k in range(self.count):
             for n in self.gate_nets:
                 here = [v for (kind, kc, net), v in self.gnet.items() if kc == k and net == n]
-                self.gn[k, n] = self._or(here, f"gn_{k}_{n}")
+                self.gn[k, n] = self.any_of(here, f"gn_{k}_{n}")
 
     def _pairing(self):
         """Where a gate net drives as many n as p devices, each of its n gates
@@ -240,13 +240,13 @@ class CellModel:
     # Gate contacts
     # ------------------------------------------------------------------
 
-    def _bodies(self):
+    def bodies(self):
         """One literal per drawn diffusion: kind, width and contact columns."""
         groups = {}
         for (name, k, flip, left, right), var in self.place.items():
             d = self.by_name[name]
             groups.setdefault((d.kind, g.du(d.w), left, right), []).append(var)
-        return {key: self._or(v, f"body_{'_'.join(map(str, key))}")
+        return {key: self.any_of(v, f"body_{'_'.join(map(str, key))}")
                 for key, v in sorted(groups.items())}
 
     def _pads(self):
@@ -299,12 +299,12 @@ class CellModel:
                 present.append(lits)
             if not any(present):
                 continue
-            ors = [self._or(lits, f"at_{net}_{k}") for k, lits in enumerate(present)]
+            ors = [self.any_of(lits, f"at_{net}_{k}") for k, lits in enumerate(present)]
             left, right = [], []
             for j in range(self.count):
-                left.append(self._or([ors[j]] + left[-1:], f"left_{net}_{j}"))
+                left.append(self.any_of([ors[j]] + left[-1:], f"left_{net}_{j}"))
             for j in reversed(range(self.count)):
-                right.insert(0, self._or([ors[j]] + right[:1], f"right_{net}_{j}"))
+                right.insert(0, self.any_of([ors[j]] + right[:1], f"right_{net}_{j}"))
             self.span[net] = (left, right)
         return self.span
 
@@ -415,16 +415,16 @@ class CellModel:
                             clause.append(owner_net[n])
                         self.m.AddBoolOr(clause)
 
-    # ------------------------------------------------------------------
-    # Rules between nodes
-    # ------------------------------------------------------------------
-
     def via_any_lit(self, v):
         if not hasattr(self, "_via_lits"):
             self._via_lits = {}
         if v not in self._via_lits:
-            self._via_lits[v] = self._or([self.via[v, n] for n in self.signals], f"vany_{v[0]}_{v[1]}")
+            self._via_lits[v] = self.any_of([self.via[v, n] for n in self.signals], f"vany_{v[0]}_{v[1]}")
         return self._via_lits[v]
+
+    # ------------------------------------------------------------------
+    # Connectivity
+    # ------------------------------------------------------------------
 
     def _connectivity(self):
         """Each signal net is one tree: every node but the root has one parent
