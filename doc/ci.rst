@@ -102,7 +102,9 @@ that the engine printed. The two cells were built side by side.
      - (3 min)
 
 ha_fa_bxfa_1 meets its wall budget with its limits at twice those from the budget.
-Before this step it took about 200 s for 9 sites. Its objective stages ended at
+Before this step it took about 200 s for 9 sites. The wall time depends on the load
+beside it, and the same solve took 41 s in a development run while a
+characterisation ran on the other cores. Its objective stages ended at
 their limits (FEASIBLE), with one access point on each input. The best access at
 7 sites is a least of one point and a total of five, which two runs of the joint
 model found with and without the mirror exclusion. In both runs the two access

@@ -256,16 +256,21 @@ architecture, sections 4.2.1 and 4.4).
      - The placement bound does not prune what costs the time, so BXFA stays
        far over its 30 s budget.
      - blocks step 4
-     - Partly fixed. A cut bound (the nets that must cross a column boundary
-       against its 13 tracks) sits in the placement bound, the greedy
-       placement keeps the pad rule (jogging a strip's first contact where two
-       cannot alternate) and gives the first width and the solution hint, and
-       every limit comes from the cell's budget. The joint model still spends
-       most of its time finding a routing, so the budgets are not met.
+     - Fixed for BXFA, open for EMA. A cut bound (the nets that must cross a
+       column boundary against its 13 tracks) sits in the placement bound, the
+       greedy placement keeps the pad rule (jogging a strip's first contact
+       where two cannot alternate) and gives the first width and the solution
+       hint, and every limit comes from the cell's budget, doubled while a
+       width stays unknown. Routing windows per net and presolve without
+       probing cut the joint model's time. BXFA now starts at the floor of its
+       two strips (7 sites), where the bound proves 6 sites infeasible at once.
+       EMA finds no layout (see spec:cell:ha_fa_ema_1).
      - tests/test_engine.py: two crossed chains with the placement fixed, 14
-       crossings refused by the cut bound alone and 12 let through. The
-       engine benchmark in doc/ci.rst. Listed in signoff/pending
-       (spec:budget:engine_ha_fa_bxfa_1, spec:cell:ha_fa_ema_1).
+       crossings refused by the cut bound alone and 12 let through, and the
+       two-buffer case whose width below is refused by the bound. The engine
+       benchmark in doc/ci.rst: ha_fa_bxfa_1 in 24.9 s against 30 s. Listed
+       in signoff/pending (spec:cell:ha_fa_ema_1,
+       spec:budget:engine_ha_fa_ema_1).
    * - R17
      - Unequal widths shared by poly.7 and licon.5 alone put a step 0.02 um
        from the narrower gate's field poly, where poly.4 needs 0.075 um.

@@ -46,8 +46,8 @@ module ha_fa_bxfa_1 (
 
     // Delays (rise, fall) in ns
     specify
-        (B +=> COUT) = (0.1762898, 0.1701548);
-        (A +=> SUM) = (0.1766185, 0.1648296);
+        (B +=> COUT) = (0.1742849, 0.1661542);
+        (A +=> SUM) = (0.1745599, 0.1691676);
     endspecify
 
 endmodule

@@ -39,7 +39,7 @@ module ha_inv_1 (
 
     // Delays (rise, fall) in ns
     specify
-        (A -=> Y) = (0.1462374, 0.08414666);
+        (A -=> Y) = (0.145883, 0.0839893);
     endspecify
 
 endmodule

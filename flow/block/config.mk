@@ -31,6 +31,11 @@ export ADDITIONAL_LIBS     = $(HAZEL_BUILD)/lib/hazel_ring__tt_025C_1v80.lib
 
 # ---- floorplan and placement ----------------------------------------------
 
+# Every input that no output within eight cells can feed, and every unread
+# output, is a port: 128 at 65% utilisation, more than the die's edges hold at
+# the default of two tracks between pins, so pins may sit on every track.
+export PLACE_PINS_ARGS     = -min_distance 1 -min_distance_in_tracks
+
 # The resizer may swap an inverter for the kit's of the same size; the block
 # exists to route the library's own cells, so their instances are kept.
 export PRE_FLOORPLAN_TCL   = $(HAZEL_ROOT)/flow/block/keep.tcl

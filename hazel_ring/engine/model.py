@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
+from tech import sky130 as tech
+
 from . import families
 from . import grid as g
 from . import rules
@@ -480,11 +482,18 @@ class CellModel:
     # ------------------------------------------------------------------
 
     def _access(self):
+        """Access points of every signal pin: a point of the platform's li1
+        track grid under the pin's li1, where a met1 pad of either orientation
+        keeps m1.2 from the rails and from met1 of other nets. Each pin also
+        marks one point as its own, and no two pins mark points in one column
+        of neighbouring track rows, whose mcons would break ct.2, so the router
+        always has one point per pin that fits together."""
         xs = self.grid.columns
         rails = [(0, -g.RAIL_HALF, self.width, g.RAIL_HALF),
                  (0, g.HEIGHT - g.RAIL_HALF, self.width, g.HEIGHT + g.RAIL_HALF)]
+        pins = self.inputs + [n for n in self.cell.outputs if n not in self.inputs]
         self.access = {}
-        for pin in self.inputs:
+        for pin in pins:
             for (tx, ty) in self.grid.tracks:
                 r = ty // g.ROW
                 if ty % g.ROW or r not in self.track_rows:
@@ -506,12 +515,12 @@ class CellModel:
                     for u in self.m1_nodes:
                         x = xs[u[0]]
                         if g.rect_distance(pad, rules.node_m1(x, u[1])) < g.M1_SPACE:
-                            blockers.append(self.m1_any[u])
+                            blockers += [self.m1[u, n] for n in self.signals if n != pin]
                         elif g.rect_distance(pad, rules.via_m1(x, u[1])) < g.M1_SPACE:
-                            blockers.append(self.via_any[u])
+                            blockers += [self.via[u, n] for n in self.signals if n != pin]
                     ok = self._bool(f"clear_{pin}_{tx}_{ty}_{width}")
                     for b in blockers:
-                        self.m.Add(b == 0).OnlyEnforceIf(ok)
+                        self.m.AddImplication(ok, b.Not())
                     clear.append(ok)
                 if not clear:
                     continue
@@ -520,6 +529,21 @@ class CellModel:
                     self.m.AddImplication(a, self.li[u, pin])
                 self.m.AddBoolOr(clear).OnlyEnforceIf(a)
                 self.access[pin, (tx, ty)] = a
+
+        # one point of each pin that fits with the others
+        self.primary = {}
+        for (pin, point), a in self.access.items():
+            self.primary[pin, point] = self._bool(f"own_{pin}_{point[0]}_{point[1]}")
+            self.m.AddImplication(self.primary[pin, point], a)
+        for pin in pins:
+            self.m.AddExactlyOne(v for (p, _), v in self.primary.items() if p == pin)
+        pitch = g.du(tech.TRACK_Y_PITCH)
+        items = sorted(self.primary.items())
+        for i, ((pin, (x, y)), a) in enumerate(items):
+            for (other, (x2, y2)), b in items[i + 1:]:
+                if other != pin and x == x2 and abs(y - y2) <= pitch:
+                    self.m.AddBoolOr([a.Not(), b.Not()])
+
         self.access_count = {}
         for pin in self.inputs:
             lits = [v for (p, _), v in self.access.items() if p == pin]
@@ -610,7 +634,7 @@ class CellModel:
         vias = {u: n for (u, n), v in self.via.items() if solver.Value(v)}
         access = {pin: [] for pin in self.inputs}
         for (pin, point), v in self.access.items():
-            if solver.Value(v):
+            if pin in access and solver.Value(v):
                 access[pin].append(point)
         return Solution(self.width, self.grid, placement, pads, li, m1, vias,
                         access, solver.StatusName(status))

@@ -66,7 +66,8 @@ def budget_seconds(cell):
 def limits_for(cell):
     """Work limits of one cell: a third of the budget for the three objective
     stages, a fifth of it for any one width solve, and a fiftieth for each
-    placement bound."""
+    placement bound. Only the width solves are raised where a width stays
+    unknown; the objective stages start from a complete layout."""
     total = budget_seconds(cell) / WALL_PER_DETERMINISTIC
     return Limits(feasibility=total / 5, objective=total / 9, bound=total / 50), total
 
@@ -259,10 +260,6 @@ def _pad_for(n, p, heights, previous):
 # Width search
 # ----------------------------------------------------------------------------
 
-def scaled(limits, factor):
-    return Limits(limits.feasibility * factor, limits.objective * factor, limits.bound * factor)
-
-
 def find_width(cell, limits=None, log=print):
     """Solve at the greedy width, then one site down while solved; above it
     while not. Each width is first put to the placement bound with the cut
@@ -340,7 +337,7 @@ def search(cell, limits=None, log=print):
     """The least width, then the layout optimised there."""
     report = find_width(cell, limits, log)
     if limits is None:
-        limits = scaled(limits_for(cell)[0], report.factor)
+        limits = limits_for(cell)[0]
     best = report.sites
     model, start = report.solved
     solution, status, spent = model.optimise(limits, start)
