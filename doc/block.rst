@@ -53,13 +53,14 @@ KLayout) and LVS on the final GDS.
 3 Results
 ---------
 
-The block of the current list holds 54 instances each of ha_inv_1 and ha_fa_bxfa_1,
-with 82 block inputs and 28 block outputs. The table below gives the flow's results
-at four requested core utilisations. The base column comes from the CI run of
-commit 0175343 on a clean clone (8 cores). The other columns were run with
-``make block BLOCK_UTILISATION=N BLOCK_VARIANT=utilN`` on the flow set-up and
-generator of the same commit, on the same machine, and judged with
-``signoff run signoff/cells.toml --only routed -D block=utilN``. The effective
+The block of the current list holds 64 instances each of ha_inv_1 and ha_fa_bxfa_1,
+with 96 block inputs and 32 block outputs. That is more ports than the die's edges
+hold at the platform's default of two tracks between pins, so the flow places pins
+on every track (``PLACE_PINS_ARGS``). The table below gives the flow's results at
+four requested core utilisations. The base column comes from the CI run of commit
+1c4bfdd on a clean clone (8 cores). The other columns were run afterwards in the
+same build with ``make block BLOCK_UTILISATION=N BLOCK_VARIANT=utilN`` and judged
+with ``signoff run signoff/cells.toml --only routed -D block=utilN``. The effective
 utilisation is the flow's own figure after the core is snapped to rows and sites.
 
 .. list-table::
@@ -76,44 +77,44 @@ utilisation is the flow's own figure after the core is snapped to rows and sites
      - 80%
      - 90%
    * - core area, um\ :sup:`2`
-     - 1820.50
+     - 1801.73
      - 1126.08
-     - 935.90
+     - 838.30
      - 800.77
    * - effective utilisation after placement
      - 46%
      - 74%
-     - 88%
-     - 101% at floorplan
+     - not reached
+     - not reached
    * - detailed-routing violations after each iteration
-     - 49, 76, 61, 0
-     - 42, 27, 39, 1, 0
-     - 53, 26, 45, 2, 1, 1, 0
+     - 84, 44, 62, 0
+     - 78, 52, 40, 0
+     - not reached
      - not reached
    * - wire length, um
-     - 1441
-     - 1506
-     - 1791
+     - 1789
+     - 1651
+     - not reached
      - not reached
    * - antenna violations (global router)
      - 0
      - 0
-     - 0
+     - not reached
      - not reached
    * - worst slack at tt, ns
-     - 2.42
-     - 2.42
+     - 2.40
      - 2.39
      - not reached
+     - not reached
    * - flow wall time, s
-     - 64
-     - 62
-     - 72
+     - 93
+     - 99
+     - stopped in the power grid
      - stopped in the power grid
    * - signoff routed
      - pass
      - pass
-     - pass
+     - not run
      - not run
 
 The cells of the base block are listed below, as the flow's final report counts
@@ -126,34 +127,36 @@ them.
      - instances
      - area, um\ :sup:`2`
    * - ha_inv_1
-     - 54
-     - 202.69
+     - 64
+     - 240.23
    * - ha_fa_bxfa_1
-     - 54
-     - 608.08
+     - 64
+     - 560.54
    * - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 14
      - 17.52
    * - kit fill cells
-     - 91
-     - 297.79
+     - 101
+     - 307.80
 
 No buffer was inserted, so every net joins library pins and block ports only, and
-the detailed router reached every input pin of all 108 instances. The worst slack
-is taken from the flow's final report, with the platform's OpenRCX rules. The
-worst path runs from a block input through seven cells (four COUT arcs of
-ha_fa_bxfa_1 and three ha_inv_1) and takes 0.58 ns.
+the detailed router reached every input pin of all 128 instances. Each library
+cell keeps one access point on every pin that fits with those of its other pins,
+because the router otherwise finds no access pattern for an instance (DRT-0085),
+as it did for ha_fa_bxfa_1 in a run of commit 3c5d9e6. The worst slack is taken
+from the flow's final report, with the platform's OpenRCX rules. The worst path
+runs from a block input through seven cells (four COUT arcs of ha_fa_bxfa_1 and
+three ha_inv_1) and takes 0.61 ns.
 
 4 Limits
 --------
 
-Every utilisation that reached the router routed clean, up to 80% requested (88%
-after placement), and passed signoff's routed check. At 90% the flow stops in the
-floorplan. The core snaps to 800.77 um\ :sup:`2`, less than the 811 um\ :sup:`2` of
-cells, and its 27.2 um height cannot hold a pair of met5 straps (PDN-0185). This is a
-limit of the floorplan and the platform's power grid for a block this small, not of
-the cells' pin access. CI routes at 65%, which leaves room as cells are added to the
-list.
+Both utilisations that reached the router routed clean and passed signoff's routed
+check. At 80% and 90% the flow stops in the power grid. The snapped core (838.30
+and 800.77 um\ :sup:`2` for 801 um\ :sup:`2` of cells) is 27.2 um high and cannot
+hold a pair of met5 straps (PDN-0185). This is a limit of the floorplan and the
+platform's power grid for a block this small, not of the cells' pin access. CI
+routes at 65%, which leaves room as cells are added to the list.
 
 signoff's routed check judges the cells used, DRC and LVS. It does not judge the
 block's timing, antennas or density, so the figures above for those are the

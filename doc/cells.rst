@@ -212,7 +212,7 @@ one method. Delays are read from the Liberty tables by bilinear interpolation
 (``python -m hazel_ring.compare``). The worst delay is the largest ``cell_rise`` or
 ``cell_fall`` over every arc, the input capacitance is that of the largest input
 pin, and leakage is the mean over the input vectors. The figures come from the
-``make test`` run of commit 352f467 on a clean clone, recorded in doc/ci.rst.
+``make test`` run of commit 1c4bfdd on a clean clone, recorded in doc/ci.rst.
 
 .. list-table::
    :header-rows: 1
@@ -224,8 +224,8 @@ pin, and leakage is the mean over the input vectors. The figures come from the
      - leakage (pW)
    * - ha_inv_1
      - 3.754
-     - 130.4
-     - 2.407
+     - 130.1
+     - 2.464
      - 4.69
    * - sky130_fd_sc_hd__inv_1
      - 3.754
@@ -233,9 +233,9 @@ pin, and leakage is the mean over the input vectors. The figures come from the
      - 2.422
      - 4.70
    * - ha_fa_bxfa_1
-     - 11.261
-     - 170.1
-     - 2.196
+     - 8.758
+     - 167.5
+     - 2.132
      - 18.46
    * - sky130_fd_sc_hd__fa_1
      - 20.019
@@ -256,7 +256,8 @@ characterisation whose pfet rise is 25% to 30% faster than these models give.
 characteriser's Liberty of sky130_fd_sc_hd__inv_1 and __fa_1 at tt_025C_1v80. The
 median error of their delay and slew tables against the kit's own tables must be
 at most 10%. The same run re-simulates the tables with signoff's arcs check, and
-they pass it. The table below gives the result of the run named in section 6.
+they pass it. The table below gives the result of the CI run of commit 2c6e74b.
+The characteriser and the kit's cells have not changed since.
 
 .. list-table::
    :header-rows: 1

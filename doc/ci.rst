@@ -66,7 +66,7 @@ of it for one width, a ninth for each of the three objective stages and a fiftie
 for each placement bound. A width that the joint model leaves unknown is solved
 again at twice its limit, up to 16 times, so that a cell over its budget is
 measured instead of failing. The table below gives each cell's search from the run
-of commit CI_COMMIT, as written in ``build/layout/CELL.json``, with the wall time
+of commit 1c4bfdd, as written in ``build/layout/CELL.json``, with the wall time
 that the engine printed. The two cells were built side by side.
 
 .. list-table::
@@ -88,11 +88,11 @@ that the engine printed. The two cells were built side by side.
      - 0.6 s (30 s)
    * - ha_fa_bxfa_1
      - 6 / 7
-     - 7 (UNKNOWN, 1.20, 1), 7 (OPTIMAL, 2.17, 2), 6 (INFEASIBLE by the bound, 0.002)
+     - 7 (UNKNOWN, 1.20, 1), 7 (UNKNOWN, 2.40, 2), 7 (OPTIMAL, 4.06, 4), 6 (INFEASIBLE by the bound, 0.002, 1)
      - 7 sites, 3.22 um
      - proved infeasible
-     - 7.40 (6.0)
-     - 24.9 s (30 s)
+     - 9.73 (6.0)
+     - 64.6 s (30 s)
    * - ha_fa_ema_1
      - 15 / 16
      - no layout (see below)
@@ -101,18 +101,19 @@ that the engine printed. The two cells were built side by side.
      -
      - (3 min)
 
-ha_fa_bxfa_1 meets its wall budget with its limits at twice those from the budget.
-Before this step it took about 200 s for 9 sites. The wall time depends on the load
-beside it, and the same solve took 41 s in a development run while a
-characterisation ran on the other cores. Its objective stages ended at
-their limits (FEASIBLE), with one access point on each input. The best access at
-7 sites is a least of one point and a total of five, which two runs of the joint
-model found with and without the mirror exclusion. In both runs the two access
-stages ended OPTIMAL, and the wire-length stage ended OPTIMAL with the exclusion
-and FEASIBLE without it. They took 77.7 and 84.5 deterministic seconds, about 11
-minutes each, in development runs of this step with the same constraints but
-presolve's probing on. Such runs are too long for pytest, which compares the two
-on ha_inv_1.
+ha_fa_bxfa_1 misses its wall budget by a factor of two, with its width solve at four
+times the limit from the budget, and stands in signoff/pending. Before this step it
+took about 200 s for 9 sites. A run of commit 3c5d9e6, before every pin had to keep
+one access point that fits with the others, took 24.9 s (7.40 deterministic s), and
+that constraint was added because the routed block found no access pattern for its
+instances (DRT-0085). Its objective stages end at their limits (FEASIBLE), with one
+access point on each input. The best access at
+7 sites is a least of one point and a total of five, which the joint model found
+both with and without the mirror exclusion, every objective stage ending OPTIMAL.
+The two runs took 23.1 and 51.3 deterministic seconds (379 s and 834 s of wall time
+at low priority beside the CI run of commit 1c4bfdd), on the model of that commit
+with limits of 120 s for the width and 60 s for each stage. Such runs are too long
+for pytest, which compares the two on ha_inv_1.
 
 The engine finds no layout for ha_fa_ema_1, which therefore stays off the cell
 list. In a strip of alternating gate contacts the contacts' mcons take met1 rows 7

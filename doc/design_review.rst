@@ -155,7 +155,7 @@ concern exist.
        architecture, section 5).
      - The engine's count is covered by tests/test_engine.py, which checks one
        pin of ha_inv_1 against a hand calculation. The routed block (doc/block.rst)
-       reaches every input pin of 108 instances with no detailed-routing
+       reaches every input pin of 128 instances with no detailed-routing
        violation left. The independent klayout.db counter and the access table
        come in step 8 and are listed in signoff/pending (spec:table:access).
    * - R11
@@ -250,27 +250,29 @@ architecture, sections 4.2.1 and 4.4).
        only, whose column indices mirror onto themselves. The joint model
        never has it.
      - tests/test_engine.py: the joint model's best access on ha_inv_1 with
-       and without the exclusion. The same comparison on ha_fa_bxfa_1 is
-       described in doc/ci.rst, section 2.
+       and without the exclusion. The same comparison on ha_fa_bxfa_1 (a least
+       of one point and five in all, both ways) was run once and is recorded
+       in doc/ci.rst, section 2, because it takes minutes.
    * - R16
      - The placement bound does not prune what costs the time, so BXFA stays
        far over its 30 s budget.
      - blocks step 4
-     - Fixed for BXFA, open for EMA. A cut bound (the nets that must cross a
+     - Partly fixed. A cut bound (the nets that must cross a
        column boundary against its 13 tracks) sits in the placement bound, the
        greedy placement keeps the pad rule (jogging a strip's first contact
        where two cannot alternate) and gives the first width and the solution
        hint, and every limit comes from the cell's budget, doubled while a
        width stays unknown. Routing windows per net and presolve without
        probing cut the joint model's time. BXFA now starts at the floor of its
-       two strips (7 sites), where the bound proves 6 sites infeasible at once.
-       EMA finds no layout (see spec:cell:ha_fa_ema_1).
+       two strips (7 sites), where the bound proves 6 sites infeasible at once,
+       but finding a routing there still takes twice its budget. EMA finds no
+       layout (see spec:cell:ha_fa_ema_1).
      - tests/test_engine.py: two crossed chains with the placement fixed, 14
        crossings refused by the cut bound alone and 12 let through, and the
        two-buffer case whose width below is refused by the bound. The engine
-       benchmark in doc/ci.rst: ha_fa_bxfa_1 in 24.9 s against 30 s. Listed
-       in signoff/pending (spec:cell:ha_fa_ema_1,
-       spec:budget:engine_ha_fa_ema_1).
+       benchmark in doc/ci.rst: ha_fa_bxfa_1 in 64.6 s against 30 s. Listed
+       in signoff/pending (spec:budget:engine_ha_fa_bxfa_1,
+       spec:cell:ha_fa_ema_1, spec:budget:engine_ha_fa_ema_1).
    * - R17
      - Unequal widths shared by poly.7 and licon.5 alone put a step 0.02 um
        from the narrower gate's field poly, where poly.4 needs 0.075 um.

@@ -46,8 +46,8 @@ module ha_fa_bxfa_1 (
 
     // Delays (rise, fall) in ns
     specify
-        (B +=> COUT) = (0.1742849, 0.1661542);
-        (A +=> SUM) = (0.1745599, 0.1691676);
+        (B +=> COUT) = (0.1743635, 0.1672788);
+        (A +=> SUM) = (0.1738959, 0.1690921);
     endspecify
 
 endmodule
