@@ -54,7 +54,7 @@ def test_break_one_column_short_is_infeasible():
     # seven contact columns leave room for a break of two columns only
     narrow = 420
     wide = 462
-    assert len(g.Grid(narrow, 104, 104).contact_columns) == 7
+    assert len(g.Grid(narrow).contact_columns) == 7
     assert placement_status(cell, narrow) == cp_model.INFEASIBLE
     assert placement_status(cell, wide) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
 

@@ -74,8 +74,9 @@ def pad_poly_4_licon_14(model):
 
 
 def pad_li_3_straps(model):
-    """li.3 between a gate contact's li1 and the diffusion straps of other
-    nets; a strap on the gate's own net may touch it."""
+    """li.3 between a gate contact's li1 and the diffusion straps: a strap of
+    the gate's own net may touch it, and no strap may come nearer without
+    touching, which would leave a slot."""
     xs = model.grid.columns
     for (k, c, y), var in model.pad.items():
         shape = rules.pad_shape(xs[c], y)
@@ -83,10 +84,11 @@ def pad_li_3_straps(model):
             if abs(cc - c) > 1:
                 continue
             strap = rules.strap_li(kind, xs[cc], net == rules.RAILS[kind])
-            if rules.li_3(shape, strap) and not rules.overlaps(shape, strap):
+            gap = g.rect_distance(shape, strap)
+            if gap >= g.LI_SPACE:
                 continue
             clause = [var.Not(), term.Not()]
-            if net in model.gate_nets:
+            if net in model.gate_nets and gap == 0:
                 clause.append(model.gn[k, net])
             model.m.AddBoolOr(clause)
 

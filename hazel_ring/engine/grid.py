@@ -68,13 +68,10 @@ LICON_Y = {"n": RAIL_LI_HALF + LI_SPACE + LI_EXTEND + HALF_CONTACT,             
 # Magic keeps licon and mcon apart on the li1 plane.
 ESCAPE_GAP = du(0.05)
 
-# met1 routing and mcon rows clear the rails by m1.2
+# met1 rows that clear the rails by m1.2
 M1_ROWS = [r for r in range(ROWS)
            if r * ROW - M1_WIDTH // 2 - RAIL_HALF >= M1_SPACE
            and HEIGHT - RAIL_HALF - (r * ROW + M1_WIDTH // 2) >= M1_SPACE]
-VIA_ROWS = [r for r in range(ROWS)
-            if r * ROW - PAD_LONG // 2 - RAIL_HALF >= M1_SPACE
-            and HEIGHT - RAIL_HALF - (r * ROW + PAD_LONG // 2) >= M1_SPACE]
 
 
 def strap_row(kind):
@@ -107,8 +104,6 @@ def box(cx, cy, width, height):
 @dataclass(frozen=True)
 class Grid:
     width: int              # cell width in Magic units, a whole number of sites
-    n_height: int           # tallest n device, Magic units
-    p_height: int           # tallest p device
 
     @cached_property
     def columns(self):

@@ -55,9 +55,7 @@ class CellModel:
         self.by_name = {d.name: d for d in self.devices}
         self.rows = {"n": [d for d in self.devices if d.kind == "n"],
                      "p": [d for d in self.devices if d.kind == "p"]}
-        n_height = max([g.du(d.w) for d in self.rows["n"]] or [g.du(0.42)])
-        p_height = max([g.du(d.w) for d in self.rows["p"]] or [g.du(0.42)])
-        self.grid = g.Grid(width, n_height, p_height)
+        self.grid = g.Grid(width)
         used = {n for d in self.devices for n in (d.drain, d.gate, d.source)}
         self.nets = sorted((used | set(cell.inputs) | set(cell.outputs)) - {"VNB", "VPB"})
         self.gate_nets = sorted({d.gate for d in self.devices})
