@@ -432,31 +432,9 @@ B = 1 for a falling COUT), while the ring runs at A = 1 and B = 0.
 8.4 Beside the kit
 ~~~~~~~~~~~~~~~~~~
 
-The table below will place ha_fa_ema_1 beside sky130_fd_sc_hd__fa_1 at
-tt_025C_1v80 with a 0.1 ns input slew and an 8.8 fF load, by the method of
-section 6. It is filled in once the cell has a layout and has been characterised,
-and until then it holds no figures.
-
-.. Filled in after characterisation of ha_fa_ema_1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - width (sites)
-     - worst delay (ps)
-     - energy (fJ)
-     - input capacitance (fF)
-     - leakage (pW)
-   * - ha_fa_ema_1
-     -
-     -
-     -
-     -
-     -
-   * - sky130_fd_sc_hd__fa_1
-     -
-     -
-     -
-     -
-     -
+ha_fa_ema_1 has no layout yet, because the engine finds no routing for it (the
+cause stands in doc/ci.rst, section 2). Its width, worst delay, energy, input
+capacitance and leakage beside sky130_fd_sc_hd__fa_1 at tt_025C_1v80, with a
+0.1 ns input slew and an 8.8 fF load, by the method of section 6, wait for the
+layout and are listed in signoff/pending (spec:table:ema_beside_fa_1). Until then
+the figures of section 8.2 are from the schematic only.

@@ -9,8 +9,8 @@ CI times
 -------------
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME, and ``make test`` prints the
-time of each stage. The figures below come from the run of commit 0175343 on a clean
-clone on the 8-core development machine (``make -j8 test``), which took 1226 s in
+time of each stage. The figures below come from the run of commit 72aec21 on a clean
+clone on the 8-core development machine (``make -j8 test``), which took 1207 s in
 ``make test``. The budgets are those of the architecture, section 15.
 
 .. list-table::
@@ -20,31 +20,31 @@ clone on the 8-core development machine (``make -j8 test``), which took 1226 s i
      - measured
      - budget (8 cores)
    * - set-up (venv, OR-Tools, pytest)
-     - 23 s
+     - 36 s
      - 3 min
    * - engine and stream, both cells in parallel
-     - 225 s
+     - 82 s
      - 8 min (whole library)
    * - extraction (``signoff extract``), library and kit cells
-     - 4 s
+     - 7 s
      -
    * - characterisation, Liberty and Verilog, with the kit reference cells
-     - 705 s
+     - 886 s
      - 12 min (whole library)
-   * - routed block (``make block``), of which the flow took 62 s
-     - 65 s
+   * - routed block (``make block``), of which the flow took 83 s
+     - 86 s
      - 5 min
    * - pytest
-     - 16 s
+     - 37 s
      - 2 min
    * - ``signoff run signoff/cells.toml`` with two faults and the routed check
-     - 179 s
+     - 59 s
      - 25 min
    * - ``signoff run signoff/kitref.toml``
-     - 6 s
+     - 10 s
      -
    * - ``make test`` as a whole
-     - 1226 s (20.4 min)
+     - 1207 s (20.1 min)
      - 55 min
 
 The characterisation stage waits for the kit's fa_1 at one corner, which takes
@@ -53,7 +53,10 @@ seven transients, then three added slews). The library's own cells are done well
 before it. Measured alone in an earlier session, on commit 352f467
 (``make -j8 charz`` from an empty build/charz), ha_inv_1 and ha_fa_bxfa_1 at three
 corners took 96 s of wall time on 8 cores, against the 2 minutes that this step
-allows. The routed block's figures are in doc/block.rst.
+allows. The characterisation stage of this run (886 s) is over the 12 minutes of
+the architecture, section 15, because of the kit's fa_1, and stands in
+signoff/pending. It took 705 s in the run of commit 0175343. The routed block's
+figures are in doc/block.rst.
 
 2 Engine
 --------
@@ -101,8 +104,9 @@ that the engine printed. The two cells were built side by side.
      -
      - (3 min)
 
-ha_fa_bxfa_1 misses its wall budget by a factor of two, with its width solve at four
-times the limit from the budget, and stands in signoff/pending. Before this step it
+ha_fa_bxfa_1 misses its wall budget by a factor of two or more, with its width solve
+at four times the limit from the budget, and stands in signoff/pending. The same
+solve (9.73 deterministic s) took 77.1 s in the run of commit 72aec21. Before this step it
 took about 200 s for 9 sites. A run of commit 3c5d9e6, before every pin had to keep
 one access point that fits with the others, took 24.9 s (7.40 deterministic s), and
 that constraint was added because the routed block found no access pattern for its
