@@ -106,18 +106,19 @@ that the engine printed. The two cells were built side by side.
 
 ha_fa_bxfa_1 misses its wall budget by a factor of two or more, with its width solve
 at four times the limit from the budget, and stands in signoff/pending. The same
-solve (9.73 deterministic s) took 77.1 s in the run of commit 72aec21. Before this step it
-took about 200 s for 9 sites. A run of commit 3c5d9e6, before every pin had to keep
-one access point that fits with the others, took 24.9 s (7.40 deterministic s), and
-that constraint was added because the routed block found no access pattern for its
-instances (DRT-0085). Its objective stages end at their limits (FEASIBLE), with one
-access point on each input. The best access at
-7 sites is a least of one point and a total of five, which the joint model found
-both with and without the mirror exclusion, every objective stage ending OPTIMAL.
-The two runs took 23.1 and 51.3 deterministic seconds (379 s and 834 s of wall time
-at low priority beside the CI run of commit 1c4bfdd), on the model of that commit
-with limits of 120 s for the width and 60 s for each stage. Such runs are too long
-for pytest, which compares the two on ha_inv_1.
+solve (9.73 deterministic s) took 77.1 s in the run of commit 72aec21, and about
+200 s for 9 sites before this step. A run of commit 3c5d9e6, before every pin had
+to keep one access point that fits with the others, took 24.9 s (7.40 deterministic
+s). That constraint was added because the routed block found no access pattern for
+the instances of that layout (DRT-0085). The objective stages end at their limits
+(FEASIBLE), with one access point on each input.
+
+The best access at 7 sites is a least of one point and a total of five, which the
+joint model found both with and without the mirror exclusion, every objective stage
+ending OPTIMAL. The two runs took 23.1 and 51.3 deterministic seconds (379 s and
+834 s of wall time at low priority beside the CI run of commit 1c4bfdd), on the
+model of that commit with limits of 120 s for the width and 60 s for each stage.
+Such runs are too long for pytest, which compares the two on ha_inv_1.
 
 The engine finds no layout for ha_fa_ema_1, which therefore stays off the cell
 list. In a strip of alternating gate contacts the contacts' mcons take met1 rows 7
@@ -125,6 +126,7 @@ and 9, and the mcons on the strap rows 3 and 13 leave rows 5 and 11 within m1.2 
 them, so the three input buses and the internal nets find no met1 track. With the
 greedy 16-site placement fixed, the joint model is infeasible in presolve. Without
 it the joint model returned UNKNOWN after 300 deterministic seconds a width at 18,
-19 and 20 sites (before the routing windows were added) and at 24 sites, each run
-on one thread in this session's development runs. The cause and the figures stand
-in signoff/pending.
+19, 20 and 24 sites, on one thread, in development runs of earlier states of this
+step's model: the first three before the routing windows, and all four with
+presolve's probing on and before the access-pattern constraint. The cause and the
+figures stand in signoff/pending.
