@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import argparse
-import bisect
 import sys
 
 from . import liberty_reader, truth
@@ -26,12 +25,7 @@ def interpolate(group, slew, load) -> float:
     for value, index, name in ((slew, index_1, "slew"), (load, index_2, "load")):
         if not index[0] <= value <= index[-1]:
             raise CompareError(f"{group.where()}: {name} {value} lies outside the table")
-    i = min(max(bisect.bisect_right(index_1, slew) - 1, 0), len(index_1) - 2)
-    j = min(max(bisect.bisect_right(index_2, load) - 1, 0), len(index_2) - 2)
-    u = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
-            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+    return liberty_reader.bilinear(index_1, index_2, rows, slew, load)
 
 
 def figures(library, name, slew=SLEW, load=LOAD) -> dict:

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import bisect
 import math
 import re
 from dataclasses import dataclass, field
@@ -196,3 +197,14 @@ def table(group: Group) -> list[list[float]]:
             raise LibertyError(f"{group.where()}: {group.kind}: {axis} does not fit "
                                f"a table of {len(rows)} by {len(rows[0])}")
     return rows
+
+
+def bilinear(index_1, index_2, rows, x, y) -> float:
+    """Bilinear value of a table at (x, y); past the grid the end segments are
+    carried on, as OpenSTA does."""
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])

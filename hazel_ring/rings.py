@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import argparse
-import bisect
 import csv
 import math
 import os
@@ -96,13 +95,7 @@ class Table:
 
         Outside the grid the end segments are carried on, as OpenSTA does.
         """
-        i = min(max(bisect.bisect_right(self.slews, slew) - 1, 0), len(self.slews) - 2)
-        j = min(max(bisect.bisect_right(self.loads, load) - 1, 0), len(self.loads) - 2)
-        u = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
-        v = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
-        rows = self.values
-        value = ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
-                 + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+        value = liberty_reader.bilinear(self.slews, self.loads, self.values, slew, load)
         outside = not (self.slews[0] <= slew <= self.slews[-1]
                        and self.loads[0] <= load <= self.loads[-1])
         return value, outside

@@ -9,7 +9,6 @@ from ortools.sat.python import cp_model
 from . import grid as g
 from . import rules
 from .model import CellModel, Limits
-from .rules import pad_height
 
 EXTRA_SITES = 4
 ESCALATIONS = 4                 # doublings of a width's limit while it stays unknown
@@ -185,7 +184,7 @@ def greedy_placement(cell):
     wherever a row cannot share or the contacts of neighbouring gates cannot
     keep poly.2. Returns (sites, placement, pads)."""
     units, sequence = _order(cell)
-    heights = sorted({pad_height(d.kind, g.du(d.w)) for d in cell.devices})
+    heights = rules.pad_heights(cell)
     first_gate = g.EDGE_CONTACT // g.COLUMN
     placement = {}
     pads = {}
