@@ -13,10 +13,11 @@ BUILD      := build
 MAGICRC    =  $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ENGINE     := $(wildcard hazel_ring/engine/*.py) tech/sky130.py
 CHARZ      := $(wildcard hazel_ring/charz/*.py) hazel_ring/truth.py hazel_ring/corners.py \
-              signoff/cells.limits.toml
+              hazel_ring/liberty_reader.py signoff/cells.limits.toml
 KIT_LEF    =  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 LIBS       := $(CORNERS:%=$(BUILD)/lib/hazel_ring__%.lib)
 KITREF_LIB := $(BUILD)/kitref/lib/kitref__$(TYPICAL).lib
+CHARZ_DONE := $(BUILD)/charz/.done
 
 # Routed block: CI's run is the variant base; others can be tried beside it.
 BLOCK_UTILISATION ?= 65
@@ -91,15 +92,19 @@ $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.mag cdl/%.cdl signoff/cells.toml
 
 # ---- characterisation, Liberty and Verilog --------------------------------
 
-charz: $(CELLS:%=$(BUILD)/charz/%.done)
+# One queue holds every unit of the library's cells at every corner and of the
+# kit reference cells at the typical corner, so this is one target.
+charz: $(CHARZ_DONE)
 
-$(BUILD)/charz/%.done: $(BUILD)/extracted/%.spice cells/truth.toml $(CHARZ) | setup
-	$(PY) -m hazel_ring.charz $* --truth cells/truth.toml --out $(BUILD)/charz
+$(CHARZ_DONE): $(CELLS:%=$(BUILD)/extracted/%.spice) $(KITREF:%=$(BUILD)/extracted/%.spice) \
+               cells/truth.toml cells/kitref.toml $(CHARZ) | setup check-pdk
+	$(PY) -m hazel_ring.charz $(CELLS) --reference $(KITREF) --out $(BUILD)/charz \
+	    --reference-out $(BUILD)/kitref/charz --models $(BUILD)/models
 	touch $@
 
 lib: $(LIBS)
 
-$(LIBS) &: $(CELLS:%=$(BUILD)/charz/%.done) $(CELLS:%=$(BUILD)/lef/%.lef) hazel_ring/liberty.py hazel_ring/corners.py
+$(LIBS) &: $(CHARZ_DONE) $(CELLS:%=$(BUILD)/lef/%.lef) hazel_ring/liberty.py hazel_ring/corners.py
 	$(PY) -m hazel_ring.liberty $(CELLS) --results $(BUILD)/charz --out $(BUILD)/lib
 
 verilog: $(CELLS:%=$(BUILD)/verilog/%.v)
@@ -109,12 +114,7 @@ $(BUILD)/verilog/%.v: $(BUILD)/lib/hazel_ring__$(TYPICAL).lib cells/truth.toml h
 
 kitref: $(KITREF_LIB)
 
-$(BUILD)/kitref/charz/%.done: $(BUILD)/extracted/%.spice cells/kitref.toml $(CHARZ) | setup
-	$(PY) -m hazel_ring.charz $* --truth cells/kitref.toml --corner $(TYPICAL) \
-	    --out $(BUILD)/kitref/charz
-	touch $@
-
-$(KITREF_LIB): $(KITREF:%=$(BUILD)/kitref/charz/%.done) hazel_ring/liberty.py | check-pdk
+$(KITREF_LIB): $(CHARZ_DONE) hazel_ring/liberty.py | check-pdk
 	$(PY) -m hazel_ring.liberty $(KITREF) --name kitref --truth cells/kitref.toml \
 	    --results $(BUILD)/kitref/charz --lef '$(KIT_LEF)' --corner $(TYPICAL) \
 	    --out $(BUILD)/kitref/lib
@@ -165,21 +165,20 @@ views: layouts gds lib verilog
 
 # ---- tests ----------------------------------------------------------------
 
+# Each stage prints its wall time and the processor time of every process it
+# waited for, so that the budgets in processor-minutes can be checked.
+stage = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
+
 test: setup
-	@start=$$(date +%s); $(MAKE) layouts gds && \
-	    echo "stage layouts and stream: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) extract $(KITREF:%=$(BUILD)/extracted/%.spice) && \
-	    echo "stage extraction: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) lib verilog kitref && \
-	    echo "stage characterisation, Liberty and Verilog: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) block && \
-	    echo "stage routed block: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(PY) -m pytest -q && \
-	    echo "stage pytest: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); signoff run signoff/cells.toml && \
-	    echo "stage signoff: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); signoff run signoff/kitref.toml && \
-	    echo "stage kit reference: $$(( $$(date +%s) - start )) s"
+	@echo "nproc: $$(nproc)"
+	@$(call stage,layouts and stream) $(MAKE) layouts gds
+	@$(call stage,extraction) $(MAKE) extract $(KITREF:%=$(BUILD)/extracted/%.spice)
+	@$(call stage,characterisation) $(MAKE) charz
+	@$(call stage,Liberty and Verilog) $(MAKE) lib verilog kitref
+	@$(call stage,routed block) $(MAKE) block
+	@$(call stage,pytest) $(PY) -m pytest -q
+	@$(call stage,signoff) signoff run signoff/cells.toml
+	@$(call stage,kit reference) signoff run signoff/kitref.toml
 	@$(PY) -c "$$REFERENCE"
 	@$(MAKE) --no-print-directory pending
 
