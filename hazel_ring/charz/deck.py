@@ -20,10 +20,10 @@ STEP        = 0.01     # ns, print step of the transients
 STEPS_MIN   = 50       # the longest step is this share of a transient
 PROBE_INDEX = 3        # slew and load index of the capacitance point (0.12 ns, 9.5 fF on the kit grid)
 
-# Gear integration with a tight charge tolerance. A deck of one copy takes
-# coarser steps than a deck of many, so trtol is 0.1 rather than ngspice's 7;
-# doc/cells.rst gives the measured trade-off against a 1 ps step limit.
-OPTIONS = "klu method=gear reltol=1e-3 trtol=0.1 chgtol=1e-16"
+# A deck of one copy takes coarser steps than a deck of many, so trtol and
+# reltol are tightened until every delay and slew lies within 1% of a deck at a
+# 1 ps step limit. doc/cells.rst, section 5.1, gives the measured trade-off.
+OPTIONS = "klu method=gear reltol=2e-4 trtol=0.1 chgtol=1e-16"
 
 
 class DeckError(Exception):

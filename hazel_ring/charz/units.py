@@ -45,10 +45,6 @@ class Unit:
     def cost(self) -> int:
         return self.devices * len(self.points)
 
-    @property
-    def copies(self) -> int:
-        return 1
-
 
 @dataclass
 class LeakageUnit:
