@@ -46,8 +46,8 @@ module ha_fa_bxfa_1 (
 
     // Delays (rise, fall) in ns
     specify
-        (B +=> COUT) = (0.1743635, 0.1672788);
-        (A +=> SUM) = (0.1738959, 0.1690921);
+        (B +=> COUT) = (0.1744433, 0.1673235);
+        (A +=> SUM) = (0.1739855, 0.1691337);
     endspecify
 
 endmodule

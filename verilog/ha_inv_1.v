@@ -39,7 +39,7 @@ module ha_inv_1 (
 
     // Delays (rise, fall) in ns
     specify
-        (A -=> Y) = (0.1458488, 0.08397173);
+        (A -=> Y) = (0.1458889, 0.08397912);
     endspecify
 
 endmodule
