@@ -14,8 +14,11 @@ On a fresh machine, from the project's root:
 
 `make views` copies the built views to the committed folders (layout/, lef/, lib/,
 verilog/). The cells are characterised with ngspice on the netlists that
-`signoff extract` writes, at the three corners of signoff/cells.limits.toml, and
+`signoff extract` writes, at the three corners of signoff/cells.limits.toml, in one
+queue of single-copy units over every core (doc/cells.rst, section 5), and
 `signoff run signoff/kitref.toml` checks the characteriser on two kit cells.
+`python -m hazel_ring.libdiff OLD.lib NEW.lib` prints the largest change in delay
+and slew between two Liberty files, such as a rebuilt library and the committed one.
 `make block` places and routes a block of every listed cell with
 OpenROAD-flow-scripts (doc/block.rst). The ring-oscillator benches in benches/ are
 signoff [[bench]] rows, and `make rings` prints each ring's frequency beside the one
