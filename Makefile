@@ -28,6 +28,10 @@ BLOCK_LOG  := $(BLOCK_DIR)/$(BLOCK_VARIANT).flow.log
 BLOCK_VIEWS = $(wildcard $(CELLS:%=$(BUILD)/lef/%.lef) $(CELLS:%=$(BUILD)/gds/%.gds) \
               $(BUILD)/lib/hazel_ring__$(TYPICAL).lib)
 
+# Each stage of make test prints its wall time and the processor time of every
+# process that it waited for, so that the budgets in processor-minutes can be checked.
+stage = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
+
 ifeq ($(strip $(CELLS)),)
 $(error no cell list; signoff/cells.toml could not be read)
 endif
@@ -51,10 +55,8 @@ all: setup layouts gds lib verilog
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
-	@start=$$(date +%s); \
-	$(PYTHON) -m venv $(VENV) && \
-	$(PY) -m pip install --quiet $$($(PY) -c "$$REQUIREMENTS") && \
-	echo "stage set-up: $$(( $$(date +%s) - start )) s"
+	@$(call stage,set-up) sh -c '$(PYTHON) -m venv $(VENV) && \
+	    $(PY) -m pip install --quiet $$($(PY) -c "$$REQUIREMENTS")'
 	touch $@
 
 check-pdk:
@@ -164,10 +166,6 @@ views: layouts gds lib verilog
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 
 # ---- tests ----------------------------------------------------------------
-
-# Each stage prints its wall time and the processor time of every process it
-# waited for, so that the budgets in processor-minutes can be checked.
-stage = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system"
 
 test: setup
 	@echo "nproc: $$(nproc)"
