@@ -147,43 +147,195 @@ do.
 ------------------
 
 The characteriser (``python -m hazel_ring.charz``) simulates the netlist that
-``signoff extract`` writes, with the kit's models from libs.tech/combined, at the
-three corners of the locked limits. One ngspice process serves one cell at one
-corner and loads the models once. Its deck holds one copy of the cell for every
-input pin, side state and load index, each with its own supply source and a
-load capacitor behind a 0 V source, and one more copy per input vector for
-leakage. A straight ramp (20% to 80% in the index slew, so 0% to 100% in
-slew / 0.6) rises and then falls on every input, and one transient per slew
-index fills the rise and fall rows of every table. The holds after each edge
-grow with the largest load, and an output that has not settled within 2% of its
-rail before the next edge stops the cell with an error.
+``signoff extract`` writes, with the kit's models, at the three corners of the
+locked limits. Its unit of work is one ngspice process for one cell, corner, input
+pin and side state. The deck holds one copy of the cell with its own supply source,
+the pin driven by a straight ramp (20% to 80% in the index slew, so 0% to 100% in
+slew / 0.6) that rises and then falls, the other inputs tied to the side state, and
+a load capacitor behind a 0 V source on every output. Each point of the index grid
+is its own transient in the one parse: the deck alters the input source and the
+load capacitors between transients, so the netlist and the models are read once.
+The holds after each edge are 2 ns plus 150 ns/pF of the grid's largest load (25 ns
+for the loads of fa_1), and an output that has not settled within 2% of its rail
+before the next edge stops the cell with an error. The kit's fa_1 at ss_100C_1v60
+settles within that bound with 60 ns/pF as well, and the longer hold took no more
+processor time than the spread between runs (217 s against 223 s for the corner),
+because a settled output lets ngspice take long steps.
+
+Leakage comes from a separate deck of operating points, one copy per input vector.
+Every deck loads a model file that ``python -m hazel_ring.charz`` writes under
+build/models/ at each run. It holds the kit's ``.lib`` section of the corner with
+its parameters, its parameter files and models_global, and only the subcircuits
+of the devices that the netlists use, so it loads in well under a second against 7
+to 12 s for the whole library. A netlist with a device that the file lacks is
+refused by name.
+
+One queue holds every unit of the library's cells at the three corners and of the
+kit reference cells at the typical corner, longest first (devices times points),
+over as many workers as ``nproc`` gives, each running ngspice on one thread in a
+folder of its own. Once every unit of a cell and corner has its grid, the points
+added at bends join the queue as a second wave.
 
 The index grid is the kit counterpart's 7 x 7 grid. Where a delay table bends
 sharply along the slew axis (neighbouring slopes differ in sign or by more than a
 factor of two, and a parabola through the three points puts the error of straight
 interpolation at a segment's middle above 2% and 1 ps), the midpoint of that
-segment is added, at most three per axis, and a second ngspice process simulates
-the new rows. The load axis uses the same test and needed no point on either cell.
-Delay is taken at 50% of VDD, slew between 20% and 80%. For each input, output and
-sense the table takes, point by point, the side state with the largest delay, with
-that state's slew.
+segment is added, at most three per axis. The load axis uses the same test and
+needed no point on any cell. The second wave simulates only the points of the
+joined index that the grid lacks. Delay is taken at 50% of VDD, slew between 20%
+and 80%. For each input, output and sense the table takes, point by point, the
+side state with the largest delay, with that state's slew.
 
-Pin capacitance is the input charge of the rising and the falling edge at
-0.1225 ns, over VDD and the number of copies. Leakage is the supply power of each
-input vector at the DC operating point, and the cell's figure is their mean.
-Internal energy is the supply energy in each edge's window less leakage and less
-the energy that charges the load (VDD times the load's charge, which is C VDD^2 on
-an output rise and nothing on a fall). Where one edge moves two outputs they share
-it equally, and each pin's table is the mean over its side states.
+Pin capacitance is the input charge of the rising and the falling edge at the
+fourth slew and load of the grid (0.1225 ns and 9.5 fF for inv_1), over VDD, as the
+mean over the pin's side states. Leakage is the supply power of each input vector
+at the DC operating point, and the cell's figure is their mean. Internal energy is
+the supply energy in each edge's window less leakage and less the energy that
+charges the load (VDD times the load's charge, which is C VDD^2 on an output rise
+and nothing on a fall). Where one edge moves two outputs they share it equally, and
+each pin's table is the mean over its side states.
 
 Every measurement has a name and a label in the deck. A measurement that ngspice
 reports as failed, or that is missing or not a number, stops the cell with an error
-that names the cell, corner, arc and point. Simulator settings are Gear
-integration, reltol 1e-3, trtol 0.2, chgtol 1e-16 and the KLU solver. ngspice's
-defaults put the 20% to 80% slew of a 10 ps edge into 1 fF 8% high, while tighter
-settings move it by under 1%.
+that names the cell, corner, unit, arc and point.
 
-The table below lists the grids of the run recorded in section 6.
+5.1 Simulator options
+~~~~~~~~~~~~~~~~~~~~~
+
+Every deck uses Gear integration, a charge tolerance (chgtol) of 1e-16 and the KLU
+solver. The truncation and relative tolerances (trtol, reltol) were chosen by
+measurement. A deck of one copy takes coarser steps than a deck of many, so
+ngspice's default trtol of 7 no longer serves. Each setting below characterised
+ha_inv_1 and ha_fa_bxfa_1 at tt_025C_1v80 and ss_100C_1v60 and the kit's
+sky130_fd_sc_hd__fa_1 at tt_025C_1v80, with ``--options`` of
+``python -m hazel_ring.charz`` on 8 workers, on commit 229ebed. Each was compared
+with a reference at a 1 ps step limit and reltol 1e-4 (``--step-limit 0.001``, the
+characteriser of commit a0b6442, 12,561 processor-seconds on 4 workers). The
+comparison covers every delay and slew of every side state at every grid point
+that both runs hold.
+
+The table below gives the worst differences against the reference and the ngspice
+processor time. Repeated runs of one setting differ by about 7% in processor time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - trtol
+     - worst delay (%)
+     - worst slew (%)
+     - worst difference (ps)
+     - processor time, all five (s)
+     - of which fa_1 (s)
+   * - 1e-3
+     - 7
+     - 144.7
+     - 44.0
+     - 164.7
+     - 80
+     - 55
+   * - 1e-3
+     - 1
+     - 11.8
+     - 3.91
+     - 55.6
+     - 106
+     - 76
+   * - 1e-3
+     - 0.2
+     - 3.43
+     - 1.26
+     - 20.0
+     - 154
+     - 114
+   * - 1e-3
+     - 0.1
+     - 1.23
+     - 0.80
+     - 12.0
+     - 157
+     - 119
+   * - 5e-4
+     - 0.1
+     - 1.66
+     - 0.48
+     - 8.2
+     - 181
+     - 134
+   * - 3e-4
+     - 0.1
+     - 0.96
+     - 0.32
+     - 5.9
+     - 212
+     - 152
+   * - 2e-4
+     - 0.1
+     - 0.29
+     - 0.28
+     - 4.4
+     - 288
+     - 218
+   * - 1e-4
+     - 0.1
+     - 0.31
+     - 0.18
+     - 2.6
+     - 342
+     - 253
+
+At reltol 1e-3 the worst delay of every trtol is the falling delay of ha_inv_1 at
+tt_025C_1v80 with a 1.5 ns slew into 1.3 fF, only about 5.4 ps long. At trtol 0.1
+it is 5.39 ps against 5.46 ps, 1.2% off but 0.07 ps, and every other delay and
+slew lies within 1%. reltol 5e-4 moves the same point to 1.7%, and 3e-4 leaves it
+at 0.96%, too near the bound to hold for a new cell. The characteriser therefore
+runs at reltol 2e-4 and trtol 0.1, where the worst delay is 0.29% and the worst
+slew 0.28% off, for 1.8 times the processor time of reltol 1e-3. trtol 0.2 at
+reltol 2e-4 also stays within 1% (0.64% and 0.42%), but in a pair of runs beside
+each other it took the same processor time as trtol 0.1. The test of finding R19 in
+``tests/test_charz.py`` holds one delay and one slew of ha_inv_1 within 1% of a
+plain deck at a 1 ps step limit in every CI run.
+
+5.2 Against the tables before the units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Liberty of ha_inv_1 and ha_fa_bxfa_1 that the units make (commit 0a9c0e6) was
+compared entry by entry with the Liberty committed before them (commit acb01f0),
+which one process per cell and corner made at reltol 1e-3 and trtol 0.2, with
+``python -m hazel_ring.libdiff``. Both have the same index grids. The table below
+gives the largest differences at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - entries compared
+     - largest delay difference
+     - largest slew difference
+   * - tt_025C_1v80
+     - 784
+     - 1.17 ps (0.08%)
+     - 1.77 ps (0.09%)
+   * - ss_100C_1v60
+     - 644
+     - 1.73 ps (0.08%)
+     - 2.86 ps (0.11%)
+   * - ff_n40C_1v95
+     - 840
+     - 0.91 ps (0.07%)
+     - 2.42 ps (0.13%)
+
+The largest relative delay difference lies on the shortest entries: 4.3% on a
+2.45 ps fall delay of ha_inv_1 at tt_025C_1v80 (0.1 ps), and at most 0.57% at
+the other corners. The largest relative slew difference is 0.59%. With the new Liberty,
+signoff's logic, liberty and arcs checks pass for both cells at the three corners,
+and the kit reference median is 8.35% against the bar of 10% (section 7).
+
+5.3 Index grids
+~~~~~~~~~~~~~~~
+
+The table below lists the grids of the run recorded in section 6. They are the
+same as before the units.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +364,7 @@ one method. Delays are read from the Liberty tables by bilinear interpolation
 (``python -m hazel_ring.compare``). The worst delay is the largest ``cell_rise`` or
 ``cell_fall`` over every arc, the input capacitance is that of the largest input
 pin, and leakage is the mean over the input vectors. The figures come from the
-``make test`` run of commit 1c4bfdd on a clean clone, recorded in doc/ci.rst.
+``make test`` run of commit c72cc4b on a clean clone, recorded in doc/ci.rst.
 
 .. list-table::
    :header-rows: 1
@@ -225,22 +377,22 @@ pin, and leakage is the mean over the input vectors. The figures come from the
    * - ha_inv_1
      - 3.754
      - 130.1
-     - 2.464
+     - 2.465
      - 4.69
    * - sky130_fd_sc_hd__inv_1
      - 3.754
-     - 128.1
+     - 128.2
      - 2.422
      - 4.70
    * - ha_fa_bxfa_1
      - 8.758
      - 167.5
-     - 2.132
+     - 2.133
      - 18.46
    * - sky130_fd_sc_hd__fa_1
      - 20.019
-     - 646.0
-     - 7.352
+     - 646.5
+     - 7.357
      - 37.00
 
 ha_inv_1 and the kit's inv_1 differ by 2% in delay, because the devices differ by
@@ -256,8 +408,8 @@ characterisation whose pfet rise is 25% to 30% faster than these models give.
 characteriser's Liberty of sky130_fd_sc_hd__inv_1 and __fa_1 at tt_025C_1v80. The
 median error of their delay and slew tables against the kit's own tables must be
 at most 10%. The same run re-simulates the tables with signoff's arcs check, and
-they pass it. The table below gives the result of the CI run of commit 2c6e74b.
-The characteriser and the kit's cells have not changed since.
+they pass it. The table below gives the result of the CI run of commit c72cc4b,
+the first with the characteriser's units.
 
 .. list-table::
    :header-rows: 1
@@ -266,10 +418,10 @@ The characteriser and the kit's cells have not changed since.
      - measured
      - bar
    * - median error of 2296 table entries, tt_025C_1v80
-     - 8.34%
+     - 8.35%
      - 10%
    * - furthest cell
-     - sky130_fd_sc_hd__inv_1, 9.3%
+     - sky130_fd_sc_hd__inv_1, 9.13%
      -
 
 The kit's tables are a reference for the median only. Its inv_1 rise delay lies

@@ -8,55 +8,124 @@ CI times
 1 Stage times
 -------------
 
-CI runs ``.ci/run`` on a fresh clone with an empty HOME, and ``make test`` prints the
-time of each stage. The figures below come from the run of commit 72aec21 on a clean
-clone on the 8-core development machine (``make -j8 test``), which took 1207 s in
-``make test``. The budgets are those of the architecture, section 15.
+CI runs ``.ci/run`` on a fresh clone with an empty HOME. It prints ``nproc`` and
+calls ``make -j$(nproc) test``, which prints the wall time of each stage and the
+user and system time of every process that the stage waited for. The budgets are
+those of the architecture, section 15, in processor-minutes, which hold on any
+machine, with the wall time that they give on 8 cores. The figures below come from
+the run of commit c72cc4b on a clean clone with an empty HOME on the 8-core
+development machine (``nproc`` 8), in which ``make test`` took 515 s of wall time
+and 1026 s of processor time (17.1 processor-minutes).
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - measured
-     - budget (8 cores)
+     - wall time
+     - processor time (user + system)
+     - budget, processor-minutes
+     - budget, wall time on 8 cores
    * - set-up (venv, OR-Tools, pytest)
-     - 36 s
+     - 31 s
+     - 30 s
+     - 2
      - 3 min
    * - engine and stream, both cells in parallel
-     - 82 s
-     - 8 min (whole library)
+     - 65 s
+     - 68 s
+     - 20 (whole library)
+     - 8 min
    * - extraction (``signoff extract``), library and kit cells
      - 7 s
+     - 15 s
+     - 1
+     - 1 min
+   * - characterisation, library and kit reference cells
+     - 62 s
+     - 410 s (6.8 min)
+     - 60 (whole library)
+     - 12 min
+   * - Liberty and Verilog
+     - 4 s
+     - 3 s
      -
-   * - characterisation, Liberty and Verilog, with the kit reference cells
-     - 886 s
-     - 12 min (whole library)
-   * - routed block (``make block``), of which the flow took 83 s
-     - 86 s
+     -
+   * - routed block (``make block``), of which the flow took 175 s
+     - 178 s
+     - 235 s
+     - 6
      - 5 min
    * - pytest
-     - 37 s
+     - 85 s
+     - 84 s
+     - 3
      - 2 min
    * - ``signoff run signoff/cells.toml`` with two faults and the routed check
-     - 59 s
-     - 25 min
+     - 70 s
+     - 152 s
+     - 18
+     - 10 min
    * - ``signoff run signoff/kitref.toml``
      - 10 s
+     - 24 s
+     -
      -
    * - ``make test`` as a whole
-     - 1207 s (20.1 min)
-     - 55 min
+     - 515 s (8.6 min)
+     - 1026 s (17.1 min)
+     - 110
+     - 45 min
 
-The characterisation stage waits for the kit's fa_1 at one corner, which takes
-about 11 minutes in one ngspice process (84 copies of a 28-device cell in each of
-seven transients, then three added slews). The library's own cells are done well
-before it. Measured alone in an earlier session, on commit 352f467
-(``make -j8 charz`` from an empty build/charz), ha_inv_1 and ha_fa_bxfa_1 at three
-corners took 96 s of wall time on 8 cores, against the 2 minutes that this step
-allows. The characterisation stage of this run (886 s) is over the 12 minutes of
-the architecture, section 15, because of the kit's fa_1, and stands in
-signoff/pending. It took 705 s in the run of commit 0175343. The routed block's
-figures are in doc/block.rst.
+The stage times vary from run to run on this machine. In the clean-clone run of
+commit aa776b9, just before it and with the same characteriser, ``make test``
+took 361 s of wall time and 737 s of processor time, the characterisation stage
+42 s and 305 s, and the routed block 92 s of wall time.
+
+1.1 Characterisation
+~~~~~~~~~~~~~~~~~~~~
+
+The characterisation stage is one process, ``python -m hazel_ring.charz``, that
+runs every unit of ha_inv_1 and ha_fa_bxfa_1 at three corners and of the kit's
+inv_1 and fa_1 at tt_025C_1v80 on one queue over 8 workers (doc/cells.rst, section
+5). In the run of commit c72cc4b it ran 83 units, with 402 s of ngspice processor
+time in 59 s of wall time. The kit's fa_1 alone took 263 s of processor time in 25
+units. Before the units, the same stage took 886 s of wall time in the CI run of
+commit 72aec21, almost all of it the kit's fa_1 in one ngspice process.
+
+ha_fa_ema_1 stays off the cell list until it has a layout, so its schematic was
+characterised by the units as a benchmark, on commit 0a9c0e6 with 8 workers and
+nothing else running::
+
+    python -m hazel_ring.charz ha_fa_ema_1 --netlist 'cdl/{cell}.cdl' \
+        --out build/bench/charz --models build/bench/models
+
+The table below gives its units and ngspice processor time per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - units
+     - processor time
+   * - tt_025C_1v80
+     - 25
+     - 247 s
+   * - ss_100C_1v60
+     - 13
+     - 185 s
+   * - ff_n40C_1v95
+     - 25
+     - 278 s
+   * - the three corners
+     - 63
+     - 710 s (11.8 min)
+
+The three corners took 93 s of wall time, against about 17 minutes a corner in
+one process before the units. The extracted cell will carry more nodes than the
+schematic and take longer. At about 12 processor-minutes per adder, the five
+adders of the library would take the whole 60 processor-minutes of the
+characterisation budget before the flip-flops are added, so the budget is held
+again when each adder is listed.
 
 2 Engine
 --------

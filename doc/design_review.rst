@@ -46,7 +46,7 @@ concern exist.
        periods at tt_025C_1v80 and 6 at ss_100C_1v60 in its window
        (``signoff sim signoff/cells.toml ring_ema --schematic``, doc/cells.rst,
        section 8.3). Its run on the extraction waits for the layout
-       (cells:spec:ring_ema), and the AXA3 ring comes with step 5
+       (cells:spec:ring_ema), and the AXA3 ring comes with step 6
        (spec:bench:rings_on_schematic).
    * - R2
      - The restoring ha_inv_1 reads the pfet-passed COUT low of AXA3 (0.85 V
@@ -58,7 +58,7 @@ concern exist.
        not within 10% of a rail is listed in signoff/pending and marked not
        restorable in the scan simulator's expected data (the architecture,
        section 8).
-     - Not built yet. The restored-level bench at tt and ss comes with step 4.
+     - Not built yet. The restored-level bench at tt and ss comes with step 6.
        Listed in signoff/pending (spec:bench:restored_level).
    * - R3
      - Pass-transistor outputs rise to only 61% (tt) and 56% (ss) of VDD, and
@@ -69,7 +69,7 @@ concern exist.
        output with ``levels`` is tried on the first such cell, and an arc that
        signoff cannot serve stays open in a 'tool:' row with the project's
        measurement standing in (the architecture, section 8).
-     - Not built yet. The swing bench on the AXA3 schematic opens step 4.
+     - Not built yet. The swing bench on the AXA3 schematic opens step 6.
        Listed in signoff/pending (spec:bench:swing).
    * - R4
      - An nfet narrower than 0.42 um, as the specification's 0.36 um floor
@@ -113,11 +113,10 @@ concern exist.
        one process per table point the library needs about 19,800 runs and
        44 CPU-hours.
      - wastes budget
-     - Fixed for the cells built. One ngspice process per cell and corner
-       loads the models once and runs one transient per slew index, with one
-       cell copy per side state and load index and both edges in each
-       transient. A second process per cell and corner simulates only the
-       slew points added at bends. Flip-flop constraint searches come with
+     - Fixed. Each ngspice process serves one cell, corner, input pin and
+       side state, and loads a model file trimmed to the devices in use in
+       under a second. All points of the index grid run in that one parse
+       (finding R19 below). Flip-flop constraint searches come with
        ha_sedff_1.
      - The characterisation stage of ``.ci/run``, timed in doc/ci.rst against
        the budget of the architecture, section 15.
@@ -157,7 +156,7 @@ concern exist.
        pin of ha_inv_1 against a hand calculation. The routed block (doc/block.rst)
        reaches every input pin of 128 instances with no detailed-routing
        violation left. The independent klayout.db counter and the access table
-       come in step 8 and are listed in signoff/pending (spec:table:access).
+       come in step 9 and are listed in signoff/pending (spec:table:access).
    * - R11
      - The macro had no Verilator bench, a zero-delay ring that cannot settle,
        and divider flip-flops clocked by a disabled loop, which check_setup
@@ -181,7 +180,7 @@ concern exist.
        the COUT nfet leg. A COUT high may then stop near 0.5 V while a
        pfet-passed low stops near 0.85 V, and no inverter can restore that.
      - breaks a requirement (if it holds)
-     - Not built yet, because ha_fa_axa3_1 is step 4. The rule for its design
+     - Not built yet, because ha_fa_axa3_1 is step 6. The rule for its design
        stands in its pending row. The XNOR and its complement are restored,
        each output leg is a transmission gate, the core and total device
        counts are stated, and the measured swing is still reported.
@@ -195,7 +194,7 @@ concern exist.
      - Not built yet. Both benches (swing and restored level) will apply all
        56 ordered pairs of vectors, each held until it settles, and take the
        worst level per vector.
-     - The swing and restored-level benches in step 4. The rule stands in
+     - The swing and restored-level benches in step 6. The rule stands in
        their pending rows (spec:bench:swing, spec:bench:restored_level).
 
 The least-width formula of the architecture, section 4.2, is
@@ -209,8 +208,8 @@ sites. ha_fa_ema_1 (N = 14, T = 2) still comes to 16 sites (7.35 um). A
 sky130_fd_sc_hd__sedfxtp_1.
 
 A second review read the engine after first light. Table 2 lists its findings
-and their fixes, which the engine carries from step 4 of the order of work (the
-architecture, sections 4.2.1 and 4.4).
+and their fixes, which the engine carries since the first attempt at the mirror
+adder (the architecture, sections 4.2.1 and 4.4).
 
 .. list-table:: Table 2. Findings on the engine after first light
    :header-rows: 1
@@ -240,7 +239,7 @@ architecture, sections 4.2.1 and 4.4).
      - blocks steps 5 and 6
      - Not built yet. Two pads 0.54 um apart in one column, or the n and p
        gates offset by one column.
-     - Comes with ha_fa_axa3_1 in step 5. Listed in signoff/pending
+     - Comes with ha_fa_axa3_1 in step 6. Listed in signoff/pending
        (spec:cell:ha_fa_axa3_1).
    * - R15
      - The mirror exclusion in the joint model can drop the only layout with
@@ -283,3 +282,104 @@ architecture, sections 4.2.1 and 4.4).
      - tests/test_engine.py: the rule refused one column away and accepted
        two columns away, and tests/cases/engine/unequal_pair.cdl infeasible at
        4 sites and placed at 5 sites only with the two-column reach.
+
+A third review read the plan after the mirror adder found no routing and the
+characteriser spent about 11 minutes a corner on the kit's fa_1. Table 3 lists its
+findings. The severities quote each review, whose step numbers follow the order of
+work of its own round. The engine's findings (R18, R20 to R23 and R25) are the
+subject of step 5 and are listed here with their fixes still to come.
+
+.. list-table:: Table 3. Findings on routing rows, candidate search and the characteriser's units
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R18
+     - li1 and met1 only on six rows at 0.34 um, with every diffusion contact
+       on an outer row and alternating pads closing the inner rows, leave no
+       li1 track through a strip, so ha_fa_ema_1 has no routing at 16 to 24
+       sites.
+     - blocks step 5 and every later cell
+     - Not built yet. Edge tracks at 0.72 and 2.00 um, channel rows at 0.85,
+       1.19, 1.53 and 1.87 um, short supply straps, uncontacted series
+       junctions and met1 input buses (the architecture, section 4.2).
+     - Comes with step 5. Listed in signoff/pending (spec:cell:ha_fa_ema_1).
+   * - R19
+     - One ngspice process per cell and corner holds every copy in each
+       transient. Each copy is carried through every other copy's time
+       points, every ``reset`` parses the whole deck again, and the full
+       model library takes 7 to 12 s to load. The kit's fa_1 took about 11
+       minutes a corner, and a 28-device cell would hold the stage over its
+       budget.
+     - blocks listing step 5 within the CI hour
+     - Fixed. One process per cell, corner, input pin and side state holds
+       one copy of the cell and runs every point of the grid as its own
+       transient in one parse, altering the input source and the load
+       capacitors between them. It loads a model file trimmed to the devices
+       of the netlist. Leakage runs in a deck of operating points, points at
+       bends run as a second wave, and one queue holds every unit of the
+       library and the kit reference cells, longest first, over ``nproc``
+       workers. The deck runs at trtol 0.1 and reltol 2e-4, because at the
+       reltol of 1e-3 that the plan gives one short delay of ha_inv_1 lay 1.2%
+       off the reference (doc/cells.rst, section 5.1).
+     - tests/test_charz.py: the trimmed model file against the full library
+       (one delay and one slew of ha_inv_1 equal at each of the three
+       corners), a netlist with a device that the trimmed file lacks refused
+       by name, one delay and one slew of a unit deck against a plain deck at
+       a 1 ps step limit (tests/cases/charz/inv_single.sp) within 1%, a load
+       loop against separate decks, the unit count and the queue order. The
+       characterisation stage time in doc/ci.rst (62 s of wall time and 6.8
+       processor-minutes in the run of commit c72cc4b, against 886 s of wall
+       time before).
+   * - R20
+     - A pad placed by licon.14 alone sits 0.04 um from the n edge track's
+       li1, and edge tracks that follow a wide device's diffusion overlap two
+       channel rows.
+     - DRC errors or no layout
+     - Not built yet. Edge tracks fixed for every width, and pad heights that
+       also keep li.3 from the edge track (the architecture, section 4.2.1).
+     - Comes with step 5.
+   * - R21
+     - A vertical li1 wire cannot pass between two padded gates, and at 16
+       sites ha_fa_ema_1 has one break for two inverted nets that must cross
+       the channel.
+     - blocks step 5
+     - Not built yet. Candidates screened for a crossing per two-row net
+       before any solve (the architecture, section 4.4).
+     - Comes with step 5.
+   * - R22
+     - mcon pads checked as grid points miss three met1 and ct.2 clashes, and
+       a lone 0.29 by 0.23 um pad is under m1.6's area.
+     - DRC errors
+     - Not built yet. Two pad shapes per mcon, with spacing, ct.2 and area
+       taken from the drawn pads.
+     - Comes with step 5.
+   * - R23
+     - Cores from assumptions do not prune: CP-SAT reduces a core only in a
+       single-worker solve without an objective, an UNKNOWN trial gives none,
+       and a core over absolute columns does not carry to another order.
+     - blocks step 5
+     - Not built yet. Trial solves on a copy with the placement fixed by
+       domains, no objective and one worker, cuts over relative choices, and
+       UNKNOWN trials recorded apart.
+     - Comes with step 5.
+   * - R24
+     - The old budget table added up to 55 minutes on 8 cores, so a 2-core
+       machine would need at least 74 minutes, and extraction had no budget.
+     - breaks the CI hour on 2 cores
+     - Fixed. Budgets are in processor-minutes (CI as a whole 110), and
+       ``make test`` prints ``nproc`` and the wall, user and system time of
+       every stage.
+     - doc/ci.rst, section 1: processor and wall time per stage of the
+       clean-clone CI run of each landing.
+   * - R25
+     - A device folded into two fingers was drawn with one finger, so LVS
+       failed, and the engine wrote the layout without complaint.
+     - wrong layouts, caught only by signoff
+     - Not built yet. Every finger drawn as a gate of its own, and a layout
+       whose gates do not match the folded netlist refused.
+     - Comes with step 5.
