@@ -377,23 +377,35 @@ def test_tables_refuse_a_missing_point():
         job.take(unit, result)
 
 
-def test_a_failed_unit_stops_its_own_job_only(monkeypatch):
+@pytest.mark.parametrize("error, message", [
+    (runs.CharzError("ngspice exited with 1"),
+     "ha_inv_1 at tt_025C_1v80, grid A: ngspice exited with 1"),
+    (MeasureError("ha_inv_1 at tt_025C_1v80, grid A, delay: no result"),
+     "ha_inv_1 at tt_025C_1v80, grid A, delay: no result"),
+])
+def test_a_failed_unit_stops_its_own_job_only(monkeypatch, error, message):
     broken = job_of("ha_inv_1")
     whole = job_of("ha_fa_bxfa_1")
+    started = []
 
     def run_unit(unit, options, step_limit):
+        started.append(unit)
         if unit.key == broken.first[0].key and unit.wave == "grid":
-            raise runs.CharzError("ngspice exited with 1")
+            raise error
         if isinstance(unit, plans.LeakageUnit):
             return {"leakage_nw": {}, "processor_s": 0.0}
         return synthetic(unit)
 
     monkeypatch.setattr(runs, "run_unit", run_unit)
     monkeypatch.setattr(runs, "save", lambda result, path: None)
-    failures = runs.run_all([broken, whole], 2, report=lambda text: None)
-    assert failures == ["ha_inv_1 at tt_025C_1v80, grid A: ngspice exited with 1"]
+    failures = runs.run_all([broken, whole], 1, report=lambda text: None)
+    assert failures == [message]
     assert broken.result is None
     assert whole.result is not None
+    # With one worker the inverter's grid unit runs before its shorter leakage
+    # unit, so the leakage unit is still waiting when the grid unit fails.
+    assert not [unit for unit in started if unit.key == broken.first[0].key
+                and isinstance(unit, plans.LeakageUnit)]
 
 
 # ----------------------------------------------------------------------------

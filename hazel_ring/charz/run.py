@@ -7,7 +7,6 @@ from __future__ import annotations
 import json
 import os
 import subprocess
-import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -260,11 +259,12 @@ def run_all(jobs, workers, options=decks.OPTIONS, step_limit=None, report=print)
 
     A unit that fails drops the rest of its job; the other jobs go on.
     """
+    workers = max(1, workers)
     by_key = {(job.logic.name, job.corner["name"]): job for job in jobs}
     pending = [unit for job in jobs for unit in job.units]
     failed: dict[tuple, str] = {}
     running = {}
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         while pending or running:
             pending = plans.order(pending)
             while pending and len(running) < workers:
@@ -278,10 +278,10 @@ def run_all(jobs, workers, options=decks.OPTIONS, step_limit=None, report=print)
                 job = by_key[unit.key]
                 try:
                     pending += job.take(unit, future.result())
-                except MeasureError as error:
-                    failed[unit.key] = str(error)
                 except (CharzError, *FAILURES) as error:
-                    failed[unit.key] = f"{job.name}, {unit.name}: {error}"
+                    # A measurement error names its cell, corner and unit already.
+                    named = isinstance(error, MeasureError)
+                    failed[unit.key] = str(error) if named else f"{job.name}, {unit.name}: {error}"
                     pending = [other for other in pending if other.key != unit.key]
                     continue
                 if job.result is not None:
