@@ -212,7 +212,8 @@ sky130_fd_sc_hd__fa_1 at tt_025C_1v80, with ``--options`` of
 with a reference at a 1 ps step limit and reltol 1e-4 (``--step-limit 0.001``, the
 characteriser of commit a0b6442, 12,561 processor-seconds on 4 workers). The
 comparison covers every delay and slew of every side state at every grid point
-that both runs hold.
+that both runs hold. It was made by a one-off script that reads the
+characteriser's result files and is not kept in the project.
 
 The table below gives the worst differences against the reference and the ngspice
 processor time. Repeated runs of one setting differ by about 7% in processor time.
