@@ -427,8 +427,8 @@ def extracted(cell):
 
 
 def test_devices_of_a_netlist():
-    assert models.devices(CASES / "inv_ports.spice") == {"sky130_fd_pr__nfet_01v8",
-                                                          "sky130_fd_pr__pfet_01v8_hvt"}
+    assert models.devices(CASES / "inv_ports.spice") == {"sky130_fd_pr__nfet_01v8": 1,
+                                                          "sky130_fd_pr__pfet_01v8_hvt": 1}
 
 
 def test_netlist_with_a_device_the_trimmed_file_lacks_fails(tmp_path):

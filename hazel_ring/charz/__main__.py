@@ -37,28 +37,21 @@ def kit_grid(cell, library):
                  for axis in ("index_1", "index_2"))
 
 
-def instances(path) -> int:
-    return sum(1 for line in Path(path).read_text(encoding="utf-8").splitlines()
-               if line[:1] in ("x", "X"))
-
-
 def jobs_of(names, truth_path, netlist, out, chosen, known, kit, models):
-    """One job per cell and corner of one group of cells."""
+    """One job per cell and corner of one group of cells, whose netlists and
+    corners main() has already checked."""
     logic = truth.read(truth_path)
     jobs = []
     for name in names:
         if name not in logic:
             raise CharzError(f"{truth_path}: no entry for {name}")
         path = Path(netlist.format(cell=name))
-        if not path.is_file():
-            raise CharzError(f"no netlist {path}")
+        count = sum(trimmed.devices(path).values())
         slews, loads = kit_grid(logic[name].kit, kit)
         for corner in chosen:
-            if corner not in known:
-                raise CharzError(f"unknown corner {corner}")
             trimmed.check(models[corner], path)
             jobs.append(Job(logic[name], known[corner], slews, loads, os.path.abspath(path),
-                            os.path.abspath(models[corner]), instances(path),
+                            os.path.abspath(models[corner]), count,
                             Path(out) / name / corner))
     return jobs
 
@@ -95,7 +88,7 @@ def main(argv=None):
         for path in netlists:
             if not Path(path).is_file():
                 raise CharzError(f"no netlist {path}")
-            used |= trimmed.devices(path)
+            used |= set(trimmed.devices(path))
         models = {}
         for corner in sorted(set(chosen) | ({TYPICAL} if args.reference else set())):
             if corner not in known:

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import re
+from collections import Counter
 from pathlib import Path
 
 LIBRARY   = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -22,11 +23,11 @@ class ModelError(Exception):
 # Devices of a netlist
 # ----------------------------------------------------------------------------
 
-def devices(path) -> set[str]:
-    """Subcircuits that the netlist instantiates and does not define."""
+def devices(path) -> Counter:
+    """Instances of each subcircuit that the netlist uses and does not define."""
     text = Path(path).read_text(encoding="utf-8")
     lines = re.sub(r"\n\+", " ", text).splitlines()
-    defined, used = set(), set()
+    defined, used = set(), Counter()
     for line in lines:
         words = line.split()
         if not words:
@@ -38,8 +39,8 @@ def devices(path) -> set[str]:
             names = [word for word in words[1:] if "=" not in word]
             if len(names) < 2:
                 raise ModelError(f"{path}: instance {words[0]} names no subcircuit")
-            used.add(names[-1].lower())
-    return used - defined
+            used[names[-1].lower()] += 1
+    return Counter({name: count for name, count in used.items() if name not in defined})
 
 
 # ----------------------------------------------------------------------------
@@ -126,7 +127,7 @@ def held(path) -> set[str]:
 
 def check(models, netlist):
     """Refuse a netlist that names a device the trimmed file lacks."""
-    lacking = sorted(devices(netlist) - held(models))
+    lacking = sorted(set(devices(netlist)) - held(models))
     if lacking:
         raise ModelError(f"{netlist}: device {', '.join(lacking)} is not in the trimmed "
                          f"model file {models}")

@@ -100,9 +100,9 @@ def reduce_unit(unit, built, values) -> dict:
         capacitance = {"rise": rise / vdd * 1e12, "fall": fall / vdd * 1e12}
 
     points = {}
+    if not unit.outputs:
+        return {"capacitance": capacitance, "points": points}
     for position, (slew, load) in enumerate(unit.points):
-        if not unit.outputs:
-            continue
         span = decks.window(slew, unit.cmax)
         energy = _window_energy(unit, position, span, vdd, value)
         figures = {}

@@ -4,7 +4,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .deck import PROBE_INDEX
@@ -56,7 +56,7 @@ class LeakageUnit:
     models: str
     devices: int
     folder: Path
-    wave: str = field(default="leakage")
+    wave: str = "leakage"
 
     @property
     def key(self):
