@@ -44,7 +44,7 @@ export REQUIREMENTS = import tomllib; p = tomllib.load(open("pyproject.toml", "r
 export REFERENCE = import json; report = json.load(open("build/signoff/kitref/report.json")); \
     print("kit reference:", report["checks"]["reference"]["items"][0]["text"])
 
-.PHONY: all setup check-pdk check-flow layouts gds lef extract charz lib verilog kitref \
+.PHONY: all setup check-pdk check-flow layouts gds lef extract charz lib verilog kitref engine-cases \
         block views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -69,6 +69,23 @@ layouts: $(CELLS:%=$(BUILD)/layout/%.mag)
 
 $(BUILD)/layout/%.mag: cdl/%.cdl $(ENGINE) | setup
 	$(PY) -m hazel_ring.engine $* --out $(BUILD)/layout
+
+# Engine cases of tests/cases/engine, judged by signoff drc and lvs
+ENGINE_CASES := folded_inverter series_stack
+CASES_BUILD  := $(BUILD)/engine_cases
+
+engine-cases: $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds)
+	signoff run signoff/engine.toml --only drc,lvs
+
+$(CASES_BUILD)/layout/%.mag: tests/cases/engine/%.cdl $(ENGINE) | setup
+	$(PY) -m hazel_ring.engine $* --cdl tests/cases/engine --out $(CASES_BUILD)/layout
+
+$(CASES_BUILD)/gds/%.gds: $(CASES_BUILD)/layout/%.mag magic/stream.tcl | check-pdk
+	@command -v magic >/dev/null || { echo "stream: magic is not on PATH"; exit 1; }
+	@mkdir -p $(CASES_BUILD)/gds $(CASES_BUILD)/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) magic/stream.tcl $* $(CASES_BUILD) \
+	    > $(CASES_BUILD)/gds/$*.stream.log 2>&1 || { cat $(CASES_BUILD)/gds/$*.stream.log; exit 1; }
+	test -s $@ && test -s $(CASES_BUILD)/lef/$*.lef
 
 # ---- stream ---------------------------------------------------------------
 
@@ -175,6 +192,7 @@ test: setup
 	@$(call stage,Liberty and Verilog) $(MAKE) lib verilog kitref
 	@$(call stage,routed block) $(MAKE) block
 	@$(call stage,pytest) $(PY) -m pytest -q
+	@$(call stage,engine cases) $(MAKE) engine-cases
 	@$(call stage,signoff) signoff run signoff/cells.toml
 	@$(call stage,kit reference) signoff run signoff/kitref.toml
 	@$(PY) -c "$$REFERENCE"

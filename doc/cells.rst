@@ -28,22 +28,33 @@ diffusion must keep poly.4 from the narrower gate's poly while the wider diffusi
 still runs poly.7 past its own gate. Beside the gate the step would lie 0.02 um
 from the narrower gate's poly, where poly.4 needs 0.075 um.
 
-Each diffusion contact is one licon, 0.42 um from the row edge at its rail side,
-under an li1 strap that keeps li.3 from the rail's li1. A supply strap runs on to
-the rail. An mcon on a signal strap sits 0.05 um past the licon, toward the
-channel, because Magic keeps the two cuts apart on the li1 plane.
+Routing runs on the rows of the architecture's Table 4a: an li1 edge track over
+each row's diffusion (y = 0.72 um in the n row, 2.00 um in the p row) and four
+channel rows for li1 and met1 at 0.85, 1.19, 1.53 and 1.87 um, the platform's track
+heights. li1 may run over gates and diffusion, because only a licon makes contact.
 
-Gate contacts sit in the channel between the diffusions at heights on the 0.005 um
-grid. For each device width the engine takes the height nearest that device's
-diffusion that keeps licon.14 (or, for a pfet, licon.9 with psdm.5a), poly.4 to the
-diffusion and li.3 to the mcons of the contacts beside it. The contact's li1 reaches
-the nearest track node through a short stub. The pads of neighbouring gates, 0.42 um
-apart, must be 0.48 um apart in height (poly.2 corner to corner), so a strip holds
-any number of gates where they alternate between a low and a high contact. That
-takes a column whose n and p widths add up to 1.175 um or less. A gate at the start
-of a strip may also take its contact on the contact column beside it, with a poly
-bridge, as the kit's a21oi_1 does. The table below gives the heights of the cells
-built, from ``pad_height`` in the engine.
+Diffusion contacts are of three kinds. A supply contact's cut sits 0.06 um inside
+the rail side of the diffusion (its cut ends at 0.465 um in the n row and starts at
+2.255 um in the p row), and its li1 takes the li.5 enclosure across the column and
+runs only to the rail, so the edge track passes over it. A signal contact's cut
+sits 0.125 um on the rail side of its edge track at every width, and its li1 runs
+up to the track and holds that column's node. A series junction whose net has no
+other terminal is left uncontacted. Supply contacts of one net 0.42 um apart are
+joined on li1, because their li1 would otherwise stand 0.09 um apart.
+
+Gate contacts sit in the channel at heights on the 0.005 um grid. For each device
+width the engine takes the height nearest that device's diffusion that keeps
+licon.14 (or, for a pfet, licon.9 with psdm.5a) and poly.4 to the diffusion, and
+li.3 to the edge track and the signal contacts' li1. The contact's li1 (0.33 by
+0.17 um) reaches a channel row. The pads of neighbouring gates, 0.42 um apart, must
+be 0.48 um apart in height (poly.2 corner to corner), so a strip holds any number
+of gates where they alternate between a low and a high contact. A gate next to a
+padded gate of its net may instead join it by a poly bar at that pad's height,
+which frees its own pad slot, and a gate at a strip end may take its contact on the
+contact column beside it, as the kit's a21oi_1 does. Each mcon takes a 0.29 by
+0.23 um or a 0.23 by 0.29 um met1 pad. Every spacing is taken from the drawn shapes
+of nodes, contacts, pads and mcon pads. The table below gives the heights of the
+cells built, from ``pad_height`` in the engine.
 
 .. list-table::
    :header-rows: 1
@@ -70,18 +81,13 @@ built, from ``pad_height`` in the engine.
      - 0.97
      - 1.195
 
-Routing uses the odd rows of the 0.17 um grid, which are the platform's li1 tracks
-(y = 0.17 + 0.34 j), on li1 and met1. Wires of two nets may use neighbouring rows but
-never neighbouring columns of one row. Shapes off the node grid (gate contacts and
-the mcons of the strap rows) keep every node of another net at li.3 or m1.2, and a
-node of their own net only where it touches them or where its wire closes the gap.
-An n gate and a p gate in one column are one poly stripe, so one net, and the n and
-p devices on a gate net that drives as many of each share their gate columns. A net
-that joins two devices in series and nothing else always shares one contact.
+An n gate and a p gate in one column are one poly stripe, so one net, and a row
+holds at most one device per gate column. A device wider than its row allows is
+folded into fingers, each drawn as a gate of its own, and the engine refuses a
+layout whose drawn gates differ from the folded netlist.
 
-The engine does not yet model an uncontacted shared diffusion (the series node of a
-NAND), a split gate column, or a gate tied to a supply, so those cells wait in
-``signoff/pending``.
+The engine does not yet model a split gate column or a gate tied to a supply, so
+those cells wait in ``signoff/pending``.
 
 3 Cells built
 -------------

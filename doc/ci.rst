@@ -130,72 +130,39 @@ again when each adder is listed.
 2 Engine
 --------
 
-Each solve runs on one thread with a fixed seed and presolve's probing off, and is
-limited in deterministic time. The limits come from the cell's budget in the
-architecture, section 15 (30 s for a cell of up to 12 devices, 3 minutes for an
-adder of 28), turned into work at 5 wall seconds per deterministic second: a fifth
-of it for one width, a ninth for each of the three objective stages and a fiftieth
-for each placement bound. A width that the joint model leaves unknown is solved
-again at twice its limit, up to 16 times, so that a cell over its budget is
-measured instead of failing. The table below gives each cell's search from the run
-of commit 1c4bfdd, as written in ``build/layout/CELL.json``, with the wall time
-that the engine printed. The two cells were built side by side.
+The engine searches candidates, as the architecture's section 4.4 describes. A
+candidate is an Euler order of the column units (an n and a p device on one gate
+net), a placement of it at the width with any spare columns at the left, at the
+right or in one break, and a gate contact for each gate: a pad at the column's low
+or high height, a pad jogged outward at a strip end where the column has no room
+for two rows, or a poly bar to the padded neighbour of its net. The orders with the
+fewest signal contacts of other nets on a net's edge track are kept (48 a width).
 
-.. list-table::
-   :header-rows: 1
+Every candidate is screened before any solve. Each net with contacts in both rows
+needs a crossing, and every net needs its terminals joined on nodes that no other
+net's pads and contacts close, both taken from the drawn shapes. Candidates are
+ranked by the pins that find no open track point near them, the crossings that use
+met1, the edge-track obstacles and the nets whose pads use both rows. A maze router
+(negotiated congestion over the same nodes) then routes each ranked candidate, and
+its route hints the trial. Candidates that it cannot route are tried last.
 
-   * - cell
-     - floor / greedy sites
-     - widths tried (status, deterministic s, limit factor)
-     - kept
-     - next width down
-     - deterministic s (budget)
-     - wall time (budget)
-   * - ha_inv_1
-     - 3 / 3
-     - 3 (OPTIMAL, 0.01, 1)
-     - 3 sites, 1.38 um
-     - floor
-     - 0.02 (6.0)
-     - 0.6 s (30 s)
-   * - ha_fa_bxfa_1
-     - 6 / 7
-     - 7 (UNKNOWN, 1.20, 1), 7 (UNKNOWN, 2.40, 2), 7 (OPTIMAL, 4.06, 4), 6 (INFEASIBLE by the bound, 0.002, 1)
-     - 7 sites, 3.22 um
-     - proved infeasible
-     - 9.73 (6.0)
-     - 64.6 s (30 s)
-   * - ha_fa_ema_1
-     - 15 / 16
-     - no layout (see below)
-     -
-     -
-     -
-     - (3 min)
+A trial solves a copy of the joint model with the candidate's placement fixed
+through the domains, on one thread with a fixed seed, no objective and a limit in
+deterministic time. For an infeasible trial, each gate column's devices are freed
+in turn and stay free where the rest is still proved infeasible. The devices left
+give a cut over relative choices, and a later candidate that holds all of them is
+skipped. An UNKNOWN trial cuts nothing.
+Where no candidate routes at a width, the joint model itself is solved once with
+its placement free, at the limit of the trials' share. Up to three routed candidates
+are compared by the access that they reach. The best is kept, and four objective stages run on its copy, each hinted with the last
+solution: pins whose own access point keeps m1.2 with a router's pad widened to
+meet m1.6, the least access over the input pins, the total, and the wire length.
 
-ha_fa_bxfa_1 misses its wall budget by a factor of two or more, with its width solve
-at four times the limit from the budget, and stands in signoff/pending. The same
-solve (9.73 deterministic s) took 77.1 s in the run of commit 72aec21, and about
-200 s for 9 sites before this step. A run of commit 3c5d9e6, before every pin had
-to keep one access point that fits with the others, took 24.9 s (7.40 deterministic
-s). That constraint was added because the routed block found no access pattern for
-the instances of that layout (DRT-0085). The objective stages end at their limits
-(FEASIBLE), with one access point on each input.
+The limits come from the cell's budget in the architecture, section 15 (30 s for a
+cell of up to 12 devices and 3 minutes for an adder of 28), at 3 wall seconds per
+deterministic second. Half of the budget goes to the trials of all widths, a
+fiftieth to each trial and a ninth to each objective stage. Where the trials' share
+runs out at a width, it doubles, up to 8 times, and the width is tried again
+without the candidates already tried, so that a cell over its budget is measured
+instead of failing. Limits given on the command line are kept as they are.
 
-The best access at 7 sites is a least of one point and a total of five, which the
-joint model found both with and without the mirror exclusion, every objective stage
-ending OPTIMAL. The two runs took 23.1 and 51.3 deterministic seconds (379 s and
-834 s of wall time at low priority beside the CI run of commit 1c4bfdd), on the
-model of that commit with limits of 120 s for the width and 60 s for each stage.
-Such runs are too long for pytest, which compares the two on ha_inv_1.
-
-The engine finds no layout for ha_fa_ema_1, which therefore stays off the cell
-list. In a strip of alternating gate contacts the contacts' mcons take met1 rows 7
-and 9, and the mcons on the strap rows 3 and 13 leave rows 5 and 11 within m1.2 of
-them, so the three input buses and the internal nets find no met1 track. With the
-greedy 16-site placement fixed, the joint model is infeasible in presolve. Without
-it the joint model returned UNKNOWN after 300 deterministic seconds a width at 18,
-19, 20 and 24 sites, on one thread, in development runs of earlier states of this
-step's model: the first three before the routing windows, and all four with
-presolve's probing on and before the access-pattern constraint. The cause and the
-figures stand in signoff/pending.

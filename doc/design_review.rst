@@ -286,8 +286,9 @@ adder (the architecture, sections 4.2.1 and 4.4).
 A third review read the plan after the mirror adder found no routing and the
 characteriser spent about 11 minutes a corner on the kit's fa_1. Table 3 lists its
 findings. The severities quote each review, whose step numbers follow the order of
-work of its own round. The engine's findings (R18, R20 to R23 and R25) are the
-subject of step 5 and are listed here with their fixes still to come.
+work of its own round. The engine's findings (R18, R20 to R23 and R25) were taken
+up in step 5. The grid, the contacts and the search that it asks for are built, but
+ha_fa_ema_1 still finds no routing, so R18's failing case stays open.
 
 .. list-table:: Table 3. Findings on routing rows, candidate search and the characteriser's units
    :header-rows: 1
@@ -304,10 +305,20 @@ subject of step 5 and are listed here with their fixes still to come.
        li1 track through a strip, so ha_fa_ema_1 has no routing at 16 to 24
        sites.
      - blocks step 5 and every later cell
-     - Not built yet. Edge tracks at 0.72 and 2.00 um, channel rows at 0.85,
-       1.19, 1.53 and 1.87 um, short supply straps, uncontacted series
-       junctions and met1 input buses (the architecture, section 4.2).
-     - Comes with step 5. Listed in signoff/pending (spec:cell:ha_fa_ema_1).
+     - Built, failing case still open. The grid has li1 edge tracks at 0.72
+       and 2.00 um and channel rows for li1 and met1 at 0.85, 1.19, 1.53 and
+       1.87 um. Supply straps end at their cut (0.465 um in the n row, 2.255
+       um in the p row) and signal contacts take their column's edge-track
+       node. Series junctions are left uncontacted. Every spacing is taken
+       from drawn shapes. ha_inv_1 and ha_fa_bxfa_1 are drawn on it, but
+       ha_fa_ema_1 still finds no routing at 16 to 20 sites (doc/ci.rst,
+       section 2).
+     - tests/test_engine.py: an edge-track node of A over a supply strap
+       accepted and over the signal contact of Y refused, with the
+       inverter's placement fixed, and tests/cases/engine/series_stack.cdl
+       drawn with no contact on its series node. That case passes signoff drc
+       and lvs in signoff/engine.toml, which ``make test`` runs. Listed in
+       signoff/pending (spec:cell:ha_fa_ema_1).
    * - R19
      - One ngspice process per cell and corner holds every copy in each
        transient. Each copy is carried through every other copy's time
@@ -340,33 +351,70 @@ subject of step 5 and are listed here with their fixes still to come.
        li1, and edge tracks that follow a wide device's diffusion overlap two
        channel rows.
      - DRC errors or no layout
-     - Not built yet. Edge tracks fixed for every width, and pad heights that
-       also keep li.3 from the edge track (the architecture, section 4.2.1).
-     - Comes with step 5.
+     - Fixed. Edge tracks stand at one height for every width, and a signal
+       contact's cut sits 0.125 um on the rail side of its track, so its li1
+       ends at the track's node at every width. A pad's height keeps li.3 from
+       that li1 as well as licon.14 (or licon.9 with psdm.5a) and poly.4. The
+       plan's li.3 bound of 1.24 um beside the inverter does not bind here,
+       because the contacts' li1 no longer reaches 0.905 and 1.495 um.
+     - tests/test_engine.py: 1.06 um for a 0.42 um nfet with 1.055 um
+       refused, and 1.16 to 1.195 um in the 0.65/0.97 um inverter column with
+       1.155 um and 1.20 um refused. signoff drc passes on ha_inv_1 and
+       ha_fa_bxfa_1, whose pads sit at these heights.
    * - R21
      - A vertical li1 wire cannot pass between two padded gates, and at 16
        sites ha_fa_ema_1 has one break for two inverted nets that must cross
        the channel.
      - blocks step 5
-     - Not built yet. Candidates screened for a crossing per two-row net
-       before any solve (the architecture, section 4.4).
-     - Comes with step 5.
+     - Built. Every candidate is screened before any solve. Each net with
+       contacts in both rows needs a crossing, two columns from any other.
+       A crossing is an li1 column free in every row of other nets' pads and
+       contacts, taken from their drawn shapes. It may also be an n-side and
+       a p-side column joined on met1, because ha_fa_bxfa_1 crosses every
+       such net on met1. A second check then asks that each net's terminals
+       meet on nodes that no other net's fixed shapes close.
+     - tests/test_engine.py: a candidate of ha_fa_bxfa_1 refused with "no
+       crossing for" before any solve, and the freed pad slot of a bar in
+       tests/cases/engine/folded_inverter.cdl counted as a crossing for Y and
+       lost when a pad closes it. The engine report (build/layout/CELL.json)
+       lists, for each width, the candidates screened, refused, excluded by
+       cuts, tried and routed.
    * - R22
      - mcon pads checked as grid points miss three met1 and ct.2 clashes, and
        a lone 0.29 by 0.23 um pad is under m1.6's area.
      - DRC errors
-     - Not built yet. Two pad shapes per mcon, with spacing, ct.2 and area
-       taken from the drawn pads.
-     - Comes with step 5.
+     - Fixed. Each mcon chooses a 0.29 by 0.23 um or a 0.23 by 0.29 um pad,
+       and ct.2, m1.2 against pads and nodes of other nets, and the joins of
+       one net's pads are taken from the drawn pad. A met1 piece always holds
+       two mcons, so no lone pad is drawn; rules.lone_pad gives the widened
+       pad for one.
+     - tests/test_engine.py: h pads of two nets 0.42 um apart on one row
+       refused and on different rows accepted, v pads on one row accepted,
+       pads one column apart on neighbouring rows and two mcons of one column
+       on neighbouring rows refused, and a lone pad widened until it meets
+       m1.6. signoff drc passes on ha_fa_bxfa_1, which uses both pad shapes.
    * - R23
      - Cores from assumptions do not prune: CP-SAT reduces a core only in a
        single-worker solve without an objective, an UNKNOWN trial gives none,
        and a core over absolute columns does not carry to another order.
      - blocks step 5
-     - Not built yet. Trial solves on a copy with the placement fixed by
-       domains, no objective and one worker, cuts over relative choices, and
-       UNKNOWN trials recorded apart.
-     - Comes with step 5.
+     - Built, with one departure. A trial solves a copy of the joint model
+       with the candidate's placement fixed through the domains, no objective
+       and one worker. The plan's core from assumptions ran out of its limit
+       on every infeasible candidate of ha_fa_bxfa_1 tried (2.1 deterministic
+       seconds each), because presolve cannot use assumptions. The core is
+       therefore found by deletion: each gate column's devices are freed in
+       turn and stay free where the copy with the rest fixed is still proved
+       infeasible. The devices left are mapped to relative choices (devices
+       paired in a column, devices that share a contact, pad rows), and any
+       later candidate holding all of them is skipped. UNKNOWN trials are counted apart and cut nothing. A
+       maze route of the candidate hints each trial, and candidates that the
+       maze router cannot route are tried last. Where no candidate routes at
+       a width, the joint model is solved once with its placement free, which
+       is how ha_fa_bxfa_1 is routed now.
+     - tests/test_engine.py: the cut of an infeasible candidate of
+       ha_fa_bxfa_1 excludes a second order with the same choices. The engine
+       benchmark in doc/ci.rst, section 2.
    * - R24
      - The old budget table added up to 55 minutes on 8 cores, so a 2-core
        machine would need at least 74 minutes, and extraction had no budget.
@@ -380,6 +428,14 @@ subject of step 5 and are listed here with their fixes still to come.
      - A device folded into two fingers was drawn with one finger, so LVS
        failed, and the engine wrote the layout without complaint.
      - wrong layouts, caught only by signoff
-     - Not built yet. Every finger drawn as a gate of its own, and a layout
-       whose gates do not match the folded netlist refused.
-     - Comes with step 5.
+     - Fixed. The placement allowed two devices of one row on one gate
+       column, so two 0.5 um fingers could be placed on one another and be
+       drawn as one gate. Now a row holds at most one device per gate column,
+       and the writer refuses a layout whose drawn gates differ in kind,
+       width or count from the folded netlist or lie on one another.
+     - tests/test_engine.py: the folded inverter's three gates counted, one
+       finger removed and refused, and two gates stacked and refused.
+       tests/cases/engine/folded_inverter.cdl (a 1.0 um pfet in two fingers)
+       passes signoff drc and lvs in signoff/engine.toml, which ``make test``
+       runs. The same case failed lvs (W = 0.5 um against 1.0 um) before the
+       fix.

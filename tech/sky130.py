@@ -78,9 +78,14 @@ PDIFF_MAX_W = 0.97
 
 # Grid. Columns alternate gate and contact on the contacted pitch of 0.42 um.
 COLUMN_STEP = 0.21
-ROW_STEP = 0.17
 EDGE_CONTACT = 0.42            # first contact column from the cell edge
 BREAK_COLUMNS = 3              # contact to contact across a diffusion break
+
+# Routing rows: li1 edge tracks over each row's diffusion, and four channel
+# rows for li1 and met1 on the platform's track heights
+N_EDGE_TRACK = 0.72
+CHANNEL_ROWS = (0.85, 1.19, 1.53, 1.87)
+P_EDGE_TRACK = 2.00
 
 # Routing track grid of the sky130hd platform on li1
 TRACK_X0 = 0.23

@@ -10,17 +10,19 @@ from pathlib import Path
 import pytest
 from ortools.sat.python import cp_model
 
+from hazel_ring.engine import candidates as cand
 from hazel_ring.engine import grid as g
 from hazel_ring.engine import rules
+from hazel_ring.engine import search as engine_search
 from hazel_ring.engine.__main__ import main
+from hazel_ring.engine.magwriter import FingerError, check_gates, shapes
 from hazel_ring.engine.model import CellModel, Limits
 from hazel_ring.engine.netlist import fold, read_cdl
-from hazel_ring.engine.search import (WidthError, find_width, greedy_placement, greedy_strips,
-                                      least_strips, search, width_sites)
+from hazel_ring.engine.search import WidthError, floor_sites, search
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "engine"
-LIMITS = Limits(30, 10, 5)
+LIMITS = Limits(30, 1, 2)
 
 
 def load(path):
@@ -37,10 +39,11 @@ def test_least_width_formula():
     assert g.least_width_um(4, 2) == pytest.approx(3.15)
     assert g.least_width_um(14, 2) == pytest.approx(7.35)
 
+    # two buffers: four nets of odd degree in each row, so two trails
     cell = load(CASES / "two_buffers.cdl")
-    n_row = [d for d in cell.devices if d.kind == "n"]
-    assert greedy_strips(n_row) == 2
-    assert width_sites(cell, greedy_strips) == 7          # 3.15 um in 0.46 um sites
+    assert cand.least_breaks(cell) == 1
+    assert floor_sites(cell) == 7                          # 3.15 um in 0.46 um sites
+    assert floor_sites(load(ROOT / "cdl" / "ha_fa_ema_1.cdl")) == 16
 
 
 def placement_status(cell, width):
@@ -81,7 +84,8 @@ def test_pad_rule_with_the_upper_pad_on_either_side():
         left = rules.pad_poly(0, 0, left_y)
         right = rules.pad_poly(2 * g.COLUMN, 2 * g.COLUMN, right_y)
         assert rules.poly_2(left, right)
-        closer = rules.pad_poly(2 * g.COLUMN, 2 * g.COLUMN, right_y + (g.ROW if upper_left else -g.ROW))
+        step = g.du(0.17)
+        closer = rules.pad_poly(2 * g.COLUMN, 2 * g.COLUMN, right_y + (step if upper_left else -step))
         assert not rules.poly_2(left, closer)        # 0.31 um apart
 
 
@@ -104,12 +108,8 @@ def test_unequal_widths_share_two_columns_from_the_narrower_gate():
 
 def test_four_gate_strip_at_the_formula_width():
     cell = load(CASES / "four_gate_strip.cdl")
-    assert width_sites(cell, least_strips) == 6      # 0.84 + 4 x 0.42 um
-    sites, placement, pads = greedy_placement(cell)
-    assert sites == 6
-    ys = [y for _, (_, y) in sorted(pads.items())]
-    assert all(rules.neighbour_pads_legal(b - a) for a, b in zip(ys, ys[1:]))
-    report = find_width(cell, Limits(60, 10, 5), log=lambda text: None)
+    assert floor_sites(cell) == 6                          # 0.84 + 4 x 0.42 um
+    solution, report = search(cell, LIMITS, log=lambda text: None)
     assert report.sites == 6
 
 
@@ -118,26 +118,20 @@ def test_four_gate_strip_at_the_formula_width():
 # ----------------------------------------------------------------------------
 
 def test_search_reports_width_and_the_width_below():
-    # two buffers need two strips a row, so the formula's one-strip floor of
-    # 6 sites is refused by the placement bound
-    report = find_width(load(CASES / "two_buffers.cdl"), LIMITS, log=lambda text: None)
-    assert report.floor_sites == 6
-    assert report.sites == 7
-    assert report.below == "INFEASIBLE"
-    last = report.tried[-1]
-    assert (last.sites, last.status, last.by) == (6, "INFEASIBLE", "bound")
-
-    report = find_width(load(CASES / "buffer.cdl"), LIMITS, log=lambda text: None)
+    solution, report = search(load(CASES / "buffer.cdl"), LIMITS, log=lambda text: None)
     assert (report.floor_sites, report.sites, report.below) == (4, 4, "FLOOR")
+    width = report.widths[0]
+    assert width.screened >= width.tried >= width.routed >= 1
+    assert report.trials[-1].status in ("OPTIMAL", "FEASIBLE")
 
     solution, report = search(load(ROOT / "cdl" / "ha_inv_1.cdl"), LIMITS, log=lambda text: None)
     assert report.sites == 3
     assert report.below == "FLOOR"
 
 
-def test_past_width_cap_fails_with_message():
-    with pytest.raises(WidthError, match=r"tie_gate: no solution up to \d+ sites"):
-        search(load(CASES / "tie_gate.cdl"), Limits(5, 5), log=lambda text: None)
+def test_gate_tied_to_a_supply_fails_with_message():
+    with pytest.raises(WidthError, match=r"tie_gate: .* gate tied to"):
+        search(load(CASES / "tie_gate.cdl"), Limits(5, 5, 1), log=lambda text: None)
 
 
 def test_refused_netlist_writes_nothing(tmp_path):
@@ -251,61 +245,175 @@ def test_stream_fails_by_name_without_magic(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Bounds
+# Routing rows and contacts (design review R18, R20)
 # ----------------------------------------------------------------------------
 
-def crossed_chain(path, devices):
-    """n and p chains on one gate order whose inner nets meet in reverse
-    order: inner net i sits at contact i of the n row and contact N - i of the
-    p row, so every inner net but the middle one crosses the middle."""
-    name = f"crossed_chain_{devices}"
-    gates = [f"G{i}" for i in range(1, devices + 1)]
-    inner = [f"m{i}" for i in range(1, devices)]
-    n_nets = ["VGND"] + inner + ["Y"]
-    p_nets = ["VPWR"] + inner[::-1] + ["Y"]
-    lines = [f".SUBCKT {name} {' '.join(gates)} VGND VNB VPB VPWR Y",
-             f"*.PININFO {' '.join(gate + ':I' for gate in gates)} VGND:I VNB:I VPB:I VPWR:I Y:O"]
-    for i, gate in enumerate(gates):
-        lines.append(f"XMN{i} {n_nets[i]} {gate} {n_nets[i + 1]} VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
-        lines.append(f"XMP{i} {p_nets[i]} {gate} {p_nets[i + 1]} VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15")
-    lines.append(".ENDS")
-    cdl = path / f"{name}.cdl"
-    cdl.write_text("\n".join(lines) + "\n")
-    return load(cdl)
+def first_candidate(cell, sites):
+    units, found, _ = cand.candidates(cell, sites, cand.least_breaks(cell))
+    count = len(g.Grid(sites * g.SITE).columns)
+    for candidate in found:
+        if not cand.screen(cell, candidate, count)[0] and not cand.paths(cell, candidate, count):
+            return candidate
+    raise AssertionError("no candidate passed the screen")
 
 
-def chain_status(cell, cut_bound):
-    """The placement bound with every device on its chain position."""
-    sites = width_sites(cell, least_strips)
-    model = CellModel(cell, sites * g.SITE, routing=False, cut_bound=cut_bound)
-    first = model.grid.contact_columns[0] + 1
-    for d in model.devices:
-        k = first + 2 * int(d.name[3:])
-        model.m.Add(model.place[d.name, k, 1, k - 1, k + 1] == 1)     # drain on the left
-    return model.solver(10).Solve(model.m)
+def fixed_status(model, candidate, extra=()):
+    """The trial copy of the model with the candidate fixed, and extra literals
+    forced true."""
+    copy = model.m.Clone()
+    proto = copy.Proto()
+    for var, value in engine_search.fixed_literals(model, candidate):
+        domain = proto.variables[var.Index()].domain
+        domain.clear()
+        domain.extend([int(value)] * 2)
+    for var in extra:
+        domain = proto.variables[var.Index()].domain
+        domain.clear()
+        domain.extend([1, 1])
+    return CellModel.solver(10).Solve(copy)
 
 
-def best_access(cell, sites, exclude_mirror):
-    model = CellModel(cell, sites * g.SITE, exclude_mirror=exclude_mirror)
-    solution, _, _ = model.optimise(Limits(30, 30, 5))
-    assert model.stages[:2] == ["OPTIMAL", "OPTIMAL"]     # least and total access proved best
-    counts = [len(points) for points in solution.access.values()]
-    return min(counts), sum(counts)
+def test_edge_track_over_a_supply_strap_but_not_a_signal_contact():
+    # the supply strap's li1 ends at 0.465 um, li.3 below the n edge track's
+    # node; a signal contact's li1 covers that node
+    x = 0
+    track = rules.node_li(x, g.EDGE_ROW["n"])
+    assert rules.li_3(rules.contact_li("n", x, True), track)
+    assert rules.touches(rules.contact_li("n", x, False), track)
 
-
-def test_mirror_exclusion_loses_no_access_on_inverter():
     cell = load(ROOT / "cdl" / "ha_inv_1.cdl")
-    assert best_access(cell, 3, False) == best_access(cell, 3, True)
+    candidate = first_candidate(cell, 3)
+    model = CellModel(cell, 3 * g.SITE)
+    columns = {net: c for (kind, c), net in cand.contact_nets(cell, candidate, ()).items()}
+    supply = next(c for c in (1, 3) if c != columns["Y"])
+    edge = g.EDGE_ROW["n"]
+    assert fixed_status(model, candidate) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    over_strap = model.li[(supply, edge), "A"]
+    assert fixed_status(model, candidate, [over_strap]) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    over_signal = model.li[(columns["Y"], edge), "A"]
+    assert fixed_status(model, candidate, [over_signal]) == cp_model.INFEASIBLE
 
 
-@pytest.mark.parametrize("devices, crossing", [(14, 12), (16, 14)])
-def test_cut_bound(tmp_path, devices, crossing):
-    # 6 li1 and 6 met1 track rows and one jogged poly contact: 13 nets may
-    # cross a column boundary
-    cell = crossed_chain(tmp_path, devices)
-    assert chain_status(cell, cut_bound=False) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
-    status = chain_status(cell, cut_bound=True)
-    if crossing > 13:
-        assert status == cp_model.INFEASIBLE
-    else:
-        assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+def test_pad_heights_of_the_adder_columns():
+    # a 0.42 um nfet: licon.14 alone allows 0.93 um, li.3 from the edge
+    # track's li1 (0.805 um) puts the pad at 1.06 um
+    nfet = g.du(0.42)
+    assert rules.pad_height("n", nfet) == g.du(1.06)
+    assert rules.pad_legal("n", nfet, g.du(1.06))
+    assert not rules.pad_legal("n", nfet, g.du(1.055))
+
+    # the output inverter's column, 0.65 um nfet and 0.97 um pfet: licon.14
+    # from the nfet sets 1.16 um, licon.9 with psdm.5a from the pfet 1.195 um
+    low, high = rules.column_pad_range(g.du(0.65), g.du(0.97))
+    assert (low, high) == (g.du(1.16), g.du(1.195))
+    assert not rules.pad_legal("n", g.du(0.65), g.du(1.155))
+    assert not rules.pad_legal("p", g.du(0.97), g.du(1.20))
+
+
+def test_series_junction_left_uncontacted(tmp_path):
+    cell = load(CASES / "series_stack.cdl")
+    assert CellModel.series_nets(cell) == ("n1",)
+    assert main(["series_stack", "--cdl", str(CASES), "--out", str(tmp_path)]) == 0
+    solution_cuts = mag_rects(tmp_path / "series_stack.mag", "ndiffc")
+    assert len(solution_cuts) == 2                         # VGND and Y, none on n1
+
+
+# ----------------------------------------------------------------------------
+# mcon pads (design review R22)
+# ----------------------------------------------------------------------------
+
+def test_mcon_pads_from_their_drawn_shapes():
+    row, above = g.METAL_ROWS[1], g.METAL_ROWS[2]
+    two_columns = 2 * g.COLUMN
+    # two h pads of two nets 0.42 um apart on one row are 0.13 um apart
+    assert not rules.m1_2(rules.mcon_pad(0, row, "h"), rules.mcon_pad(two_columns, row, "h"))
+    assert rules.m1_2(rules.mcon_pad(0, row, "h"), rules.mcon_pad(two_columns, above, "h"))
+    assert rules.m1_2(rules.mcon_pad(0, row, "v"), rules.mcon_pad(two_columns, row, "v"))
+    # h pads on neighbouring rows one column apart: 0.11 um
+    assert not rules.m1_2(rules.mcon_pad(0, row, "h"), rules.mcon_pad(g.COLUMN, above, "h"))
+    # two mcons of one column on neighbouring rows: 0.17 um against ct.2's 0.19 um
+    assert not rules.ct_2(rules.mcon(0, row), rules.mcon(0, above))
+    assert rules.ct_2(rules.mcon(0, row), rules.mcon(two_columns, above))
+    # a lone h pad (0.067 um2) is widened until it meets m1.6 (0.083 um2)
+    assert not rules.m1_6(rules.mcon_pad(0, row, "h"))
+    lone = rules.lone_pad(0, row)
+    assert rules.m1_6(lone)
+    assert not rules.m1_6((lone[0] + 2, lone[1], lone[2], lone[3]))
+
+
+# ----------------------------------------------------------------------------
+# Screen and cuts (design review R21, R23)
+# ----------------------------------------------------------------------------
+
+def test_screen_refuses_a_candidate_without_a_crossing():
+    cell = load(ROOT / "cdl" / "ha_fa_bxfa_1.cdl")
+    units, found, _ = cand.candidates(cell, 7, 1)
+    count = len(g.Grid(7 * g.SITE).columns)
+    reasons = [cand.screen(cell, c, count)[0] for c in found]
+    refused = [why for why in reasons if why.startswith("no crossing for")]
+    assert refused and len(refused) < len(found)
+
+
+def test_screen_counts_a_shared_poly_slot_as_a_crossing():
+    # the folded inverter's second pfet finger joins the first by a bar, which
+    # frees its pad slot for Y, the net with contacts in both rows
+    cell = load(CASES / "folded_inverter.cdl")
+    count = len(g.Grid(4 * g.SITE).columns)
+    candidate = next(c for c in cand.candidates(cell, 4, 0)[1] if c.bars)
+    slot = next(iter(candidate.bars))
+    assert not cand.screen(cell, candidate, count)[0]
+    assert ("li", slot, slot) in candidate.options["Y"]
+
+    padded = cand.Candidate(candidate.sites, candidate.order, candidate.placement,
+                            dict(candidate.pads), {})
+    low, high = sorted({y for _, y in candidate.pads.values()} | {g.du(1.615)})[:2]
+    padded.pads[slot] = (slot, high)
+    cand.screen(cell, padded, count)
+    assert ("li", slot, slot) not in padded.options.get("Y", [])
+
+
+def test_cut_excludes_a_second_order_with_the_same_clash():
+    cell = load(ROOT / "cdl" / "ha_fa_bxfa_1.cdl")
+    units, found, _ = cand.candidates(cell, 7, 1)
+    count = len(g.Grid(7 * g.SITE).columns)
+    passed = []
+    for c in found:
+        if not cand.screen(cell, c, count)[0]:
+            c.facts = cand.facts_of(cell, c)
+            passed.append(c)
+    model = CellModel(cell, 7 * g.SITE)
+    for candidate in passed[:12]:
+        status, _, _ = engine_search.trial(model, candidate, 2.0)
+        if status != "INFEASIBLE":
+            continue
+        names, _ = engine_search.core(model, cell, candidate, 2.0)
+        if not names:
+            continue
+        cut = engine_search.cut_of(candidate, names)
+        others = [c for c in found if c.order != candidate.order and cut <= cand.facts_of(cell, c)]
+        if others:
+            assert cand.excluded(cand.facts_of(cell, others[0]), [cut])
+            return
+    pytest.fail("no refused candidate's cut reached a second order")
+
+
+# ----------------------------------------------------------------------------
+# Folding (design review R25)
+# ----------------------------------------------------------------------------
+
+def test_every_finger_drawn_and_a_missing_one_refused():
+    cell = load(CASES / "folded_inverter.cdl")
+    assert sorted(d.name for d in cell.devices) == ["XMN0", "XMP0_f0", "XMP0_f1"]
+    solution, report = search(cell, LIMITS, log=lambda text: None)
+    drawn = shapes(cell, solution)
+    assert check_gates(cell, drawn) == 3
+    assert len({solution.placement[name][0] for name in ("XMP0_f0", "XMP0_f1")}) == 2
+
+    del solution.placement["XMP0_f1"]
+    with pytest.raises(FingerError, match=r"2 gates drawn for 3 .* not drawn: p 0.500 um"):
+        check_gates(cell, shapes(cell, solution))
+
+    stacked = shapes(cell, search(cell, LIMITS, log=lambda text: None)[0])
+    stacked["scpmoshvt"][1] = stacked["scpmoshvt"][0]
+    with pytest.raises(FingerError, match="on one another"):
+        check_gates(cell, stacked)

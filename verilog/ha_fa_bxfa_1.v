@@ -46,8 +46,8 @@ module ha_fa_bxfa_1 (
 
     // Delays (rise, fall) in ns
     specify
-        (B +=> COUT) = (0.1744433, 0.1673235);
-        (A +=> SUM) = (0.1739855, 0.1691337);
+        (B +=> COUT) = (0.1700012, 0.1616056);
+        (A +=> SUM) = (0.1711404, 0.1629754);
     endspecify
 
 endmodule

@@ -31,8 +31,6 @@ SITE = du(tech.SITE_WIDTH)                          # 92
 RAIL_HALF = du(tech.RAIL_HALF_HEIGHT)               # 48
 RAIL_LI_HALF = du(tech.RAIL_LI_HALF_HEIGHT)         # 17
 COLUMN = du(tech.COLUMN_STEP)                       # 42
-ROW = du(tech.ROW_STEP)                             # 34
-ROWS = HEIGHT // ROW + 1                            # 17, rows 0 and 16 are the rails
 EDGE_CONTACT = du(tech.EDGE_CONTACT)                # 84
 BREAK = tech.BREAK_COLUMNS
 
@@ -49,6 +47,7 @@ LI_SPACE = rule("li.3")                             # 34
 LI_EXTEND = rule("li.5")                            # 16
 M1_WIDTH = rule("m1.1")                             # 28
 M1_SPACE = rule("m1.2")                             # 28
+M1_AREA = tech.rule("m1.6")                         # um2
 MCON_SPACE = rule("ct.2")                           # 38
 PAD_SHORT = du(tech.PAD_SHORT)                      # 46
 PAD_LONG = du(tech.PAD_LONG)                        # 58
@@ -59,31 +58,36 @@ POLY_PAD_Y = CONTACT + 2 * rule("licon.8a")         # 66
 # Diffusion ends 0.125 um past an end contact's centre (licon.5a past the cut)
 DIFF_END = HALF_CONTACT + rule("licon.5a")          # 25
 
-# One diffusion contact per strap, as near the rail as li.3 lets a signal
-# strap's li1 (li.5 past the cut) come to the rail's li1.
-LICON_Y = {"n": RAIL_LI_HALF + LI_SPACE + LI_EXTEND + HALF_CONTACT,             # 84
-           "p": HEIGHT - (RAIL_LI_HALF + LI_SPACE + LI_EXTEND + HALF_CONTACT)}  # 460
 
-# An mcon on a strap sits 0.05 um past its licon, toward the channel, because
-# Magic keeps licon and mcon apart on the li1 plane.
-ESCAPE_GAP = du(0.05)
+# ----------------------------------------------------------------------------
+# Routing rows
+# ----------------------------------------------------------------------------
 
-# met1 rows that clear the rails by m1.2
-M1_ROWS = [r for r in range(ROWS)
-           if r * ROW - M1_WIDTH // 2 - RAIL_HALF >= M1_SPACE
-           and HEIGHT - RAIL_HALF - (r * ROW + M1_WIDTH // 2) >= M1_SPACE]
+@dataclass(frozen=True)
+class Row:
+    name: str
+    y: int
+    metal: bool             # met1 runs here as well as li1
 
 
-def strap_row(kind):
-    """The track row whose node the strap's li1 reaches."""
-    y = LICON_Y[kind]
-    rows = [r for r in range(1, ROWS, 2) if abs(r * ROW - y) < ROW]
-    return min(rows) if kind == "n" else max(rows)
+ROWS = (
+    Row("n_edge", du(tech.N_EDGE_TRACK), False),
+    Row("channel_1", du(tech.CHANNEL_ROWS[0]), True),
+    Row("channel_2", du(tech.CHANNEL_ROWS[1]), True),
+    Row("channel_3", du(tech.CHANNEL_ROWS[2]), True),
+    Row("channel_4", du(tech.CHANNEL_ROWS[3]), True),
+    Row("p_edge", du(tech.P_EDGE_TRACK), False),
+)
+EDGE_ROW = {"n": 0, "p": len(ROWS) - 1}
+METAL_ROWS = tuple(i for i, row in enumerate(ROWS) if row.metal)
 
-
-STRAP_ROW = {kind: strap_row(kind) for kind in "np"}              # 3, 13
-VIA_Y = {STRAP_ROW["n"]: LICON_Y["n"] + CONTACT + ESCAPE_GAP,     # 120
-         STRAP_ROW["p"]: LICON_Y["p"] - CONTACT - ESCAPE_GAP}     # 424
+# Diffusion contact cuts. A supply cut sits 0.06 um inside the rail side of
+# the diffusion at every width; a signal cut sits 0.125 um on the rail side
+# of its edge track, so that one li1 shape holds both for every width.
+SUPPLY_CUT = {"n": (NDIFF_BOTTOM + rule("licon.5c"), NDIFF_BOTTOM + rule("licon.5c") + CONTACT),
+              "p": (PDIFF_TOP - rule("licon.5c") - CONTACT, PDIFF_TOP - rule("licon.5c"))}
+SIGNAL_CUT = {"n": (ROWS[0].y - du(0.125) - CONTACT, ROWS[0].y - du(0.125)),
+              "p": (ROWS[-1].y + du(0.125), ROWS[-1].y + du(0.125) + CONTACT)}
 
 
 def rect_distance(a, b):
@@ -130,15 +134,8 @@ class Grid:
         return self.columns[k]
 
     @staticmethod
-    def y(r):
-        return r * ROW
-
-    @cached_property
-    def li_rows(self):
-        """Rows open to signal li1; rows 1 and 15 would touch the rail li1."""
-        return [r for r in range(ROWS)
-                if r * ROW - ROW // 2 - RAIL_LI_HALF >= LI_SPACE
-                and HEIGHT - RAIL_LI_HALF - (r * ROW + ROW // 2) >= LI_SPACE]
+    def y(row):
+        return ROWS[row].y
 
     @cached_property
     def tracks(self):

@@ -36,9 +36,9 @@ def shapes(cell, solution):
     devices = {d.name: d for d in cell.devices}
     half_gate = g.GATE // 2
 
-    # devices, diffusion and contact straps
+    # devices and diffusion
     gates = {}
-    straps = {}
+    contacts = {}
     for name, (k, flip, left, right) in solution.placement.items():
         d = devices[name]
         gates[d.kind, k] = d
@@ -47,20 +47,38 @@ def shapes(cell, solution):
         out["ndiff" if d.kind == "n" else "pdiff"].append(
             rules.diffusion(d.kind, g.du(d.w), xs[left], xs[right]))
         for c, net in zip((left, right), CellModel.sides(d, flip)):
-            straps[d.kind, c] = net
-    for (kind, c), net in straps.items():
-        out["ndiffc" if kind == "n" else "pdiffc"].append(rules.strap_licon(kind, xs[c]))
-        out["locali"].append(rules.strap_li(kind, xs[c], net == rules.RAILS[kind]))
+            contacts[d.kind, c] = net
 
-    # poly stripes and gate contacts
+    # diffusion contacts; supply straps of one row two columns apart are
+    # joined, because their li1 would otherwise stand 0.09 um apart
+    for (kind, c), net in sorted(contacts.items()):
+        if net in solution.series:
+            continue
+        supply = net == rules.RAILS[kind]
+        out["ndiffc" if kind == "n" else "pdiffc"].append(rules.contact_licon(kind, xs[c], supply))
+        li = rules.contact_li(kind, xs[c], supply)
+        out["locali"].append(li)
+        if supply and contacts.get((kind, c + 2)) == net:
+            right = rules.contact_li(kind, xs[c + 2], True)
+            out["locali"].append((li[2], li[1], right[0], li[3]))
+
+    # poly stripes, gate contacts and bars
+    extent = {}
     for k, (c, y, _) in solution.pads.items():
         pad = rules.pad_poly(xs[k], xs[c], y)
         out["poly"].append(pad)
         out["polycont"].append(rules.pad_licon(xs[c], y))
         out["locali"].append(rules.pad_li(xs[c], y))
+        extent[k] = pad
+    for k, j in solution.bars.items():
+        y = solution.pads[j][1]
+        bar = rules.bar_poly(xs[k], xs[j], y)
+        out["poly"].append(bar)
+        extent[k] = bar
+    for k, reach in extent.items():
         n, p = gates.get(("n", k)), gates.get(("p", k))
-        bottom = rules.band("n", g.du(n.w))[0] - g.POLY_OVERHANG if n else pad[1]
-        top = rules.band("p", g.du(p.w))[1] + g.POLY_OVERHANG if p else pad[3]
+        bottom = rules.band("n", g.du(n.w))[0] - g.POLY_OVERHANG if n else reach[1]
+        top = rules.band("p", g.du(p.w))[1] + g.POLY_OVERHANG if p else reach[3]
         cuts = sorted(rules.band(x.kind, g.du(x.w)) for x in (n, p) if x)
         y = bottom
         for y0, y1 in cuts + [(top, top)]:
@@ -69,31 +87,22 @@ def shapes(cell, solution):
             y = max(y, y1)
 
     # li1 nodes and the wire between nodes of one net
-    out["locali"] += wires(solution.li, xs, gr, g.CONTACT)
+    out["locali"] += wires(solution.li, xs, CellModel.LI_ROWS, rules.node_li)
     for y in (0, g.HEIGHT):
         out["locali"].append((0, y - g.RAIL_LI_HALF, W, y + g.RAIL_LI_HALF))
 
     # met1, mcons and rails
-    out["metal1"] += wires(solution.m1, xs, gr, g.M1_WIDTH)
-    for (k, r), net in solution.vias.items():
-        pad = rules.via_m1(xs[k], r)
-        out["metal1"].append(pad)
-        # fill the notch between a pad and the wire of its own net below or above
-        for dr in (-2, 2):
-            if solution.m1.get((k, r + dr)) != net:
-                continue
-            node = rules.node_m1(xs[k], r + dr)
-            if node[3] < pad[1] < node[3] + g.M1_SPACE:
-                out["metal1"].append((pad[0], node[3], pad[2], pad[1]))
-            elif node[1] - g.M1_SPACE < pad[3] < node[1]:
-                out["metal1"].append((pad[0], pad[3], pad[2], node[1]))
-        out["viali"].append(rules.via_mcon(xs[k], r))
-        out["locali"].append(rules.via_li(xs[k], r))
+    out["metal1"] += wires(solution.m1, xs, CellModel.M1_ROWS, rules.node_m1)
+    for (k, r), (net, shape) in solution.vias.items():
+        out["metal1"].append(rules.mcon_pad(xs[k], r, shape))
+        out["viali"].append(rules.mcon(xs[k], r))
     # pads of one net two columns apart, joined at full pad height
-    for (k, r), net in solution.vias.items():
-        if solution.vias.get((k + 2, r)) == net:
-            left, right = rules.via_m1(xs[k], r), rules.via_m1(xs[k + 2], r)
-            out["metal1"].append((left[2], left[1], right[0], left[3]))
+    for (k, r), (net, shape) in solution.vias.items():
+        other = solution.vias.get((k + 2, r))
+        if other and other[0] == net:
+            left, right = rules.mcon_pad(xs[k], r, shape), rules.mcon_pad(xs[k + 2], r, other[1])
+            if right[0] - left[2] < g.M1_SPACE:
+                out["metal1"].append((left[2], max(left[1], right[1]), right[0], min(left[3], right[3])))
     for y in (0, g.HEIGHT):
         out["metal1"].append((0, y - g.RAIL_HALF, W, y + g.RAIL_HALF))
         x = g.du(tech.RAIL_MCON_OFFSET)
@@ -110,21 +119,57 @@ def shapes(cell, solution):
     return out
 
 
-def wires(nodes, xs, gr, width):
+class FingerError(Exception):
+    pass
+
+
+def check_gates(cell, drawn):
+    """Every device of the folded cell, each finger on its own, drawn as one
+    gate of its kind and width, and no other gate. Returns the count."""
+    wanted = sorted((d.kind, g.du(d.w)) for d in cell.devices)
+    found = []
+    for kind, layer in (("n", "scnmos"), ("p", "scpmoshvt")):
+        rects = sorted(set(drawn[layer]))
+        for i, r in enumerate(rects):
+            if any(rules.overlaps(r, other) for other in rects[:i]):
+                raise FingerError(f"{cell.name}: two {kind} gates drawn on one another at x "
+                                  f"{r[0] * tech.UNIT_UM:.3f} um")
+        if len(rects) != len(drawn[layer]):
+            raise FingerError(f"{cell.name}: two {kind} gates drawn on one another")
+        found += [(kind, r[3] - r[1]) for r in rects]
+    found.sort()
+    if wanted != found:
+        missing = list(wanted)
+        extra = []
+        for item in found:
+            if item in missing:
+                missing.remove(item)
+            else:
+                extra.append(item)
+        words = [f"{kind} {w * tech.UNIT_UM:.3f} um" for kind, w in missing]
+        more = [f"{kind} {w * tech.UNIT_UM:.3f} um" for kind, w in extra]
+        raise FingerError(f"{cell.name}: {len(found)} gates drawn for {len(wanted)} devices "
+                          f"and fingers; not drawn: {', '.join(words) or 'none'}; "
+                          f"drawn in excess: {', '.join(more) or 'none'}")
+    return len(found)
+
+
+def wires(nodes, xs, rows, node_rect):
     """Squares on the nodes of one layer, the wire between neighbouring nodes
     of one net, and the middle of any 2 x 2 block of one net, which would
     otherwise leave a hole."""
-    half = width // 2
     rects = []
     for (k, r), net in nodes.items():
-        rects.append(g.box(xs[k], gr.y(r), width, width))
+        here = node_rect(xs[k], r)
+        rects.append(here)
+        index = rows.index(r)
+        up = rows[index + 1] if index + 1 < len(rows) else None
         if nodes.get((k + 1, r)) == net:
-            rects.append((xs[k], gr.y(r) - half, xs[k + 1], gr.y(r) + half))
-        if nodes.get((k, r + 2)) == net:
-            rects.append((xs[k] - half, gr.y(r), xs[k] + half, gr.y(r + 2)))
-    for (k, r), net in nodes.items():
-        if all(nodes.get(v) == net for v in ((k + 1, r), (k, r + 2), (k + 1, r + 2))):
-            rects.append((xs[k], gr.y(r), xs[k + 1], gr.y(r + 2)))
+            rects.append(rules.cover(here, node_rect(xs[k + 1], r)))
+        if up is not None and nodes.get((k, up)) == net:
+            rects.append(rules.cover(here, node_rect(xs[k], up)))
+            if nodes.get((k + 1, r)) == net and nodes.get((k + 1, up)) == net:
+                rects.append(rules.cover(here, node_rect(xs[k + 1], up)))
     return rects
 
 
@@ -209,7 +254,7 @@ def label_node(solution, port):
     if points:
         tx, ty = points[0]
         xs = solution.grid.columns
-        r = ty // g.ROW
+        r = next(i for i, row in enumerate(g.ROWS) if row.y == ty)
         for k in range(len(xs)):
             if (k, r) in solution.li and solution.li[k, r] == port and abs(xs[k] - tx) < g.COLUMN:
                 return k, r
@@ -219,6 +264,7 @@ def label_node(solution, port):
 
 def write_mag(path, cell, solution, command):
     drawn = shapes(cell, solution)
+    gates = check_gates(cell, drawn)
     tiled = {}
     for plane in PLANES:
         for t, rects in tile(drawn, plane).items():
@@ -238,7 +284,7 @@ def write_mag(path, cell, solution, command):
             layer, box_ = SUPPLY_LABELS[port]
         else:
             k, r = label_node(solution, port)
-            layer, box_ = "locali", g.box(solution.grid.x(k), solution.grid.y(r), g.CONTACT, g.CONTACT)
+            layer, box_ = "locali", rules.node_li(solution.grid.x(k), r)
         lines += [f"flabel {layer} s {box_[0]} {box_[1]} {box_[2]} {box_[3]} 0 FreeSans 200 0 0 0 {port}",
                   f"port {index} nsew {port_direction(cell, port)}"]
     lines += ["<< properties >>",
@@ -251,3 +297,4 @@ def write_mag(path, cell, solution, command):
               "<< end >>"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    return gates

@@ -22,10 +22,12 @@ class Solution:
     grid: g.Grid
     placement: dict            # device name -> (gate column, flipped, left column, right column)
     pads: dict                 # gate column -> (pad column, y, stub row)
-    li: dict                   # (k, r) -> net
-    m1: dict                   # (k, r) -> net
-    vias: dict                 # (k, r) -> net
+    bars: dict                 # gate column -> padded gate column it joins
+    li: dict                   # (k, row) -> net
+    m1: dict                   # (k, row) -> net
+    vias: dict                 # (k, row) -> (net, pad shape)
     access: dict               # input pin -> list of track points
+    series: tuple              # nets left uncontacted
     status: str
 
 
@@ -33,7 +35,19 @@ class Solution:
 class Limits:
     feasibility: float = 30.0  # deterministic time of one solve at one width
     objective: float = 10.0    # deterministic time of one objective stage
-    bound: float = 5.0         # deterministic time of one bound at one width
+    trial: float = 2.0         # deterministic time of one candidate's trial
+
+
+def neighbours(k, row, rows):
+    """Nodes joined to (k, row) by a wire: the next column and the next row
+    of the same layer."""
+    index = rows.index(row)
+    out = [(k - 1, row), (k + 1, row)]
+    if index > 0:
+        out.append((k, rows[index - 1]))
+    if index + 1 < len(rows):
+        out.append((k, rows[index + 1]))
+    return out
 
 
 # ----------------------------------------------------------------------------
@@ -43,12 +57,15 @@ class Limits:
 class CellModel:
     """Placement and routing of one folded cell at one width.
 
-    Routing nodes lie on the odd rows, the platform's li1 tracks, so wires of
-    two nets on neighbouring rows keep li.3 and m1.2 and only neighbouring
-    columns conflict. Shapes off the node grid (gate contacts, mcons on the
-    strap rows) block the nodes near them through one rule per layer."""
+    Routing nodes sit on the columns of the rows of Table 4a. Two nodes of
+    one net that are neighbours in a layer are joined by a wire. Every
+    spacing rule is taken from the drawn shapes: node squares, contact and
+    pad li1, and mcon pads."""
 
-    def __init__(self, cell, width, routing=True, exclude_mirror=False, cut_bound=False):
+    LI_ROWS = tuple(range(len(g.ROWS)))
+    M1_ROWS = g.METAL_ROWS
+
+    def __init__(self, cell, width, routing=True):
         self.cell = cell
         self.width = width
         self.devices = list(cell.devices)
@@ -57,24 +74,26 @@ class CellModel:
                      "p": [d for d in self.devices if d.kind == "p"]}
         self.grid = g.Grid(width)
         used = {n for d in self.devices for n in (d.drain, d.gate, d.source)}
-        self.nets = sorted((used | set(cell.inputs) | set(cell.outputs)) - {"VNB", "VPB"})
+        nets = sorted((used | set(cell.inputs) | set(cell.outputs)) - set(SUPPLIES))
         self.gate_nets = sorted({d.gate for d in self.devices})
-        self.series = self._series_nets(cell)
-        self.signals = [n for n in self.nets if n not in SUPPLIES and n not in self.series]
+        self.series = self.series_nets(cell)
+        self.signals = [n for n in nets if n not in self.series]
+        for net in self.gate_nets:
+            if net in SUPPLIES:
+                raise ValueError(f"{cell.name}: a gate tied to {net} is not drawn yet")
         self.inputs = list(cell.inputs)
         self.count = len(self.grid.columns)
-        self.track_rows = [r for r in self.grid.li_rows if r % 2 == 1]
         self.heights = rules.pad_heights(cell)
         self.m = cp_model.CpModel()
-        self._build(routing, exclude_mirror, cut_bound)
+        self._build(routing)
 
     def _bool(self, name):
         return self.m.NewBoolVar(name)
 
     @staticmethod
-    def _series_nets(cell):
+    def series_nets(cell):
         """Nets that join exactly two devices of one row in series and reach
-        nothing else. They always share one contact, so they need no wire."""
+        nothing else. They share one diffusion junction, left uncontacted."""
         ports = set(cell.ports)
         gates = {d.gate for d in cell.devices}
         series = []
@@ -82,9 +101,10 @@ class CellModel:
             ends = [d for d in cell.devices if net in (d.source, d.drain)]
             if (len(ends) == 2 and ends[0].kind == ends[1].kind and net not in ports
                     and net not in gates and net not in SUPPLIES
+                    and g.du(ends[0].w) == g.du(ends[1].w)
                     and all((d.source == net) != (d.drain == net) for d in ends)):
                 series.append(net)
-        return series
+        return tuple(series)
 
     def any_of(self, literals, name):
         var = self._bool(name)
@@ -96,7 +116,13 @@ class CellModel:
             self.m.AddImplication(lit, var)
         return var
 
-    def _build(self, routing, exclude_mirror, cut_bound):
+    def both(self, a, b, name):
+        var = self._bool(name)
+        self.m.AddBoolAnd([a, b]).OnlyEnforceIf(var)
+        self.m.AddBoolOr([a.Not(), b.Not(), var])
+        return var
+
+    def _build(self, routing):
         self._placement()
         families.difftap_3(self)
         families.poly_4_shared_contact(self)
@@ -104,15 +130,11 @@ class CellModel:
         self._pairing()
         self._pads()
         families.pad_poly_2(self)
-        if exclude_mirror:
-            self._exclude_mirror()
-        if cut_bound:
-            self._cut_bound()
         if not routing:
             return
         self._nodes()
         self.routing_window()
-        self._straps()
+        self._contacts()
         self._pad_routing()
         families.li_3_nodes(self)
         families.li_6(self)
@@ -200,6 +222,9 @@ class CellModel:
             for k in range(self.count):
                 here = [v for (name, kc, *_), v in self.place.items()
                         if kc == k and self.by_name[name].kind == kind]
+                # one device of a row per gate column: two fingers of one
+                # device would otherwise stack on one gate
+                self.m.AddAtMostOne(here)
                 self.gate[kind, k] = self.any_of(here, f"gate_{kind}_{k}")
                 self.plain[kind, k] = self.any_of(plain_from[k], f"plain_{kind}_{k}")
                 self.m.Add(self.contact(kind, k) + self.gate[kind, k] + self.plain[kind, k] <= 1)
@@ -250,17 +275,18 @@ class CellModel:
                 for key, v in sorted(groups.items())}
 
     def _pads(self):
-        """Each gate column has one contact, on its own column or, at a strip
-        end, on the column beside it with a poly bridge, at one of the cell's
-        contact heights."""
+        """Each gate column has one gate contact, on its own column or, at a
+        strip end, jogged onto the column beside it, at one of the cell's
+        contact heights; or it has none and joins the padded gate of its net
+        two columns away through a poly bar at that pad's height."""
         xs = self.grid.columns
         half = g.POLY_SPACE_HALF
         self.pad = {}
+        self.bar = {}
+        gates = set(self.grid.gate_columns)
         for k in self.grid.gate_columns:
             choices = []
             for c in (k - 1, k, k + 1):
-                if not 0 <= c < self.count:
-                    continue
                 for y in self.heights:
                     poly = rules.pad_poly(xs[k], xs[c], y)
                     if poly[0] < half or poly[2] > self.width - half:
@@ -268,21 +294,32 @@ class CellModel:
                     var = self._bool(f"pad_{k}_{c}_{y}")
                     self.pad[k, c, y] = var
                     choices.append(var)
+            for j in (k - 2, k + 2):
+                if j not in gates:
+                    continue
+                for y in self.heights:
+                    var = self._bool(f"bar_{k}_{j}_{y}")
+                    self.bar[k, j, y] = var
+                    choices.append(var)
             self.m.Add(sum(choices) == self.gate_any[k])
+        for (k, j, y), var in self.bar.items():
+            self.m.AddImplication(var, self.pad[j, j, y])
+            for n in self.gate_nets:
+                self.m.Add(self.gn[k, n] == self.gn[j, n]).OnlyEnforceIf(var)
         for k in range(self.count):
-            if k not in self.grid.gate_columns:
+            if k not in gates:
                 self.m.Add(self.gate_any[k] == 0)
         families.pad_poly_4_licon_14(self)
-        families.pad_li_3_straps(self)
+        families.pad_li_3_contacts(self)
 
-    def _exclude_mirror(self):
-        """Keep the first device in the left half; the column indices of the
-        placement model mirror onto themselves."""
-        contacts = self.grid.contact_columns
-        axis = contacts[0] + contacts[-1]
-        first = self.devices[0].name
-        position = sum(k * v for (name, k, *_), v in self.place.items() if name == first)
-        self.m.Add(2 * position <= axis)
+    def poly_pieces(self):
+        """(literal, gate column, poly rect, pad key or None) of every pad and bar."""
+        xs = self.grid.columns
+        pieces = [(var, k, rules.pad_poly(xs[k], xs[c], y), (k, c, y))
+                  for (k, c, y), var in self.pad.items()]
+        pieces += [(var, k, rules.bar_poly(xs[k], xs[j], y), (j, j, y))
+                   for (k, j, y), var in self.bar.items()]
+        return pieces
 
     def _spans(self):
         """For each net with a device terminal, whether it has one at or left
@@ -308,112 +345,121 @@ class CellModel:
             self.span[net] = (left, right)
         return self.span
 
-    def _cut_bound(self):
-        """Nets with a terminal on each side of a column boundary cross it on a
-        track of li1 or met1, or on one jogged gate contact's poly."""
-        capacity = len(self.track_rows) + len([r for r in g.M1_ROWS if r % 2 == 1]) + 1
-        self.crossing = {}
-        for net, (left, right) in self._spans().items():
-            for j in range(self.count - 1):
-                cross = self._bool(f"cross_{net}_{j}")
-                self.m.AddBoolOr([left[j].Not(), right[j + 1].Not(), cross])
-                self.crossing[net, j] = cross
-        for j in range(self.count - 1):
-            self.m.Add(sum(self.crossing[net, j] for net in self.span
-                           if (net, j) in self.crossing) <= capacity)
-
     def routing_window(self):
-        """A net's wires stay within one column of its outermost device
-        terminals; a wire further out would only come back."""
+        """A net's wires stay within two columns of its outermost terminals; a
+        wire further out would only come back. A jogged pad sits one column
+        off its gate, so the window reaches one column past that."""
         for net, (left, right) in self._spans().items():
-            for (k, r) in self.li_nodes:
+            for (k, row) in self.li_nodes:
                 outside = []
-                if k - 1 >= 0:
-                    outside.append(right[k - 1])
-                if k + 1 < self.count:
-                    outside.append(left[k + 1])
-                for table in (self.li, self.m1):
-                    for lit in outside:
-                        self.m.AddImplication(table[(k, r), net], lit)
+                if k - 2 >= 0:
+                    outside.append(right[k - 2])
+                if k + 2 < self.count:
+                    outside.append(left[k + 2])
+                for lit in outside:
+                    self.m.AddImplication(self.li[(k, row), net], lit)
+                    if (k, row) in self.m1_any:
+                        self.m.AddImplication(self.m1[(k, row), net], lit)
 
     # ------------------------------------------------------------------
     # Routing nodes
     # ------------------------------------------------------------------
 
     def _nodes(self):
-        self.li_nodes = [(k, r) for k in range(self.count) for r in self.track_rows]
-        self.m1_nodes = list(self.li_nodes)
+        self.li_nodes = [(k, r) for k in range(self.count) for r in self.LI_ROWS]
+        self.m1_nodes = [(k, r) for k in range(self.count) for r in self.M1_ROWS]
         self.li = {}
         self.m1 = {}
         self.via = {}
+        self.via_h = {}
         for u in self.li_nodes:
-            for n in self.nets:
+            for n in self.signals:
                 self.li[u, n] = self._bool(f"li_{u[0]}_{u[1]}_{n}")
-            self.m.Add(sum(self.li[u, n] for n in self.nets) <= 1)
+            self.m.Add(sum(self.li[u, n] for n in self.signals) <= 1)
+        for u in self.m1_nodes:
             for n in self.signals:
                 self.m1[u, n] = self._bool(f"m1_{u[0]}_{u[1]}_{n}")
                 self.via[u, n] = self._bool(f"via_{u[0]}_{u[1]}_{n}")
                 self.m.AddImplication(self.via[u, n], self.m1[u, n])
                 self.m.AddImplication(self.via[u, n], self.li[u, n])
             self.m.Add(sum(self.m1[u, n] for n in self.signals) <= 1)
-        self.li_any = {u: sum(self.li[u, n] for n in self.nets) for u in self.li_nodes}
+            self.via_h[u] = self._bool(f"via_h_{u[0]}_{u[1]}")
+        self.li_any = {u: sum(self.li[u, n] for n in self.signals) for u in self.li_nodes}
         self.m1_any = {u: sum(self.m1[u, n] for n in self.signals) for u in self.m1_nodes}
         self.via_any = {u: sum(self.via[u, n] for n in self.signals) for u in self.m1_nodes}
-        # shapes that make a node's li1 large enough alone (li.6)
+        # shapes that hold a node and make its li1 large enough alone (li.6)
         self.owners = {u: [] for u in self.li_nodes}
 
-    def _straps(self):
-        """Each diffusion contact holds its net on the strap row's node. Supply
-        and series nets reach li1 only there."""
-        local = list(SUPPLIES) + self.series
-        held = {u: [] for u in self.li_nodes}
-        for (kind, c, net), term in self.term.items():
-            u = (c, g.STRAP_ROW[kind])
-            if u not in self.li_any:
+    def li_neighbours(self, u):
+        return [v for v in neighbours(u[0], u[1], self.LI_ROWS) if v in self.owners]
+
+    def m1_neighbours(self, u):
+        return [v for v in neighbours(u[0], u[1], self.M1_ROWS) if v in self.m1_any]
+
+    def guard(self, owner, owner_net, rects, held):
+        """li1 nodes near a shape (rects) drawn under the literal owner, whose
+        net n is owner_net[n] and which holds the node held: other nets keep
+        li.3 from it, and its own net comes near only where a wire closes the
+        gap."""
+        xs = self.grid.columns
+        reach = max(r[2] for r in rects) + g.LI_SPACE + g.CONTACT
+        start = min(r[0] for r in rects) - g.LI_SPACE - g.CONTACT
+        for v in self.li_nodes:
+            if v == held or not start <= xs[v[0]] <= reach:
                 continue
+            node = rules.node_li(xs[v[0]], v[1])
+            gap = min(g.rect_distance(r, node) for r in rects)
+            if gap >= g.LI_SPACE:
+                continue
+            for m in self.signals:
+                clause = [owner.Not(), self.li[v, m].Not()]
+                if m in owner_net:
+                    clause.append(owner_net[m])
+                self.m.AddBoolOr(clause)
+            if gap == 0:
+                continue
+            nearest = min(rects, key=lambda r: g.rect_distance(r, node))
+            bridges = families.bridges(self, nearest, node, held, v, "li")
+            for n, lit in owner_net.items():
+                self.m.AddBoolOr([lit.Not(), self.li[v, n].Not()] + [self.li[b, n] for b in bridges])
+
+    def _contacts(self):
+        """A signal contact holds its net on its edge-track node. Supply
+        contacts and uncontacted junctions hold no node."""
+        xs = self.grid.columns
+        for (kind, c, net), term in self.term.items():
+            supply = net == rules.RAILS[kind]
+            if net in self.series or net in SUPPLIES and not supply:
+                continue
+            rect = rules.contact_li(kind, xs[c], supply)
+            if supply:
+                self.guard(term, {}, [rect], None)
+                continue
+            u = (c, g.EDGE_ROW[kind])
             self.m.AddImplication(term, self.li[u, net])
             self.owners[u].append(term)
-            if net in local:
-                held[u].append(term)
-        for u in self.li_nodes:
-            for n in local:
-                if (u, n) in self.li:
-                    if held[u]:
-                        self.m.AddBoolOr(held[u]).OnlyEnforceIf(self.li[u, n])
-                    else:
-                        self.m.Add(self.li[u, n] == 0)
+            self.guard(term, {net: term}, [rect], u)
 
     def _pad_routing(self):
-        """A gate contact's li1 holds its stub node on the gate's net."""
+        """A gate contact's li1 holds its stub node on the gate's net; no mcon
+        touches its licon."""
         xs = self.grid.columns
+        self.pad_net = {}
         for (k, c, y), var in self.pad.items():
             stub = (c, rules.stub_row(y))
-            if stub not in self.li_any:
-                raise ValueError(f"{self.cell.name}: stub row {stub[1]} is not a track row")
             self.owners[stub].append(var)
-            shape = rules.pad_shape(xs[c], y)
             owner_net = {}
             for n in self.gate_nets:
-                both = self._bool(f"padnet_{k}_{c}_{y}_{n}")
-                self.m.AddBoolAnd([var, self.gn[k, n]]).OnlyEnforceIf(both)
-                self.m.AddBoolOr([var.Not(), self.gn[k, n].Not(), both])
+                both = self.both(var, self.gn[k, n], f"padnet_{k}_{c}_{y}_{n}")
                 self.m.AddImplication(both, self.li[stub, n])
                 owner_net[n] = both
-            families.near(self, self.li, self.nets, var, owner_net, shape, stub, rules.node_li, g.LI_SPACE)
-            # mcons: never on the contact's cut, and their li1 clear of it
+            self.pad_net[k, c, y] = owner_net
+            shape = rules.pad_li(xs[c], y)
+            self.guard(var, owner_net, [shape, rules.node_li(xs[c], stub[1])], stub)
             cut = rules.pad_licon(xs[c], y)
             for u in self.m1_nodes:
-                if abs(u[0] - c) > 1 or abs(u[1] - stub[1]) > 6:
-                    continue
-                x = xs[u[0]]
-                if not rules.contacts_apart(cut, rules.via_mcon(x, u[1])):
+                if abs(u[0] - c) <= 1 and not rules.contacts_apart(cut, rules.mcon(xs[u[0]], u[1])):
                     self.m.Add(self.via_any[u] == 0).OnlyEnforceIf(var)
-                elif u[1] in g.VIA_Y and not rules.li_3(shape, rules.via_li(x, u[1])):
-                    for n in self.signals:
-                        clause = [var.Not(), self.via[u, n].Not()]
-                        if n in owner_net:
-                            clause.append(owner_net[n])
-                        self.m.AddBoolOr(clause)
 
     def via_any_lit(self, v):
         if not hasattr(self, "_via_lits"):
@@ -429,50 +475,58 @@ class CellModel:
     def _connectivity(self):
         """Each signal net is one tree: every node but the root has one parent
         one level nearer the root."""
+        self.roots = {}
         for n in self.signals:
             nodes = {}
             for u in self.li_nodes:
                 nodes["li", u] = self.li[u, n]
+            for u in self.m1_nodes:
                 nodes["m1", u] = self.m1[u, n]
             level = {key: self.m.NewIntVar(0, len(nodes), f"lv_{n}_{key}") for key in nodes}
             roots = {}
             for key, occupied in nodes.items():
-                layer, (k, r) = key
+                layer, u = key
                 parents = []
-                for v in ((k + 1, r), (k - 1, r), (k, r + 2), (k, r - 2)):
-                    if (layer, v) in nodes:
-                        p = self._bool(f"par_{n}_{key}_{v}")
-                        self.m.AddImplication(p, nodes[layer, v])
-                        self.m.Add(level[key] >= level[layer, v] + 1).OnlyEnforceIf(p)
-                        parents.append(p)
-                other = "m1" if layer == "li" else "li"
-                p = self._bool(f"parv_{n}_{key}")
-                self.m.AddImplication(p, self.via[(k, r), n])
-                self.m.Add(level[key] >= level[other, (k, r)] + 1).OnlyEnforceIf(p)
-                parents.append(p)
+                near = self.li_neighbours(u) if layer == "li" else self.m1_neighbours(u)
+                for v in near:
+                    p = self._bool(f"par_{n}_{key}_{v}")
+                    self.m.AddImplication(p, nodes[layer, v])
+                    self.m.Add(level[key] >= level[layer, v] + 1).OnlyEnforceIf(p)
+                    parents.append(p)
+                if u in self.m1_any:
+                    other = "m1" if layer == "li" else "li"
+                    p = self._bool(f"parv_{n}_{key}")
+                    self.m.AddImplication(p, self.via[u, n])
+                    self.m.Add(level[key] >= level[other, u] + 1).OnlyEnforceIf(p)
+                    parents.append(p)
                 roots[key] = self._bool(f"root_{n}_{key}")
                 self.m.Add(sum(parents) + roots[key] == occupied)
             self.m.AddExactlyOne(roots.values())
+            self.roots[n] = roots
             self._anchor(n, roots)
 
     def _anchor(self, net, roots):
         """Root each tree at a fixed terminal so that roots carry no choice: the
-        strap of the first device on the net, else its first gate contact."""
+        contact of the first device on the net, else its first gate contact."""
         for d in self.devices:
             if net in (d.source, d.drain):
                 for (name, k, flip, left, right), var in self.place.items():
                     if name == d.name:
                         left_net, _ = self.sides(d, flip)
                         column = left if left_net == net else right
-                        self.m.AddImplication(var, roots["li", (column, g.STRAP_ROW[d.kind])])
+                        self.m.AddImplication(var, roots["li", (column, g.EDGE_ROW[d.kind])])
                 return
         for d in self.devices:
             if net == d.gate:
                 for (name, k, *_), var in self.place.items():
-                    if name == d.name:
-                        for (kc, c, y), pad in self.pad.items():
-                            if kc == k:
-                                self.m.AddBoolOr([var.Not(), pad.Not(), roots["li", (c, rules.stub_row(y))]])
+                    if name != d.name:
+                        continue
+                    for (kc, c, y), pad in self.pad.items():
+                        if kc == k:
+                            self.m.AddBoolOr([var.Not(), pad.Not(), roots["li", (c, rules.stub_row(y))]])
+                    for (kc, j, y), bar in self.bar.items():
+                        if kc == k:
+                            self.m.AddBoolOr([var.Not(), bar.Not(), roots["li", (j, rules.stub_row(y))]])
                 return
 
     # ------------------------------------------------------------------
@@ -490,12 +544,14 @@ class CellModel:
         rails = [(0, -g.RAIL_HALF, self.width, g.RAIL_HALF),
                  (0, g.HEIGHT - g.RAIL_HALF, self.width, g.HEIGHT + g.RAIL_HALF)]
         pins = self.inputs + [n for n in self.cell.outputs if n not in self.inputs]
+        row_at = {g.ROWS[r].y: r for r in self.M1_ROWS}
         self.access = {}
+        self.routable = {}
         for pin in pins:
             for (tx, ty) in self.grid.tracks:
-                r = ty // g.ROW
-                if ty % g.ROW or r not in self.track_rows:
+                if ty not in row_at:
                     continue
+                r = row_at[ty]
                 cover = None
                 for k, x in enumerate(xs):
                     if x == tx:
@@ -504,22 +560,12 @@ class CellModel:
                         cover = [(k, r), (k + 1, r)]
                 if not cover:
                     continue
-                clear = []
-                for width, height in ((g.PAD_LONG, g.PAD_SHORT), (g.PAD_SHORT, g.PAD_LONG)):
-                    pad = g.box(tx, ty, width, height)
-                    if any(g.rect_distance(pad, rail) < g.M1_SPACE for rail in rails):
-                        continue
-                    blockers = []
-                    for u in self.m1_nodes:
-                        x = xs[u[0]]
-                        if g.rect_distance(pad, rules.node_m1(x, u[1])) < g.M1_SPACE:
-                            blockers += [self.m1[u, n] for n in self.signals if n != pin]
-                        elif g.rect_distance(pad, rules.via_m1(x, u[1])) < g.M1_SPACE:
-                            blockers += [self.via[u, n] for n in self.signals if n != pin]
-                    ok = self._bool(f"clear_{pin}_{tx}_{ty}_{width}")
-                    for b in blockers:
-                        self.m.AddImplication(ok, b.Not())
-                    clear.append(ok)
+                clear = self._pad_clear(pin, tx, ty, rails, ((g.PAD_LONG, g.PAD_SHORT),
+                                                             (g.PAD_SHORT, g.PAD_LONG)), "least")
+                lone = rules.lone_pad(0, g.METAL_ROWS[0])
+                long_side = lone[2] - lone[0]
+                wide = self._pad_clear(pin, tx, ty, rails, ((long_side, g.PAD_SHORT),
+                                                            (g.PAD_SHORT, long_side)), "lone")
                 if not clear:
                     continue
                 a = self._bool(f"acc_{pin}_{tx}_{ty}")
@@ -527,12 +573,25 @@ class CellModel:
                     self.m.AddImplication(a, self.li[u, pin])
                 self.m.AddBoolOr(clear).OnlyEnforceIf(a)
                 self.access[pin, (tx, ty)] = a
+                self.routable[pin, (tx, ty)] = self.any_of(wide, f"routable_{pin}_{tx}_{ty}")
 
-        # one point of each pin that fits with the others
+        # one point of each pin that fits with the others; an input's point
+        # also keeps m1.2 with the router's pad widened to meet m1.6 alone,
+        # which the detailed router needs (DRT-0073)
         self.primary = {}
         for (pin, point), a in self.access.items():
             self.primary[pin, point] = self._bool(f"own_{pin}_{point[0]}_{point[1]}")
             self.m.AddImplication(self.primary[pin, point], a)
+            if pin in self.inputs:
+                self.m.AddImplication(self.primary[pin, point], self.routable[pin, point])
+
+        # pins whose own point also keeps m1.2 with the router's pad widened
+        # to meet m1.6 alone, which the detailed router needs (DRT-0073)
+        self.routable_pins = []
+        for pin in pins:
+            both = [self.both(self.primary[key], self.routable[key], f"routable_own_{pin}_{key[1][0]}_{key[1][1]}")
+                    for key in self.primary if key[0] == pin]
+            self.routable_pins.append(self.any_of(both, f"routable_pin_{pin}"))
         for pin in pins:
             self.m.AddExactlyOne(v for (p, _), v in self.primary.items() if p == pin)
         pitch = g.du(tech.TRACK_Y_PITCH)
@@ -550,6 +609,36 @@ class CellModel:
             self.m.Add(count >= 1)
             self.access_count[pin] = count
 
+    def _pad_clear(self, pin, tx, ty, rails, sizes, name):
+        """One literal per pad size that keeps m1.2 from the rails and from
+        met1 of other nets around an mcon on the track point."""
+        xs = self.grid.columns
+        clear = []
+        for width, height in sizes:
+            pad = g.box(tx, ty, width, height)
+            if any(g.rect_distance(pad, rail) < g.M1_SPACE for rail in rails):
+                continue
+            blockers = []
+            for u in self.m1_nodes:
+                x = xs[u[0]]
+                if abs(x - tx) > 3 * g.COLUMN:
+                    continue
+                if g.rect_distance(pad, rules.node_m1(x, u[1])) < g.M1_SPACE:
+                    blockers += [self.m1[u, n] for n in self.signals if n != pin]
+                    continue
+                for shape, lit in (("h", self.via_h[u]), ("v", self.via_h[u].Not())):
+                    if g.rect_distance(pad, rules.mcon_pad(x, u[1], shape)) < g.M1_SPACE:
+                        for n in self.signals:
+                            if n != pin:
+                                blockers.append(self.both(
+                                    self.via[u, n], lit,
+                                    f"blk_{name}_{u[0]}_{u[1]}_{n}_{shape}_{pin}_{tx}_{ty}_{width}"))
+            ok = self._bool(f"clear_{name}_{pin}_{tx}_{ty}_{width}")
+            for b in blockers:
+                self.m.AddImplication(ok, b.Not())
+            clear.append(ok)
+        return clear
+
     # ------------------------------------------------------------------
     # Solve
     # ------------------------------------------------------------------
@@ -558,7 +647,8 @@ class CellModel:
         return (sum(self.li_any.values()) + sum(self.m1_any.values())
                 + sum(self.via_any.values()))
 
-    def solver(self, limit):
+    @staticmethod
+    def solver(limit):
         """One thread, a fixed seed and a limit in deterministic time. Presolve's
         probing is off, because on these models it took most of a limit and
         the search found layouts three to five times sooner without it."""
@@ -569,19 +659,9 @@ class CellModel:
         solver.parameters.cp_model_probing_level = 0
         return solver
 
-    def hint_placement(self, placement, pads):
-        """Hint a placement {name: (k, flip, left, right)} and pads {k: (c, y)}."""
+    def hint(self, values):
+        """Hint every variable from a full solution vector of this model."""
         self.m.ClearHints()
-        for key, var in self.place.items():
-            self.m.AddHint(var, placement.get(key[0]) == key[1:])
-        for (k, c, y), var in self.pad.items():
-            self.m.AddHint(var, pads.get(k) == (c, y))
-
-    def _hint(self, solver):
-        """Hint every variable of the last solution, so that a stage starts
-        from a complete layout."""
-        self.m.ClearHints()
-        values = solver.ResponseProto().solution
         for index, value in enumerate(values):
             self.m.AddHint(self.m.GetIntVarFromProtoIndex(index), value)
 
@@ -590,23 +670,22 @@ class CellModel:
         status = solver.Solve(self.m)
         return solver, status, solver.deterministic_time
 
-    def optimise(self, limits, start=None):
-        """Feasibility (or a solve already made, start), then three lexicographic
-        stages: the least-served input pin, the sum of access points, the wire
-        length."""
-        if start:
-            solver, status, _ = start
-            spent = 0.0
-        else:
-            solver, status, spent = self.feasible(limits.feasibility)
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            return None, status, spent
+    def optimise(self, limits, start):
+        """From a complete solution (start: status name and values), four
+        lexicographic stages: the pins whose own point the detailed router can
+        use, the least-served input pin, the sum of access points, the wire
+        length. Each stage is hinted with the last solution."""
+        status, values = start
+        spent = 0.0
         counts = list(self.access_count.values())
         least = self.m.NewIntVar(0, len(self.grid.tracks), "least_access")
         self.m.AddMinEquality(least, counts)
+        values = list(values) + [min(values[c.Index()] for c in counts)] if counts else list(values)
         self.stages = []
-        for sense, expression in (("max", least), ("max", sum(counts)), ("min", self.wire_length())):
-            self._hint(solver)
+        stages = (("max", sum(self.routable_pins)), ("max", least), ("max", sum(counts)),
+                  ("min", self.wire_length()))
+        for sense, expression in stages:
+            self.hint(values)
             if sense == "max":
                 self.m.Maximize(expression)
             else:
@@ -617,22 +696,29 @@ class CellModel:
             self.stages.append(trial.StatusName(trial_status))
             if trial_status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
                 break
-            solver = trial
-            value = int(round(solver.ObjectiveValue()))
+            values = list(trial.ResponseProto().solution)
+            status = trial.StatusName(trial_status)
+            value = int(round(trial.ObjectiveValue()))
             self.m.Add(expression >= value if sense == "max" else expression <= value)
         self.m.ClearObjective()
-        return self._extract(solver, status), status, spent
+        self.m.ClearHints()
+        return self.extract(values, status), spent
 
-    def _extract(self, solver, status):
+    def extract(self, values, status):
+        def on(var):
+            return values[var.Index()] == 1
+
         placement = {name: (k, flip, left, right)
-                     for (name, k, flip, left, right), v in self.place.items() if solver.Value(v)}
-        pads = {k: (c, y, rules.stub_row(y)) for (k, c, y), v in self.pad.items() if solver.Value(v)}
-        li = {u: n for (u, n), v in self.li.items() if solver.Value(v)}
-        m1 = {u: n for (u, n), v in self.m1.items() if solver.Value(v)}
-        vias = {u: n for (u, n), v in self.via.items() if solver.Value(v)}
+                     for (name, k, flip, left, right), v in self.place.items() if on(v)}
+        pads = {k: (c, y, rules.stub_row(y)) for (k, c, y), v in self.pad.items() if on(v)}
+        bars = {k: j for (k, j, y), v in self.bar.items() if on(v)}
+        li = {u: n for (u, n), v in self.li.items() if on(v)}
+        m1 = {u: n for (u, n), v in self.m1.items() if on(v)}
+        vias = {u: (n, "h" if on(self.via_h[u]) else "v")
+                for (u, n), v in self.via.items() if on(v)}
         access = {pin: [] for pin in self.inputs}
         for (pin, point), v in self.access.items():
-            if pin in access and solver.Value(v):
+            if pin in access and on(v):
                 access[pin].append(point)
-        return Solution(self.width, self.grid, placement, pads, li, m1, vias,
-                        access, solver.StatusName(status))
+        return Solution(self.width, self.grid, placement, pads, bars, li, m1, vias,
+                        access, self.series, status)

@@ -2,6 +2,8 @@
 # rules.py  Shapes of the template and the kit rules between them
 # ----------------------------------------------------------------------------
 
+from functools import lru_cache
+
 from tech import sky130 as tech
 
 from . import grid as g
@@ -9,7 +11,7 @@ from . import grid as g
 RAILS = {"n": "VGND", "p": "VPWR"}         # the supply of each row's rail
 
 # ----------------------------------------------------------------------------
-# Shapes, in Magic units
+# Device and contact shapes, in Magic units
 # ----------------------------------------------------------------------------
 
 def band(kind, width):
@@ -25,50 +27,59 @@ def diffusion(kind, width, x_left, x_right):
     return (x_left - g.DIFF_END, y0, x_right + g.DIFF_END, y1)
 
 
-def strap_licon(kind, x):
-    return g.box(x, g.LICON_Y[kind], g.CONTACT, g.CONTACT)
-
-
-def strap_li(kind, x, to_rail):
-    """li1 over a diffusion contact, joined to its track node; a supply strap
-    runs on to the rail."""
-    licon = strap_licon(kind, x)
-    node = node_li(x, g.STRAP_ROW[kind])
-    y0 = min(licon[1] - g.LI_EXTEND, node[1])
-    y1 = max(licon[3] + g.LI_EXTEND, node[3])
-    if to_rail and kind == "n":
-        y0 = 0
-    if to_rail and kind == "p":
-        y1 = g.HEIGHT
+def contact_licon(kind, x, supply):
+    y0, y1 = (g.SUPPLY_CUT if supply else g.SIGNAL_CUT)[kind]
     return (x - g.HALF_CONTACT, y0, x + g.HALF_CONTACT, y1)
 
 
-def node_li(x, y_or_row, row=True):
-    y = y_or_row * g.ROW if row else y_or_row
-    return g.box(x, y, g.CONTACT, g.CONTACT)
+def contact_li(kind, x, supply):
+    """li1 of a diffusion contact. A supply contact's li1 takes the li.5
+    enclosure across the column and runs only to the rail; a signal
+    contact's li1 takes it along the column and covers its edge-track node."""
+    cut = contact_licon(kind, x, supply)
+    if supply:
+        half = g.HALF_CONTACT + g.LI_EXTEND
+        if kind == "n":
+            return (x - half, 0, x + half, cut[3])
+        return (x - half, cut[1], x + half, g.HEIGHT)
+    track = g.ROWS[g.EDGE_ROW[kind]].y
+    if kind == "n":
+        return (x - g.HALF_CONTACT, cut[1] - g.LI_EXTEND, x + g.HALF_CONTACT, track + g.HALF_CONTACT)
+    return (x - g.HALF_CONTACT, track - g.HALF_CONTACT, x + g.HALF_CONTACT, cut[3] + g.LI_EXTEND)
 
 
-def node_m1(x, r):
-    return g.box(x, r * g.ROW, g.M1_WIDTH, g.M1_WIDTH)
+# ----------------------------------------------------------------------------
+# Routing shapes
+# ----------------------------------------------------------------------------
+
+def node_li(x, row):
+    return g.box(x, g.ROWS[row].y, g.CONTACT, g.CONTACT)
 
 
-def via_y(r):
-    return g.VIA_Y.get(r, r * g.ROW)
+def node_m1(x, row):
+    return g.box(x, g.ROWS[row].y, g.M1_WIDTH, g.M1_WIDTH)
 
 
-def via_mcon(x, r):
-    return g.box(x, via_y(r), g.CONTACT, g.CONTACT)
+def mcon(x, row):
+    return g.box(x, g.ROWS[row].y, g.CONTACT, g.CONTACT)
 
 
-def via_m1(x, r):
-    """The met1 pad of an mcon: 0.29 um wide, so that pads stack on the rows."""
-    return g.box(x, via_y(r), g.PAD_LONG, g.PAD_SHORT)
+MCON_PADS = {"h": (g.PAD_LONG, g.PAD_SHORT), "v": (g.PAD_SHORT, g.PAD_LONG)}
 
 
-def via_li(x, r):
-    """li1 of a node together with the mcon on it."""
-    a, b = node_li(x, r), via_mcon(x, r)
-    return (a[0], min(a[1], b[1]), a[2], max(a[3], b[3]))
+def mcon_pad(x, row, shape):
+    """met1 of an mcon: 0.29 um by 0.23 um (h) or 0.23 um by 0.29 um (v)."""
+    width, height = MCON_PADS[shape]
+    return g.box(x, g.ROWS[row].y, width, height)
+
+
+def lone_pad(x, row):
+    """An h pad widened along its row until it alone meets m1.6."""
+    height = g.PAD_SHORT
+    width = g.PAD_LONG
+    while (width * height) * tech.UNIT_UM ** 2 < g.M1_AREA - 1e-9:
+        width += 2
+    return g.box(x, g.ROWS[row].y, width, height)
 
 
 def stripe(x):
@@ -84,13 +95,21 @@ def pad_poly(x_gate, x_pad, y):
     return (min(pad[0], x_gate - half), pad[1], max(pad[2], x_gate + half), pad[3])
 
 
+def bar_poly(x_gate, x_other, y):
+    """Poly that joins a gate to the padded gate of its net two columns away,
+    at the height of that gate's pad."""
+    half = g.GATE // 2
+    return (min(x_gate, x_other) - half, y - g.POLY_PAD_Y // 2,
+            max(x_gate, x_other) + half, y + g.POLY_PAD_Y // 2)
+
+
 def pad_licon(x_pad, y):
     return g.box(x_pad, y, g.CONTACT, g.CONTACT)
 
 
 def pad_li(x_pad, y):
-    """li1 over a poly contact, 0.08 um past it in y (li.5)."""
-    return g.box(x_pad, y, g.CONTACT, g.CONTACT + 2 * g.LI_EXTEND)
+    """li1 over a poly contact, 0.08 um past it in x (li.5)."""
+    return g.box(x_pad, y, g.CONTACT + 2 * g.LI_EXTEND, g.CONTACT)
 
 
 def cover(*rects):
@@ -100,6 +119,27 @@ def cover(*rects):
 
 def overlaps(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def touches(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def gap_box(a, b):
+    """The rectangle between two shapes that face each other, or None where
+    they meet only at a corner or touch."""
+    x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+    y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+    if x0 < x1 and y0 >= y1:
+        return (x0, y1, x1, y0)
+    if y0 < y1 and x0 >= x1:
+        return (x1, y0, x0, y1)
+    return None
+
+
+def inside(inner, outer):
+    return (outer[0] <= inner[0] and outer[1] <= inner[1]
+            and inner[2] <= outer[2] and inner[3] <= outer[3])
 
 
 # ----------------------------------------------------------------------------
@@ -137,6 +177,11 @@ def m1_2(a, b):
 
 def ct_2(a, b):
     return g.rect_distance(a, b) >= g.MCON_SPACE
+
+
+def m1_6(rect):
+    """m1.6: area of a lone met1 shape."""
+    return (rect[2] - rect[0]) * (rect[3] - rect[1]) * tech.UNIT_UM ** 2 >= g.M1_AREA - 1e-9
 
 
 def contacts_apart(a, b):
@@ -178,43 +223,55 @@ def unequal_share_legal(columns):
 # Gate contact heights
 # ----------------------------------------------------------------------------
 
+@lru_cache(maxsize=None)
 def stub_row(y):
-    """The track row that a gate contact's li1 reaches: the one it overlaps
-    most, then the one nearer the channel's middle."""
+    """The channel row that a gate contact's li1 overlaps most."""
     li = pad_li(0, y)
     best = None
-    for r in range(1, g.ROWS, 2):
-        node = node_li(0, r)
+    for row in g.METAL_ROWS:
+        node = node_li(0, row)
         overlap = min(li[3], node[3]) - max(li[1], node[1])
-        if overlap <= 0:
-            continue
-        key = (-overlap, abs(r * g.ROW - g.HEIGHT // 2), r)
-        if best is None or key < best[0]:
-            best = (key, r)
+        if overlap > 0 and (best is None or overlap > best[0]):
+            best = (overlap, row)
+    if best is None:
+        raise ValueError(f"a gate contact at {y * tech.UNIT_UM:.3f} um reaches no channel row")
     return best[1]
 
 
-def pad_shape(x_pad, y):
-    """li1 of a gate contact with its stub node."""
-    return cover(pad_li(x_pad, y), node_li(x_pad, stub_row(y)))
+def pad_keeps_tracks(y):
+    """li.3 from the li1 of both edge tracks and of the signal contacts beside
+    the gate, which reach the same heights."""
+    shape = pad_li(0, y)
+    others = [node_li(0, g.EDGE_ROW["n"]), node_li(0, g.EDGE_ROW["p"])]
+    others += [contact_li(kind, x, False) for kind in "np" for x in (-g.COLUMN, g.COLUMN)]
+    return all(li_3(shape, other) for other in others)
 
 
+def pad_legal(kind, width, y):
+    diff = diffusion(kind, width, -g.COLUMN, g.COLUMN)
+    return pad_contact_legal(kind, width, 0, y, diff) and pad_keeps_tracks(y)
+
+
+@lru_cache(maxsize=None)
 def pad_height(kind, width):
     """The gate contact nearest this device's diffusion that keeps licon.14
-    (or the psd rule), poly.4 and li.3 to the escape mcons of the contacts
-    beside it: the lowest for an n device, the highest for a p device."""
-    diff = diffusion(kind, width, -g.COLUMN, g.COLUMN)
-    escape = g.STRAP_ROW[kind]
+    (or the psd rule), poly.4 and li.3 from the edge track and the contacts'
+    li1: the lowest for an n device, the highest for a p device."""
     ys = range(0, g.HEIGHT) if kind == "n" else range(g.HEIGHT, 0, -1)
     for y in ys:
-        if not any(abs(r * g.ROW - y) < g.ROW for r in range(1, g.ROWS, 2)):
-            continue
-        if not pad_contact_legal(kind, width, 0, y, diff):
-            continue
-        shape = pad_shape(0, y)
-        if all(li_3(shape, via_li(x, escape)) for x in (-g.COLUMN, g.COLUMN)):
+        if pad_legal(kind, width, y):
             return y
     raise ValueError(f"no gate contact height beside a {width} unit {kind} device")
+
+
+@lru_cache(maxsize=None)
+def column_pad_range(n_width, p_width):
+    """(lowest, highest) gate contact of a column holding an n and a p gate."""
+    low = pad_height("n", n_width) if n_width else pad_height("p", p_width)
+    high = pad_height("p", p_width) if p_width else pad_height("n", n_width)
+    if n_width:
+        low = max(low, pad_height("n", n_width))
+    return low, high
 
 
 def pad_heights(cell):

@@ -1,25 +1,28 @@
 # ----------------------------------------------------------------------------
-# search.py  Greedy placement, bounds and the width search
+# search.py  Candidate search over widths, trials, cuts and the final solve
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
+from . import candidates as cand
 from . import grid as g
-from . import rules
 from .model import CellModel, Limits
+from .router import Router, hint_values
 
 EXTRA_SITES = 4
-ESCALATIONS = 4                 # doublings of a width's limit while it stays unknown
-GREEDY_STEPS = 20000            # search nodes of the greedy ordering
+MORE_BREAKS = 2                 # breaks past the least count that the search tries
+MAZE_CAP = 200                  # candidates given to the maze router at one width
+MAX_FACTOR = 8                  # the trial budget doubles up to this many times its share
+ROUTED_KEEP = 3                 # routed candidates compared by access before the objective
 
 # Engine budgets of the plan, wall seconds on one thread, by device count
 BUDGETS = ((12, 30.0), (28, 180.0), (10**6, 360.0))
 
-# One deterministic second of CP-SAT took about 5 wall seconds on one thread
-# for ha_fa_bxfa_1 on the 8-core machine, with other solves beside it.
-WALL_PER_DETERMINISTIC = 5.0
+# One deterministic second of CP-SAT took about 3 wall seconds on one thread
+# for the trials of ha_fa_ema_1, presolve of each copy included.
+WALL_PER_DETERMINISTIC = 3.0
 
 
 class WidthError(Exception):
@@ -27,28 +30,53 @@ class WidthError(Exception):
 
 
 @dataclass
-class Attempt:
+class Trial:
     sites: int
+    rank: int                       # place in the ranked list at its width
     status: str                     # OPTIMAL, FEASIBLE, INFEASIBLE or UNKNOWN
     spent: float                    # deterministic seconds
-    by: str                         # "bound" (placement and cut) or "model"
-    factor: int = 1                 # the limit as a multiple of the budget's
+    maze: bool = False              # whether a maze route hinted it
+    cut: int = 0                    # relative choices in the cut it added
+
+
+@dataclass
+class Width:
+    sites: int
+    breaks: tuple                   # break counts of the candidates
+    factor: int = 1                 # the trial budget as a multiple of its share
+    joint: str = ""                 # status of the joint solve where no candidate routed
+    orders: int = 0                 # Euler orders found
+    screened: int = 0
+    refused: int = 0                # by the screen
+    excluded: int = 0               # by an earlier cut
+    tried: int = 0
+    infeasible: int = 0
+    unknown: int = 0
+    routed: int = 0
+    reasons: dict = field(default_factory=dict)
+
+    def status(self):
+        if self.routed:
+            return "ROUTED"
+        if self.unknown or self.screened - self.refused - self.excluded > self.tried:
+            return "UNKNOWN"
+        return "INFEASIBLE"
 
 
 @dataclass
 class Report:
     cell: str
     floor_sites: int
-    upper_sites: int
     budget: float = 0.0             # deterministic seconds for the whole cell
-    factor: int = 1                 # the limits used, as a multiple of those from the budget
     sites: int = 0
     below: str = ""                 # INFEASIBLE, UNKNOWN or FLOOR for the width one site down
-    tried: list = field(default_factory=list)
+    widths: list = field(default_factory=list)
+    trials: list = field(default_factory=list)
+    cuts: int = 0
     deterministic_time: float = 0.0
     access: dict = field(default_factory=dict)
     stages: list = field(default_factory=list)  # status of each objective stage
-    solved: tuple = ()              # the model and first solve at the kept width
+    scores: list = field(default_factory=list)  # access score of each routed candidate
 
 
 # ----------------------------------------------------------------------------
@@ -63,286 +91,319 @@ def budget_seconds(cell):
 
 
 def limits_for(cell):
-    """Work limits of one cell: a third of the budget for the three objective
-    stages, a fifth of it for any one width solve, and a fiftieth for each
-    placement bound. Only the width solves are raised where a width stays
-    unknown; the objective stages start from a complete layout."""
+    """Work limits of one cell from its budget: each trial a fiftieth of it,
+    half of it for all trials, and a ninth for each of the three objective
+    stages."""
     total = budget_seconds(cell) / WALL_PER_DETERMINISTIC
-    return Limits(feasibility=total / 5, objective=total / 9, bound=total / 50), total
+    return Limits(feasibility=total / 2, objective=total / 9, trial=total / 50), total
+
+
+def floor_sites(cell):
+    """The least-width formula with the least break count of the rows."""
+    return g.sites_for(width_um(cell, cand.least_breaks(cell)))
+
+
+def width_um(cell, breaks):
+    devices = max(sum(1 for d in cell.devices if d.kind == kind) for kind in "np")
+    return g.least_width_um(devices, breaks + 1)
 
 
 # ----------------------------------------------------------------------------
-# Least width and greedy placement
+# Trials
 # ----------------------------------------------------------------------------
 
-def greedy_strips(devices):
-    """Chain devices of one row into strips, growing either free end where a
-    terminal net matches and the widths agree. Returns the strip count."""
-    left = list(devices)
-    strips = 0
-    while left:
-        strips += 1
-        first = left.pop(0)
-        ends = [first.source, first.drain]
-        width = g.du(first.w)
-        grown = True
-        while grown:
-            grown = False
-            for d in left:
-                if g.du(d.w) != width:
-                    continue
-                for side in (0, 1):
-                    if ends[side] in (d.source, d.drain):
-                        ends[side] = d.drain if ends[side] == d.source else d.source
-                        left.remove(d)
-                        grown = True
-                        break
-                if grown:
-                    break
-    return strips
+def fixed_literals(model, candidate):
+    """(literal, value) of every placement, pad and bar variable that the
+    candidate decides."""
+    out = []
+    for (name, k, flip, left, right), var in model.place.items():
+        out.append((var, candidate.placement.get(name) == (k, flip, left, right)))
+    for (k, c, y), var in model.pad.items():
+        out.append((var, candidate.pads.get(k) == (c, y)))
+    for (k, j, y), var in model.bar.items():
+        out.append((var, candidate.bars.get(k) == (j, y)))
+    return out
 
 
-def least_strips(devices):
-    return 1 if devices else 0
+def fits(model, candidate):
+    return (all(key in model.place for key in
+                ((name,) + where for name, where in candidate.placement.items()))
+            and all((k, c, y) in model.pad for k, (c, y) in candidate.pads.items())
+            and all((k, j, y) in model.bar for k, (j, y) in candidate.bars.items()))
 
 
-def width_sites(cell, strips_of):
-    best = 0
-    for kind in "np":
-        row = [d for d in cell.devices if d.kind == kind]
-        if row:
-            best = max(best, g.sites_for(g.least_width_um(len(row), strips_of(row))))
-    return best
+def trial(model, candidate, limit, routes=None):
+    """The joint model with the candidate's placement fixed through the
+    variables' domains, no objective and one worker. A maze route of the
+    candidate, where one was found, hints the routing variables."""
+    copy = model.m.Clone()
+    proto = copy.Proto()
+    for var, value in fixed_literals(model, candidate):
+        domain = proto.variables[var.Index()].domain
+        domain.clear()
+        domain.extend([int(value), int(value)])
+    if routes is not None:
+        values = hint_values(model, routes)
+        proto.solution_hint.vars.extend(list(values))
+        proto.solution_hint.values.extend(list(values.values()))
+    solver = CellModel.solver(limit)
+    status = solver.Solve(copy)
+    values = list(solver.ResponseProto().solution) if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else None
+    candidate.model = copy if values is not None else None
+    return solver.StatusName(status), solver.deterministic_time, values
 
 
-def _units(cell):
-    """Columns to fill: an n and a p device on one gate net where the net
-    drives as many of each, else a device alone."""
-    units = []
-    for net in sorted({d.gate for d in cell.devices}):
-        n = [d for d in cell.devices if d.kind == "n" and d.gate == net]
-        p = [d for d in cell.devices if d.kind == "p" and d.gate == net]
-        if len(n) == len(p):
-            units += list(zip(n, p))
-        else:
-            units += [(d, None) for d in n] + [(None, d) for d in p]
-    return units
+def fixed_part(model, candidate, names):
+    """(literal, value) of the placement of the named devices and of the gate
+    contacts of their columns; everything else is left free."""
+    columns = {candidate.placement[name][0] for name in names}
+    out = []
+    for (name, k, flip, left, right), var in model.place.items():
+        if name in names:
+            out.append((var, candidate.placement[name] == (k, flip, left, right)))
+    for (k, c, y), var in model.pad.items():
+        if k in columns:
+            out.append((var, candidate.pads.get(k) == (c, y)))
+    for (k, j, y), var in model.bar.items():
+        if k in columns:
+            out.append((var, candidate.bars.get(k) == (j, y)))
+    return out
 
 
-def _order(cell):
-    """An order and orientation of the units that shares as many contacts as
-    the step count allows: depth first, sharing moves tried first."""
-    units = _units(cell)
-    best = {"breaks": None, "sequence": None}
-    steps = [0]
-
-    def walk(sequence, used, ends, breaks):
-        steps[0] += 1
-        if best["breaks"] is not None and breaks >= best["breaks"]:
-            return
-        if len(used) == len(units):
-            best["breaks"], best["sequence"] = breaks, list(sequence)
-            return
-        if steps[0] > GREEDY_STEPS:
-            return
-        moves = []
-        for i, (n, p) in enumerate(units):
-            if i in used:
-                continue
-            for fn in ((0, 1) if n else (0,)):
-                for fp in ((0, 1) if p else (0,)):
-                    shared = 0
-                    new_ends = dict(ends)
-                    for kind, device, flip in (("n", n, fn), ("p", p, fp)):
-                        if device is None:
-                            new_ends[kind] = None
-                            continue
-                        end = ends.get(kind)
-                        left_net, right_net = CellModel.sides(device, flip)
-                        if end is not None and left_net == end[0] and g.du(device.w) == end[1]:
-                            shared += 1
-                        new_ends[kind] = (right_net, g.du(device.w))
-                    present = (n is not None) + (p is not None)
-                    cost = 0 if shared == present and sequence else (1 if sequence else 0)
-                    moves.append((cost, -shared, i, fn, fp, new_ends))
-        moves.sort(key=lambda m: (m[0], m[1], m[2], m[3], m[4]))
-        for cost, _, i, fn, fp, new_ends in moves:
-            sequence.append((i, fn, fp, cost))
-            used.add(i)
-            walk(sequence, used, new_ends, breaks + cost)
-            used.discard(i)
-            sequence.pop()
-            if steps[0] > GREEDY_STEPS and best["sequence"] is not None:
-                return
-
-    walk([], set(), {}, 0)
-    return units, best["sequence"]
+def core(model, cell, candidate, limit):
+    """The devices whose placement alone stays infeasible, found by deletion:
+    each gate column's devices are freed in turn, and stay free where the
+    copy with the rest fixed through the domains is still proved infeasible.
+    An assumption core of the whole joint model was tried first and ran out
+    of its limit on every infeasible candidate of ha_fa_bxfa_1, because
+    presolve cannot use assumptions. Returns the devices and the time."""
+    columns = {}
+    for name, (k, *_) in candidate.placement.items():
+        columns.setdefault(k, []).append(name)
+    kept = [names for _, names in sorted(columns.items())]
+    spent = 0.0
+    for names in list(kept):
+        rest = {n for group in kept if group is not names for n in group}
+        copy = model.m.Clone()
+        proto = copy.Proto()
+        for var, value in fixed_part(model, candidate, rest):
+            domain = proto.variables[var.Index()].domain
+            domain.clear()
+            domain.extend([int(value), int(value)])
+        solver = CellModel.solver(limit / len(columns))
+        status = solver.Solve(copy)
+        spent += solver.deterministic_time
+        if status == cp_model.INFEASIBLE:
+            kept.remove(names)
+    return {n for group in kept for n in group}, spent
 
 
-def greedy_placement(cell):
-    """Columns, flips and gate contacts from the greedy order, with a break
-    wherever a row cannot share or the contacts of neighbouring gates cannot
-    keep poly.2. Returns (sites, placement, pads)."""
-    units, sequence = _order(cell)
-    heights = rules.pad_heights(cell)
-    first_gate = g.EDGE_CONTACT // g.COLUMN
-    placement = {}
-    pads = {}
-    last = {"n": None, "p": None}
-    ends = {"n": None, "p": None}
-    last_gate = None
-    starts = set()
-    for i, fn, fp, _ in sequence:
-        n, p = units[i]
-        members = [(kind, device, flip) for kind, device, flip in (("n", n, fn), ("p", p, fp))
-                   if device is not None]
-        k = first_gate if last_gate is None else last_gate + 2
-        moved = True
-        while moved:
-            moved = False
-            for kind, device, flip in members:
-                if last[kind] is None:
-                    continue
-                gap = k - 1 - last[kind]
-                shares = ends[kind] == (CellModel.sides(device, flip)[0], g.du(device.w))
-                if (gap == 0 and shares) or gap >= g.BREAK:
-                    continue
-                k = last[kind] + g.BREAK + 1
-                moved = True
-
-        # a contact that cannot alternate with the gate before: jog that one
-        # off its strip's start, else break both rows
-        y = _pad_for(n, p, heights, pads.get(k - 2))
-        if y is None and k - 2 in starts and pads[k - 2][0] == k - 2:
-            pads[k - 2] = (k - 3, pads[k - 2][1])
-            y = _pad_for(n, p, heights, None)
-        if y is None:
-            k += g.BREAK
-            y = _pad_for(n, p, heights, None)
-        if last_gate is None or k != last_gate + 2:
-            starts.add(k)
-
-        for kind, device, flip in members:
-            placement[device.name] = (k, flip, k - 1, k + 1)
-            last[kind] = k + 1
-            ends[kind] = (CellModel.sides(device, flip)[1], g.du(device.w))
-        for kind in "np":
-            if kind not in [m[0] for m in members]:
-                ends[kind] = None
-        pads[k] = (k, y)
-        last_gate = k
-    right = max(c for c in last.values() if c is not None)
-    width_um = ((right + 1) * g.COLUMN + g.EDGE_CONTACT) * 0.005
-    return g.sites_for(width_um), placement, pads
+def access_score(model, candidate, values, limit):
+    """(pins the detailed router can use, least, total) access points that a
+    routed candidate reaches with its placement kept, from one short solve
+    hinted with its routing."""
+    copy = candidate.model.Clone()
+    counts = list(model.access_count.values())
+    if not counts:
+        return (0, 0, 0)
+    least = copy.NewIntVar(0, len(model.grid.tracks), "score_least")
+    copy.AddMinEquality(least, counts)
+    scale = len(model.grid.tracks) * len(counts) + 1
+    copy.Maximize(sum(model.routable_pins) * scale * scale + least * scale + sum(counts))
+    proto = copy.Proto()
+    proto.solution_hint.vars.extend(list(range(len(values))))
+    proto.solution_hint.values.extend(list(values))
+    solver = CellModel.solver(limit)
+    status = solver.Solve(copy)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return (0, 0, 0)
+    return (sum(solver.Value(r) for r in model.routable_pins), solver.Value(least),
+            sum(solver.Value(c) for c in counts))
 
 
-def _pad_for(n, p, heights, previous):
-    """A contact height legal for both devices and 0.48 um or more from the
-    previous gate's contact."""
-    for y in heights:
-        ok = True
-        for device in (n, p):
-            if device is None:
-                continue
-            w = g.du(device.w)
-            if not rules.pad_contact_legal(device.kind, w, 0, y,
-                                           rules.diffusion(device.kind, w, -g.COLUMN, g.COLUMN)):
-                ok = False
-        if ok and previous is not None and not rules.neighbour_pads_legal(abs(y - previous[1])):
-            ok = False
-        if ok:
-            return y
-    return None
+def joint(model, limit):
+    """One solve of a copy of the joint model with its placement free."""
+    copy = model.m.Clone()
+    solver = CellModel.solver(limit)
+    status = solver.Solve(copy)
+    values = list(solver.ResponseProto().solution) if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else None
+    return solver.StatusName(status), solver.deterministic_time, values, copy
+
+
+def candidate_key(candidate):
+    return (candidate.sites, candidate.order, tuple(sorted(candidate.placement.items())),
+            tuple(sorted(candidate.pads.items())), tuple(sorted(candidate.bars.items())))
+
+
+def cut_of(candidate, names):
+    """The candidate's relative choices among the devices of a core."""
+    return frozenset(f for f in candidate.facts if all(n in names for n in f[1:] if n in candidate.placement))
 
 
 # ----------------------------------------------------------------------------
 # Width search
 # ----------------------------------------------------------------------------
 
-def find_width(cell, limits=None, log=print):
-    """Solve at the greedy width, then one site down while solved; above it
-    while not. Each width is first put to the placement bound with the cut
-    bound, which alone may prove it infeasible. A width the joint model leaves
-    unknown is tried again at twice the limit, up to ESCALATIONS times, so that
-    a cell over its budget is measured instead of failing; a fixed limit
-    (limits given) is never raised."""
+def screened(cell, sites, breaks, report, width):
+    """Candidates at one width that pass the screen, best first."""
+    count = len(g.Grid(sites * g.SITE).columns)
+    kept = []
+    for b in breaks:
+        units, found, orders = cand.candidates(cell, sites, b)
+        width.orders += orders
+        for c in found:
+            width.screened += 1
+            why, rank = cand.screen(cell, c, count)
+            if why:
+                width.refused += 1
+                width.reasons[why] = width.reasons.get(why, 0) + 1
+                continue
+            c.rank = rank
+            c.facts = cand.facts_of(cell, c)
+            kept.append(c)
+    kept.sort(key=lambda c: c.rank)
+    return kept
+
+
+def search(cell, limits=None, log=print, budget=None):
+    """The least width with a routed candidate, then the layout optimised
+    there. Widths rise from the floor; a width with no candidate past the
+    screen moves on to the width of one more strip. Limits from the budget
+    double where the trials' share runs out at a width, so that a cell over
+    its budget is measured instead of failing; limits given are kept."""
+    most = MAX_FACTOR
     if limits is None:
         limits, total = limits_for(cell)
-        factors = [2 ** i for i in range(ESCALATIONS + 1)]
     else:
-        total = 3 * limits.feasibility + 3 * limits.objective
-        factors = [1]
-    floor = width_sites(cell, least_strips)
-    greedy_sites, placement, pads = greedy_placement(cell)
-    upper = max(floor, greedy_sites)
-    report = Report(cell.name, floor, upper, budget=total)
-
-    statuses = {}
-    solved = {}
-
-    def attempt(sites):
-        width = sites * g.SITE
-        bound = CellModel(cell, width, routing=False, exclude_mirror=True, cut_bound=True)
-        solver, status, spent = bound.feasible(limits.bound)
-        report.deterministic_time += spent
-        if status == cp_model.INFEASIBLE:
-            report.tried.append(Attempt(sites, "INFEASIBLE", spent, "bound"))
-            log(f"{cell.name}: {sites} sites INFEASIBLE by the placement and cut bounds")
-            statuses[sites] = status
-            return False
-        model = CellModel(cell, width)
-        fits = max(k for k, *_ in placement.values()) + 1 < model.count
-        for factor in factors:
-            if fits:
-                model.hint_placement(placement, pads)
-            solver, status, spent = model.feasible(limits.feasibility * factor)
-            report.deterministic_time += spent
-            name = solver.StatusName(status)
-            report.tried.append(Attempt(sites, name, spent, "model", factor))
-            log(f"{cell.name}: {sites} sites {name} at {factor} x the limit")
-            statuses[sites] = status
-            if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-                solved[sites] = (model, (solver, status, spent))
-                report.factor = max(report.factor, factor)
-                return True
-            if status == cp_model.INFEASIBLE:
-                return False
-        return False
-
-    best = None
-    sites = upper
-    while best is None:
-        if sites > upper + EXTRA_SITES:
-            tried = ", ".join(f"{a.sites} sites {a.status}" for a in report.tried)
-            raise WidthError(f"{cell.name}: no solution up to {upper + EXTRA_SITES} sites "
-                             f"(tried {tried}; {limits.feasibility * factors[-1]:.1f} "
-                             f"deterministic seconds at most for a width)")
-        if attempt(sites):
-            best = sites
+        total = budget or (limits.feasibility + 3 * limits.objective)
+        most = 1
+    for d in cell.devices:
+        if d.gate in ("VGND", "VPWR"):
+            raise WidthError(f"{cell.name}: {d.name} has its gate tied to {d.gate}, "
+                             f"which the engine does not draw yet")
+    least = cand.least_breaks(cell)
+    floor = floor_sites(cell)
+    report = Report(cell.name, floor, budget=total)
+    cuts = []
+    spent = 0.0
+    sites = floor
+    factor = 1
+    tried_keys = set()
+    while True:
+        if sites > floor + EXTRA_SITES:
+            tried = ", ".join(f"{w.sites} sites {w.status()}" for w in report.widths)
+            raise WidthError(f"{cell.name}: no routed candidate up to {floor + EXTRA_SITES} sites "
+                             f"({tried}; {report.cuts} cuts; {spent:.1f} deterministic seconds)")
+        breaks = tuple(b for b in range(least, least + MORE_BREAKS + 1)
+                       if g.sites_for(width_um(cell, b)) <= sites)
+        width = Width(sites, breaks, factor=factor)
+        report.widths.append(width)
+        kept = screened(cell, sites, breaks, report, width)
+        log(f"{cell.name}: {sites} sites, {width.screened} candidates screened, {len(kept)} passed")
+        if not kept:
+            sites = max(sites + 1, g.sites_for(width_um(cell, breaks[-1] + 1)))
+            continue
+        model = CellModel(cell, sites * g.SITE)
+        routed = None
+        kept_routes = []
+        count = len(model.grid.columns)
+        deferred = []
+        mazes = 0
+        queue = list(enumerate(kept))
+        while (queue or deferred) and routed is None and spent < limits.feasibility * factor:
+            if not queue or mazes == MAZE_CAP and deferred:
+                queue, deferred = queue + deferred, []
+            rank, candidate = queue.pop(0)
+            key = candidate_key(candidate)
+            if key in tried_keys:
+                continue
+            if cand.excluded(candidate.facts, cuts):
+                width.excluded += 1
+                continue
+            if rank >= 0:
+                why = cand.paths(cell, candidate, count)
+                if why:
+                    width.refused += 1
+                    width.reasons[why] = width.reasons.get(why, 0) + 1
+                    continue
+                if not fits(model, candidate):
+                    continue
+                # candidates that the maze router cannot route wait until
+                # every other has been tried
+                if mazes < MAZE_CAP:
+                    mazes += 1
+                    candidate.routes = Router(model, cell, candidate).route()
+                    if candidate.routes is None:
+                        deferred.append((-1 - rank, candidate))
+                        continue
+                else:
+                    candidate.routes = None
+            status, time, values = trial(model, candidate, limits.trial, candidate.routes)
+            tried_keys.add(key)
+            spent += time
+            width.tried += 1
+            entry = Trial(sites, rank if rank >= 0 else -1 - rank, status, time,
+                          candidate.routes is not None)
+            report.trials.append(entry)
+            if values is not None:
+                width.routed += 1
+                kept_routes.append((candidate, status, values))
+                if len(kept_routes) == ROUTED_KEEP:
+                    break
+                continue
+            if status == "INFEASIBLE":
+                width.infeasible += 1
+                names, time = core(model, cell, candidate, limits.trial)
+                spent += time
+                entry.spent += time
+                if names:
+                    cut = cut_of(candidate, names)
+                    if cut:
+                        cuts.append(cut)
+                        entry.cut = len(cut)
+                        report.cuts += 1
+            else:
+                width.unknown += 1
+        if not kept_routes:
+            # no candidate routed: the joint model itself, placement free
+            status, time, values, copy = joint(model, limits.feasibility)
+            spent += time
+            width.joint = status
+            if values is not None:
+                whole = cand.Candidate(sites, (), {}, {}, {})
+                whole.model = copy
+                kept_routes.append((whole, status, values))
+                width.routed += 1
+        if kept_routes:
+            scores = [access_score(model, c, v, limits.trial) for c, _, v in kept_routes]
+            routed = kept_routes[scores.index(max(scores))]
+            report.scores = scores
+        log(f"{cell.name}: {sites} sites {width.status()}, {width.tried} tried, "
+            f"{width.infeasible} infeasible, {width.unknown} unknown")
+        if routed:
+            break
+        if spent >= limits.feasibility * factor and factor < most:
+            # the budget ran out at this width: measure the overrun instead
+            # of failing, with every candidate tried so far left out
+            factor *= 2
+            continue
         sites += 1
-
-    while best > floor and (best - 1 not in statuses) and attempt(best - 1):
-        best -= 1
-    if best == floor:
+    report.deterministic_time = spent
+    report.sites = sites
+    below = [w for w in report.widths if w.sites == sites - 1]
+    if sites == floor:
         report.below = "FLOOR"
     else:
-        report.below = "INFEASIBLE" if statuses[best - 1] == cp_model.INFEASIBLE else "UNKNOWN"
-    report.sites = best
-    report.solved = solved[best]
-    return report
+        report.below = below[0].status() if below else "NOT TRIED"
 
-
-def search(cell, limits=None, log=print):
-    """The least width, then the layout optimised there."""
-    report = find_width(cell, limits, log)
-    if limits is None:
-        limits = limits_for(cell)[0]
-    best = report.sites
-    model, start = report.solved
-    solution, status, spent = model.optimise(limits, start)
-    report.deterministic_time += spent
-    if solution is None:
-        raise WidthError(f"{cell.name}: {best} sites solved once but not again ({status})")
+    # The objective stages keep the routed candidate's placement. On the
+    # joint model with the placement free each stage ended at its limit, and
+    # ha_fa_bxfa_1 kept one access point on B, which the routed block's
+    # detailed router could not reach (DRT-0073).
+    candidate, status, values = routed
+    model.m = candidate.model
+    solution, time = model.optimise(limits, (status, values))
+    report.deterministic_time += time
     report.access = {pin: len(points) for pin, points in solution.access.items()}
     report.stages = list(model.stages)
     return solution, report
