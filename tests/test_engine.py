@@ -260,17 +260,8 @@ def first_candidate(cell, sites):
 def fixed_status(model, candidate, extra=()):
     """The trial copy of the model with the candidate fixed, and extra literals
     forced true."""
-    copy = model.m.Clone()
-    proto = copy.Proto()
-    for var, value in engine_search.fixed_literals(model, candidate):
-        domain = proto.variables[var.Index()].domain
-        domain.clear()
-        domain.extend([int(value)] * 2)
-    for var in extra:
-        domain = proto.variables[var.Index()].domain
-        domain.clear()
-        domain.extend([1, 1])
-    return CellModel.solver(10).Solve(copy)
+    literals = engine_search.fixed_literals(model, candidate) + [(var, 1) for var in extra]
+    return CellModel.solver(10).Solve(engine_search.fixed_copy(model, literals))
 
 
 def test_edge_track_over_a_supply_strap_but_not_a_signal_contact():

@@ -125,6 +125,18 @@ def fixed_literals(model, candidate):
     return out
 
 
+def fixed_copy(model, literals):
+    """A copy of the joint model with each (literal, value) fixed through its
+    variable's domain."""
+    copy = model.m.Clone()
+    proto = copy.Proto()
+    for var, value in literals:
+        domain = proto.variables[var.Index()].domain
+        domain.clear()
+        domain.extend([int(value), int(value)])
+    return copy
+
+
 def fits(model, candidate):
     return (all(key in model.place for key in
                 ((name,) + where for name, where in candidate.placement.items()))
@@ -136,12 +148,8 @@ def trial(model, candidate, limit, routes=None):
     """The joint model with the candidate's placement fixed through the
     variables' domains, no objective and one worker. A maze route of the
     candidate, where one was found, hints the routing variables."""
-    copy = model.m.Clone()
+    copy = fixed_copy(model, fixed_literals(model, candidate))
     proto = copy.Proto()
-    for var, value in fixed_literals(model, candidate):
-        domain = proto.variables[var.Index()].domain
-        domain.clear()
-        domain.extend([int(value), int(value)])
     if routes is not None:
         values = hint_values(model, routes)
         proto.solution_hint.vars.extend(list(values))
@@ -184,12 +192,7 @@ def core(model, cell, candidate, limit):
     spent = 0.0
     for names in list(kept):
         rest = {n for group in kept if group is not names for n in group}
-        copy = model.m.Clone()
-        proto = copy.Proto()
-        for var, value in fixed_part(model, candidate, rest):
-            domain = proto.variables[var.Index()].domain
-            domain.clear()
-            domain.extend([int(value), int(value)])
+        copy = fixed_copy(model, fixed_part(model, candidate, rest))
         solver = CellModel.solver(limit / len(columns))
         status = solver.Solve(copy)
         spent += solver.deterministic_time
