@@ -371,7 +371,8 @@ one method. Delays are read from the Liberty tables by bilinear interpolation
 (``python -m hazel_ring.compare``). The worst delay is the largest ``cell_rise`` or
 ``cell_fall`` over every arc, the input capacitance is that of the largest input
 pin, and leakage is the mean over the input vectors. The figures come from the
-``make test`` run of commit c72cc4b on a clean clone, recorded in doc/ci.rst.
+``make test`` run of commit 2580785 on a clean clone, recorded in doc/ci.rst, with
+the layouts drawn on the grid of section 2.
 
 .. list-table::
    :header-rows: 1
@@ -383,8 +384,8 @@ pin, and leakage is the mean over the input vectors. The figures come from the
      - leakage (pW)
    * - ha_inv_1
      - 3.754
-     - 130.1
-     - 2.465
+     - 130.2
+     - 2.486
      - 4.69
    * - sky130_fd_sc_hd__inv_1
      - 3.754
@@ -393,8 +394,8 @@ pin, and leakage is the mean over the input vectors. The figures come from the
      - 4.70
    * - ha_fa_bxfa_1
      - 8.758
-     - 167.5
-     - 2.133
+     - 164.6
+     - 2.259
      - 18.46
    * - sky130_fd_sc_hd__fa_1
      - 20.019

@@ -13,9 +13,10 @@ calls ``make -j$(nproc) test``, which prints the wall time of each stage and the
 user and system time of every process that the stage waited for. The budgets are
 those of the architecture, section 15, in processor-minutes, which hold on any
 machine, with the wall time that they give on 8 cores. The figures below come from
-the run of commit c72cc4b on a clean clone with an empty HOME on the 8-core
-development machine (``nproc`` 8), in which ``make test`` took 515 s of wall time
-and 1026 s of processor time (17.1 processor-minutes).
+the run of commit 2580785 on a clean clone with an empty HOME on the 8-core
+development machine (``nproc`` 8), in which ``make test`` took 754 s of wall time
+and 1147 s of processor time (19.1 processor-minutes). A search of the engine for
+ha_fa_ema_1 ran beside it at the lowest priority, on one core.
 
 .. list-table::
    :header-rows: 1
@@ -26,60 +27,66 @@ and 1026 s of processor time (17.1 processor-minutes).
      - budget, processor-minutes
      - budget, wall time on 8 cores
    * - set-up (venv, OR-Tools, pytest)
-     - 31 s
-     - 30 s
+     - 26 s
+     - 26 s
      - 2
      - 3 min
-   * - engine and stream, both cells in parallel
-     - 65 s
-     - 68 s
+   * - engine and stream, both cells in parallel (ha_fa_bxfa_1 217 s)
+     - 221 s
+     - 224 s
      - 20 (whole library)
      - 8 min
    * - extraction (``signoff extract``), library and kit cells
-     - 7 s
-     - 15 s
+     - 4 s
+     - 11 s
      - 1
      - 1 min
    * - characterisation, library and kit reference cells
-     - 62 s
-     - 410 s (6.8 min)
+     - 42 s
+     - 298 s (5.0 min)
      - 60 (whole library)
      - 12 min
    * - Liberty and Verilog
-     - 4 s
+     - 3 s
      - 3 s
      -
      -
-   * - routed block (``make block``), of which the flow took 175 s
-     - 178 s
-     - 235 s
+   * - routed block (``make block``)
+     - 95 s
+     - 125 s
      - 6
      - 5 min
    * - pytest
-     - 85 s
-     - 84 s
+     - 76 s
+     - 77 s
      - 3
      - 2 min
+   * - engine cases (``signoff/engine.toml``, drc and lvs)
+     - 15 s
+     - 25 s
+     -
+     -
    * - ``signoff run signoff/cells.toml`` with two faults and the routed check
-     - 70 s
-     - 152 s
+     - 257 s
+     - 332 s (5.5 min)
      - 18
      - 10 min
    * - ``signoff run signoff/kitref.toml``
      - 10 s
-     - 24 s
+     - 23 s
      -
      -
    * - ``make test`` as a whole
-     - 515 s (8.6 min)
-     - 1026 s (17.1 min)
+     - 754 s (12.6 min)
+     - 1147 s (19.1 min)
      - 110
      - 45 min
 
-The stage times vary from run to run on this machine. In the clean-clone run of
-commit aa776b9, just before it and with the same characteriser, ``make test``
-took 361 s of wall time and 737 s of processor time, the characterisation stage
-42 s and 305 s, and the routed block 92 s of wall time.
+Every stage is within its budget. The faults took 244 s of the signoff stage,
+because the swap fault of ha_fa_bxfa_1 draws that cell again with the engine. The
+stage times vary from run to run on this machine. In the run of commit c72cc4b,
+before this step's engine, ``make test`` took 515 s of wall time and 1026 s of
+processor time.
 
 1.1 Characterisation
 ~~~~~~~~~~~~~~~~~~~~
@@ -166,3 +173,49 @@ runs out at a width, it doubles, up to 8 times, and the width is tried again
 without the candidates already tried, so that a cell over its budget is measured
 instead of failing. Limits given on the command line are kept as they are.
 
+The table below gives each cell's search from the run of commit 2580785, as written
+in ``build/layout/CELL.json``, with the wall time that the engine printed on one
+thread. The two cells were drawn side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - floor / kept sites
+     - orders, candidates screened, refused, excluded by cuts
+     - trials (infeasible, unknown, routed), joint solve
+     - access (least, total)
+     - deterministic s (budget)
+     - wall time (budget)
+   * - ha_inv_1
+     - 3 / 3
+     - 4, 12, 0, 0
+     - 3 (0, 0, 3)
+     - 3, 3
+     - 0.04 (10.0)
+     - 1.0 s (30 s)
+   * - ha_fa_bxfa_1
+     - 7 / 7
+     - 24, 1536, 502, 74
+     - 23 (22, 1, 0), OPTIMAL
+     - 1, 3
+     - 11.28 (10.0)
+     - 217.0 s (30 s)
+
+ha_fa_bxfa_1 misses its budget seven times over and stands in signoff/pending. Its
+22 infeasible trials each found a core of two gate columns by deletion, which costs
+more than the trial itself, and no candidate routed, so the joint model with the
+placement free routed the 7-site floor. Its access stays at one point on each
+input. The three routed candidates of ha_inv_1 are compared by a solve at one
+trial's limit (0.2 deterministic s), which ended without a solution for each of
+them, so the first was kept and the objective stages then reached three points.
+
+The engine finds no layout for ha_fa_ema_1, which therefore stays off the cell list.
+In development runs of 2026-12-20 the maze router routed none of the candidates
+that passed the screen at 16 to 20 sites, and negotiated routing kept 50 to 80
+clashing nodes, mostly on the n edge track and channel row 1 beside signal
+contacts. One search with the trials' share from the budget (30 deterministic
+seconds) tried 21 candidates at 17 sites (11 infeasible, 10 unknown) and reported no
+routed candidate up to 20 sites after 838 s of wall time. That run came before the
+joint solve at each width and the cores by deletion, so it does not measure the
+committed search.
