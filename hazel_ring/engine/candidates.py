@@ -27,9 +27,6 @@ class Unit:
     def gate(self):
         return (self.n or self.p).gate
 
-    def devices(self):
-        return [d for d in (self.n, self.p) if d is not None]
-
 
 @dataclass
 class Candidate:
@@ -41,7 +38,6 @@ class Candidate:
     facts: frozenset = frozenset()
     crossings: dict = field(default_factory=dict)
     rank: tuple = ()
-    refused: str = ""
 
 
 # ----------------------------------------------------------------------------
@@ -185,7 +181,7 @@ def natural_columns(order):
 # Placement of one order at one width
 # ----------------------------------------------------------------------------
 
-def placements(cell, units, order, sites):
+def placements(units, order, sites):
     """Column placements of an order at a width: the spare columns all at the
     left, all at the right, or all in one break."""
     grid = g.Grid(sites * g.SITE)
@@ -230,7 +226,7 @@ def strips_of(order, columns):
     return runs
 
 
-def pad_options(units, strip, cell):
+def pad_options(units, strip):
     """Gate contact assignments of one strip: a gate next to a padded gate of
     its net joins it by a bar; any other gate is padded on its own column at
     its column's low or high height, or, where the column has one height
@@ -316,9 +312,9 @@ def candidates(cell, sites, breaks, keep=ORDER_KEEP):
     ranked = sorted(range(len(found)), key=lambda i: (edge_obstacles(cell, units, found[i]), i))
     out = []
     for order in [found[i] for i in ranked[:keep]]:
-        for columns, placement in placements(cell, units, order, sites):
+        for columns, placement in placements(units, order, sites):
             strips = strips_of(order, columns)
-            per_strip = [pad_options(units, strip, cell) for strip in strips]
+            per_strip = [pad_options(units, strip) for strip in strips]
             if any(not options for options in per_strip):
                 continue
             for combo in product_capped(per_strip, PAD_CAP):

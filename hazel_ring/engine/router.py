@@ -146,7 +146,7 @@ class Router:
     def _others(self, layer, u, net):
         """Other nets on a node or near it on its layer."""
         near = {"li": self.li_near, "m1": self.m1_near, "via": self.via_near}[layer]
-        found = set(self.use[layer].get(u, ())) | self.fixed_near(layer, u)
+        found = set(self.use[layer].get(u, ()))
         for v in near.get(u, ()):
             found |= self.use[layer].get(v, set())
         if layer == "m1":
@@ -157,9 +157,6 @@ class Router:
                 found |= self.use["m1"].get(v, set())
         found.discard(net)
         return found
-
-    def fixed_near(self, layer, u):
-        return set()
 
     def _clashes(self):
         out = []

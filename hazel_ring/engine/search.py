@@ -247,7 +247,7 @@ def cut_of(candidate, names):
 # Width search
 # ----------------------------------------------------------------------------
 
-def screened(cell, sites, breaks, report, width):
+def screened(cell, sites, breaks, width):
     """Candidates at one width that pass the screen, best first."""
     count = len(g.Grid(sites * g.SITE).columns)
     kept = []
@@ -301,7 +301,7 @@ def search(cell, limits=None, log=print, budget=None):
                        if g.sites_for(width_um(cell, b)) <= sites)
         width = Width(sites, breaks, factor=factor)
         report.widths.append(width)
-        kept = screened(cell, sites, breaks, report, width)
+        kept = screened(cell, sites, breaks, width)
         log(f"{cell.name}: {sites} sites, {width.screened} candidates screened, {len(kept)} passed")
         if not kept:
             sites = max(sites + 1, g.sites_for(width_um(cell, breaks[-1] + 1)))
