@@ -71,7 +71,7 @@ $(BUILD)/layout/%.mag: cdl/%.cdl $(ENGINE) | setup
 	$(PY) -m hazel_ring.engine $* --out $(BUILD)/layout
 
 # Engine cases of tests/cases/engine, judged by signoff drc and lvs
-ENGINE_CASES := folded_inverter series_stack
+ENGINE_CASES := folded_inverter series_stack transmission_gate
 CASES_BUILD  := $(BUILD)/engine_cases
 
 engine-cases: $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds)

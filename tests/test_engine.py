@@ -408,3 +408,60 @@ def test_every_finger_drawn_and_a_missing_one_refused():
     stacked["scpmoshvt"][1] = stacked["scpmoshvt"][0]
     with pytest.raises(FingerError, match="on one another"):
         check_gates(cell, stacked)
+
+
+# ----------------------------------------------------------------------------
+# Split gate columns (design review R14)
+# ----------------------------------------------------------------------------
+
+def test_split_column_pads_need_054_um():
+    # poly.2 end to end between the two 0.33 um pads of one column
+    for low, high in ((0, g.du(0.53)), (g.du(1.06), g.du(1.59))):
+        assert not rules.split_pads_legal(low, high)
+        assert not rules.split_pads_legal(high, low)
+    for low, high in ((0, g.du(0.54)), (g.du(1.06), g.du(1.60))):
+        assert rules.split_pads_legal(low, high)
+        assert rules.split_pads_legal(high, low)
+
+    # 0.42 um nfet and 0.55 um pfet: pads at 1.06 and 1.615 um fit, while a
+    # 0.79 um pfet brings its pad down to 1.375 um, too near
+    assert rules.split_heights(g.du(0.42), g.du(0.55)) == (g.du(1.06), g.du(1.615))
+    assert rules.split_heights(g.du(0.42), g.du(0.79)) is None
+
+
+def split_placement(cell, sites, allow):
+    saved = CellModel.needs_split
+    CellModel.needs_split = staticmethod(lambda c: allow)
+    try:
+        model = CellModel(cell, sites * g.SITE, routing=False)
+    finally:
+        CellModel.needs_split = saved
+    solver, status, _ = model.feasible(10)
+    return model, solver, status
+
+
+def test_transmission_gate_placed_in_one_split_column():
+    cell = load(CASES / "transmission_gate.cdl")
+    assert floor_sites(cell) == 3
+    assert CellModel.needs_split(cell)
+    model, solver, status = split_placement(cell, 3, True)
+    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    split = [k for k, var in model.split.items() if solver.Value(var)]
+    assert len(split) == 1
+    pads = sorted(y for (k, c, y), var in model.pad.items() if solver.Value(var))
+    assert pads == [g.du(1.06), g.du(1.615)]
+
+    # the same gates without split columns need two gate columns
+    _, _, status = split_placement(cell, 3, False)
+    assert status == cp_model.INFEASIBLE
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at its formula width of 3 sites the "
+                   "transmission gate routes only without pin access points; the engine "
+                   "draws it at 5 sites with the gates offset (signoff/pending "
+                   "spec:review:r14_formula_width)")
+def test_transmission_gate_routed_at_its_formula_width(tmp_path):
+    assert main(["transmission_gate", "--cdl", str(CASES), "--out", str(tmp_path)]) == 0
+    assert len(mag_rects(tmp_path / "transmission_gate.mag", "polycont")) == 2
+    width = max(r[2] for r in mag_rects(tmp_path / "transmission_gate.mag", "locali"))
+    assert width <= 3 * g.SITE

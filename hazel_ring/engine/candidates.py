@@ -15,11 +15,13 @@ ORDER_KEEP = 48                 # orders with the fewest edge-track obstacles ke
 PAD_CAP = 64                    # gate contact assignments kept per order
 MET1_REACH = 3                  # nearest columns tried for each end of a met1 crossing
 PAD_SPREAD = 0.1                # um between a column's low and high contacts worth both
+LONE_EXTRA = 2                  # columns past the larger row that devices alone may add
 
 
 @dataclass(frozen=True)
 class Unit:
-    """One gate column: an n and a p device on one gate net, or one alone."""
+    """One gate column: an n and a p device on one gate net, an n and a p
+    device of different nets in a split column, or one alone."""
     n: object
     p: object
 
@@ -27,13 +29,17 @@ class Unit:
     def gate(self):
         return (self.n or self.p).gate
 
+    @property
+    def split(self):
+        return self.n is not None and self.p is not None and self.n.gate != self.p.gate
+
 
 @dataclass
 class Candidate:
     sites: int
     order: tuple                # (unit index, n flip, p flip, break before)
     placement: dict             # device -> (gate column, flip, left, right)
-    pads: dict                  # gate column -> (pad column, y)
+    pads: dict                  # gate column, or (column, kind) if split -> (pad column, y)
     bars: dict                  # gate column -> (padded gate column, y)
     facts: frozenset = frozenset()
     crossings: dict = field(default_factory=dict)
@@ -46,15 +52,52 @@ class Candidate:
 
 def units_of(cell):
     """An n and a p device on one gate net share a column, as many pairs as
-    the net has devices of the scarcer kind; every other device stands alone."""
+    the net has devices of the scarcer kind. The devices left over are paired
+    across nets in split columns where their gate contacts fit, in netlist
+    order; every other device stands alone."""
     units = []
+    left = {"n": [], "p": []}
     for net in sorted({d.gate for d in cell.devices}):
         n = [d for d in cell.devices if d.kind == "n" and d.gate == net]
         p = [d for d in cell.devices if d.kind == "p" and d.gate == net]
         pairs = min(len(n), len(p))
         units += [Unit(a, b) for a, b in zip(n, p)]
-        units += [Unit(d, None) for d in n[pairs:]] + [Unit(None, d) for d in p[pairs:]]
+        left["n"] += n[pairs:]
+        left["p"] += p[pairs:]
+    spare = list(left["p"])
+    for a in left["n"]:
+        b = next((d for d in spare if rules.split_heights(g.du(a.w), g.du(d.w))), None)
+        if b is None:
+            units.append(Unit(a, None))
+        else:
+            spare.remove(b)
+            units.append(Unit(a, b))
+    units += [Unit(None, d) for d in spare]
     return units
+
+
+def column_units(cell):
+    """Every column a device can take where gate nets drive unequal counts of
+    n and p devices: an n and a p device of one net, of two nets in a split
+    column, or one alone. The order search picks among them, so the pairing
+    follows the diffusion strips."""
+    n = [d for d in cell.devices if d.kind == "n"]
+    p = [d for d in cell.devices if d.kind == "p"]
+    units = []
+    for a in n:
+        for b in p:
+            if a.gate == b.gate or rules.split_heights(g.du(a.w), g.du(b.w)):
+                units.append(Unit(a, b))
+    units += [Unit(d, None) for d in n] + [Unit(None, d) for d in p]
+    return units
+
+
+def preference(unit):
+    """Columns tried first: a pair on one net, then a split pair, then a
+    device alone."""
+    if unit.n is None or unit.p is None:
+        return 2
+    return 1 if unit.split else 0
 
 
 def ends(unit, fn, fp):
@@ -116,9 +159,13 @@ def orders(cell, breaks, steps=ORDER_STEPS, cap=ORDER_CAP):
     sharing moves tried first. An order and its mirror image are both kept,
     because the track grid is counted from the left edge, so the two can
     differ in access.
-    A state (units used, open ends, breaks spent) that completed no order
-    once is not walked again."""
-    units = units_of(cell)
+    A state (devices used, open ends, breaks spent, columns) that completed
+    no order once is not walked again."""
+    free = CellModel.needs_split(cell)
+    units = column_units(cell) if free else units_of(cell)
+    members = [tuple(d.name for d in (u.n, u.p) if d is not None) for u in units]
+    total = len(cell.devices)
+    columns = max(sum(1 for d in cell.devices if d.kind == kind) for kind in "np") + LONE_EXTRA
     found = []
     seen = set()
     dead = set()
@@ -126,9 +173,9 @@ def orders(cell, breaks, steps=ORDER_STEPS, cap=ORDER_CAP):
 
     def walk(sequence, used, last, spent):
         count[0] += 1
-        if count[0] > steps or len(found) >= cap:
+        if count[0] > steps or len(found) >= cap or len(sequence) > columns:
             return False
-        if len(used) == len(units):
+        if len(used) == total:
             if spent != breaks:
                 return False
             key = tuple((i, fn, fp) for i, fn, fp, _ in sequence)
@@ -136,26 +183,26 @@ def orders(cell, breaks, steps=ORDER_STEPS, cap=ORDER_CAP):
                 seen.add(key)
                 found.append(tuple(sequence))
             return True
-        state = (frozenset(used), tuple(sorted(last.items())) if last else None, spent)
+        state = (frozenset(used), tuple(sorted(last.items())) if last else None, spent, len(sequence))
         if state in dead:
             return False
         moves = []
         for i, unit in enumerate(units):
-            if i in used:
+            if any(name in used for name in members[i]):
                 continue
             for fn in ((0, 1) if unit.n else (0,)):
                 for fp in ((0, 1) if unit.p else (0,)):
                     here = ends(unit, fn, fp)
                     cut = 0 if last is None or shares(last, here) else 1
                     if spent + cut <= breaks:
-                        moves.append((cut, i, fn, fp, here))
-        moves.sort(key=lambda m: m[:4])
+                        moves.append((cut, preference(unit) if free else 0, i, fn, fp, here))
+        moves.sort(key=lambda m: m[:5])
         completed = False
-        for cut, i, fn, fp, here in moves:
+        for cut, _, i, fn, fp, here in moves:
             sequence.append((i, fn, fp, bool(cut)))
-            used.add(i)
+            used.update(members[i])
             completed |= walk(sequence, used, here, spent + cut)
-            used.discard(i)
+            used.difference_update(members[i])
             sequence.pop()
         if not completed and count[0] <= steps:
             dead.add(state)
@@ -236,6 +283,9 @@ def pad_options(units, strip):
         unit = units[i]
         n_w = g.du(unit.n.w) if unit.n else 0
         p_w = g.du(unit.p.w) if unit.p else 0
+        if unit.split:
+            ranges.append(list(rules.split_heights(n_w, p_w)))
+            continue
         low, high = rules.column_pad_range(n_w, p_w)
         ranges.append([low, high] if high - low >= g.du(PAD_SPREAD) else [low])
     results = []
@@ -247,7 +297,10 @@ def pad_options(units, strip):
             results.append(list(chosen))
             return
         i, k = strip[index]
-        if index and units[strip[index - 1][0]].gate == units[i].gate and chosen[-1][0] == "own":
+        if units[i].split:
+            options = [("split", k, tuple(ranges[index]))]
+        elif (index and units[strip[index - 1][0]].gate == units[i].gate
+              and chosen[-1][0] == "own"):
             options = [("bar", strip[index - 1][1], chosen[-1][2])]
         else:
             options = [("own", k, y) for y in ranges[index]]
@@ -269,13 +322,16 @@ def pad_options(units, strip):
 
 
 def neighbours_legal(before, after):
-    """poly.2 between the gate contacts of two neighbouring gates."""
+    """poly.2 between the gate contacts of two neighbouring gates; a split
+    column's two contacts are both checked."""
     if after[0] == "bar" or before[0] == "bar":
         return True
     distance = after[1] - before[1]
     if distance >= 3:
         return True
-    return rules.neighbour_pads_legal(abs(after[2] - before[2]))
+    heights = [before[2]] if before[0] != "split" else list(before[2])
+    others = [after[2]] if after[0] != "split" else list(after[2])
+    return all(rules.neighbour_pads_legal(abs(a - b)) for a in heights for b in others)
 
 
 def edge_obstacles(cell, units, order):
@@ -308,7 +364,7 @@ def candidates(cell, sites, breaks, keep=ORDER_KEEP):
     fewest edge-track obstacles, their placements and gate contact rows,
     deterministic in order. Returns the units, the candidates and the number
     of orders found."""
-    units, found = orders(cell, breaks)
+    units, found = padded_orders(cell, breaks)
     ranked = sorted(range(len(found)), key=lambda i: (edge_obstacles(cell, units, found[i]), i))
     out = []
     for order in [found[i] for i in ranked[:keep]]:
@@ -323,10 +379,32 @@ def candidates(cell, sites, breaks, keep=ORDER_KEEP):
                     for (i, k), (how, c, y) in zip(strip, choice):
                         if how == "bar":
                             bars[k] = (c, y)
+                        elif how == "split":
+                            pads[k, "n"], pads[k, "p"] = (c, y[0]), (c, y[1])
                         else:
                             pads[k] = (c, y)
                 out.append(Candidate(sites, order, placement, pads, bars))
     return units, out, len(found)
+
+
+_ORDERS = {}
+
+
+def padded_orders(cell, breaks):
+    """The orders at one break count whose strips all take gate contacts,
+    kept per cell, because every width from the floor asks again."""
+    key = (cell.name, cell.devices, breaks)
+    if key not in _ORDERS:
+        units, found = orders(cell, breaks)
+        _ORDERS[key] = (units, [order for order in found if padded(units, order)])
+    return _ORDERS[key]
+
+
+def padded(units, order):
+    """Whether every strip of an order has a gate contact assignment; split
+    columns leave none where their neighbours need contacts of their own."""
+    columns = natural_columns(order)
+    return all(pad_options(units, strip) for strip in strips_of(order, columns))
 
 
 def product_capped(lists, cap):
@@ -359,13 +437,16 @@ def facts_of(cell, candidate):
         if len(names) == 2:
             facts.add(("share",) + tuple(sorted(names)))
     heights = sorted({y for _, y in candidate.pads.values()})
+    kinds = {d.name: d.kind for d in cell.devices}
     for k, names in by_column.items():
-        if k in candidate.bars:
-            row = "bar"
-        else:
-            c, y = candidate.pads[k]
-            row = ("low" if y == heights[0] else "high") + ("" if c == k else "_jog")
         for name in names:
+            if k in candidate.bars:
+                row = "bar"
+            elif (k, kinds[name]) in candidate.pads:
+                row = "split"
+            else:
+                c, y = candidate.pads[k]
+                row = ("low" if y == heights[0] else "high") + ("" if c == k else "_jog")
             facts.add(("pad", name, row))
     return frozenset(facts)
 
@@ -391,11 +472,22 @@ def contact_nets(cell, candidate, series):
     return out
 
 
-def gate_net(cell, candidate, k):
+def gate_net(cell, candidate, key):
+    """The gate net of a gate column, or of one kind's gate in a split
+    column, keyed (column, kind)."""
     if not hasattr(candidate, "gates"):
         devices = {d.name: d for d in cell.devices}
-        candidate.gates = {kc: devices[name].gate for name, (kc, *_) in candidate.placement.items()}
-    return candidate.gates.get(k)
+        candidate.gates = {}
+        for name, (kc, *_) in candidate.placement.items():
+            d = devices[name]
+            candidate.gates[kc] = d.gate
+            candidate.gates[kc, d.kind] = d.gate
+    return candidate.gates.get(key)
+
+
+def pad_keys(candidate):
+    """(gate column, pad column, y) of every gate contact of a candidate."""
+    return {(key if isinstance(key, int) else key[0], c, y) for key, (c, y) in candidate.pads.items()}
 
 
 _BLOCKS = {}

@@ -103,7 +103,7 @@ def pad_li_3_contacts(model):
                 continue
             clause = [var.Not(), term.Not()]
             if net in model.gate_nets and gap == 0:
-                clause.append(model.gn[k, net])
+                clause.append(model.pad_gate(k, y, net))
             model.m.AddBoolOr(clause)
 
 

@@ -62,21 +62,20 @@ def shapes(cell, solution):
             right = rules.contact_li(kind, xs[c + 2], True)
             out["locali"].append((li[2], li[1], right[0], li[3]))
 
-    # poly stripes, gate contacts and bars
-    extent = {}
+    # poly stripes, gate contacts and bars; a split column is two stripes,
+    # each from its own diffusion to its own gate contact
+    stripes = []
     for k, (c, y, _) in solution.pads.items():
-        pad = rules.pad_poly(xs[k], xs[c], y)
-        out["poly"].append(pad)
-        out["polycont"].append(rules.pad_licon(xs[c], y))
-        out["locali"].append(rules.pad_li(xs[c], y))
-        extent[k] = pad
+        stripes.append((k, gate_contact(out, xs, k, c, y), gates.get(("n", k)), gates.get(("p", k))))
     for k, j in solution.bars.items():
         y = solution.pads[j][1]
         bar = rules.bar_poly(xs[k], xs[j], y)
         out["poly"].append(bar)
-        extent[k] = bar
-    for k, reach in extent.items():
-        n, p = gates.get(("n", k)), gates.get(("p", k))
+        stripes.append((k, bar, gates.get(("n", k)), gates.get(("p", k))))
+    for k, ((cn, yn, _), (cp, yp, _)) in (solution.splits or {}).items():
+        stripes.append((k, gate_contact(out, xs, k, cn, yn), gates.get(("n", k)), None))
+        stripes.append((k, gate_contact(out, xs, k, cp, yp), None, gates.get(("p", k))))
+    for k, reach, n, p in stripes:
         bottom = rules.band("n", g.du(n.w))[0] - g.POLY_OVERHANG if n else reach[1]
         top = rules.band("p", g.du(p.w))[1] + g.POLY_OVERHANG if p else reach[3]
         cuts = sorted(rules.band(x.kind, g.du(x.w)) for x in (n, p) if x)
@@ -117,6 +116,15 @@ def shapes(cell, solution):
     out["pwell"].append((0, g.du(0.105), W, n_top))
     out["pwell"].append((29, -17, 63, g.du(0.105)))
     return out
+
+
+def gate_contact(out, xs, k, c, y):
+    """Poly pad, cut and li1 of one gate contact; returns the poly."""
+    pad = rules.pad_poly(xs[k], xs[c], y)
+    out["poly"].append(pad)
+    out["polycont"].append(rules.pad_licon(xs[c], y))
+    out["locali"].append(rules.pad_li(xs[c], y))
+    return pad
 
 
 class FingerError(Exception):
@@ -180,6 +188,7 @@ def implants(cell, solution):
     n_top = max(rules.band("n", g.du(d.w))[1] for d in cell.devices if d.kind == "n")
     p_bottom = min(rules.band("p", g.du(d.w))[0] for d in cell.devices if d.kind == "p")
     rows = [y for _, y, _ in solution.pads.values()]
+    rows += [y for pair in (solution.splits or {}).values() for _, y, _ in pair]
     npc_grow = g.du(0.1)
     bands = [("NSDM", (0, -g.du(0.19), W, max(g.du(1.015), n_top + g.DIFF_END))),
              ("PSDM", (0, min(g.du(1.355), p_bottom - g.DIFF_END), W, g.du(2.91))),

@@ -29,6 +29,7 @@ class Solution:
     access: dict               # input pin -> list of track points
     series: tuple              # nets left uncontacted
     status: str
+    splits: dict = None        # gate column -> (n pad, p pad), each (pad column, y, stub row)
 
 
 @dataclass
@@ -84,6 +85,7 @@ class CellModel:
         self.inputs = list(cell.inputs)
         self.count = len(self.grid.columns)
         self.heights = rules.pad_heights(cell)
+        self.splitting = self.needs_split(cell)
         self.m = cp_model.CpModel()
         self._build(routing)
 
@@ -105,6 +107,20 @@ class CellModel:
                     and all((d.source == net) != (d.drain == net) for d in ends)):
                 series.append(net)
         return tuple(series)
+
+    @staticmethod
+    def needs_split(cell):
+        """Whether n and p gates of different nets may share a column: some
+        gate net drives unequal counts of n and p devices, and some pair of
+        widths has split gate contacts that keep poly.2."""
+        gates = {d.gate for d in cell.devices}
+        unequal = any(sum(1 for d in cell.devices if d.gate == net and d.kind == "n")
+                      != sum(1 for d in cell.devices if d.gate == net and d.kind == "p")
+                      for net in gates)
+        widths = {(d.kind, g.du(d.w)) for d in cell.devices}
+        legal = any(rules.split_heights(wn, wp) for kn, wn in widths for kp, wp in widths
+                    if kn == "n" and kp == "p")
+        return unequal and legal
 
     def any_of(self, literals, name):
         var = self._bool(name)
@@ -233,23 +249,49 @@ class CellModel:
         return sum(v for (kk, kc, n), v in self.term.items() if kk == kind and kc == k)
 
     def poly_spacing(self):
-        """poly.2: gates in neighbouring columns would meet; an n and a p gate in
-        one column share one stripe, so one net."""
+        """poly.2: gates in neighbouring columns would meet. An n and a p gate
+        in one column share one stripe, so one net, unless the column is
+        split: two stripes of different nets cut in the channel."""
         self.gate_any = {k: self.any_of([self.gate["n", k], self.gate["p", k]], f"gany_{k}")
                          for k in range(self.count)}
         for k in range(self.count - 1):
             self.m.Add(self.gate_any[k] + self.gate_any[k + 1] <= 1)
+        self.split = {}
+        if self.splitting:
+            for k in self.grid.gate_columns:
+                self.split[k] = self._bool(f"split_{k}")
+                self.m.AddImplication(self.split[k], self.gate["n", k])
+                self.m.AddImplication(self.split[k], self.gate["p", k])
+            self._split_widths()
         for (kind, k, a), va in self.gnet.items():
             if kind != "n":
                 continue
             for (kind2, k2, b), vb in self.gnet.items():
-                if kind2 == "p" and k2 == k and a != b:
-                    self.m.AddBoolOr([va.Not(), vb.Not()])
+                if kind2 != "p" or k2 != k:
+                    continue
+                if a == b and k in self.split:
+                    self.m.AddBoolOr([va.Not(), vb.Not(), self.split[k].Not()])
+                elif a != b:
+                    self.m.AddBoolOr([va.Not(), vb.Not()] + ([self.split[k]] if k in self.split else []))
         self.gn = {}
         for k in range(self.count):
             for n in self.gate_nets:
                 here = [v for (kind, kc, net), v in self.gnet.items() if kc == k and net == n]
                 self.gn[k, n] = self.any_of(here, f"gn_{k}_{n}")
+
+    def _split_widths(self):
+        """A split column holds only devices whose gate contacts can stand
+        0.54 um apart."""
+        at = {}
+        for (name, k, *_), var in self.place.items():
+            if k in self.split:
+                at.setdefault((k, self.by_name[name].kind), []).append((name, var))
+        for k, s in self.split.items():
+            for dn, vn in at.get((k, "n"), []):
+                for dp, vp in at.get((k, "p"), []):
+                    wn, wp = g.du(self.by_name[dn].w), g.du(self.by_name[dp].w)
+                    if rules.split_heights(wn, wp) is None:
+                        self.m.AddBoolOr([vn.Not(), vp.Not(), s.Not()])
 
     def _pairing(self):
         """Where a gate net drives as many n as p devices, each of its n gates
@@ -301,16 +343,61 @@ class CellModel:
                     var = self._bool(f"bar_{k}_{j}_{y}")
                     self.bar[k, j, y] = var
                     choices.append(var)
-            self.m.Add(sum(choices) == self.gate_any[k])
+            if k in self.split:
+                self.m.Add(sum(choices) == self.gate_any[k] + self.split[k])
+            else:
+                self.m.Add(sum(choices) == self.gate_any[k])
         for (k, j, y), var in self.bar.items():
             self.m.AddImplication(var, self.pad[j, j, y])
             for n in self.gate_nets:
                 self.m.Add(self.gn[k, n] == self.gn[j, n]).OnlyEnforceIf(var)
+            for column in (k, j):
+                if column in self.split:
+                    self.m.AddImplication(var, self.split[column].Not())
+        self._split_pads()
         for k in range(self.count):
             if k not in gates:
                 self.m.Add(self.gate_any[k] == 0)
         families.pad_poly_4_licon_14(self)
         families.pad_li_3_contacts(self)
+
+    def _split_pads(self):
+        """A split column has two gate contacts on its own column, one on each
+        side of the channel, whose poly keeps poly.2 and whose li1 keeps li.3."""
+        mid = g.HEIGHT // 2
+        self.pad_gates = {}
+        for k, s in self.split.items():
+            own = [(y, var) for (kc, c, y), var in self.pad.items() if kc == k and c == k]
+            for (kc, c, y), var in self.pad.items():
+                if kc == k and c != k:
+                    self.m.AddImplication(s, var.Not())
+            self.m.Add(sum(var for y, var in own if y < mid) == 1).OnlyEnforceIf(s)
+            for i, (y1, a) in enumerate(own):
+                for y2, b in own[i + 1:]:
+                    low, high = sorted((y1, y2))
+                    shapes = families.pad_shapes(self, (k, k, low))
+                    others = families.pad_shapes(self, (k, k, high))
+                    if (not rules.split_pads_legal(low, high)
+                            or any(not rules.li_3(x, o) for x in shapes for o in others)):
+                        self.m.AddBoolOr([a.Not(), b.Not()])
+
+    def pad_gate(self, k, y, net):
+        """Literal: a gate contact at height y in gate column k is on net. In
+        a split column the contact below the channel takes the n gate's net
+        and the one above it the p gate's."""
+        if k not in self.split:
+            return self.gn[k, net]
+        part = "n" if y < g.HEIGHT // 2 else "p"
+        key = (k, part, net)
+        if key not in self.pad_gates:
+            whole = self.both(self.split[k].Not(), self.gn[k, net], f"whole_{k}_{part}_{net}")
+            own = self.gnet.get((part, k, net))
+            if own is None:
+                self.pad_gates[key] = whole
+            else:
+                half = self.both(self.split[k], own, f"half_{k}_{part}_{net}")
+                self.pad_gates[key] = self.any_of([whole, half], f"padgate_{k}_{part}_{net}")
+        return self.pad_gates[key]
 
     def poly_pieces(self):
         """(literal, gate column, poly rect, pad key or None) of every pad and bar."""
@@ -450,7 +537,7 @@ class CellModel:
             self.owners[stub].append(var)
             owner_net = {}
             for n in self.gate_nets:
-                both = self.both(var, self.gn[k, n], f"padnet_{k}_{c}_{y}_{n}")
+                both = self.both(var, self.pad_gate(k, y, n), f"padnet_{k}_{c}_{y}_{n}")
                 self.m.AddImplication(both, self.li[stub, n])
                 owner_net[n] = both
             self.pad_net[k, c, y] = owner_net
@@ -522,8 +609,11 @@ class CellModel:
                     if name != d.name:
                         continue
                     for (kc, c, y), pad in self.pad.items():
-                        if kc == k:
-                            self.m.AddBoolOr([var.Not(), pad.Not(), roots["li", (c, rules.stub_row(y))]])
+                        if kc != k:
+                            continue
+                        # a split column's other contact holds the other net
+                        on = self.pad_net[kc, c, y][net] if kc in self.split else pad
+                        self.m.AddBoolOr([var.Not(), on.Not(), roots["li", (c, rules.stub_row(y))]])
                     for (kc, j, y), bar in self.bar.items():
                         if kc == k:
                             self.m.AddBoolOr([var.Not(), bar.Not(), roots["li", (j, rules.stub_row(y))]])
@@ -710,7 +800,15 @@ class CellModel:
 
         placement = {name: (k, flip, left, right)
                      for (name, k, flip, left, right), v in self.place.items() if on(v)}
-        pads = {k: (c, y, rules.stub_row(y)) for (k, c, y), v in self.pad.items() if on(v)}
+        pads, splits = {}, {}
+        for (k, c, y), v in sorted(self.pad.items()):
+            if not on(v):
+                continue
+            if k in self.split and on(self.split[k]):
+                splits.setdefault(k, []).append((c, y, rules.stub_row(y)))
+            else:
+                pads[k] = (c, y, rules.stub_row(y))
+        splits = {k: tuple(sorted(both, key=lambda p: p[1])) for k, both in splits.items()}
         bars = {k: j for (k, j, y), v in self.bar.items() if on(v)}
         li = {u: n for (u, n), v in self.li.items() if on(v)}
         m1 = {u: n for (u, n), v in self.m1.items() if on(v)}
@@ -721,4 +819,4 @@ class CellModel:
             if pin in access and on(v):
                 access[pin].append(point)
         return Solution(self.width, self.grid, placement, pads, bars, li, m1, vias,
-                        access, self.series, status)
+                        access, self.series, status, splits)

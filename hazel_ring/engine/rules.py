@@ -208,6 +208,15 @@ def neighbour_pads_legal(dy):
     return poly_2(left, right)
 
 
+def split_pads_legal(y_low, y_high):
+    """poly.2 between the n and p gate contacts of a split gate column: two
+    poly stripes of different nets in one column, cut in the channel, each
+    ending in its own pad (0.54 um between centres)."""
+    low = pad_poly(0, 0, y_low)
+    high = pad_poly(0, 0, y_high)
+    return poly_2(low, high)
+
+
 def unequal_share_legal(columns):
     """poly.4 and poly.7 where a narrower and a wider device share a contact,
     the narrower gate `columns` columns from it. The wider diffusion starts at
@@ -272,6 +281,14 @@ def column_pad_range(n_width, p_width):
     if n_width:
         low = max(low, pad_height("n", n_width))
     return low, high
+
+
+@lru_cache(maxsize=None)
+def split_heights(n_width, p_width):
+    """(n pad, p pad) of a split gate column, or None where the two contacts
+    nearest their diffusions break poly.2."""
+    low, high = pad_height("n", n_width), pad_height("p", p_width)
+    return (low, high) if split_pads_legal(low, high) else None
 
 
 def pad_heights(cell):

@@ -118,8 +118,9 @@ def fixed_literals(model, candidate):
     out = []
     for (name, k, flip, left, right), var in model.place.items():
         out.append((var, candidate.placement.get(name) == (k, flip, left, right)))
-    for (k, c, y), var in model.pad.items():
-        out.append((var, candidate.pads.get(k) == (c, y)))
+    pads = cand.pad_keys(candidate)
+    for key, var in model.pad.items():
+        out.append((var, key in pads))
     for (k, j, y), var in model.bar.items():
         out.append((var, candidate.bars.get(k) == (j, y)))
     return out
@@ -140,7 +141,7 @@ def fixed_copy(model, literals):
 def fits(model, candidate):
     return (all(key in model.place for key in
                 ((name,) + where for name, where in candidate.placement.items()))
-            and all((k, c, y) in model.pad for k, (c, y) in candidate.pads.items())
+            and all(key in model.pad for key in cand.pad_keys(candidate))
             and all((k, j, y) in model.bar for k, (j, y) in candidate.bars.items()))
 
 
@@ -169,9 +170,10 @@ def fixed_part(model, candidate, names):
     for (name, k, flip, left, right), var in model.place.items():
         if name in names:
             out.append((var, candidate.placement[name] == (k, flip, left, right)))
-    for (k, c, y), var in model.pad.items():
-        if k in columns:
-            out.append((var, candidate.pads.get(k) == (c, y)))
+    pads = cand.pad_keys(candidate)
+    for key, var in model.pad.items():
+        if key[0] in columns:
+            out.append((var, key in pads))
     for (k, j, y), var in model.bar.items():
         if k in columns:
             out.append((var, candidate.bars.get(k) == (j, y)))
@@ -235,7 +237,7 @@ def joint(model, limit):
 
 def candidate_key(candidate):
     return (candidate.sites, candidate.order, tuple(sorted(candidate.placement.items())),
-            tuple(sorted(candidate.pads.items())), tuple(sorted(candidate.bars.items())))
+            tuple(sorted(cand.pad_keys(candidate))), tuple(sorted(candidate.bars.items())))
 
 
 def cut_of(candidate, names):
