@@ -217,9 +217,11 @@ clean:
 # The ring benches run on the extraction wherever a cell has a layout;
 # RING_NETLIST=--schematic runs them on the schematics.
 RING_NETLIST ?=
-RING_VALUES  := $(BUILD)/signoff/cells.sim.ring_ema/spec/values.csv
+RING_BENCHES := ring_ema ring_axa3
+RING_OUT     := $(BUILD)/signoff/cells.sim.rings
+RING_VALUES  := $(RING_OUT)/spec/values.csv
 
 .PHONY: rings
 rings: setup
-	signoff sim signoff/cells.toml ring_ema $(RING_NETLIST)
+	signoff sim signoff/cells.toml $(RING_BENCHES) $(RING_NETLIST) --out $(RING_OUT)
 	$(PY) -m hazel_ring.rings --lib '$(BUILD)/lib/hazel_ring__{corner}.lib' --measured $(RING_VALUES)

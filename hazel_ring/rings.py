@@ -13,12 +13,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, liberty_reader
+from . import corners, liberty_reader, truth
 
 CORNERS  = ("tt_025C_1v80", "ss_100C_1v60")
 OURS     = "lib/hazel_ring__{corner}.lib"
 KIT      = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 MEASURED = "build/signoff/cells/spec/values.csv"
+TRUTH    = "cells/truth.toml"
 ROUNDS   = 6                    # periods that the slews are carried round
 
 SLEW = "input_net_transition"
@@ -45,6 +46,7 @@ class Ring:
     stages: int
     deck: str
     row: str
+    tie: tuple[tuple[str, int], ...]    # the adder's other inputs
 
     def gates(self) -> list[Gate]:
         return [self.enable, *self.stage * self.stages]
@@ -52,11 +54,49 @@ class Ring:
 
 # The enable gate is the kit's nand2_1 until ha_nand2_1 exists; the deck and
 # this entry change together.
+NAND = Gate("sky130_fd_sc_hd__nand2_1", "A", "Y")
+INV  = Gate("ha_inv_1", "A", "Y")
+
 RINGS = {
-    "ema": Ring("ema", Gate("sky130_fd_sc_hd__nand2_1", "A", "Y"),
-                (Gate("ha_fa_ema_1", "CIN", "COUT"), Gate("ha_inv_1", "A", "Y")),
-                4, "benches/ring_ema.sp", "ring_ema_frequency"),
+    "ema":  Ring("ema", NAND, (Gate("ha_fa_ema_1", "CIN", "COUT"), INV),
+                 4, "benches/ring_ema.sp", "ring_ema_frequency", (("A", 1), ("B", 0))),
+    "axa3": Ring("axa3", NAND, (Gate("ha_fa_axa3_1", "A", "COUT"), INV),
+                 4, "benches/ring_axa3.sp", "ring_axa3_frequency", (("B", 0), ("CIN", 1))),
 }
+
+
+# ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+def tie_sense(logic: truth.Logic, pin: str, output: str, tie) -> str:
+    """The sense in which pin moves output with the other inputs tied.
+
+    A tie under which both levels of pin give the same output does not
+    sensitise the path and is refused.
+    """
+    if pin not in logic.inputs:
+        raise RingError(f"{logic.name} has no input {pin}")
+    if output not in logic.outputs:
+        raise RingError(f"{logic.name} has no output {output}")
+    tie = dict(tie)
+    others = [name for name in logic.inputs if name != pin]
+    if sorted(tie) != sorted(others) or set(tie.values()) - {0, 1}:
+        raise RingError(f"{logic.name}: a tie of {pin} sets {', '.join(others)} to 0 or 1, "
+                        f"not {tie}")
+
+    low = logic.value(output, logic.vector(tie, pin, 0))
+    high = logic.value(output, logic.vector(tie, pin, 1))
+    text = ", ".join(f"{name} = {tie[name]}" for name in others)
+    if low == high:
+        raise RingError(f"{logic.name}: {pin} does not move {output} at {text}, "
+                        f"where {output} stays {low}")
+    return "positive_unate" if high > low else "negative_unate"
+
+
+def ties(logic: truth.Logic, pin: str, output: str) -> list[tuple[dict, str]]:
+    """Every tie of the other inputs that sensitises pin to output, and its sense."""
+    return [(state, sense) for found, state, sense in logic.arcs(pin) if found == output]
 
 
 # ----------------------------------------------------------------------------
@@ -294,6 +334,7 @@ def main(argv=None) -> int:
     parser.add_argument("--lib", default=OURS, help="the library's Liberty, with {corner}")
     parser.add_argument("--kit", default=KIT, help="the kit's Liberty, with {corner}")
     parser.add_argument("--measured", default=MEASURED, help="signoff's spec/values.csv")
+    parser.add_argument("--truth", default=TRUTH, help="the truth tables that check each tie")
     parser.add_argument("--steps", action="store_true", help="print every arc of the period")
     args = parser.parse_args(argv)
 
@@ -306,10 +347,14 @@ def main(argv=None) -> int:
             if corner not in known:
                 raise RingError(f"no corner {corner} in {corners.LIMITS}")
 
+        logics = truth.read(args.truth)
         print("ring, corner, predicted MHz, measured MHz, netlist, measured / predicted - 1")
         for name in args.rings:
             ring = RINGS[name]
             cell = ring.stage[0].cell
+            if cell not in logics:
+                raise RingError(f"{args.truth} has no truth table of {cell}")
+            tie_sense(logics[cell], ring.stage[0].pin, ring.stage[0].output, ring.tie)
             if stages_in(ring.deck, cell) != ring.stages:
                 raise RingError(f"{ring.deck} holds {stages_in(ring.deck, cell)} {cell}, "
                                 f"this ring {ring.stages}")
@@ -333,7 +378,8 @@ def main(argv=None) -> int:
                 if abs(change) > 1e-3:
                     print(f"    note: the period still moved {change * 100:+.2f}% in its "
                           f"last round of {ROUNDS}")
-    except (RingError, liberty_reader.LibertyError, corners.CornerError, OSError) as error:
+    except (RingError, liberty_reader.LibertyError, corners.CornerError, truth.TruthError,
+            OSError) as error:
         print(f"rings: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,11 +2,13 @@
 # test_rings.py  Ring frequency predicted from Liberty
 # ----------------------------------------------------------------------------
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from hazel_ring import liberty_reader, rings
+from hazel_ring import liberty_reader, rings, truth
+from hazel_ring.engine import netlist
 from hazel_ring.rings import Gate, RingError
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -197,9 +199,85 @@ def test_measured_not_signoff():
 # The bench
 # ----------------------------------------------------------------------------
 
-def test_deck_holds_the_ring():
-    ring = rings.RINGS["ema"]
-    assert rings.stages_in(ROOT / ring.deck, "ha_fa_ema_1") == ring.stages
+@pytest.mark.parametrize("name", sorted(rings.RINGS))
+def test_deck_holds_the_ring(name):
+    ring = rings.RINGS[name]
+    assert rings.stages_in(ROOT / ring.deck, ring.stage[0].cell) == ring.stages
     assert rings.stages_in(ROOT / ring.deck, "ha_inv_1") == ring.stages
     assert rings.stages_in(ROOT / ring.deck, ring.enable.cell) == 1
     assert ring.stages % 2 == 0
+
+
+@pytest.mark.parametrize("name", sorted(rings.RINGS))
+def test_deck_ties_are_the_entry(name):
+    ring = rings.RINGS[name]
+    adder = ring.stage[0]
+    cell = netlist.read_cdl(ROOT / "cdl" / f"{adder.cell}.cdl")
+    levels = {"0": 0, "vpwr": 1}
+    stages = [line.split() for line in (ROOT / ring.deck).read_text().splitlines()
+              if line[:1] in ("x", "X") and line.split()[-1] == adder.cell]
+    assert len(stages) == ring.stages
+    for words in stages:
+        pins = dict(zip(cell.ports, words[1:-1]))
+        assert pins[adder.pin] not in levels
+        tied = {pin: levels[pins[pin]] for pin in cell.inputs if pin != adder.pin}
+        assert tied == dict(ring.tie), words[0]
+
+
+# ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+def logic_of(cell):
+    return truth.read(ROOT / "cells" / "truth.toml")[cell]
+
+
+@pytest.mark.parametrize("name", sorted(rings.RINGS))
+def test_ring_tie_sensitises_its_path(name):
+    # each adder stage follows its input, so with ha_inv_1 a stage inverts once
+    ring = rings.RINGS[name]
+    adder = ring.stage[0]
+    sense = rings.tie_sense(logic_of(adder.cell), adder.pin, adder.output, ring.tie)
+    assert sense == "positive_unate"
+
+
+def test_axa3_tie_from_a_to_cout():
+    logic = logic_of("ha_fa_axa3_1")
+    assert rings.tie_sense(logic, "A", "COUT", {"B": 0, "CIN": 1}) == "positive_unate"
+    assert rings.ties(logic, "A", "COUT") == [({"B": 0, "CIN": 1}, "positive_unate"),
+                                              ({"B": 1, "CIN": 0}, "positive_unate")]
+
+
+@pytest.mark.parametrize("pin, output, tie, words", [
+    ("A",   "COUT", {"B": 1, "CIN": 1},          "A does not move COUT at B = 1, CIN = 1, "
+                                                  "where COUT stays 1"),
+    ("A",   "COUT", {"B": 0, "CIN": 0},          "COUT stays 0"),
+    ("A",   "SUM",  {"B": 0, "CIN": 0},          "A does not move SUM"),
+    ("A",   "COUT", {"B": 0},                    "sets B, CIN to 0 or 1"),
+    ("A",   "COUT", {"A": 1, "B": 0, "CIN": 1},  "sets B, CIN to 0 or 1"),
+    ("A",   "COUT", {"B": 0, "CIN": 2},          "sets B, CIN to 0 or 1"),
+    ("D",   "COUT", {"B": 0, "CIN": 1},          "no input D"),
+    ("A",   "Y",    {"B": 0, "CIN": 1},          "no output Y"),
+])
+def test_tie_refused(pin, output, tie, words):
+    with pytest.raises(RingError, match=words):
+        rings.tie_sense(logic_of("ha_fa_axa3_1"), pin, output, tie)
+
+
+def test_inverting_tie():
+    logic = truth.read(ROOT / "cells" / "kitref.toml")["sky130_fd_sc_hd__inv_1"]
+    assert rings.tie_sense(logic, "A", "Y", {}) == "negative_unate"
+
+
+def test_command_checks_the_tie(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    wrong = replace(rings.RINGS["axa3"], tie=(("B", 1), ("CIN", 1)))
+    monkeypatch.setitem(rings.RINGS, "axa3", wrong)
+    assert rings.main(["axa3"]) == 1
+    assert "A does not move COUT at B = 1, CIN = 1" in capsys.readouterr().err
+
+
+def test_command_needs_the_truth_table(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert rings.main(["axa3", "--truth", str(ROOT / "cells" / "kitref.toml")]) == 1
+    assert "has no truth table of ha_fa_axa3_1" in capsys.readouterr().err

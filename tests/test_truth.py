@@ -73,6 +73,15 @@ def test_bxfa_sum_is_a():
     assert logic.function("COUT", "verilog") == "B"
 
 
+def test_axa3_errs_only_on_sum_at_010_and_100():
+    logic = truth.read(CELLS / "truth.toml")["ha_fa_axa3_1"]
+    exact = truth.read(CELLS / "kitref.toml")["sky130_fd_sc_hd__fa_1"]
+    wrong = [format(i, "03b") for i in range(8) if logic.table["SUM"][i] != exact.table["SUM"][i]]
+    assert wrong == ["010", "100"]
+    assert logic.table["COUT"] == exact.table["COUT"]
+    assert set(truth.minimal_cover(minterms(logic, "SUM"), 3)) == {"001", "111"}
+
+
 def test_inverter():
     logic = truth.read(CELLS / "kitref.toml")["sky130_fd_sc_hd__inv_1"]
     assert truth.minimal_cover(minterms(logic, "Y"), 1) == ["0"]
