@@ -6,7 +6,7 @@
 * SUM = CIN & !(A ^ B) and COUT = x ? A : CIN, with x = !(A ^ B).
 * The study's eight devices gate the output legs with the nfet-passed XNOR
 * high (about 1.2 V at 11), and the schematic swing bench then put the SUM
-* high at 111 below its low (0.55 V against 0.63 V at ss_100C_1v60). So x is
+* high at 111 below its low (0.40 V against 0.76 V at ss_100C_1v60). So x is
 * restored by a keeper, its complement by an inverter, and every output leg
 * is a transmission gate: 11 core devices and 3 for the restoring, 14 in all.
 

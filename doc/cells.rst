@@ -598,3 +598,516 @@ capacitance and leakage beside sky130_fd_sc_hd__fa_1 at tt_025C_1v80, with a
 0.1 ns input slew and an 8.8 fF load, by the method of section 6, wait for the
 layout and are listed in signoff/pending (spec:table:ema_beside_fa_1). Until then
 the figures of section 8.2 are from the schematic only.
+
+9 ha_fa_axa3_1
+--------------
+
+ha_fa_axa3_1 is the approximate XNOR adder 3 (AXA3) of the study "Exploring
+Approximate Computing for the Design of Full Adders aiming Energy Efficiency"
+(Silva and Meinhardt, translated from Portuguese), Sections III and IV. An XNOR
+of A and B selects the outputs: COUT is A where A = B and CIN otherwise, which is
+the exact majority, and SUM is CIN where A = B and low otherwise, so
+SUM = CIN & !(A ^ B). SUM is wrong at 010 and 100 (the study's Table II, a total
+error distance of 2 on SUM and 0 on COUT). The study gives the cell eight
+devices (its Table III), and its figure is not in the text copy, so the
+schematic is derived from the truth table and that count.
+
+The cell holds 14 devices, 11 in the core and 3 that restore the XNOR, for the
+reason given in section 9.1. The table below lists them, all at L = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - nfet
+     - pfet
+     - n width (um)
+     - p width (um)
+   * - XNOR x of A and B
+     - 2
+     - 2
+     - 0.42
+     - 0.55
+   * - keeper of x (gate xb)
+     - 0
+     - 1
+     -
+     - 0.55
+   * - inverter, xb = !x
+     - 1
+     - 1
+     - 0.42
+     - 0.55
+   * - COUT, two transmission gates
+     - 2
+     - 2
+     - 0.42
+     - 0.55
+   * - SUM, one transmission gate and a pull-down
+     - 2
+     - 1
+     - 0.42
+     - 0.55
+
+9.1 Derivation
+~~~~~~~~~~~~~~
+
+Eight devices hold the function as a four-device XNOR and one pass device per
+output leg. The XNOR pulls x up through two pfets in series at A = B = 0 and
+passes B to x through an nfet gated by A, and A through one gated by B, so x is
+low at 01 and 10 and rises only to about one threshold under VDD at 11. COUT
+takes A through an nfet gated by x and CIN through a pfet gated by x, and SUM
+takes CIN through an nfet gated by x and VGND through a pfet gated by x. That
+schematic is kept as tests/cases/swing/ha_fa_axa3_1_study.cdl.
+
+Through the swing bench of section 9.3 it fails as the design review feared
+(Table 1, case S1). The nfet legs are gated by the nfet-passed high of x, so an
+nfet-passed output high lies about two thresholds under VDD, while the pfet
+legs leave a low near one threshold over VGND. The table below gives the worst
+levels of the study's schematic, from ``signoff sim signoff/cells.toml
+swing_axa3 --schematic`` on 2026-12-20 in a copy of the project whose
+cdl/ha_fa_axa3_1.cdl was that file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - tt_025C_1v80 (V)
+     - ss_100C_1v60 (V)
+   * - COUT, highest low (at 100)
+     - 0.814
+     - 0.759
+   * - COUT, lowest high (at 110)
+     - 0.849
+     - 0.804
+   * - SUM, highest low (at 010)
+     - 0.814
+     - 0.759
+   * - SUM, lowest high (at 111)
+     - 0.576
+     - 0.404
+
+The SUM high at 111 lies under the SUM low at both corners, so no inverter can
+restore it, and the COUT window is 35 mV at tt_025C_1v80. The levels also moved
+with the vector before (the SUM high at 111 reached 1.55 V from some vectors in a
+first run on a scratch bench), which is why every ordered pair is applied
+(case S2).
+
+The library's schematic therefore restores x and its complement and makes each
+output leg a transmission gate. A pfet keeper from VPWR, gated by xb, lifts the
+nfet-passed high of x to VPWR, and an inverter gives xb. COUT takes A through a
+transmission gate on at x = 1 (nfet gated by x, pfet by xb) and CIN through one
+on at x = 0, and SUM takes CIN through a transmission gate on at x = 1 and is
+pulled to VGND by an nfet gated by xb. The core is the XNOR and the output legs
+(4 + 4 + 3 = 11 devices), and with the keeper and the inverter the cell holds
+14. The keeper also holds x at VPWR where the study's XNOR left it floating, and
+a first schematic without it showed x at 2.2 V, above VDD, after a rising input
+had coupled into it. The datasheet states both counts beside the study's eight.
+
+9.2 Sizing
+~~~~~~~~~~
+
+Every nfet is at the template's least width of 0.42 um and every pfet at
+0.55 um, the column pair of the mirror adder (section 8.1), so that the n and p
+gates of different nets in one column keep their gate contacts 0.54 um apart
+(pads at 1.06 and 1.615 um, the architecture, section 4.2.1). The outputs are
+driven by the cell's inputs through the transmission gates, so the pass devices
+set the output resistance and not a gain stage. The keeper is as wide as the
+other pfets, so that the p row has one width. It fights the XNOR's nfets only
+while x falls, where an nfet of 0.42 um with its gate at VDD is the stronger, and
+a scratch bench over the same 56 pairs gave rail levels with a keeper of 0.42 um
+and of 0.55 um alike.
+
+9.3 Swing bench
+~~~~~~~~~~~~~~~
+
+The bench ``benches/swing_axa3.sp`` drives ha_fa_axa3_1 from ideal sources with
+100 ps ramps, and each output drives the A pin of one ha_inv_1 (2.49 fF in its
+Liberty at tt_025C_1v80), the load that the output sees in the array and in the
+rings. The deck is generated by ``python -m hazel_ring.swing write``.
+
+The inputs follow one walk of 57 vectors in which each of the 56 ordered pairs
+of distinct vectors is one step, so every vector is reached once from each of
+the other seven. A single pass in counting order reaches each vector from one
+neighbour only, and the charge left by that neighbour can hide a bad level
+(the design review, Table 1, case S2). Each vector is held for 10 ns. The hold
+was chosen from a run of the same deck on the schematic with every waveform
+written out. The slowest output came within 1 mV of its final level 1.27 ns after
+the input edge at ss_100C_1v60 and 0.48 ns after it at tt_025C_1v80, in both
+cases for the pairs into 110 and 111, where the nfets pass x high and the keeper
+completes it. The hold is therefore about eight times the slowest settling.
+
+The deck writes both output levels at the middle and at the end of every hold to
+``levels.txt`` in its run folder. The bench's post command
+(``python3.11 -m hazel_ring.swing post swing_axa3``) reads that file and fails on
+a missing, repeated or garbled line, naming the line. For every vector and
+output it keeps the lowest high or the highest low over the seven pairs that end
+there, by the truth table in ``cells/truth.toml``, and it prints the figures
+below as shares of VDD, so that one bound serves both corners.
+
+The table below lists the [[spec]] rows of the bench and their figures from
+``signoff sim signoff/cells.toml swing_axa3 --schematic`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - bound
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - swing_axa3_cout_low
+     - highest COUT low over VDD
+     - at most 0.1
+     - 1.4e-08
+     - 1.9e-07
+   * - swing_axa3_cout_high
+     - lowest COUT high over VDD
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - swing_axa3_sum_low
+     - highest SUM low over VDD
+     - at most 0.1
+     - 9.5e-09
+     - 1.2e-08
+   * - swing_axa3_sum_high
+     - lowest SUM high over VDD
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - swing_axa3_settle
+     - largest change of a level over the second half of its hold, over VDD
+     - at most 0.01
+     - 1.4e-08
+     - 1.8e-07
+
+The rows ending in ``_v`` give the same worst levels in volts for the datasheet
+and gate nothing.
+
+The table below gives the worst level of each output at each vector, from the
+same run. Every low lies under 1 uV and every high within 5 uV of VDD, so the
+outputs reach both rails at both corners and the case of the design review
+(Table 1, case S1) does not arise in this schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A B CIN
+     - COUT SUM
+     - COUT tt (V)
+     - COUT ss (V)
+     - SUM tt (V)
+     - SUM ss (V)
+   * - 000
+     - 0 0
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - 001
+     - 0 1
+     - 0.000
+     - 0.000
+     - 1.800
+     - 1.600
+   * - 010
+     - 0 0
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - 011
+     - 1 0
+     - 1.800
+     - 1.600
+     - 0.000
+     - 0.000
+   * - 100
+     - 0 0
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - 101
+     - 1 0
+     - 1.800
+     - 1.600
+     - 0.000
+     - 0.000
+   * - 110
+     - 1 0
+     - 1.800
+     - 1.600
+     - 0.000
+     - 0.000
+   * - 111
+     - 1 1
+     - 1.800
+     - 1.600
+     - 1.800
+     - 1.600
+
+ha_fa_axa3_1 is not in the library's cell list yet, so signoff reports its rows
+as not measured and exits non-zero after printing the figures. The figures above
+are those that the post command printed in that run.
+
+9.4 Restored-level bench
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/restored_axa3.sp``, generated by the same command, applies
+the same walk and hold. Each output of ha_fa_axa3_1 drives one ha_inv_1, whose
+output (the restored level) drives the D pin of the kit's
+sky130_fd_sc_hd__dfxtp_1, which stands in until the library's own flip-flop
+exists. The clock is held low, so the master latch is transparent and its D pin
+loads ha_inv_1 as a capturing flip-flop does. The restored levels settled within
+1 mV in 1.25 ns at ss_100C_1v60 and 0.54 ns at tt_025C_1v80 in a run with every
+waveform written out.
+
+The post command (``python3.11 -m hazel_ring.swing post restored_axa3``) reads
+the levels as in section 9.3, expects each restored level to be the inverse of
+its output, and prints the same figures. Each figure is named after the output
+that ha_inv_1 restores, so ``restored_axa3.cout_low_share`` is the highest low of
+the inverter after COUT. The rows restored_axa3_cout_low, restored_axa3_sum_low
+(at most 0.1), restored_axa3_cout_high, restored_axa3_sum_high (at least 0.9) and
+restored_axa3_settle (at most 0.01) bound them at both corners, and the rows
+ending in ``_v`` record the worst levels in volts.
+
+The table below gives the figures from ``signoff sim signoff/cells.toml
+restored_axa3 --schematic`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - highest low after COUT, over VDD
+     - 2.2e-07
+     - 2.0e-07
+   * - lowest high after COUT, over VDD
+     - 1.000
+     - 1.000
+   * - highest low after SUM, over VDD
+     - 4.1e-09
+     - 4.5e-09
+   * - lowest high after SUM, over VDD
+     - 1.000
+     - 1.000
+   * - largest change over the second half of a hold, over VDD
+     - 2.1e-07
+     - 7.0e-07
+
+The table below gives the worst restored level at each vector, from the same
+run. ha_inv_1 reads every level of ha_fa_axa3_1 correctly at both corners, and
+every restored level lies within 5 uV of its rail, so no vector or corner of
+ha_fa_axa3_1 has to be marked as not restorable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A B CIN
+     - !COUT !SUM
+     - after COUT tt (V)
+     - after COUT ss (V)
+     - after SUM tt (V)
+     - after SUM ss (V)
+   * - 000
+     - 1 1
+     - 1.800
+     - 1.600
+     - 1.800
+     - 1.600
+   * - 001
+     - 1 0
+     - 1.800
+     - 1.600
+     - 0.000
+     - 0.000
+   * - 010
+     - 1 1
+     - 1.800
+     - 1.600
+     - 1.800
+     - 1.600
+   * - 011
+     - 0 1
+     - 0.000
+     - 0.000
+     - 1.800
+     - 1.600
+   * - 100
+     - 1 1
+     - 1.800
+     - 1.600
+     - 1.800
+     - 1.600
+   * - 101
+     - 0 1
+     - 0.000
+     - 0.000
+     - 1.800
+     - 1.600
+   * - 110
+     - 0 1
+     - 0.000
+     - 0.000
+     - 1.800
+     - 1.600
+   * - 111
+     - 0 0
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+
+9.5 Ring oscillator bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/ring_axa3.sp`` is built as the ring of section 8.3, with the
+kit's sky130_fd_sc_hd__nand2_1 as the enable gate and four stages of
+ha_fa_axa3_1 and ha_inv_1. Each stage runs from A to COUT with B = 0 and
+CIN = 1, where COUT = A (the design review, Table 1, case R1). A low on A passes
+through the transmission gate that x switches on (x = 1 at A = B = 0), and a high
+comes from CIN through the one that xb switches on, so both edges reach the
+rails. The tie is checked against the truth table by
+``hazel_ring.rings.tie_sense``, which refuses a tie under which A does not move
+COUT. The only other tie that sensitises A to COUT, B = 1 and CIN = 0, is not
+used, because A = 1 then makes x high through the nfets and the keeper, the
+slowest settling of section 9.3.
+
+The row ``ring_axa3`` needs at least 3 full periods from 4 ns to 20 ns at
+tt_025C_1v80 and ss_100C_1v60, and ``ring_axa3_frequency`` records the
+frequency. The ring has an entry in ``hazel_ring.rings``, so ``make rings`` runs
+both ring benches and prints each frequency beside the Liberty prediction once
+the cell has a Liberty. Until ha_fa_axa3_1 is listed and characterised, signoff
+reports both rows as not measured and exits non-zero, so ``make rings`` stops
+before the prediction, as it does for ring_ema.
+
+The table below gives the bench on the schematic, from ``signoff sim
+signoff/cells.toml ring_axa3 --schematic`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - full periods
+     - frequency (MHz)
+   * - tt_025C_1v80
+     - 11
+     - 737.0
+   * - ss_100C_1v60
+     - 7
+     - 457.7
+
+The ring runs 10.5% faster than the EMA ring at tt_025C_1v80 and 9.3% faster at
+ss_100C_1v60 (section 8.3). Both are schematic figures without wiring or
+diffusion capacitance.
+
+9.6 Power-delay product
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/pdp_adders.sp``, generated by ``python -m hazel_ring.pdp
+write``, holds ha_fa_axa3_1 and ha_fa_ema_1 side by side at tt_025C_1v80, as the
+architecture's supply sweep (section 11) sets them up. Each input is driven from
+an ideal source through two ha_inv_1 stages and each output carries four
+ha_inv_1 loads. The second driver stage shares the adder's own supply, so the
+energy of the adder includes charging its inputs and, for the pass-transistor
+adder, the charge that it passes to its loads. The inputs follow the walk of
+section 9.3 with 4 ns a vector. Power is the supply energy over the walk divided
+by its duration. The critical delay is the largest delay over every step at which
+one input changes (24 steps, every arc and edge), from that input's crossing of
+VDD/2 at the adder pin to the last crossing of the output within the hold. The
+post command (``python3.11 -m hazel_ring.pdp post``) prints both and their
+product, and the row pdp_axa3_ratio bounds the ratio of ha_fa_axa3_1's product
+to ha_fa_ema_1's at 0.30.
+
+The table below gives the figures on the schematics, from ``signoff sim
+signoff/cells.toml pdp_adders --schematic`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - energy over the walk (pJ)
+     - power (uW)
+     - critical delay (ns)
+     - power-delay product (fJ)
+   * - ha_fa_ema_1
+     - 2.249
+     - 9.86
+     - 0.348
+     - 3.429
+   * - ha_fa_axa3_1
+     - 1.893
+     - 8.30
+     - 0.404
+     - 3.358
+
+The ratio is 0.979, against at most 0.30 (the study's ratio at 7 nm is 0.26),
+and stands in signoff/pending (spec:figure:axa3_pdp). The eight devices of the
+study would save most of the energy, but they fail the swing (section 9.1), and
+the transmission gates, the keeper and the inverter that restore it bring the
+energy to 84% of the mirror adder's.
+
+9.7 Beside the kit
+~~~~~~~~~~~~~~~~~~
+
+The width, worst delay, energy per transition, input capacitance and leakage of
+ha_fa_axa3_1 beside sky130_fd_sc_hd__fa_1 and ha_fa_ema_1 at tt_025C_1v80, from
+extracted netlists, wait for the layouts (spec:table:axa3_beside_fa_1). The
+table below gives what the characteriser measured on the two schematics
+(``python -m hazel_ring.charz ha_fa_axa3_1 ha_fa_ema_1 --netlist 'cdl/{cell}.cdl'
+--corner tt_025C_1v80``, outside the build, 2026-12-20) beside fa_1 from its
+extraction, as the kit reference characterisation of a local ``make test`` on
+the same day measured it. Input capacitance is the
+larger of rise and fall. On a pass-transistor output the characteriser's ideal
+input ramp drives the load through the transmission gate, so its delays and
+energies measure the source more than the cell and are left out here. Section
+9.6 gives the comparison with real drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - A (fF)
+     - B (fF)
+     - CIN (fF)
+     - mean leakage (nW)
+   * - sky130_fd_sc_hd__fa_1 (extracted)
+     - 28
+     - 7.37
+     - 6.38
+     - 4.91
+     - 0.037
+   * - ha_fa_ema_1 (schematic)
+     - 28
+     - 4.46
+     - 4.14
+     - 2.97
+     - 0.035
+   * - ha_fa_axa3_1 (schematic)
+     - 14 (the study: 8)
+     - 11.30
+     - 5.25
+     - 10.68
+     - 0.029
+
+The capacitance of A and CIN on ha_fa_axa3_1 includes the output load that a
+conducting transmission gate puts on them, so it depends on the load, unlike
+that of a static input.
+
+9.8 Layout
+~~~~~~~~~~
+
+ha_fa_axa3_1 has no layout. The engine draws split gate columns (the
+architecture, section 4.2.1), but in a strip of pass devices nearly every
+diffusion contact carries a signal, and a signal contact between two padded
+gates can leave only along its edge track, because the pads' li1 closes its
+column on the channel rows. The joint model with the placement free was proved
+infeasible at 11 and 12 sites and ended without a result at 13 sites after 600
+deterministic seconds, and the candidate search found no candidate that passed
+its path check at 13, 15 and 17 sites (doc/ci.rst, section 2). The cell therefore
+stays off the cell list, and its width against the 7 sites of
+sky130_fd_sc_hd__xor2_1 is open (spec:figure:axa3_width).

@@ -145,6 +145,19 @@ or high height, a pad jogged outward at a strip end where the column has no room
 for two rows, or a poly bar to the padded neighbour of its net. The orders with the
 fewest signal contacts of other nets on a net's edge track are kept (48 a width).
 
+Where a gate net drives unequal counts of n and p devices, as in a
+transmission gate, the units are not fixed in advance. The order search then
+picks each column among every pair of an n and a p device on one net, every pair
+on two nets whose gate contacts fit a split column (pads at 1.06 and 1.615 um for a
+0.42 um nfet under a 0.55 um pfet, 0.54 um apart by poly.2), and every device
+alone, with at most two columns past the larger row. Pairs on one net are tried
+first and devices alone last. Orders in which a strip has no gate contact
+assignment are dropped before the 48 are kept, because a split column leaves no
+contact height for a padded neighbour 0.42 um away. The joint model has a split
+literal for each gate column of such a cell, which allows gates of two nets in
+the column and then requires one pad below the channel for the n gate and one
+above it for the p gate, on the column itself.
+
 Every candidate is screened before any solve. Each net with contacts in both rows
 needs a crossing, and every net needs its terminals joined on nodes that no other
 net's pads and contacts close, both taken from the drawn shapes. Candidates are
@@ -219,3 +232,15 @@ seconds) tried 21 candidates at 17 sites (11 infeasible, 10 unknown) and reporte
 routed candidate up to 20 sites after 838 s of wall time. That run came before the
 joint solve at each width and the cores by deletion, so it does not measure the
 committed search.
+
+The engine finds no layout for ha_fa_axa3_1 either, so it stays off the cell list.
+Its floor is 10 sites (seven devices a row, one break). With free pairing the
+order search finds orders whose strips all take gate contacts only with two breaks
+and nine columns, which fit from 13 sites. In development runs of 2026-12-20 the
+path check refused every candidate that passed the screen at 13, 15 and 17 sites,
+most with no path for A. The joint model with the placement free was proved
+infeasible at 11 sites (12.3 deterministic s) and at 12 sites (394.9 deterministic
+s, 1607 s of wall time), and ended UNKNOWN at 13 sites after 600 deterministic s.
+In a strip of pass devices nearly every diffusion contact carries a signal, and a
+signal contact between two padded gates can leave only along its edge track,
+because the pads' li1 closes its column on the channel rows.

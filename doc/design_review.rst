@@ -45,9 +45,12 @@ concern exist.
        [[spec]] row ring_ema) oscillates on its schematic, with 10 full
        periods at tt_025C_1v80 and 6 at ss_100C_1v60 in its window
        (``signoff sim signoff/cells.toml ring_ema --schematic``, doc/cells.rst,
-       section 8.3). Its run on the extraction waits for the layout
-       (cells:spec:ring_ema), and the AXA3 ring comes with step 6
-       (spec:bench:rings_on_schematic).
+       section 8.3). The AXA3 ring (benches/ring_axa3.sp, rows ring_axa3 and
+       ring_axa3_frequency) runs from A to COUT with B = 0 and CIN = 1, a tie
+       that tests/test_rings.py checks against the truth table, and
+       oscillates on its schematic with 11 and 7 full periods (section 9.5).
+       Both runs on the extraction wait for the layouts (cells:spec:ring_ema,
+       cells:spec:ring_axa3).
    * - R2
      - The restoring ha_inv_1 reads the pfet-passed COUT low of AXA3 (0.85 V
        at tt) as a 1. The array then captures a wrong COUT at 010 and 100
@@ -58,8 +61,13 @@ concern exist.
        not within 10% of a rail is listed in signoff/pending and marked not
        restorable in the scan simulator's expected data (the architecture,
        section 8).
-     - Not built yet. The restored-level bench at tt and ss comes with step 6.
-       Listed in signoff/pending (spec:bench:restored_level).
+     - The restored-level bench of ha_fa_axa3_1 (benches/restored_axa3.sp,
+       rows restored_axa3_*) through ha_inv_1 into the D pin of
+       sky130_fd_sc_hd__dfxtp_1, over all 56 ordered pairs. On the schematic
+       every restored level lies within 5 uV of its rail at tt_025C_1v80 and
+       ss_100C_1v60 (doc/cells.rst, section 9.4), so no restoring inverter
+       of its own is needed for AXA3. The run on the extraction waits for the
+       layout (cells:spec:restored_axa3_*), and EXA's bench comes with EXA.
    * - R3
      - Pass-transistor outputs rise to only 61% (tt) and 56% (ss) of VDD, and
        an ss fall stops at 51%. The 20% to 80% slew and the 50% delay are not
@@ -69,8 +77,11 @@ concern exist.
        output with ``levels`` is tried on the first such cell, and an arc that
        signoff cannot serve stays open in a 'tool:' row with the project's
        measurement standing in (the architecture, section 8).
-     - Not built yet. The swing bench on the AXA3 schematic opens step 6.
-       Listed in signoff/pending (spec:bench:swing).
+     - The swing bench of ha_fa_axa3_1 (benches/swing_axa3.sp) puts both
+       outputs of its schematic at the rails at both corners (doc/cells.rst,
+       section 9.3), because each output leg is a transmission gate (case
+       S1), so its arcs can take the kit's thresholds. The case stays open for
+       EXA, whose bench comes with the cell (spec:cell:ha_fa_exa_1).
    * - R4
      - An nfet narrower than 0.42 um, as the specification's 0.36 um floor
        allows, has no ngspice model at L = 0.15 um and is extracted as
@@ -180,22 +191,36 @@ concern exist.
        the COUT nfet leg. A COUT high may then stop near 0.5 V while a
        pfet-passed low stops near 0.85 V, and no inverter can restore that.
      - breaks a requirement (if it holds)
-     - Not built yet, because ha_fa_axa3_1 is step 6. The rule for its design
-       stands in its pending row. The XNOR and its complement are restored,
-       each output leg is a transmission gate, the core and total device
-       counts are stated, and the measured swing is still reported.
-     - The swing bench on the schematic of ha_fa_axa3_1 checks the case first.
-       Listed in signoff/pending (spec:cell:ha_fa_axa3_1).
+     - The case holds, and for SUM too. On the study's eight devices
+       (tests/cases/swing/ha_fa_axa3_1_study.cdl) the swing bench gave a SUM
+       high at 111 of 0.576 V (tt) and 0.404 V (ss) under a SUM low of
+       0.814 V and 0.759 V, and a COUT window of only 35 mV at tt. Fixed in
+       cdl/ha_fa_axa3_1.cdl: a keeper restores x, an inverter gives xb, and
+       each output leg is a transmission gate, 11 core devices and 14 in all
+       (doc/cells.rst, section 9.1).
+     - ``signoff sim signoff/cells.toml swing_axa3 --schematic`` on both
+       schematics (2026-12-20), with the levels in doc/cells.rst, sections
+       9.1 and 9.3. The rows swing_axa3_* hold the levels to within 10% of a
+       rail at both corners, and run on the extraction once the cell is
+       listed (cells:spec:swing_axa3_*).
    * - S2
      - The swing benches apply each vector once. In counting order the
        previous vector leaves COUT at the level the next vector should pass,
        so stored charge hides a bad level.
      - breaks a requirement (if it holds)
-     - Not built yet. Both benches (swing and restored level) will apply all
-       56 ordered pairs of vectors, each held until it settles, and take the
-       worst level per vector.
-     - The swing and restored-level benches in step 6. The rule stands in
-       their pending rows (spec:bench:swing, spec:bench:restored_level).
+     - The case holds on the study's schematic. In a scratch run over the
+       same 56 pairs its SUM high at 111 ranged from 0.58 V to 1.55 V with
+       the vector before it. Both benches
+       follow one walk of 57 vectors that takes each of the 56 ordered pairs
+       once, hold each vector 10 ns (eight times the slowest settling seen),
+       and keep the worst level per vector and output. A settle row
+       (swing_axa3_settle, restored_axa3_settle) fails if a level still moves
+       by 1% of VDD in the second half of its hold.
+     - tests/test_swing.py: the walk holds every ordered pair of distinct
+       vectors exactly once and no pair of equal ones, the worst level comes
+       out the same in either order of two unequal levels, a missing,
+       repeated or garbled level line fails by name, and the swing figures
+       agree with DC operating points of every vector.
 
 The least-width formula of the architecture, section 4.2, is
 0.84 + 0.42 N + 0.21 (T - 1) um for N devices in T diffusion strips, and it
@@ -237,10 +262,25 @@ adder (the architecture, sections 4.2.1 and 4.4).
    * - R14
      - A split gate column cannot hold two pads on track rows 0.34 um apart.
      - blocks steps 5 and 6
-     - Not built yet. Two pads 0.54 um apart in one column, or the n and p
-       gates offset by one column.
-     - Comes with ha_fa_axa3_1 in step 6. Listed in signoff/pending
-       (spec:cell:ha_fa_axa3_1).
+     - Built for the split column. Where gate nets drive unequal counts of n
+       and p devices, a column may hold an n and a p gate of different nets
+       as two stripes cut in the channel, each with its own pad on its own
+       column, below and above the channel. The pads keep poly.2 end to end
+       (rules.split_pads_legal, 0.54 um between centres), which the column
+       pair of 0.42 um nfet and 0.55 um pfet meets with pads at 1.06 and
+       1.615 um. The offset by one column is not built
+       (spec:review:r14_offset).
+     - tests/test_engine.py: pads 0.53 um apart refused and 0.54 um accepted
+       in either order, and the transmission gate of
+       tests/cases/engine/transmission_gate.cdl placed in one split column
+       at its formula width of 3 sites, which is infeasible without split
+       columns. Routed at 3 sites without pin access points, that split
+       column passed signoff drc and lvs in a development run of
+       2026-12-20. With access points the engine draws the case at 5 sites
+       with its gates offset, and signoff/engine.toml judges it in every CI
+       run. The routed case at 3 sites is an expected failure of the same
+       file and a listed miss (spec:review:r14_formula_width). signoff's drc
+       on ha_fa_axa3_1 waits for its layout (spec:cell:ha_fa_axa3_1).
    * - R15
      - The mirror exclusion in the joint model can drop the only layout with
        access points.
