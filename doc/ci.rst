@@ -13,10 +13,11 @@ calls ``make -j$(nproc) test``, which prints the wall time of each stage and the
 user and system time of every process that the stage waited for. The budgets are
 those of the architecture, section 15, in processor-minutes, which hold on any
 machine, with the wall time that they give on 8 cores. The figures below come from
-the run of commit 2580785 on a clean clone with an empty HOME on the 8-core
-development machine (``nproc`` 8), in which ``make test`` took 754 s of wall time
-and 1147 s of processor time (19.1 processor-minutes). A search of the engine for
-ha_fa_ema_1 ran beside it at the lowest priority, on one core.
+the run of commit 0d58ac8 on a clean clone with an empty HOME on the 8-core
+development machine (``nproc`` 8), in which ``make test`` took 927 s of wall time
+and 1512 s of processor time (25.2 processor-minutes). Engine searches of the
+development work (up to three solves on one thread each) ran beside it at low
+priority.
 
 .. list-table::
    :header-rows: 1
@@ -27,23 +28,23 @@ ha_fa_ema_1 ran beside it at the lowest priority, on one core.
      - budget, processor-minutes
      - budget, wall time on 8 cores
    * - set-up (venv, OR-Tools, pytest)
-     - 26 s
-     - 26 s
+     - 38 s
+     - 37 s
      - 2
      - 3 min
-   * - engine and stream, both cells in parallel (ha_fa_bxfa_1 217 s)
-     - 221 s
-     - 224 s
+   * - engine and stream, both cells in parallel (ha_fa_bxfa_1 240 s)
+     - 245 s
+     - 249 s
      - 20 (whole library)
      - 8 min
    * - extraction (``signoff extract``), library and kit cells
      - 4 s
-     - 11 s
+     - 10 s
      - 1
      - 1 min
    * - characterisation, library and kit reference cells
-     - 42 s
-     - 298 s (5.0 min)
+     - 71 s
+     - 328 s (5.5 min)
      - 60 (whole library)
      - 12 min
    * - Liberty and Verilog
@@ -52,37 +53,38 @@ ha_fa_ema_1 ran beside it at the lowest priority, on one core.
      -
      -
    * - routed block (``make block``)
-     - 95 s
-     - 125 s
+     - 122 s
+     - 234 s
      - 6
      - 5 min
-   * - pytest
-     - 76 s
-     - 77 s
+   * - pytest (350 passed, 1 expected failure)
+     - 88 s
+     - 88 s
      - 3
      - 2 min
-   * - engine cases (``signoff/engine.toml``, drc and lvs)
-     - 15 s
-     - 25 s
+   * - engine cases (``signoff/engine.toml``, drc and lvs, three cases)
+     - 36 s
+     - 52 s
      -
      -
-   * - ``signoff run signoff/cells.toml`` with two faults and the routed check
-     - 257 s
-     - 332 s (5.5 min)
+   * - ``signoff run signoff/cells.toml`` with two faults, the routed check and
+       the benches of the unlisted adders
+     - 308 s
+     - 485 s (8.1 min)
      - 18
      - 10 min
    * - ``signoff run signoff/kitref.toml``
-     - 10 s
-     - 23 s
+     - 9 s
+     - 21 s
      -
      -
    * - ``make test`` as a whole
-     - 754 s (12.6 min)
-     - 1147 s (19.1 min)
+     - 927 s (15.5 min)
+     - 1512 s (25.2 min)
      - 110
      - 45 min
 
-Every stage is within its budget. The faults took 244 s of the signoff stage,
+Every stage is within its budget. The faults took 252 s of the signoff stage,
 because the swap fault of ha_fa_bxfa_1 draws that cell again with the engine. The
 stage times vary from run to run on this machine. In the run of commit c72cc4b,
 before this step's engine, ``make test`` took 515 s of wall time and 1026 s of
