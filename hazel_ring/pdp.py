@@ -66,7 +66,7 @@ def deck(cells=CELLS, hold_ps=HOLD_PS) -> str:
               "* Every ordered pair of distinct vectors is one step of the walk."]
     for position, pin in enumerate(inputs):
         bits = [vector[position] for vector in order]
-        lines += swing._source(f"v{pin.lower()}", f"{pin.lower()}_0", bits, hold_ps)
+        lines += swing.pwl_source(f"v{pin.lower()}", f"{pin.lower()}_0", bits, hold_ps)
 
     saved = []
     for cell in cells:
@@ -93,11 +93,11 @@ def deck(cells=CELLS, hold_ps=HOLD_PS) -> str:
               "set num_threads=1",
               f"save {every} " + " ".join(f"i(vsupply_{cell})" for cell in cells)
               + " " + " ".join(f"supply_{cell}" for cell in cells),
-              f"tran {swing._seconds(STEP_PS)} {swing._seconds(stop)}",
+              f"tran {swing.spice_time(STEP_PS)} {swing.spice_time(stop)}",
               f'echo "duration {stop * 1e-12:.6e}" > {ENERGY}']
     for cell in cells:
         lines += [f"let supply = mean(v(supply_{cell}))",
-                  f"meas tran charge_{cell} integ i(vsupply_{cell}) from=0 to={swing._seconds(stop)}",
+                  f"meas tran charge_{cell} integ i(vsupply_{cell}) from=0 to={swing.spice_time(stop)}",
                   f"let energy_{cell} = -charge_{cell} * supply",
                   f'echo "energy {cell} $&energy_{cell} vdd $&supply" >> {ENERGY}']
     lines.append(f"linearize {every}")

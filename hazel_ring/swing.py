@@ -80,18 +80,18 @@ def steps(order: list[str]) -> list[tuple[str, str]]:
 # Deck
 # ----------------------------------------------------------------------------
 
-def _seconds(picoseconds: int) -> str:
+def spice_time(picoseconds: int) -> str:
     return f"{picoseconds}p" if picoseconds % 1000 else f"{picoseconds // 1000}n"
 
 
-def _source(name: str, net: str, bits: list[str], hold_ps: int) -> list[str]:
+def pwl_source(name: str, net: str, bits: list[str], hold_ps: int) -> list[str]:
     points = [f"0 {'{vdd}' if bits[0] == '1' else '0'}"]
     for index in range(1, len(bits)):
         if bits[index] == bits[index - 1]:
             continue
         start = index * hold_ps
         old, new = ("{vdd}", "0") if bits[index] == "0" else ("0", "{vdd}")
-        points.append(f"{_seconds(start)} {old} {_seconds(start + EDGE_PS)} {new}")
+        points.append(f"{spice_time(start)} {old} {spice_time(start + EDGE_PS)} {new}")
     lines = [f"{name:<5} {net:<4} 0 pwl("]
     for chunk in range(0, len(points), 4):
         lines.append("+ " + " ".join(points[chunk:chunk + 4]))
@@ -138,7 +138,7 @@ def deck(bench: Bench, schematic: str, hold_ps: int = HOLD_PS) -> str:
              "*   " + " ".join(order[19:38]),
              "*   " + " ".join(order[38:])]
     for position, pin in enumerate(cell.inputs):
-        lines += _source(f"v{nets[pin]}", nets[pin], [vector[position] for vector in order],
+        lines += pwl_source(f"v{nets[pin]}", nets[pin], [vector[position] for vector in order],
                          hold_ps)
 
     lines += ["", "* cell under test",
@@ -165,7 +165,7 @@ def deck(bench: Bench, schematic: str, hold_ps: int = HOLD_PS) -> str:
               ".control",
               "set num_threads=1",
               f"save vpwr {saved}",
-              f"tran {_seconds(STEP_PS)} {_seconds(stop)}",
+              f"tran {spice_time(STEP_PS)} {spice_time(stop)}",
               "let supply = mean(v(vpwr))",
               f'echo "vdd $&supply" > {LEVELS}',
               f"linearize {saved}"]
