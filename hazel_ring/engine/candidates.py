@@ -52,27 +52,14 @@ class Candidate:
 
 def units_of(cell):
     """An n and a p device on one gate net share a column, as many pairs as
-    the net has devices of the scarcer kind. The devices left over are paired
-    across nets in split columns where their gate contacts fit, in netlist
-    order; every other device stands alone."""
+    the net has devices of the scarcer kind; every other device stands alone."""
     units = []
-    left = {"n": [], "p": []}
     for net in sorted({d.gate for d in cell.devices}):
         n = [d for d in cell.devices if d.kind == "n" and d.gate == net]
         p = [d for d in cell.devices if d.kind == "p" and d.gate == net]
         pairs = min(len(n), len(p))
         units += [Unit(a, b) for a, b in zip(n, p)]
-        left["n"] += n[pairs:]
-        left["p"] += p[pairs:]
-    spare = list(left["p"])
-    for a in left["n"]:
-        b = next((d for d in spare if rules.split_heights(g.du(a.w), g.du(d.w))), None)
-        if b is None:
-            units.append(Unit(a, None))
-        else:
-            spare.remove(b)
-            units.append(Unit(a, b))
-    units += [Unit(None, d) for d in spare]
+        units += [Unit(d, None) for d in n[pairs:]] + [Unit(None, d) for d in p[pairs:]]
     return units
 
 
