@@ -1105,9 +1105,9 @@ ha_fa_axa3_1 has no layout. The engine draws split gate columns (the
 architecture, section 4.2.1), but in a strip of pass devices nearly every
 diffusion contact carries a signal, and a signal contact between two padded
 gates can leave only along its edge track, because the pads' li1 closes its
-column on the channel rows. The joint model with the placement free was proved
-infeasible at 11 and 12 sites and ended without a result at 13 sites after 600
-deterministic seconds, and the candidate search found no candidate that passed
-its path check at 13, 15 and 17 sites (doc/ci.rst, section 2). The cell therefore
+column on the channel rows. The candidate search found no candidate that passed
+its path check at 13 and 15 sites, and the joint model with the placement free
+was proved infeasible at 11 and 12 sites and ended without a result at 13 sites
+after 600 deterministic seconds (doc/ci.rst, section 2). The cell therefore
 stays off the cell list, and its width against the 7 sites of
 sky130_fd_sc_hd__xor2_1 is open (spec:figure:axa3_width).

@@ -236,13 +236,30 @@ joint solve at each width and the cores by deletion, so it does not measure the
 committed search.
 
 The engine finds no layout for ha_fa_axa3_1 either, so it stays off the cell list.
-Its floor is 10 sites (seven devices a row, one break). With free pairing the
-order search finds orders whose strips all take gate contacts only with two breaks
-and nine columns, which fit from 13 sites. In development runs of 2026-12-20 the
-path check refused every candidate that passed the screen at 13, 15 and 17 sites,
-most with no path for A. The joint model with the placement free was proved
-infeasible at 11 sites (12.3 deterministic s) and at 12 sites (394.9 deterministic
-s, 1607 s of wall time), and ended UNKNOWN at 13 sites after 600 deterministic s.
-In a strip of pass devices nearly every diffusion contact carries a signal, and a
-signal contact between two padded gates can leave only along its edge track,
-because the pads' li1 closes its column on the channel rows.
+Its floor is 10 sites (seven devices a row, one break). In development runs of
+2026-12-20 three blockers showed, each hiding the next:
+
+1. The order search let a strip begin or end on p1, the junction between the
+   XNOR's series pfets, which the model leaves uncontacted, so every candidate
+   was infeasible in presolve with only its placement fixed. The search now keeps
+   every series junction inside a strip. With free pairing, orders whose strips
+   all take gate contacts then need two breaks and nine columns, which fit from
+   13 sites, and 60 of 60 candidates tried at 13 sites are feasible with only the
+   placement fixed.
+2. The path check then refuses every candidate past the screen (611 of 611 at 13
+   sites, 1887 of 1887 at 15). In a strip of pass devices nearly every diffusion
+   contact carries a signal. A pad's li1 ends 0.04 um from the node of the
+   contact column beside it, so a low pad closes channel rows 1 and 2 and a high
+   pad rows 3 and 4 in that column, and neighbouring pads cannot both be high or
+   both low. A signal contact between two padded gates can therefore leave only
+   along its edge track, which the next contacts close.
+3. With met1 and mcons allowed on the edge tracks as well (a development
+   variant, not committed), the path check passes every candidate, but the trials
+   ended infeasible or unknown at 13 and 15 sites (9 and 3, 7 and 5 of 12 at
+   10 deterministic s each), and the one routed without pin access passed lvs
+   and failed m1.7, a met1 loop around a hole of 0.16 by 0.17 um, which the
+   engine does not model. Pin access then fails for CIN and SUM.
+
+The joint model with the placement free was proved infeasible at 11 sites
+(12.3 deterministic s) and at 12 sites (394.9 deterministic s, 1607 s of wall
+time), and ended UNKNOWN at 13 sites after 600 deterministic s.

@@ -465,3 +465,25 @@ def test_transmission_gate_routed_at_its_formula_width(tmp_path):
     assert len(mag_rects(tmp_path / "transmission_gate.mag", "polycont")) == 2
     width = max(r[2] for r in mag_rects(tmp_path / "transmission_gate.mag", "locali"))
     assert width <= 3 * g.SITE
+
+
+def test_orders_keep_a_series_junction_inside_a_strip():
+    # p1 joins the two series pfets of AXA3's XNOR and is never contacted, so
+    # no strip of an order may begin or end on it
+    cell = load(ROOT / "cdl" / "ha_fa_axa3_1.cdl")
+    assert CellModel.series_nets(cell) == ("p1",)
+    units, found = cand.orders(cell, 2)
+    assert found
+    for order in found:
+        for kind in "np":
+            ends = []
+            for i, fn, fp, cut in order:
+                unit = units[i]
+                device, flip = (unit.n, fn) if kind == "n" else (unit.p, fp)
+                if device is None:
+                    continue
+                ends.append((cut, CellModel.sides(device, flip)))
+            for index, (cut, (left, right)) in enumerate(ends):
+                first = index == 0 or cut
+                last = index + 1 == len(ends) or ends[index + 1][0]
+                assert not (first and left == "p1") and not (last and right == "p1")

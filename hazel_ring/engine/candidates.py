@@ -147,8 +147,11 @@ def orders(cell, breaks, steps=ORDER_STEPS, cap=ORDER_CAP):
     because the track grid is counted from the left edge, so the two can
     differ in access.
     A state (devices used, open ends, breaks spent, columns) that completed
-    no order once is not walked again."""
+    no order once is not walked again.
+    A series net must be a shared junction inside a strip, because the model
+    leaves it uncontacted, so no strip may begin or end on one."""
     free = CellModel.needs_split(cell)
+    series = set(CellModel.series_nets(cell))
     units = column_units(cell) if free else units_of(cell)
     members = [tuple(d.name for d in (u.n, u.p) if d is not None) for u in units]
     total = len(cell.devices)
@@ -158,12 +161,16 @@ def orders(cell, breaks, steps=ORDER_STEPS, cap=ORDER_CAP):
     dead = set()
     count = [0]
 
+    def open_series(last, after):
+        """Whether a row of the last unit ends on a series net."""
+        return bool(last) and any(last[k][1] in series for k in last if k not in after)
+
     def walk(sequence, used, last, spent):
         count[0] += 1
         if count[0] > steps or len(found) >= cap or len(sequence) > columns:
             return False
         if len(used) == total:
-            if spent != breaks:
+            if spent != breaks or open_series(last, {}):
                 return False
             key = tuple((i, fn, fp) for i, fn, fp, _ in sequence)
             if key not in seen:
@@ -181,6 +188,10 @@ def orders(cell, breaks, steps=ORDER_STEPS, cap=ORDER_CAP):
                 for fp in ((0, 1) if unit.p else (0,)):
                     here = ends(unit, fn, fp)
                     cut = 0 if last is None or shares(last, here) else 1
+                    if open_series(last, {} if cut else here):
+                        continue
+                    if (cut or last is None) and any(left in series for left, _, _ in here.values()):
+                        continue
                     if spent + cut <= breaks:
                         moves.append((cut, preference(unit) if free else 0, i, fn, fp, here))
         moves.sort(key=lambda m: m[:5])
