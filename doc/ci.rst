@@ -13,11 +13,10 @@ calls ``make -j$(nproc) test``, which prints the wall time of each stage and the
 user and system time of every process that the stage waited for. The budgets are
 those of the architecture, section 15, in processor-minutes, which hold on any
 machine, with the wall time that they give on 8 cores. The figures below come from
-the run of commit 0d58ac8 on a clean clone with an empty HOME on the 8-core
-development machine (``nproc`` 8), in which ``make test`` took 927 s of wall time
-and 1512 s of processor time (25.2 processor-minutes). Engine searches of the
-development work (up to three solves on one thread each) ran beside it at low
-priority.
+the run of commit 715e050 on a clean clone with an empty HOME on the 8-core
+development machine (``nproc`` 8), in which ``make test`` took 965 s of wall time
+and 1607 s of processor time (26.8 processor-minutes). An engine search for
+ha_fa_ema_1 ran beside it at low priority, on one core.
 
 .. list-table::
    :header-rows: 1
@@ -28,23 +27,23 @@ priority.
      - budget, processor-minutes
      - budget, wall time on 8 cores
    * - set-up (venv, OR-Tools, pytest)
-     - 38 s
-     - 37 s
+     - 29 s
+     - 29 s
      - 2
      - 3 min
-   * - engine and stream, both cells in parallel (ha_fa_bxfa_1 240 s)
-     - 245 s
-     - 249 s
+   * - engine and stream, both cells in parallel (ha_fa_bxfa_1 251 s)
+     - 256 s
+     - 260 s
      - 20 (whole library)
      - 8 min
    * - extraction (``signoff extract``), library and kit cells
-     - 4 s
-     - 10 s
+     - 5 s
+     - 13 s
      - 1
      - 1 min
    * - characterisation, library and kit reference cells
-     - 71 s
-     - 328 s (5.5 min)
+     - 53 s
+     - 365 s (6.1 min)
      - 60 (whole library)
      - 12 min
    * - Liberty and Verilog
@@ -53,38 +52,38 @@ priority.
      -
      -
    * - routed block (``make block``)
-     - 122 s
-     - 234 s
+     - 108 s
+     - 189 s
      - 6
      - 5 min
-   * - pytest (350 passed, 1 expected failure)
-     - 88 s
-     - 88 s
+   * - pytest (351 passed, 1 expected failure)
+     - 120 s
+     - 120 s
      - 3
      - 2 min
    * - engine cases (``signoff/engine.toml``, drc and lvs, three cases)
-     - 36 s
-     - 52 s
+     - 38 s
+     - 55 s
      -
      -
    * - ``signoff run signoff/cells.toml`` with two faults, the routed check and
        the benches of the unlisted adders
-     - 308 s
-     - 485 s (8.1 min)
+     - 338 s
+     - 543 s (9.0 min)
      - 18
      - 10 min
    * - ``signoff run signoff/kitref.toml``
-     - 9 s
-     - 21 s
+     - 11 s
+     - 25 s
      -
      -
    * - ``make test`` as a whole
-     - 927 s (15.5 min)
-     - 1512 s (25.2 min)
+     - 965 s (16.1 min)
+     - 1607 s (26.8 min)
      - 110
      - 45 min
 
-Every stage is within its budget. The faults took 252 s of the signoff stage,
+Every stage is within its budget. The faults took 270 s of the signoff stage,
 because the swap fault of ha_fa_bxfa_1 draws that cell again with the engine. The
 stage times vary from run to run on this machine. In the run of commit c72cc4b,
 before this step's engine, ``make test`` took 515 s of wall time and 1026 s of
