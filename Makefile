@@ -70,11 +70,13 @@ layouts: $(CELLS:%=$(BUILD)/layout/%.mag)
 $(BUILD)/layout/%.mag: cdl/%.cdl $(ENGINE) | setup
 	$(PY) -m hazel_ring.engine $* --out $(BUILD)/layout
 
-# Engine cases of tests/cases/engine, judged by signoff drc and lvs
-ENGINE_CASES := folded_inverter series_stack transmission_gate
+# Engine cases of tests/cases/engine, and the cells drawn but not listed yet,
+# judged by signoff drc and lvs
+ENGINE_CASES := folded_inverter series_stack transmission_gate clocked_inverter series_chain
+UNLISTED     := ha_fa_ema_1
 CASES_BUILD  := $(BUILD)/engine_cases
 
-engine-cases: $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds)
+engine-cases: $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds) $(UNLISTED:%=$(BUILD)/gds/%.gds)
 	signoff run signoff/engine.toml --only drc,lvs
 
 $(CASES_BUILD)/layout/%.mag: tests/cases/engine/%.cdl $(ENGINE) | setup
@@ -186,7 +188,8 @@ views: layouts gds lib verilog
 
 test: setup
 	@echo "nproc: $$(nproc)"
-	@$(call stage,layouts and stream) $(MAKE) layouts gds
+	@$(call stage,layouts and stream) $(MAKE) layouts gds $(UNLISTED:%=$(BUILD)/gds/%.gds) \
+	    $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds)
 	@$(call stage,extraction) $(MAKE) extract $(KITREF:%=$(BUILD)/extracted/%.spice)
 	@$(call stage,characterisation) $(MAKE) charz
 	@$(call stage,Liberty and Verilog) $(MAKE) lib verilog kitref

@@ -15,79 +15,159 @@ li1 and the kit's implant bands at full width, so they abut the kit's cells. Dev
 are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt at L = 0.15 um, and no
 device or finger is narrower than 0.42 um.
 
-2 Template and grid
--------------------
+2 Columns, rows and distances
+-----------------------------
 
-Gate and contact columns alternate every 0.21 um, with the first contact column
-0.42 um inside each edge. A diffusion break puts the nearest contacts of two strips
-three columns (0.63 um) apart, so a row of N devices in T strips needs at least
-0.84 + 0.42 N + 0.63 (T - 1) um. Devices of equal width share a contact between
-neighbouring gates. A narrower device shares a wider device's contact only from two
-columns away, with plain diffusion in the column between, because the step in the
-diffusion must keep poly.4 from the narrower gate's poly while the wider diffusion
-still runs poly.7 past its own gate. Beside the gate the step would lie 0.02 um
-from the narrower gate's poly, where poly.4 needs 0.075 um.
+The engine places each order of the devices on symbolic columns: an edge, then a
+junction column and a gate column in turn, then an edge. A gate column holds an n
+and a p device on one gate net as one poly stripe, two gates of different nets (a
+split column, whose stripes end at their own pads), or one device alone. A gate
+column with no device is a break. The position of every column is a variable of
+the CP-SAT model on the 0.005 um grid, the columns keep their order, and the right
+edge is the cell's width, rounded up to whole 0.46 um sites.
 
-Routing runs on the rows of the architecture's Table 4a: an li1 edge track over
-each row's diffusion (y = 0.72 um in the n row, 2.00 um in the p row) and four
-channel rows for li1 and met1 at 0.85, 1.19, 1.53 and 1.87 um, the platform's track
-heights. li1 may run over gates and diffusion, because only a licon makes contact.
-
-Diffusion contacts are of three kinds. A supply contact's cut sits 0.06 um inside
-the rail side of the diffusion (its cut ends at 0.465 um in the n row and starts at
-2.255 um in the p row), and its li1 takes the li.5 enclosure across the column and
-runs only to the rail, so the edge track passes over it. A signal contact's cut
-sits 0.125 um on the rail side of its edge track at every width, and its li1 runs
-up to the track and holds that column's node. A series junction whose net has no
-other terminal is left uncontacted. Supply contacts of one net 0.42 um apart are
-joined on li1, because their li1 would otherwise stand 0.09 um apart.
-
-Gate contacts sit in the channel at heights on the 0.005 um grid. For each device
-width the engine takes the height nearest that device's diffusion that keeps
-licon.14 (or, for a pfet, licon.9 with psdm.5a) and poly.4 to the diffusion, and
-li.3 to the edge track and the signal contacts' li1. The contact's li1 (0.33 by
-0.17 um) reaches a channel row. The pads of neighbouring gates, 0.42 um apart, must
-be 0.48 um apart in height (poly.2 corner to corner), so a strip holds any number
-of gates where they alternate between a low and a high contact. A gate next to a
-padded gate of its net may instead join it by a poly bar at that pad's height,
-which frees its own pad slot, and a gate at a strip end may take its contact on the
-contact column beside it, as the kit's a21oi_1 does. Each mcon takes a 0.29 by
-0.23 um or a 0.23 by 0.29 um met1 pad. Every spacing is taken from the drawn shapes
-of nodes, contacts, pads and mcon pads. The table below gives the heights of the
-cells built, from ``pad_height`` in the engine.
+The least distance between two columns follows from what they hold. Every shape
+that a column may hold (a node or vertical of li1 or met1, a contact's li1 in either
+shape, a pad in each of its options, an mcon pad, a cut, a gate region or the
+flank of a diffusion) is a list of rectangles relative to its column, and one
+function per rule family (``li_3``, ``m1_2``, ``ct_2``, ``poly_2``, ``poly_4``,
+``licon_14``, ``licon_9_psdm_5a``, ``licon_2``, ``licon_11``, ``difftap_3`` in
+``hazel_ring/engine/rules.py``) gives the least centre distance of two columns
+holding two shapes, Euclidean at the corners as both decks measure. The model
+enforces that distance where both shapes are drawn, for every pair of columns up
+to four apart. The table below gives the values that bind most often.
 
 .. list-table::
    :header-rows: 1
 
-   * - device
-     - width (um)
-     - contact height (um)
-   * - nfet
-     - 0.42
-     - 1.06
-   * - nfet
+   * - between
+     - least centre distance (um)
+     - rule
+   * - gates across an uncontacted junction
+     - 0.36
+     - poly.2
+   * - gate and a diffusion contact
+     - 0.21
+     - licon.11
+   * - a pad's poly and another gate line
+     - 0.42, less the pad's jog away from it
+     - poly.2
+   * - li1 nodes of two nets on one row
+     - 0.34
+     - li.3
+   * - met1 wire and an mcon pad
+     - 0.325 (tall pad) or 0.355 (wide pad)
+     - m1.2
+   * - mcon pads on one row
+     - 0.37 to 0.43
+     - m1.2
+   * - mcon pads on rows 0.34 um apart
+     - 0.38
+     - m1.2
+   * - mcons
+     - 0.36
+     - ct.2
+   * - contacts at two strip ends across a break
      - 0.52
-     - 1.06
-   * - nfet
-     - 0.65
-     - 1.16
-   * - pfet
-     - 0.55
+     - difftap.3
+   * - narrower gate and a junction shared with a wider device
+     - 0.275
+     - poly.4
+
+Shapes closer than the shape's own margin to a cell edge are refused: half the
+layer's spacing (0.135 um for diffusion, 0.105 um for poly, 0.085 um for li1 and
+0.07 um for met1), which the kit's cells also keep.
+
+The rows are those of the architecture's Table 4b, kept in ``ROWS`` of
+``tech/sky130.py`` with the reason for each. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - y (um)
+     - layers
+   * - n contact row
+     - 0.51
+     - li1, met1, signal contacts of the n row
+   * - low pad row
+     - 0.93
+     - li1, met1, pads
+   * - inverter pad row
+     - 1.18
+     - pads, joined to the li1 of row 1.27
+   * - middle row
+     - 1.27
+     - li1, met1, pads
+   * - high pad row
      - 1.615
-   * - pfet
-     - 0.79
-     - 1.375
-   * - pfet
-     - 0.97
-     - 1.195
+     - li1, met1, pads
+   * - p contact row
+     - 2.21
+     - li1, met1, signal contacts of the p row
 
-An n gate and a p gate in one column are one poly stripe, so one net, and a row
-holds at most one device per gate column. A device wider than its row allows is
-folded into fingers, each drawn as a gate of its own, and the engine refuses a
-layout whose drawn gates differ from the folded netlist.
+The kit's own heights (edge tracks at 0.70 and 2.02 um, met1 at 0.85, 1.19, 1.53
+and 1.87 um, pads from 1.04 to 1.74 um) stand in ``ALTERNATIVE_ROWS``. No cell uses
+them yet.
 
-The engine does not yet model a split gate column or a gate tied to a supply, so
-those cells wait in ``signoff/pending``.
+A signal contact has its cut on its contact row, with li1 0.33 um wide or 0.33 um
+tall (li.5). A supply contact has its cut 0.04 um from the rail-side edge of the
+diffusion and li1 0.33 um wide that ends at the cut and runs to the rail, so that
+an li1 track at 0.70 um keeps li.3 from it. At a strip end the diffusion runs
+0.145 um past a supply cut (licon.5c along the row) and 0.125 um past a signal cut.
+Where devices of two widths share a junction, each diffusion runs 0.125 um past
+the cut, and the narrower gate stands 0.275 um from it (poly.4 to the wider
+diffusion). A series junction whose net reaches nothing else is left uncontacted.
+
+A pad is a licon on a gate's poly at a pad row, with li1 0.33 by 0.17 um (wide) or
+0.17 by 0.33 um (tall), on its gate line or jogged 0.06 um to either side. Each
+option is kept only where its cut keeps licon.14 (licon.9 with psdm.5a for a pfet)
+and its poly keeps poly.4 from the stripe's own diffusion; its distance to every
+other diffusion is a rule-family distance like any other (design review, R28). A
+gate between two uncontacted junctions therefore needs 0.84 um across them, because
+its pad must jog away from one neighbour (R29). Two gates of one net across a
+junction of one width may share their pads on a poly bar at one height. The two
+stripes of a split column end at pads at least 0.54 um apart (poly.2 end to end).
+
+li1 runs on the rows and vertically in any column; met1 runs on the rows only, with
+an mcon wherever li1 and met1 of one net meet on a row, and never on a licon. li1
+shapes of one column closer than li.3 must be one net, joined by the column's li1,
+and shapes of one net in neighbouring columns closer than the spacing must be
+joined by a wire on a row they both cover; the writer then fills the gap between
+them, so that no notch is left. Every drawn node of a net has a parent one level
+nearer the net's root, so that no piece floats, and a node that is no terminal
+joins at least two wires or mcons (a pin's own li1 may end, for its access points).
+li.6 holds because no lone node is drawn and joined nodes stand at least 0.16 um
+apart; m1.6 and m1.7 hold because met1 runs only along rows. The writer checks the
+areas of every drawn li1 and met1 piece and every hole in met1 again, and refuses
+the layout where one is short.
+
+2.1 Search
+~~~~~~~~~~
+
+The orders come from a depth-first walk over the devices, with interchangeable
+devices (one kind, gate, width and pair of nets) taken in a fixed order, mirror
+images dropped and no strip beginning or ending on a series net. They are ranked by
+the floor in sites (the width that the gates, cuts, straps and diffusions alone
+need), then by the most nets across one column gap, then by the columns that all
+nets cover, and the best order for each place of the breaks is tried first.
+
+Each candidate order gets one solve of the whole model that minimises the width. A
+first solve of a cell of 28 devices rarely comes near its optimum, so the order
+that reached the least width is then re-solved in windows of 12 and then 20
+columns, with the choices outside the window fixed and every position free. A
+window minimises the width and then the sum of the positions, so that it gains
+where another part of the cell holds the width, and it never returns a wider cell.
+The passes end when a whole pass gains nothing or the budget is spent.
+
+At the kept width the objective of the specification follows in stages, each
+hinted with the last: the inputs that have an access point whose met1 pad also
+keeps m1.2 when widened to meet m1.6 alone (which the block's router needs), then
+the least access count over the inputs, then all access points, then the least
+drawn wire. An input's verticals may be drawn 0.33 um wide in this stage, so that
+an access point may lie up to 0.08 um off its column. If some input has no such
+point, the stages run again one site wider. Every solve has one worker, a fixed
+seed and a limit in deterministic time set from the cell's budget.
 
 3 Cells built
 -------------
@@ -114,7 +194,7 @@ of the CI run recorded in ``doc/ci.rst``.
    * - ha_fa_bxfa_1
      - SUM = A, COUT = B
      - 8 (0.52 / 0.79)
-     - 7
+     - 8
      - two sky130_fd_sc_hd__buf_1
      - 6
 
@@ -124,12 +204,15 @@ buf_1 sizes, so that they share their ground and supply contacts. The cell keeps
 CIN pin, drawn on li1 with its access points, that connects to no device, so that
 every adder of the library has the same pins in the test structures.
 
-ha_fa_bxfa_1 is one site wider than two buf_1, at the width floor of its two
-strips a row (7 sites, 3.22 um). Its columns hold 1.31 um of n and p width, so the
-heights open to its gate contacts (1.06 um to 1.375 um) lie less than 0.48 um apart
-and neighbouring gates cannot alternate. One contact of each strip of two gates
-therefore sits on a contact column beside its gate, with a poly bridge. The
-placement bound proves 6 sites infeasible.
+ha_fa_bxfa_1 is two sites wider than two buf_1. Its least width is 2.98 um
+(7 sites, against a floor of 2.72 um), set where the pad of each buffer's second
+gate keeps li.3 from the output's li1 vertical, and where the first gate's pad keeps
+it from the internal net's vertical at the strip end. The kit's buf_1 narrows its
+output's li1 beside that pad and routes the internal net on its edge track at
+0.70 um, neither of which the rows of Table 4b give. At 7 sites no placement found
+within the access stage's limit lets a point of each input fall on the track grid,
+because the two buffers' columns are tied 0.42 um apart and leave 0.24 um of play,
+so the access stage draws the cell at 8 sites (spec:figure:bxfa_width).
 
 4 Logic, Liberty and Verilog
 ----------------------------
@@ -1101,13 +1184,10 @@ that of a static input.
 9.8 Layout
 ~~~~~~~~~~
 
-ha_fa_axa3_1 has no layout. The engine draws split gate columns (the
-architecture, section 4.2.1), but in a strip of pass devices nearly every
-diffusion contact carries a signal, and a signal contact between two padded
-gates can leave only along its edge track, because the pads' li1 closes its
-column on the channel rows. The candidate search found no candidate that passed
-its path check at 13 and 15 sites, and the joint model with the placement free
-was proved infeasible at 11 and 12 sites and ended without a result at 13 sites
-after 600 deterministic seconds (doc/ci.rst, section 2). The cell therefore
-stays off the cell list, and its width against the 7 sites of
-sky130_fd_sc_hd__xor2_1 is open (spec:figure:axa3_width).
+ha_fa_axa3_1 has no committed layout and is not listed. The fixed-step engine of
+the first AXA3 step found none (its pads closed the channel rows around every
+signal contact between two padded gates). In a development run of 2026-12-21 the
+engine of section 2 drew this 14-device schematic at 14 sites in 227 s of wall
+time (12.96 sites before its access stage added one), which no check has judged. Step 7 draws the study's eight
+devices instead (design review, R31), so the width against the 7 sites of
+sky130_fd_sc_hd__xor2_1 stays open (spec:figure:axa3_width).

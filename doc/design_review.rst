@@ -132,29 +132,27 @@ concern exist.
      - The characterisation stage of ``.ci/run``, timed in doc/ci.rst against
        the budget of the architecture, section 15.
    * - R8
-     - With contact columns on a 0.23 um grid a one-column diffusion break
-       leaves 0.21 um between diffusions, under the 0.27 um of difftap.3, so
-       the split rows of BXFA have no feasible width.
+     - With contact columns on a 0.23 um grid a one-column break puts two
+       diffusions 0.21 um apart, under difftap.3's 0.27 um.
      - blocks sign-off
-     - Fixed as the review gives it. Columns are at the kit's 0.42 um
-       contacted pitch (0.21 um step), a break is three columns, and the edge
-       contacts are 0.42 um in (the architecture, section 4.2). The least-width
-       formula is corrected as noted below the table.
-     - tests/test_engine.py (the formula's width on a small netlist in
-       tests/cases/, and a break one column short proved infeasible by the
-       model), and signoff's drc on ha_fa_bxfa_1.
+     - Superseded by R26: columns have no fixed step. The distance between
+       two columns follows from what they hold, and across a break two strip
+       ends keep difftap.3 on their drawn diffusions (0.52 um contact to
+       contact).
+     - tests/test_engine.py::test_diffusions_across_a_break (0.52 um kept,
+       0.005 um closer refused) and test_frame_floor_of_an_inverter, and
+       signoff's drc on ha_fa_bxfa_1 and ha_fa_ema_1, whose strips break.
    * - R9
      - The width search started from a diffusion-count bound far below any
        feasible width and ended at the first infeasible or unfinished solve,
        so the flip-flop would spend its budget and get no layout.
      - blocks step 5
-     - Fixed. The search starts at the greedy width and steps down one site
-       while a solution is found. The status of each width (INFEASIBLE or
-       UNKNOWN) is recorded, and the run fails with the widths tried only past
-       the greedy width plus four sites (the architecture, section 4.4).
-     - tests/test_engine.py (the kept width and the status of the next width
-       down are reported, and a netlist past the width cap fails with its
-       message).
+     - Superseded by the search of R26. Each candidate order is solved for
+       its least width with positions free, so no width is stepped through,
+       and the engine fails only when no candidate gives a layout, with
+       every candidate's status in its report.
+     - tests/test_engine.py::test_search_reports_every_candidate and
+       test_bound_leaves_a_candidate_infeasible.
    * - R10
      - Access points on the met1 track grid in cell coordinates fall on the
        platform's tracks only at a few site positions, so the objective
@@ -163,8 +161,9 @@ concern exist.
      - Fixed. Access points are counted on the li1 track grid
        (x = 0.23 + 0.46i, y = 0.17 + 0.34j), with the rail rows excluded (the
        architecture, section 5).
-     - The engine's count is covered by tests/test_engine.py, which checks one
-       pin of ha_inv_1 against a hand calculation. The routed block (doc/block.rst)
+     - The engine's count is covered by tests/test_engine.py, which checks
+       every access point of ha_inv_1's input on the drawn rectangles alone
+       (the mcon inside the pin's li1, the pad clear of all met1). The routed block (doc/block.rst)
        reaches every input pin of 128 instances with no detailed-routing
        violation left. The independent klayout.db counter and the access table
        come in step 9 and are listed in signoff/pending (spec:table:access).
@@ -249,86 +248,65 @@ adder (the architecture, sections 4.2.1 and 4.4).
      - Pads on the 0.34 um track rows cannot alternate, so a strip holds
        three gates at most and EMA needs 21 sites before routing.
      - blocks the widths of steps 4 and 6
-     - Fixed. Gate contacts sit at heights on the 0.005 um grid, taken for
-       each device width from licon.14 (or the psd rule), poly.4 and li.3 to
-       the diffusion contacts beside them, and reach a track node through an
-       li1 stub. Pads of neighbouring gates are held apart by poly.2 on their
-       real shapes, which at 0.42 um spacing needs 0.48 um between centres.
-     - tests/test_engine.py: pads 0.34 and 0.475 um apart refused and 0.48
-       and 0.56 um accepted with either pad the upper one, and the four-gate
-       strip of tests/cases/engine/ solved at the formula's 6 sites and clean
-       in Magic's DRC. signoff's drc on ha_fa_ema_1 waits for its layout
-       (spec:cell:ha_fa_ema_1).
+     - Superseded by R26. Pads stand on the pad rows of Table 4b (0.93, 1.18,
+       1.27 and 1.615 um), and the distance between two gates follows from
+       their pads' real shapes, so alternating rows is an outcome of the
+       model.
+     - tests/test_engine.py::test_pad_poly_to_another_gate_line and the R29
+       tests below; signoff's drc on ha_fa_ema_1.
    * - R14
      - A split gate column cannot hold two pads on track rows 0.34 um apart.
      - blocks steps 5 and 6
-     - Built for the split column. Where gate nets drive unequal counts of n
-       and p devices, a column may hold an n and a p gate of different nets
-       as two stripes cut in the channel, each with its own pad on its own
-       column, below and above the channel. The pads keep poly.2 end to end
-       (rules.split_pads_legal, 0.54 um between centres), which the column
-       pair of 0.42 um nfet and 0.55 um pfet meets with pads at 1.06 and
-       1.615 um. The offset by one column is not built
-       (spec:review:r14_offset).
-     - tests/test_engine.py: pads 0.53 um apart refused and 0.54 um accepted
-       in either order, and the transmission gate of
-       tests/cases/engine/transmission_gate.cdl placed in one split column
-       at its formula width of 3 sites, which is infeasible without split
-       columns. Routed at 3 sites without pin access points, that split
-       column passed signoff drc and lvs in a development run of
-       2026-12-20. With access points the engine draws the case at 5 sites
-       with its gates offset, and signoff/engine.toml judges it in every CI
-       run. The routed case at 3 sites is an expected failure of the same
-       file and a listed miss (spec:review:r14_formula_width). signoff's drc
-       on ha_fa_axa3_1 waits for its layout (spec:cell:ha_fa_axa3_1).
+     - Fixed. A column may hold an n and a p gate of different nets as two
+       stripes, each ending at its own pad, at least 0.54 um apart (poly.2
+       end to end). Gates of different nets may also stand in neighbouring
+       columns, one with only the n gate and one with only the p gate, at
+       whatever offset the distances give.
+     - tests/test_engine.py::test_split_column_of_a_clocked_inverter (pads
+       0.93 and 1.615 um apart accepted, 1.27 and 1.615 um refused, and the
+       clocked inverter's order with its split column). The transmission gate
+       of tests/cases/engine/transmission_gate.cdl is drawn at its formula
+       width of 3 sites with access points on every input, and it and
+       tests/cases/engine/clocked_inverter.cdl pass signoff drc and lvs in
+       signoff/engine.toml, which ``make test`` runs. signoff's drc on
+       ha_fa_axa3_1 waits for its layout (spec:cell:ha_fa_axa3_1).
    * - R15
      - The mirror exclusion in the joint model can drop the only layout with
        access points.
      - can lose the best layout
-     - Fixed as given. The mirror image is excluded in the placement bound
-       only, whose column indices mirror onto themselves. The joint model
-       never has it.
-     - tests/test_engine.py: the joint model's best access on ha_inv_1 with
-       and without the exclusion. The same comparison on ha_fa_bxfa_1 (a least
-       of one point and five in all, both ways) was run once and is recorded
-       in doc/ci.rst, section 2, because it takes minutes.
+     - Fixed in another way. Positions are variables and the cell is a whole
+       number of sites, so the track grid (x = 0.23 + 0.46i um) is symmetric
+       about the cell's centre and a layout mirrored about it keeps every
+       access point. Mirror images of orders are therefore dropped before any
+       solve.
+     - tests/test_engine.py::test_mirror_orders_are_dropped.
    * - R16
      - The placement bound does not prune what costs the time, so BXFA stays
        far over its 30 s budget.
      - blocks step 4
-     - Partly fixed. A cut bound (the nets that must cross a
-       column boundary against its 13 tracks) sits in the placement bound, the
-       greedy placement keeps the pad rule (jogging a strip's first contact
-       where two cannot alternate) and gives the first width and the solution
-       hint, and every limit comes from the cell's budget, doubled while a
-       width stays unknown. Routing windows per net and presolve without
-       probing cut the joint model's time. BXFA now starts at the floor of its
-       two strips (7 sites), where the bound proves 6 sites infeasible at once,
-       but finding a routing there still takes twice its budget. EMA finds no
-       layout (see spec:cell:ha_fa_ema_1).
-     - tests/test_engine.py: two crossed chains with the placement fixed, 14
-       crossings refused by the cut bound alone and 12 let through, and the
-       two-buffer case whose width below is refused by the bound. The engine
-       benchmark in doc/ci.rst: ha_fa_bxfa_1 in 64.6 s against 30 s. Listed
-       in signoff/pending (spec:budget:engine_ha_fa_bxfa_1,
-       spec:cell:ha_fa_ema_1, spec:budget:engine_ha_fa_ema_1).
+     - Superseded by R26. There is no placement bound: the floor of each
+       order (the frame's longest path) ranks the orders, and each solve
+       minimises the width with every limit set from the cell's budget.
+     - The engine benchmark in doc/ci.rst, section 2. Misses are listed in
+       signoff/pending (spec:budget:engine_ha_fa_ema_1).
    * - R17
      - Unequal widths shared by poly.7 and licon.5 alone put a step 0.02 um
        from the narrower gate's field poly, where poly.4 needs 0.075 um.
      - DRC failure or wasted width
-     - Fixed. A narrower device may reach a wider device's contact two
-       columns from its gate, with the column between left as plain
-       diffusion. Beside the gate the placement model refuses it.
-     - tests/test_engine.py: the rule refused one column away and accepted
-       two columns away, and tests/cases/engine/unequal_pair.cdl infeasible at
-       4 sites and placed at 5 sites only with the two-column reach.
+     - Fixed. Where devices of two widths share a junction, the wider
+       diffusion reaches 0.125 um past the cut toward the narrower gate, and
+       poly.4 between that flank and the narrower gate's stripe holds the gate
+       0.275 um from the junction.
+     - tests/test_engine.py::test_r28_pad_beside_a_wider_neighbouring_diffusion
+       uses the same flank, and signoff's drc on ha_fa_ema_1, whose output
+       inverters share a junction with 0.42 um core devices.
 
 A third review read the plan after the mirror adder found no routing and the
 characteriser spent about 11 minutes a corner on the kit's fa_1. Table 3 lists its
 findings. The severities quote each review, whose step numbers follow the order of
 work of its own round. The engine's findings (R18, R20 to R23 and R25) were taken
-up in step 5. The grid, the contacts and the search that it asks for are built, but
-ha_fa_ema_1 still finds no routing, so R18's failing case stays open.
+up in step 5, and the fixed grid and search that they shaped gave way to the
+columns placed by compaction of Table 4.
 
 .. list-table:: Table 3. Findings on routing rows, candidate search and the characteriser's units
    :header-rows: 1
@@ -345,20 +323,10 @@ ha_fa_ema_1 still finds no routing, so R18's failing case stays open.
        li1 track through a strip, so ha_fa_ema_1 has no routing at 16 to 24
        sites.
      - blocks step 5 and every later cell
-     - Built, failing case still open. The grid has li1 edge tracks at 0.72
-       and 2.00 um and channel rows for li1 and met1 at 0.85, 1.19, 1.53 and
-       1.87 um. Supply straps end at their cut (0.465 um in the n row, 2.255
-       um in the p row) and signal contacts take their column's edge-track
-       node. Series junctions are left uncontacted. Every spacing is taken
-       from drawn shapes. ha_inv_1 and ha_fa_bxfa_1 are drawn on it, but
-       ha_fa_ema_1 still finds no routing at 16 to 20 sites (doc/ci.rst,
-       section 2).
-     - tests/test_engine.py: an edge-track node of A over a supply strap
-       accepted and over the signal contact of Y refused, with the
-       inverter's placement fixed, and tests/cases/engine/series_stack.cdl
-       drawn with no contact on its series node. That case passes signoff drc
-       and lvs in signoff/engine.toml, which ``make test`` runs. Listed in
-       signoff/pending (spec:cell:ha_fa_ema_1).
+     - Superseded by R26, which replaces the fixed rows and columns. The
+       failing case is gone: ha_fa_ema_1 routes and passes drc and lvs.
+     - ``make test`` runs ``signoff run signoff/engine.toml --only drc,lvs``
+       on ha_fa_ema_1. Its width is R26's open case.
    * - R19
      - One ngspice process per cell and corner holds every copy in each
        transient. Each copy is carried through every other copy's time
@@ -391,70 +359,42 @@ ha_fa_ema_1 still finds no routing, so R18's failing case stays open.
        li1, and edge tracks that follow a wide device's diffusion overlap two
        channel rows.
      - DRC errors or no layout
-     - Fixed. Edge tracks stand at one height for every width, and a signal
-       contact's cut sits 0.125 um on the rail side of its track, so its li1
-       ends at the track's node at every width. A pad's height keeps li.3 from
-       that li1 as well as licon.14 (or licon.9 with psdm.5a) and poly.4. The
-       plan's li.3 bound of 1.24 um beside the inverter does not bind here,
-       because the contacts' li1 no longer reaches 0.905 and 1.495 um.
-     - tests/test_engine.py: 1.06 um for a 0.42 um nfet with 1.055 um
-       refused, and 1.16 to 1.195 um in the 0.65/0.97 um inverter column with
-       1.155 um and 1.20 um refused. signoff drc passes on ha_inv_1 and
-       ha_fa_bxfa_1, whose pads sit at these heights.
+     - Superseded by R26 to R28. No edge track is in Table 4b, and every pad
+       option keeps licon.14 (or licon.9 with psdm.5a) and poly.4 from its
+       own diffusion, while its li1 keeps li.3 from every other shape by the
+       distance families.
+     - tests/test_engine.py, the R27 and R28 tests, and signoff drc on every
+       cell.
    * - R21
      - A vertical li1 wire cannot pass between two padded gates, and at 16
        sites ha_fa_ema_1 has one break for two inverted nets that must cross
        the channel.
      - blocks step 5
-     - Built. Every candidate is screened before any solve. Each net with
-       contacts in both rows needs a crossing, two columns from any other.
-       A crossing is an li1 column free in every row of other nets' pads and
-       contacts, taken from their drawn shapes. It may also be an n-side and
-       a p-side column joined on met1, because ha_fa_bxfa_1 crosses every
-       such net on met1. A second check then asks that each net's terminals
-       meet on nodes that no other net's fixed shapes close.
-     - tests/test_engine.py: a candidate of ha_fa_bxfa_1 refused with "no
-       crossing for" before any solve, and the freed pad slot of a bar in
-       tests/cases/engine/folded_inverter.cdl counted as a crossing for Y and
-       lost when a pad closes it. The engine report (build/layout/CELL.json)
-       lists, for each width, the candidates screened, refused, excluded by
-       cuts, tried and routed.
+     - Superseded by R26. li1 runs vertically in any column, a gate column
+       included, and columns move apart where a net must pass, so no screen
+       of crossings is needed and none is kept.
+     - signoff drc and lvs on ha_fa_ema_1, whose coutb and sumb cross the
+       channel.
    * - R22
      - mcon pads checked as grid points miss three met1 and ct.2 clashes, and
        a lone 0.29 by 0.23 um pad is under m1.6's area.
      - DRC errors
      - Fixed. Each mcon chooses a 0.29 by 0.23 um or a 0.23 by 0.29 um pad,
-       and ct.2, m1.2 against pads and nodes of other nets, and the joins of
-       one net's pads are taken from the drawn pad. A met1 piece always holds
-       two mcons, so no lone pad is drawn; rules.lone_pad gives the widened
-       pad for one.
-     - tests/test_engine.py: h pads of two nets 0.42 um apart on one row
-       refused and on different rows accepted, v pads on one row accepted,
-       pads one column apart on neighbouring rows and two mcons of one column
-       on neighbouring rows refused, and a lone pad widened until it meets
-       m1.6. signoff drc passes on ha_fa_bxfa_1, which uses both pad shapes.
+       and m1.2 and ct.2 are distances from the drawn pads (R30). Every met1
+       node joins a wire, so no lone pad is drawn, and the writer checks
+       m1.6 on every drawn piece.
+     - tests/test_engine.py: the met1 and mcon distances of Table 4a and R30,
+       and test_m1_6_and_m1_7.
    * - R23
      - Cores from assumptions do not prune: CP-SAT reduces a core only in a
        single-worker solve without an objective, an UNKNOWN trial gives none,
        and a core over absolute columns does not carry to another order.
      - blocks step 5
-     - Built, with one departure. A trial solves a copy of the joint model
-       with the candidate's placement fixed through the domains, no objective
-       and one worker. The plan's core from assumptions ran out of its limit
-       on every infeasible candidate of ha_fa_bxfa_1 tried (2.1 deterministic
-       seconds each), because presolve cannot use assumptions. The core is
-       therefore found by deletion: each gate column's devices are freed in
-       turn and stay free where the copy with the rest fixed is still proved
-       infeasible. The devices left are mapped to relative choices (devices
-       paired in a column, devices that share a contact, pad rows), and any
-       later candidate holding all of them is skipped. UNKNOWN trials are counted apart and cut nothing. A
-       maze route of the candidate hints each trial, and candidates that the
-       maze router cannot route are tried last. Where no candidate routes at
-       a width, the joint model is solved once with its placement free, which
-       is how ha_fa_bxfa_1 is routed now.
-     - tests/test_engine.py: the cut of an infeasible candidate of
-       ha_fa_bxfa_1 excludes a second order with the same choices. The engine
-       benchmark in doc/ci.rst, section 2.
+     - Superseded by R26. There are no trials, cores or cuts: each candidate
+       is solved for its width, the best of them is re-solved in windows, and
+       the engine's report gives each candidate's width, status and
+       deterministic time.
+     - The engine benchmark in doc/ci.rst, section 2.
    * - R24
      - The old budget table added up to 55 minutes on 8 cores, so a 2-core
        machine would need at least 74 minutes, and extraction had no budget.
@@ -468,14 +408,95 @@ ha_fa_ema_1 still finds no routing, so R18's failing case stays open.
      - A device folded into two fingers was drawn with one finger, so LVS
        failed, and the engine wrote the layout without complaint.
      - wrong layouts, caught only by signoff
-     - Fixed. The placement allowed two devices of one row on one gate
-       column, so two 0.5 um fingers could be placed on one another and be
-       drawn as one gate. Now a row holds at most one device per gate column,
-       and the writer refuses a layout whose drawn gates differ in kind,
-       width or count from the folded netlist or lie on one another.
-     - tests/test_engine.py: the folded inverter's three gates counted, one
-       finger removed and refused, and two gates stacked and refused.
-       tests/cases/engine/folded_inverter.cdl (a 1.0 um pfet in two fingers)
-       passes signoff drc and lvs in signoff/engine.toml, which ``make test``
-       runs. The same case failed lvs (W = 0.5 um against 1.0 um) before the
-       fix.
+     - Fixed. Each finger is a device of its own and takes a gate column of
+       its own, and the writer refuses a layout whose drawn gates differ in
+       kind, width or count from the folded netlist or lie on one another.
+     - tests/test_engine.py::test_folded_finger_missing_is_refused (the
+       folded inverter's three gates counted, then one finger removed and
+       refused). tests/cases/engine/folded_inverter.cdl (a 1.0 um pfet in two
+       fingers) passes signoff drc and lvs in signoff/engine.toml, which
+       ``make test`` runs.
+
+A fourth review followed three engine steps that ended without a layout of the
+mirror adder. The plan replaced the fixed column step by columns placed by
+compaction (the architecture, sections 4.2 to 4.4). Table 4 lists the failing case
+that started the round (R26) and the reviewer's findings on the new plan (R27 to
+R31).
+
+.. list-table:: Table 4. Findings on columns placed by compaction
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R26
+     - On the fixed 0.21 um column step a pad comes within 0.04 um of both
+       neighbouring contact columns, and no candidate of ha_fa_ema_1 routed
+       at 16 or 18 sites.
+     - blocks every cell past 12 devices
+     - Built, failing case partly open. Columns are placed by compaction
+       with distances by content (doc/cells.rst, section 2), on the rows of
+       Table 4b, with pads of both shapes and jogs, poly bars, li1 verticals
+       in any column and met1 on the rows with an mcon in any column.
+       ha_fa_ema_1 routes and passes drc and lvs, but wider than the 16
+       sites of the kit's fa_1 (doc/ci.rst, section 2).
+     - tests/test_engine.py: each distance of Table 4a kept at its least
+       value and refused 0.005 um closer in both column orders. ``make
+       test`` runs signoff drc and lvs on ha_fa_ema_1 (signoff/engine.toml),
+       and the engine benchmark is in doc/ci.rst. The width stays in
+       signoff/pending (spec:figure:ema_width, spec:review:r26_ema_width).
+   * - R27
+     - A supply cut set by licon.5c leaves its li1 0.07 to 0.15 um from an n
+       edge track at 0.70 um, and a 0.33 um tall pad at 1.04 um starts
+       0.09 um above that track.
+     - li.3 errors or lost tracks
+     - Fixed. A supply cut sits 0.04 um from the rail-side edge with li1
+       0.33 um wide that ends at the cut, and its diffusion runs 0.145 um past
+       it at a strip end (licon.5c along the row). The wide pad shape ends at
+       its cut on the track's side.
+     - tests/test_engine.py::test_r27_edge_track_beside_a_supply_contact and
+       test_r27_edge_track_beside_a_pad_at_104: each kept at li.3 and refused
+       0.005 um inside it, and the tall pad at 1.04 um refused.
+   * - R28
+     - A pad checked against its own column's diffusion only sits 0.096 um
+       from a wider neighbouring diffusion at 1.04 um (licon.14 needs
+       0.19 um).
+     - Magic drc errors at the adder's inverters
+     - Fixed. A pad's cut and poly keep their rule-family distances to every
+       diffusion flank within reach, the neighbouring junctions' included.
+     - tests/test_engine.py::test_r28_pad_beside_a_wider_neighbouring_diffusion
+       (refused at 1.04 um, accepted at 1.16 um, 0.21 um from the junction
+       of a 0.65 um nfet); signoff drc on ha_fa_ema_1.
+   * - R29
+     - A pad's 0.27 um poly stands 0.15 um from a gate line 0.36 um away, so
+       a gate between two uncontacted junctions needs 0.84 um across them.
+     - poly.2 errors, or a floor 0.12 um low per chain
+     - Fixed. Pads jog 0.06 um either way, and pad poly to gate line is a
+       distance family over four columns.
+     - tests/test_engine.py::test_r29_pad_beside_a_gate_036_away (refused
+       unless jogged 0.06 um, on either side) and
+       test_r29_series_chain_middle_gate_needs_084 (the gate, junction,
+       gate, junction, gate chain of tests/cases/engine/series_chain.cdl
+       solved to 0.84 um). That case passes signoff drc and lvs in
+       signoff/engine.toml.
+   * - R30
+     - The plan's met1 values were short: a wire beside a pad needs 0.325 or
+       0.355 um, pads of two nets on one row 0.37 to 0.43 um, and mcons on
+       rows 0.34 um apart clear by 0.128 to 0.139 um.
+     - m1.2 errors where buses sit on neighbouring rows
+     - Fixed. met1 distances come from the drawn pads, Euclidean at the
+       corners, and the tall pad is refused on the rows beside the rails.
+     - tests/test_engine.py::test_r30_pad_to_pad_on_one_row and
+       test_r30_pad_to_wire_and_pad_on_neighbouring_rows (each kept at m1.2
+       and refused 0.005 um inside it in both orders), and
+       test_mcon_pads_on_neighbouring_rows (0.38 um).
+   * - R31
+     - The specification names AXA3 as the study's 8-transistor adder, but
+       cdl/ha_fa_axa3_1.cdl has 14 devices with restored outputs.
+     - a cell of the specification not built
+     - Not taken up in this step. ha_fa_axa3_1 keeps the study's eight
+       devices in step 7, and the 14-device circuit becomes ha_fa_axa3r_1.
+     - Listed in signoff/pending (spec:cell:ha_fa_axa3_1).

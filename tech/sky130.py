@@ -33,6 +33,7 @@ RULES = {
     "791_m1.4":     (0.03,    "deck",  "met1 enclosure of mcon"),
     "m1.5":         (0.06,    "deck",  "met1 enclosure of mcon, one direction"),
     "m1.6":         (0.083,   "deck",  "met1 area, um2"),
+    "m1.7":         (0.14,    "deck",  "met1 hole area, um2"),
     "nwell.1":      (0.84,    "deck",  "n-well width"),
     "hvtp.1":       (0.38,    "deck",  "hvtp width"),
 }
@@ -76,16 +77,58 @@ PDIFF_TOP = 2.485
 NDIFF_MAX_W = 0.68
 PDIFF_MAX_W = 0.97
 
-# Grid. Columns alternate gate and contact on the contacted pitch of 0.42 um.
-COLUMN_STEP = 0.21
-EDGE_CONTACT = 0.42            # first contact column from the cell edge
-BREAK_COLUMNS = 3              # contact to contact across a diffusion break
+# Edge margins: every shape but rails, wells and implants keeps half its
+# layer's spacing from the left and right cell edges, the kit's own least
+# margins included (measured on sky130_fd_sc_hd with klayout.db)
+EDGE_MARGINS = {
+    # layer     um      rule
+    "diff":     (0.135, "difftap.3"),
+    "poly":     (0.105, "poly.2"),
+    "licon":    (0.085, "licon.2"),
+    "li1":      (0.085, "li.3"),
+    "mcon":     (0.095, "ct.2"),
+    "met1":     (0.07,  "m1.2"),
+}
 
-# Routing rows: li1 edge tracks over each row's diffusion, and four channel
-# rows for li1 and met1 on the platform's track heights
-N_EDGE_TRACK = 0.72
-CHANNEL_ROWS = (0.85, 1.19, 1.53, 1.87)
-P_EDGE_TRACK = 2.00
+# Contact rows. Signal contacts of each row have their cut centred on its
+# contact row; a supply contact has its cut 0.04 um (licon.5a) from the
+# rail-side edge of the diffusion, with li1 0.33 um wide (li.5 along x)
+# that ends at the cut and runs to the rail.
+N_CONTACT_Y = 0.51
+P_CONTACT_Y = 2.21
+
+# Routing rows of the architecture's Table 4b. li1 and met1 share the five
+# main rows, so that a net can change layer wherever it runs; a pad row holds
+# gate contacts, which join the li1 of the nearest li1 row.
+ROWS = (
+    # name            y (um)   layers          reason
+    ("n_contact",     0.51,    "li1 met1",     "signal contacts of the n row, and nets that run over it"),
+    ("low_pad",       0.93,    "li1 met1 pad", "pads above 0.42 um nfets (licon.14 exactly), and li1 runs joining them"),
+    ("inverter_pad",  1.18,    "pad",          "pads of the 0.65/0.97 um output inverters, between licon.14 and psdm.5a"),
+    ("middle",        1.27,    "li1 met1 pad", "pads of mid-sized pairs and the busiest crossings of the channel"),
+    ("high_pad",      1.615,   "li1 met1 pad", "pads below 0.55 um pfets (licon.9 with psdm.5a exactly)"),
+    ("p_contact",     2.21,    "li1 met1",     "signal contacts of the p row, and nets that run over it"),
+)
+
+# Rows that the kit's own cells use, kept for cells that need more than
+# Table 4b (the flip-flops have eight to twelve pad heights)
+ALTERNATIVE_ROWS = (
+    ("n_edge",        0.70,    "li1",          "the kit's n edge track over the diffusion"),
+    ("met1_085",      0.85,    "met1",         "the kit's lowest channel met1 row"),
+    ("pad_104",       1.04,    "pad",          "the kit's low flush pad beside the n edge track"),
+    ("met1_119",      1.19,    "met1",         "a kit channel met1 row"),
+    ("met1_153",      1.53,    "met1",         "a kit channel met1 row"),
+    ("pad_168",       1.68,    "pad",          "the kit's high flush pad beside the p edge track"),
+    ("pad_174",       1.74,    "pad",          "the kit's highest pad"),
+    ("met1_187",      1.87,    "met1",         "the kit's highest channel met1 row"),
+    ("p_edge",        2.02,    "li1",          "the kit's p edge track over the diffusion"),
+)
+
+ROW_LAYERS = ("li1", "met1", "pad")
+
+# Gate contacts: poly jogs of a pad from its gate, in um (0.06 um is the
+# kit's common jog)
+PAD_JOGS = (0.0, 0.06)
 
 # Routing track grid of the sky130hd platform on li1
 TRACK_X0 = 0.23

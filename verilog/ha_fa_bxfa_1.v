@@ -46,8 +46,8 @@ module ha_fa_bxfa_1 (
 
     // Delays (rise, fall) in ns
     specify
-        (B +=> COUT) = (0.1700012, 0.1616056);
-        (A +=> SUM) = (0.1711404, 0.1629754);
+        (B +=> COUT) = (0.1705937, 0.1633533);
+        (A +=> SUM) = (0.1683693, 0.1619996);
     endspecify
 
 endmodule

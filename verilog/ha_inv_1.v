@@ -39,7 +39,7 @@ module ha_inv_1 (
 
     // Delays (rise, fall) in ns
     specify
-        (A -=> Y) = (0.1460516, 0.08407238);
+        (A -=> Y) = (0.1483874, 0.08524716);
     endspecify
 
 endmodule

@@ -1,822 +1,976 @@
 # ----------------------------------------------------------------------------
-# model.py  Joint placement and routing model in CP-SAT
+# model.py  Positions, gate contacts and routing of one order in CP-SAT
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from functools import lru_cache
 
 from ortools.sat.python import cp_model
 
 from tech import sky130 as tech
 
-from . import families
-from . import grid as g
 from . import rules
+from .columns import Column
 from .netlist import SUPPLIES
 
 SEED = 20261219
+WINDOW_REACH = 4                # columns apart that a distance rule may bind
+NET_REACH = 2                   # columns past a net's outer terminals that it may use
+PIN_REACH = 3                   # the same for a pin, which also gives access points
+
+EDGE_LAYER = {"li": "li1", "m1": "met1", "mcon": "mcon", "poly": "poly", "gate": "poly",
+              "pcut": "licon", "dcut": "licon", "ndiff": "diff", "pdiff": "diff"}
+
+
+@dataclass
+class Element:
+    """A drawn shape that a column may hold: present when every literal of
+    lits holds. anchor gives the lowest and highest li1 row it joins (li1
+    elements only); rows, the li1 or met1 rows whose band it covers, for
+    the waiver of a wire that joins it to the next column; side restricts a
+    diffusion flank to the columns on one side; skip, columns it is never
+    checked against."""
+    shape: rules.Shape
+    lits: tuple
+    net: str = None
+    anchor: tuple = None
+    rows: tuple = ()
+    side: str = None
+    skip: frozenset = frozenset()
+    name: str = ""
+    pad: object = None
 
 
 @dataclass
 class Solution:
-    width: int
-    grid: g.Grid
-    placement: dict            # device name -> (gate column, flipped, left column, right column)
-    pads: dict                 # gate column -> (pad column, y, stub row)
-    bars: dict                 # gate column -> padded gate column it joins
-    li: dict                   # (k, row) -> net
-    m1: dict                   # (k, row) -> net
-    vias: dict                 # (k, row) -> (net, pad shape)
-    access: dict               # input pin -> list of track points
-    series: tuple              # nets left uncontacted
-    status: str
-    splits: dict = None        # gate column -> (n pad, p pad), each (pad column, y, stub row)
+    columns: list
+    x: list
+    width: int                  # the right edge, Magic units
+    pads: dict                  # (column, stripe) -> rules.Pad
+    contacts: dict              # (column, kind) -> "h" or "v"
+    li: dict                    # (column, row y) -> net
+    lh: dict                    # (column, row y) -> net, wire to the next column
+    lv: dict                    # (column, row y) -> net, wire to the next li1 row up
+    m1: dict                    # (column, row y) -> net
+    mh: dict
+    vias: dict                  # (column, row y) -> (net, pad shape)
+    access: dict = field(default_factory=dict)      # pin -> [(x, y)]
+    wide: set = field(default_factory=set)          # (column, row y) of 0.33 um li1 verticals
 
-
-@dataclass
-class Limits:
-    feasibility: float = 30.0  # deterministic time of one solve at one width
-    objective: float = 10.0    # deterministic time of one objective stage
-    trial: float = 2.0         # deterministic time of one candidate's trial
-
-
-def neighbours(k, row, rows):
-    """Nodes joined to (k, row) by a wire: the next column and the next row
-    of the same layer."""
-    index = rows.index(row)
-    out = [(k - 1, row), (k + 1, row)]
-    if index > 0:
-        out.append((k, rows[index - 1]))
-    if index + 1 < len(rows):
-        out.append((k, rows[index + 1]))
-    return out
-
-
-# ----------------------------------------------------------------------------
-# Model
-# ----------------------------------------------------------------------------
 
 class CellModel:
-    """Placement and routing of one folded cell at one width.
+    """One order of one cell: column positions, pads, contact shapes and
+    li1 and met1 routing in one CP-SAT model.
 
-    Routing nodes sit on the columns of the rows of Table 4a. Two nodes of
-    one net that are neighbours in a layer are joined by a wire. Every
-    spacing rule is taken from the drawn shapes: node squares, contact and
-    pad li1, and mcon pads."""
+    Every distance rule is an enforced constraint on the positions of two
+    columns, taken from the drawn extents of the two shapes that need it."""
 
-    LI_ROWS = tuple(range(len(g.ROWS)))
-    M1_ROWS = g.METAL_ROWS
-
-    def __init__(self, cell, width, routing=True):
+    def __init__(self, cell, columns, upper, rows=None, nets_reach=NET_REACH, pins=False):
         self.cell = cell
-        self.width = width
-        self.devices = list(cell.devices)
-        self.by_name = {d.name: d for d in self.devices}
-        self.rows = {"n": [d for d in self.devices if d.kind == "n"],
-                     "p": [d for d in self.devices if d.kind == "p"]}
-        self.grid = g.Grid(width)
-        used = {n for d in self.devices for n in (d.drain, d.gate, d.source)}
-        nets = sorted((used | set(cell.inputs) | set(cell.outputs)) - set(SUPPLIES))
-        self.gate_nets = sorted({d.gate for d in self.devices})
-        self.series = self.series_nets(cell)
-        self.signals = [n for n in nets if n not in self.series]
-        for net in self.gate_nets:
-            if net in SUPPLIES:
-                raise ValueError(f"{cell.name}: a gate tied to {net} is not drawn yet")
-        self.inputs = list(cell.inputs)
-        self.count = len(self.grid.columns)
-        self.heights = rules.pad_heights(cell)
-        self.splitting = self.needs_split(cell)
+        self.pins = pins
+        self.columns = columns
+        self.count = len(columns)
+        self.upper = upper
+        self.li_rows, self.m1_rows, self.pad_rows = rules.routing_rows(rows)
+        self.li_ys = [row.y for row in self.li_rows]
+        self.m1_ys = [row.y for row in self.m1_rows]
         self.m = cp_model.CpModel()
-        self._build(routing)
+        self.choice = {k: [] for k in range(self.count)}
+        self.elements = frame(columns)
+        self.routing = [c.index for c in columns if c.kind != "edge"]
+        self._nets(nets_reach)
+        self._positions()
+        self._gates()
+        self._bars()
+        self._junctions()
+        self._routing()
+        self._tree()
+        self._same_column()
+        fixed = fixed_distances(self.elements, self.count)
+        for (k, l), need in fixed.items():
+            self.separate(k, l, need)
+        self.lower = longest(fixed, self.count)
+        self._distances()
+        self._edges()
 
-    def _bool(self, name):
-        return self.m.NewBoolVar(name)
+    # ------------------------------------------------------------------
+    # Helpers
+    # ------------------------------------------------------------------
 
-    @staticmethod
-    def series_nets(cell):
-        """Nets that join exactly two devices of one row in series and reach
-        nothing else. They share one diffusion junction, left uncontacted."""
-        ports = set(cell.ports)
-        gates = {d.gate for d in cell.devices}
-        series = []
-        for net in sorted({n for d in cell.devices for n in (d.source, d.drain)}):
-            ends = [d for d in cell.devices if net in (d.source, d.drain)]
-            if (len(ends) == 2 and ends[0].kind == ends[1].kind and net not in ports
-                    and net not in gates and net not in SUPPLIES
-                    and g.du(ends[0].w) == g.du(ends[1].w)
-                    and all((d.source == net) != (d.drain == net) for d in ends)):
-                series.append(net)
-        return tuple(series)
+    def bool(self, name, column=None):
+        var = self.m.NewBoolVar(name)
+        if column is not None:
+            self.choice[column].append(var)
+        return var
 
-    @staticmethod
-    def needs_split(cell):
-        """Whether n and p gates of different nets may share a column: some
-        gate net drives unequal counts of n and p devices, and some pair of
-        widths has split gate contacts that keep poly.2."""
-        gates = {d.gate for d in cell.devices}
-        unequal = any(sum(1 for d in cell.devices if d.gate == net and d.kind == "n")
-                      != sum(1 for d in cell.devices if d.gate == net and d.kind == "p")
-                      for net in gates)
-        widths = {(d.kind, g.du(d.w)) for d in cell.devices}
-        legal = any(rules.split_heights(wn, wp) for kn, wn in widths for kp, wp in widths
-                    if kn == "n" and kp == "p")
-        return unequal and legal
-
-    def any_of(self, literals, name):
-        var = self._bool(name)
-        if not literals:
+    def any_of(self, lits, name, column=None):
+        var = self.bool(name)
+        if not lits:
             self.m.Add(var == 0)
             return var
-        self.m.AddBoolOr(literals).OnlyEnforceIf(var)
-        for lit in literals:
-            self.m.AddImplication(lit, var)
+        self.m.AddMaxEquality(var, lits)
         return var
 
-    def both(self, a, b, name):
-        var = self._bool(name)
-        self.m.AddBoolAnd([a, b]).OnlyEnforceIf(var)
-        self.m.AddBoolOr([a.Not(), b.Not(), var])
-        return var
-
-    def _build(self, routing):
-        self._placement()
-        families.difftap_3(self)
-        families.poly_4_shared_contact(self)
-        self.poly_spacing()
-        self._pairing()
-        self._pads()
-        families.pad_poly_2(self)
-        if not routing:
-            return
-        self._nodes()
-        self.routing_window()
-        self._contacts()
-        self._pad_routing()
-        families.li_3_nodes(self)
-        families.li_6(self)
-        families.no_dangling_li(self)
-        families.m1_2_nodes(self)
-        families.mcon_rules(self)
-        families.m1_6(self)
-        self._connectivity()
-        self._access()
-
     # ------------------------------------------------------------------
-    # Placement
+    # Nets and their columns
     # ------------------------------------------------------------------
 
-    @staticmethod
-    def sides(device, flip):
-        return (device.source, device.drain) if flip == 0 else (device.drain, device.source)
+    def _nets(self, reach):
+        self.terminal_columns = {}
+        for column in self.columns:
+            if column.kind == "junction":
+                for junction in column.rows:
+                    if junction.contact == "signal":
+                        self.terminal_columns.setdefault(junction.net, set()).add(column.index)
+            elif column.kind == "gate":
+                for _, n, p in column.stripes:
+                    gate = (n or p).gate
+                    if gate in SUPPLIES:
+                        raise ValueError(f"{self.cell.name}: a gate tied to {gate} is not drawn yet")
+                    self.terminal_columns.setdefault(gate, set()).add(column.index)
+        pins = set(self.cell.inputs) | set(self.cell.outputs)
+        self.nets = sorted(set(self.terminal_columns) | pins)
+        self.window = {}
+        first, last = self.routing[0], self.routing[-1]
+        for net in self.nets:
+            cols = self.terminal_columns.get(net)
+            extra = PIN_REACH if net in pins else reach
+            if cols:
+                low, high = max(first, min(cols) - extra), min(last, max(cols) + extra)
+            else:
+                low, high = first, last
+            self.window[net] = (low, high)
 
-    def _options(self, d):
-        """(gate column, flip, left contact, right contact) of every placement.
-        A device narrower than another on one of its nets may reach that
-        device's contact two columns from its gate (poly.4)."""
-        contacts = set(self.grid.contact_columns)
-        wider = [e for e in self.rows[d.kind] if g.du(e.w) > g.du(d.w)]
-        for k in range(self.count):
-            for flip in (0, 1):
-                left_net, right_net = self.sides(d, flip)
-                lefts = [k - 1]
-                rights = [k + 1]
-                if any(left_net in (e.source, e.drain) for e in wider):
-                    lefts.append(k - 2)
-                if any(right_net in (e.source, e.drain) for e in wider):
-                    rights.append(k + 2)
-                for left in lefts:
-                    for right in rights:
-                        if right - left > 3 or left not in contacts or right not in contacts:
-                            continue
-                        yield k, flip, left, right
+    def nets_at(self, k):
+        return [n for n in self.nets if self.window[n][0] <= k <= self.window[n][1]]
 
-    def _placement(self):
-        self.place = {}
-        self.term = {}
-        self.gnet = {}
-        self.gate = {}
-        self.plain = {}
-        for kind in "np":
-            diffusion = sorted({n for d in self.rows[kind] for n in (d.drain, d.source)})
-            gates = sorted({d.gate for d in self.rows[kind]})
-            for k in range(self.count):
-                for n in diffusion:
-                    self.term[kind, k, n] = self._bool(f"term_{kind}_{k}_{n}")
-                for n in gates:
-                    self.gnet[kind, k, n] = self._bool(f"gnet_{kind}_{k}_{n}")
-            term_from = {key: [] for key in self.term if key[0] == kind}
-            gate_from = {key: [] for key in self.gnet if key[0] == kind}
-            plain_from = {k: [] for k in range(self.count)}
-            for d in self.rows[kind]:
-                choices = []
-                for k, flip, left, right in self._options(d):
-                    var = self._bool(f"place_{d.name}_{k}_{flip}_{left}_{right}")
-                    self.place[d.name, k, flip, left, right] = var
-                    choices.append(var)
-                    left_net, right_net = self.sides(d, flip)
-                    self.m.AddImplication(var, self.term[kind, left, left_net])
-                    self.m.AddImplication(var, self.term[kind, right, right_net])
-                    self.m.AddImplication(var, self.gnet[kind, k, d.gate])
-                    term_from[kind, left, left_net].append(var)
-                    term_from[kind, right, right_net].append(var)
-                    gate_from[kind, k, d.gate].append(var)
-                    for c in range(left + 1, right):
-                        if c != k:
-                            plain_from[c].append(var)
-                if not choices:
-                    raise ValueError(f"{self.cell.name}: {d.name} has no column at this width")
-                self.m.AddExactlyOne(choices)
-            for table, sources in ((self.term, term_from), (self.gnet, gate_from)):
-                for key, lits in sources.items():
-                    if lits:
-                        self.m.AddBoolOr(lits).OnlyEnforceIf(table[key])
-                    else:
-                        self.m.Add(table[key] == 0)
-            for net in self.series:
-                if any(net in (d.source, d.drain) for d in self.rows[kind]):
-                    self.m.AddExactlyOne(self.term[kind, k, net] for k in range(self.count))
-            for k in range(self.count):
-                here = [v for (name, kc, *_), v in self.place.items()
-                        if kc == k and self.by_name[name].kind == kind]
-                # one device of a row per gate column: two fingers of one
-                # device would otherwise stack on one gate
-                self.m.AddAtMostOne(here)
-                self.gate[kind, k] = self.any_of(here, f"gate_{kind}_{k}")
-                self.plain[kind, k] = self.any_of(plain_from[k], f"plain_{kind}_{k}")
-                self.m.Add(self.contact(kind, k) + self.gate[kind, k] + self.plain[kind, k] <= 1)
+    # ------------------------------------------------------------------
+    # Positions
+    # ------------------------------------------------------------------
 
-    def contact(self, kind, k):
-        return sum(v for (kk, kc, n), v in self.term.items() if kk == kind and kc == k)
-
-    def poly_spacing(self):
-        """poly.2: gates in neighbouring columns would meet. An n and a p gate
-        in one column share one stripe, so one net, unless the column is
-        split: two stripes of different nets cut in the channel."""
-        self.gate_any = {k: self.any_of([self.gate["n", k], self.gate["p", k]], f"gany_{k}")
-                         for k in range(self.count)}
+    def _positions(self):
+        self.x = [self.m.NewIntVar(0, self.upper, f"x_{k}") for k in range(self.count)]
+        self.m.Add(self.x[0] == 0)
         for k in range(self.count - 1):
-            self.m.Add(self.gate_any[k] + self.gate_any[k + 1] <= 1)
-        self.split = {}
-        if self.splitting:
-            for k in self.grid.gate_columns:
-                self.split[k] = self._bool(f"split_{k}")
-                self.m.AddImplication(self.split[k], self.gate["n", k])
-                self.m.AddImplication(self.split[k], self.gate["p", k])
-            self._split_widths()
-        for (kind, k, a), va in self.gnet.items():
-            if kind != "n":
+            self.m.Add(self.x[k + 1] >= self.x[k])
+        self.right = self.x[-1]
+
+    def separate(self, k, l, distance, lits=()):
+        """x_l - x_k >= distance where every literal holds."""
+        if not lits:
+            self.m.Add(self.x[l] - self.x[k] >= distance)
+        else:
+            self.m.Add(self.x[l] - self.x[k] >= distance).OnlyEnforceIf(list(lits))
+
+    # ------------------------------------------------------------------
+    # Gate columns: stripes, gate regions and pads
+    # ------------------------------------------------------------------
+
+    def _gates(self):
+        self.pad = {}               # (k, stripe) -> {Pad: var}
+        self.stripe_net = {}
+        anchors = self.li_ys
+        for column in self.columns:
+            if column.kind != "gate":
                 continue
-            for (kind2, k2, b), vb in self.gnet.items():
-                if kind2 != "p" or k2 != k:
-                    continue
-                if a == b and k in self.split:
-                    self.m.AddBoolOr([va.Not(), vb.Not(), self.split[k].Not()])
-                elif a != b:
-                    self.m.AddBoolOr([va.Not(), vb.Not()] + ([self.split[k]] if k in self.split else []))
-        self.gn = {}
-        for k in range(self.count):
-            for n in self.gate_nets:
-                here = [v for (kind, kc, net), v in self.gnet.items() if kc == k and net == n]
-                self.gn[k, n] = self.any_of(here, f"gn_{k}_{n}")
+            k = column.index
+            stripes = column.stripes
+            for name, n, p in stripes:
+                n_w = rules.du(n.w) if n else None
+                p_w = rules.du(p.w) if p else None
+                options = rules.pad_options(self.pad_rows, anchors, n_w, p_w)
+                if not options:
+                    raise ValueError(f"{self.cell.name}: no legal gate contact for "
+                                     f"{(n or p).name}")
+                net = (n or p).gate
+                self.stripe_net[k, name] = net
+                vars_ = {}
+                for pad in options:
+                    var = self.bool(f"pad_{k}_{name}_{pad.row}_{pad.jog}_{pad.shape}", k)
+                    vars_[pad] = var
+                    poly = [pad.poly()]
+                    if name == "n":
+                        poly.append(rules.stripe(rules.POLY_BOTTOM, pad.poly()[3]))
+                    elif name == "p":
+                        poly.append(rules.stripe(pad.poly()[1], rules.POLY_TOP))
+                    self.add(k, Element(rules.Shape("poly", tuple(poly)), (var,), net=net,
+                                        name=f"pad poly {net}", pad=pad))
+                    self.add(k, Element(pad.cut(), (var,), net=net, name=f"pad cut {net}"))
+                    anchor = self.li_ys.index(pad.anchor)
+                    self.add(k, Element(pad.li(), (var,), net=net, anchor=(anchor, anchor),
+                                        rows=(pad.anchor,), name=f"pad li {net}"))
+                self.m.AddExactlyOne(vars_.values())
+                self.pad[k, name] = vars_
+            if len(stripes) == 2:
+                # the n stripe ends at its pad below the p stripe's pad
+                for low, lv in self.pad[k, "n"].items():
+                    for high, hv in self.pad[k, "p"].items():
+                        if not rules.split_pads_legal(low, high) or high.y <= low.y:
+                            self.m.AddBoolOr([lv.Not(), hv.Not()])
 
-    def _split_widths(self):
-        """A split column holds only devices whose gate contacts can stand
-        0.54 um apart."""
-        at = {}
-        for (name, k, *_), var in self.place.items():
-            if k in self.split:
-                at.setdefault((k, self.by_name[name].kind), []).append((name, var))
-        for k, s in self.split.items():
-            for dn, vn in at.get((k, "n"), []):
-                for dp, vp in at.get((k, "p"), []):
-                    wn, wp = g.du(self.by_name[dn].w), g.du(self.by_name[dp].w)
-                    if rules.split_heights(wn, wp) is None:
-                        self.m.AddBoolOr([vn.Not(), vp.Not(), s.Not()])
-
-    def _pairing(self):
-        """Where a gate net drives as many n as p devices, each of its n gates
-        has a p gate in the same column, as in complementary cells."""
-        for net in self.gate_nets:
-            n_count = sum(1 for d in self.rows["n"] if d.gate == net)
-            p_count = sum(1 for d in self.rows["p"] if d.gate == net)
-            if n_count == p_count > 0:
-                for k in range(self.count):
-                    self.m.Add(self.gnet["n", k, net] == self.gnet["p", k, net])
-
-    # ------------------------------------------------------------------
-    # Gate contacts
-    # ------------------------------------------------------------------
-
-    def bodies(self):
-        """One literal per drawn diffusion: kind, width and contact columns."""
-        groups = {}
-        for (name, k, flip, left, right), var in self.place.items():
-            d = self.by_name[name]
-            groups.setdefault((d.kind, g.du(d.w), left, right), []).append(var)
-        return {key: self.any_of(v, f"body_{'_'.join(map(str, key))}")
-                for key, v in sorted(groups.items())}
-
-    def _pads(self):
-        """Each gate column has one gate contact, on its own column or, at a
-        strip end, jogged onto the column beside it, at one of the cell's
-        contact heights; or it has none and joins the padded gate of its net
-        two columns away through a poly bar at that pad's height."""
-        xs = self.grid.columns
-        half = g.POLY_SPACE_HALF
-        self.pad = {}
+    def _bars(self):
+        """Neighbouring gates of one net across a junction of one width may
+        share their pads on a poly bar where both pads stand at one height."""
         self.bar = {}
-        gates = set(self.grid.gate_columns)
-        for k in self.grid.gate_columns:
-            choices = []
-            for c in (k - 1, k, k + 1):
-                for y in self.heights:
-                    poly = rules.pad_poly(xs[k], xs[c], y)
-                    if poly[0] < half or poly[2] > self.width - half:
-                        continue
-                    var = self._bool(f"pad_{k}_{c}_{y}")
-                    self.pad[k, c, y] = var
-                    choices.append(var)
-            for j in (k - 2, k + 2):
-                if j not in gates:
-                    continue
-                for y in self.heights:
-                    var = self._bool(f"bar_{k}_{j}_{y}")
-                    self.bar[k, j, y] = var
-                    choices.append(var)
-            if k in self.split:
-                self.m.Add(sum(choices) == self.gate_any[k] + self.split[k])
-            else:
-                self.m.Add(sum(choices) == self.gate_any[k])
-        for (k, j, y), var in self.bar.items():
-            self.m.AddImplication(var, self.pad[j, j, y])
-            for n in self.gate_nets:
-                self.m.Add(self.gn[k, n] == self.gn[j, n]).OnlyEnforceIf(var)
-            for column in (k, j):
-                if column in self.split:
-                    self.m.AddImplication(var, self.split[column].Not())
-        self._split_pads()
-        for k in range(self.count):
-            if k not in gates:
-                self.m.Add(self.gate_any[k] == 0)
-        families.pad_poly_4_licon_14(self)
-        families.pad_li_3_contacts(self)
-
-    def _split_pads(self):
-        """A split column has two gate contacts on its own column, one on each
-        side of the channel, whose poly keeps poly.2 and whose li1 keeps li.3."""
-        mid = g.HEIGHT // 2
-        self.pad_gates = {}
-        for k, s in self.split.items():
-            own = [(y, var) for (kc, c, y), var in self.pad.items() if kc == k and c == k]
-            for (kc, c, y), var in self.pad.items():
-                if kc == k and c != k:
-                    self.m.AddImplication(s, var.Not())
-            self.m.Add(sum(var for y, var in own if y < mid) == 1).OnlyEnforceIf(s)
-            for i, (y1, a) in enumerate(own):
-                for y2, b in own[i + 1:]:
-                    low, high = sorted((y1, y2))
-                    shapes = families.pad_shapes(self, (k, k, low))
-                    others = families.pad_shapes(self, (k, k, high))
-                    if (not rules.split_pads_legal(low, high)
-                            or any(not rules.li_3(x, o) for x in shapes for o in others)):
-                        self.m.AddBoolOr([a.Not(), b.Not()])
-
-    def pad_gate(self, k, y, net):
-        """Literal: a gate contact at height y in gate column k is on net. In
-        a split column the contact below the channel takes the n gate's net
-        and the one above it the p gate's."""
-        if k not in self.split:
-            return self.gn[k, net]
-        part = "n" if y < g.HEIGHT // 2 else "p"
-        key = (k, part, net)
-        if key not in self.pad_gates:
-            whole = self.both(self.split[k].Not(), self.gn[k, net], f"whole_{k}_{part}_{net}")
-            own = self.gnet.get((part, k, net))
-            if own is None:
-                self.pad_gates[key] = whole
-            else:
-                half = self.both(self.split[k], own, f"half_{k}_{part}_{net}")
-                self.pad_gates[key] = self.any_of([whole, half], f"padgate_{k}_{part}_{net}")
-        return self.pad_gates[key]
-
-    def poly_pieces(self):
-        """(literal, gate column, poly rect, pad key or None) of every pad and bar."""
-        xs = self.grid.columns
-        pieces = [(var, k, rules.pad_poly(xs[k], xs[c], y), (k, c, y))
-                  for (k, c, y), var in self.pad.items()]
-        pieces += [(var, k, rules.bar_poly(xs[k], xs[j], y), (j, j, y))
-                   for (k, j, y), var in self.bar.items()]
-        return pieces
-
-    def _spans(self):
-        """For each net with a device terminal, whether it has one at or left
-        of column j (left) and at or right of it (right)."""
-        if hasattr(self, "span"):
-            return self.span
-        self.span = {}
-        for net in self.signals:
-            present = []
-            for k in range(self.count):
-                lits = [v for (kind, kc, n), v in self.term.items() if kc == k and n == net]
-                if net in self.gate_nets:
-                    lits.append(self.gn[k, net])
-                present.append(lits)
-            if not any(present):
+        for column in self.columns:
+            k = column.index
+            if column.kind != "junction" or k < 1 or k + 1 >= self.count:
                 continue
-            ors = [self.any_of(lits, f"at_{net}_{k}") for k, lits in enumerate(present)]
-            left, right = [], []
-            for j in range(self.count):
-                left.append(self.any_of([ors[j]] + left[-1:], f"left_{net}_{j}"))
-            for j in reversed(range(self.count)):
-                right.insert(0, self.any_of([ors[j]] + right[:1], f"right_{net}_{j}"))
-            self.span[net] = (left, right)
-        return self.span
+            left, right = self.columns[k - 1], self.columns[k + 1]
+            if left.kind != "gate" or right.kind != "gate":
+                continue
+            if (k - 1, "np") not in self.pad or (k + 1, "np") not in self.pad:
+                continue
+            if self.stripe_net[k - 1, "np"] != self.stripe_net[k + 1, "np"]:
+                continue
+            if any(j.left != j.right for j in column.rows):
+                continue
+            heights = {}
+            for side, kk in (("left", k - 1), ("right", k + 1)):
+                for pad, var in self.pad[kk, "np"].items():
+                    heights.setdefault(pad.y, {}).setdefault(side, []).append(var)
+            for y, sides in heights.items():
+                if len(sides) < 2:
+                    continue
+                a = self.any_of(sides["left"], f"at_{k - 1}_{y}")
+                b = self.any_of(sides["right"], f"at_{k + 1}_{y}")
+                bar = self.bool(f"bar_{k}_{y}")
+                self.m.AddBoolAnd([a, b]).OnlyEnforceIf(bar)
+                self.m.AddBoolOr([a.Not(), b.Not(), bar])
+                self.bar[k, y] = bar
 
-    def routing_window(self):
-        """A net's wires stay within two columns of its outermost terminals; a
-        wire further out would only come back. A jogged pad sits one column
-        off its gate, so the window reaches one column past that."""
-        for net, (left, right) in self._spans().items():
-            for (k, row) in self.li_nodes:
-                outside = []
-                if k - 2 >= 0:
-                    outside.append(right[k - 2])
-                if k + 2 < self.count:
-                    outside.append(left[k + 2])
-                for lit in outside:
-                    self.m.AddImplication(self.li[(k, row), net], lit)
-                    if (k, row) in self.m1_any:
-                        self.m.AddImplication(self.m1[(k, row), net], lit)
+    def bar_waiver(self, k, a, l, b):
+        """The literal whose truth lets two poly shapes of one net two columns
+        apart join on a bar, or None."""
+        if l != k + 2 or a.shape.layer != "poly" or b.shape.layer != "poly":
+            return None
+        if a.net is None or a.net != b.net:
+            return None
+        ys = {e.pad.y for e in (a, b) if e.pad is not None}
+        if len(ys) != 1:
+            return None
+        return self.bar.get((k + 1, ys.pop()))
 
     # ------------------------------------------------------------------
-    # Routing nodes
+    # Junction columns: contacts, straps and diffusion flanks
     # ------------------------------------------------------------------
 
-    def _nodes(self):
-        self.li_nodes = [(k, r) for k in range(self.count) for r in self.LI_ROWS]
-        self.m1_nodes = [(k, r) for k in range(self.count) for r in self.M1_ROWS]
+    def _junctions(self):
+        self.contact = {}           # (k, kind) -> var, true for the h shape
+        for column in self.columns:
+            if column.kind != "junction":
+                continue
+            k = column.index
+            for junction in column.rows:
+                kind = junction.kind
+                if junction.contact == "signal":
+                    h = self.bool(f"contact_{k}_{kind}", k)
+                    self.contact[k, kind] = h
+                    row = self.li_ys.index(rules.contact_y(kind))
+                    for shape, lit in (("h", h), ("v", h.Not())):
+                        self.add(k, Element(rules.contact_li(kind, shape), (lit,), net=junction.net,
+                                            anchor=(row, row), rows=(rules.contact_y(kind),),
+                                            name=f"contact li {junction.net}"))
+
+    def add(self, k, element):
+        self.elements[k].append(element)
+
+    # ------------------------------------------------------------------
+    # Routing: li1 and met1 nodes and wires, mcons
+    # ------------------------------------------------------------------
+
+    def _routing(self):
+        m = self.m
         self.li = {}
         self.m1 = {}
+        self.lh = {}
+        self.lv = {}
+        self.mh = {}
         self.via = {}
-        self.via_h = {}
-        for u in self.li_nodes:
-            for n in self.signals:
-                self.li[u, n] = self._bool(f"li_{u[0]}_{u[1]}_{n}")
-            self.m.Add(sum(self.li[u, n] for n in self.signals) <= 1)
-        for u in self.m1_nodes:
-            for n in self.signals:
-                self.m1[u, n] = self._bool(f"m1_{u[0]}_{u[1]}_{n}")
-                self.via[u, n] = self._bool(f"via_{u[0]}_{u[1]}_{n}")
-                self.m.AddImplication(self.via[u, n], self.m1[u, n])
-                self.m.AddImplication(self.via[u, n], self.li[u, n])
-            self.m.Add(sum(self.m1[u, n] for n in self.signals) <= 1)
-            self.via_h[u] = self._bool(f"via_h_{u[0]}_{u[1]}")
-        self.li_any = {u: sum(self.li[u, n] for n in self.signals) for u in self.li_nodes}
-        self.m1_any = {u: sum(self.m1[u, n] for n in self.signals) for u in self.m1_nodes}
-        self.via_any = {u: sum(self.via[u, n] for n in self.signals) for u in self.m1_nodes}
-        # shapes that hold a node and make its li1 large enough alone (li.6)
-        self.owners = {u: [] for u in self.li_nodes}
-
-    def li_neighbours(self, u):
-        return [v for v in neighbours(u[0], u[1], self.LI_ROWS) if v in self.owners]
-
-    def m1_neighbours(self, u):
-        return [v for v in neighbours(u[0], u[1], self.M1_ROWS) if v in self.m1_any]
-
-    def guard(self, owner, owner_net, rects, held):
-        """li1 nodes near a shape (rects) drawn under the literal owner, whose
-        net n is owner_net[n] and which holds the node held: other nets keep
-        li.3 from it, and its own net comes near only where a wire closes the
-        gap."""
-        xs = self.grid.columns
-        reach = max(r[2] for r in rects) + g.LI_SPACE + g.CONTACT
-        start = min(r[0] for r in rects) - g.LI_SPACE - g.CONTACT
-        for v in self.li_nodes:
-            if v == held or not start <= xs[v[0]] <= reach:
+        self.occ_li = {}
+        self.occ_m1 = {}
+        self.lh_any = {}
+        self.lv_any = {}
+        self.mh_any = {}
+        self.via_any = {}
+        self.via_shape = {}
+        self.wide = {}
+        for k in self.routing:
+            nets = self.nets_at(k)
+            for y in self.li_ys:
+                for n in nets:
+                    self.li[k, y, n] = self.bool(f"li_{k}_{y}_{n}", k)
+                self.occ_li[k, y] = self.bool(f"occ_li_{k}_{y}")
+                m.Add(sum(self.li[k, y, n] for n in nets) == self.occ_li[k, y])
+            for y in self.m1_ys:
+                for n in nets:
+                    self.m1[k, y, n] = self.bool(f"m1_{k}_{y}_{n}", k)
+                self.occ_m1[k, y] = self.bool(f"occ_m1_{k}_{y}")
+                m.Add(sum(self.m1[k, y, n] for n in nets) == self.occ_m1[k, y])
+            # li1 verticals
+            for i in range(len(self.li_ys) - 1):
+                y, up = self.li_ys[i], self.li_ys[i + 1]
+                lits = []
+                for n in nets:
+                    var = self.bool(f"lv_{k}_{y}_{n}", k)
+                    m.AddImplication(var, self.li[k, y, n])
+                    m.AddImplication(var, self.li[k, up, n])
+                    self.lv[k, y, n] = var
+                    lits.append(var)
+                self.lv_any[k, y] = self.bool(f"lv_any_{k}_{y}")
+                m.Add(sum(lits) == self.lv_any[k, y])
+                # an input's li1 may run 0.33 um wide, so that its access
+                # points need not fall on the column's centre
+                for n in nets:
+                    if self.pins and n in self.cell.inputs:
+                        wide = self.bool(f"wide_{k}_{y}_{n}", k)
+                        m.AddImplication(wide, self.lv[k, y, n])
+                        self.wide[k, y, n] = wide
+            # mcons, on rows of both layers
+            for y in self.m1_ys:
+                if y not in self.li_ys:
+                    continue
+                lits = []
+                for n in nets:
+                    var = self.bool(f"via_{k}_{y}_{n}", k)
+                    m.AddImplication(var, self.li[k, y, n])
+                    m.AddImplication(var, self.m1[k, y, n])
+                    self.via[k, y, n] = var
+                    lits.append(var)
+                self.via_any[k, y] = self.bool(f"via_any_{k}_{y}")
+                m.Add(sum(lits) == self.via_any[k, y])
+                h = self.bool(f"via_h_{k}_{y}", k)
+                v = self.bool(f"via_v_{k}_{y}", k)
+                m.Add(h + v == self.via_any[k, y])
+                if not self.tall_pad_allowed(y):
+                    m.Add(v == 0)
+                self.via_shape[k, y] = (h, v)
+        # wires to the next column
+        for k in self.routing:
+            l = k + 1
+            if l not in self.routing:
                 continue
-            node = rules.node_li(xs[v[0]], v[1])
-            gap = min(g.rect_distance(r, node) for r in rects)
-            if gap >= g.LI_SPACE:
-                continue
-            for m in self.signals:
-                clause = [owner.Not(), self.li[v, m].Not()]
-                if m in owner_net:
-                    clause.append(owner_net[m])
-                self.m.AddBoolOr(clause)
-            if gap == 0:
-                continue
-            nearest = min(rects, key=lambda r: g.rect_distance(r, node))
-            bridges = families.bridges(self, nearest, node, held, v, "li")
-            for n, lit in owner_net.items():
-                self.m.AddBoolOr([lit.Not(), self.li[v, n].Not()] + [self.li[b, n] for b in bridges])
+            common = [n for n in self.nets_at(k) if n in self.nets_at(l)]
+            for y in self.li_ys:
+                lits = []
+                for n in common:
+                    var = self.bool(f"lh_{k}_{y}_{n}", k)
+                    m.AddImplication(var, self.li[k, y, n])
+                    m.AddImplication(var, self.li[l, y, n])
+                    self.lh[k, y, n] = var
+                    lits.append(var)
+                self.lh_any[k, y] = self.bool(f"lh_any_{k}_{y}")
+                m.Add(sum(lits) == self.lh_any[k, y])
+                # li.6: a piece of two nodes joined on a row
+                self.separate(k, l, rules.least_li_run(), (self.lh_any[k, y],))
+            for y in self.m1_ys:
+                lits = []
+                for n in common:
+                    var = self.bool(f"mh_{k}_{y}_{n}", k)
+                    m.AddImplication(var, self.m1[k, y, n])
+                    m.AddImplication(var, self.m1[l, y, n])
+                    self.mh[k, y, n] = var
+                    lits.append(var)
+                self.mh_any[k, y] = self.bool(f"mh_any_{k}_{y}")
+                m.Add(sum(lits) == self.mh_any[k, y])
 
-    def _contacts(self):
-        """A signal contact holds its net on its edge-track node. Supply
-        contacts and uncontacted junctions hold no node."""
-        xs = self.grid.columns
-        for (kind, c, net), term in self.term.items():
-            supply = net == rules.RAILS[kind]
-            if net in self.series or net in SUPPLIES and not supply:
-                continue
-            rect = rules.contact_li(kind, xs[c], supply)
-            if supply:
-                self.guard(term, {}, [rect], None)
-                continue
-            u = (c, g.EDGE_ROW[kind])
-            self.m.AddImplication(term, self.li[u, net])
-            self.owners[u].append(term)
-            self.guard(term, {net: term}, [rect], u)
+        # li1 runs through a column: one piece over three columns
+        self.through = {}
+        for k in self.routing:
+            for y in self.li_ys:
+                if (k, y) in self.lh_any and (k + 1, y) in self.lh_any:
+                    run = self.bool(f"through_{k}_{y}")
+                    m.AddBoolAnd([self.lh_any[k, y], self.lh_any[k + 1, y]]).OnlyEnforceIf(run)
+                    m.AddBoolOr([self.lh_any[k, y].Not(), self.lh_any[k + 1, y].Not(), run])
+                    self.through[k, y] = run
 
-    def _pad_routing(self):
-        """A gate contact's li1 holds its stub node on the gate's net; no mcon
-        touches its licon."""
-        xs = self.grid.columns
-        self.pad_net = {}
-        for (k, c, y), var in self.pad.items():
-            stub = (c, rules.stub_row(y))
-            self.owners[stub].append(var)
-            owner_net = {}
-            for n in self.gate_nets:
-                both = self.both(var, self.pad_gate(k, y, n), f"padnet_{k}_{c}_{y}_{n}")
-                self.m.AddImplication(both, self.li[stub, n])
-                owner_net[n] = both
-            self.pad_net[k, c, y] = owner_net
-            shape = rules.pad_li(xs[c], y)
-            self.guard(var, owner_net, [shape, rules.node_li(xs[c], stub[1])], stub)
-            cut = rules.pad_licon(xs[c], y)
-            for u in self.m1_nodes:
-                if abs(u[0] - c) <= 1 and not rules.contacts_apart(cut, rules.mcon(xs[u[0]], u[1])):
-                    self.m.Add(self.via_any[u] == 0).OnlyEnforceIf(var)
+        # elements of the routing
+        for k in self.routing:
+            for i, y in enumerate(self.li_ys):
+                self.add(k, Element(rules.li_node(y), (self.occ_li[k, y],), anchor=(i, i),
+                                    rows=(y,), name="li node"))
+                if i + 1 < len(self.li_ys):
+                    up = self.li_ys[i + 1]
+                    self.add(k, Element(rules.li_vertical(y, up), (self.lv_any[k, y],),
+                                        anchor=(i, i + 1), rows=(y, up), name="li vertical"))
+            for (kk, y, n), wide in self.wide.items():
+                if kk == k:
+                    up = self.li_ys[self.li_ys.index(y) + 1]
+                    i = self.li_ys.index(y)
+                    self.add(k, Element(rules.li_vertical(y, up, wide=True), (wide,), net=n,
+                                        anchor=(i, i + 1), rows=(y, up), name="wide li vertical"))
+            for y in self.m1_ys:
+                self.add(k, Element(rules.m1_node(y), (self.occ_m1[k, y],), rows=(y,), name="m1 node"))
+                if (k, y) in self.via_shape:
+                    h, v = self.via_shape[k, y]
+                    self.add(k, Element(rules.mcon_pad(y, "h"), (h,), rows=(y,), name="m1 pad h"))
+                    self.add(k, Element(rules.mcon_pad(y, "v"), (v,), rows=(y,), name="m1 pad v"))
+                    self.add(k, Element(rules.mcon(y), (self.via_any[k, y],), rows=(y,), name="mcon"))
 
-    def via_any_lit(self, v):
-        if not hasattr(self, "_via_lits"):
-            self._via_lits = {}
-        if v not in self._via_lits:
-            self._via_lits[v] = self.any_of([self.via[v, n] for n in self.signals], f"vany_{v[0]}_{v[1]}")
-        return self._via_lits[v]
+        self._terminals()
+        self._degrees()
 
-    # ------------------------------------------------------------------
-    # Connectivity
-    # ------------------------------------------------------------------
+    def tall_pad_allowed(self, y):
+        """The tall mcon pad keeps m1.2 from the rails only away from them."""
+        pad = rules.mcon_pad(y, "v").rects[0]
+        rails = [(0, -rules.RAIL_HALF, 1, rules.RAIL_HALF),
+                 (0, rules.HEIGHT - rules.RAIL_HALF, 1, rules.HEIGHT + rules.RAIL_HALF)]
+        return all(max(rail[1] - pad[3], pad[1] - rail[3]) >= rules.rule("m1.2") for rail in rails)
 
-    def _connectivity(self):
-        """Each signal net is one tree: every node but the root has one parent
-        one level nearer the root."""
-        self.roots = {}
-        for n in self.signals:
-            nodes = {}
-            for u in self.li_nodes:
-                nodes["li", u] = self.li[u, n]
-            for u in self.m1_nodes:
-                nodes["m1", u] = self.m1[u, n]
-            level = {key: self.m.NewIntVar(0, len(nodes), f"lv_{n}_{key}") for key in nodes}
-            roots = {}
-            for key, occupied in nodes.items():
-                layer, u = key
-                parents = []
-                near = self.li_neighbours(u) if layer == "li" else self.m1_neighbours(u)
-                for v in near:
-                    p = self._bool(f"par_{n}_{key}_{v}")
-                    self.m.AddImplication(p, nodes[layer, v])
-                    self.m.Add(level[key] >= level[layer, v] + 1).OnlyEnforceIf(p)
-                    parents.append(p)
-                if u in self.m1_any:
-                    other = "m1" if layer == "li" else "li"
-                    p = self._bool(f"parv_{n}_{key}")
-                    self.m.AddImplication(p, self.via[u, n])
-                    self.m.Add(level[key] >= level[other, u] + 1).OnlyEnforceIf(p)
-                    parents.append(p)
-                roots[key] = self._bool(f"root_{n}_{key}")
-                self.m.Add(sum(parents) + roots[key] == occupied)
-            self.m.AddExactlyOne(roots.values())
-            self.roots[n] = roots
-            self._anchor(n, roots)
-
-    def _anchor(self, net, roots):
-        """Root each tree at a fixed terminal so that roots carry no choice: the
-        contact of the first device on the net, else its first gate contact."""
-        for d in self.devices:
-            if net in (d.source, d.drain):
-                for (name, k, flip, left, right), var in self.place.items():
-                    if name == d.name:
-                        left_net, _ = self.sides(d, flip)
-                        column = left if left_net == net else right
-                        self.m.AddImplication(var, roots["li", (column, g.EDGE_ROW[d.kind])])
-                return
-        for d in self.devices:
-            if net == d.gate:
-                for (name, k, *_), var in self.place.items():
-                    if name != d.name:
+    def _terminals(self):
+        """Contacts and pads fix the net of the li1 node they sit on."""
+        m = self.m
+        self.terminal = {}          # (k, y) -> list of literals that make the node a terminal
+        for column in self.columns:
+            k = column.index
+            if column.kind == "junction":
+                for junction in column.rows:
+                    if junction.contact != "signal":
                         continue
-                    for (kc, c, y), pad in self.pad.items():
-                        if kc != k:
-                            continue
-                        # a split column's other contact holds the other net
-                        on = self.pad_net[kc, c, y][net] if kc in self.split else pad
-                        self.m.AddBoolOr([var.Not(), on.Not(), roots["li", (c, rules.stub_row(y))]])
-                    for (kc, j, y), bar in self.bar.items():
-                        if kc == k:
-                            self.m.AddBoolOr([var.Not(), bar.Not(), roots["li", (j, rules.stub_row(y))]])
+                    y = rules.contact_y(junction.kind)
+                    m.Add(self.li[k, y, junction.net] == 1)
+                    self.terminal.setdefault((k, y), []).append(None)
+            elif column.kind == "gate":
+                for (kk, name), options in self.pad.items():
+                    if kk != k:
+                        continue
+                    net = self.stripe_net[k, name]
+                    for pad, var in options.items():
+                        m.AddImplication(var, self.li[k, pad.anchor, net])
+                        self.terminal.setdefault((k, pad.anchor), []).append(var)
+        self.is_terminal = {}
+        for key, lits in self.terminal.items():
+            if any(lit is None for lit in lits):
+                self.is_terminal[key] = True
+            else:
+                var = self.bool(f"terminal_{key[0]}_{key[1]}")
+                m.AddMaxEquality(var, lits)
+                self.is_terminal[key] = var
+
+    def li_edges(self, k, y, n):
+        """li1 wires of net n that end at node (k, y)."""
+        out = []
+        if (k - 1, y, n) in self.lh:
+            out.append(self.lh[k - 1, y, n])
+        if (k, y, n) in self.lh:
+            out.append(self.lh[k, y, n])
+        i = self.li_ys.index(y)
+        if i > 0 and (k, self.li_ys[i - 1], n) in self.lv:
+            out.append(self.lv[k, self.li_ys[i - 1], n])
+        if (k, y, n) in self.lv:
+            out.append(self.lv[k, y, n])
+        return out
+
+    def m1_edges(self, k, y, n):
+        out = []
+        if (k - 1, y, n) in self.mh:
+            out.append(self.mh[k - 1, y, n])
+        if (k, y, n) in self.mh:
+            out.append(self.mh[k, y, n])
+        return out
+
+    def _degrees(self):
+        """No wire ends without a purpose: a node that is no terminal joins
+        two wires or mcons (a pin's own li1 may end, for its access points),
+        and every li1 node that is no terminal has an li1 wire, so that no
+        lone node breaks li.6."""
+        m = self.m
+        pins = set(self.cell.inputs) | set(self.cell.outputs)
+        for (k, y, n), node in self.li.items():
+            edges = self.li_edges(k, y, n)
+            term = self.is_terminal.get((k, y))
+            via = self.via.get((k, y, n))
+            extra = [via] if via is not None else []
+            if term is True:
+                continue
+            if term is None:
+                m.Add(sum(edges) >= node)
+                if n not in pins:
+                    m.Add(sum(edges) + sum(extra) >= 2 * node)
+            else:
+                m.Add(sum(edges) + term >= node)
+                if n not in pins:
+                    m.Add(sum(edges) + sum(extra) + 2 * term >= 2 * node)
+        for (k, y, n), node in self.m1.items():
+            edges = self.m1_edges(k, y, n)
+            via = self.via.get((k, y, n))
+            extra = [via] if via is not None else []
+            m.Add(sum(edges) >= node)
+            m.Add(sum(edges) + sum(extra) >= 2 * node)
+
+    # ------------------------------------------------------------------
+    # Each net one tree
+    # ------------------------------------------------------------------
+
+    def _tree(self):
+        """Every node of a net has one parent joined to it by a wire or an
+        mcon and one level nearer the net's root, so that no drawn piece
+        floats."""
+        m = self.m
+        self.roots = {}
+        for n in self.nets:
+            nodes = {}
+            for (k, y, net), var in self.li.items():
+                if net == n:
+                    nodes["li", k, y] = var
+            for (k, y, net), var in self.m1.items():
+                if net == n:
+                    nodes["m1", k, y] = var
+            if not nodes:
+                continue
+            links = {key: [] for key in nodes}
+            for (k, y, net), edge in self.lh.items():
+                if net == n:
+                    a, b = ("li", k, y), ("li", k + 1, y)
+                    links[a].append((b, edge))
+                    links[b].append((a, edge))
+            for (k, y, net), edge in self.lv.items():
+                if net == n:
+                    a, b = ("li", k, y), ("li", k, self.li_ys[self.li_ys.index(y) + 1])
+                    links[a].append((b, edge))
+                    links[b].append((a, edge))
+            for (k, y, net), edge in self.mh.items():
+                if net == n:
+                    a, b = ("m1", k, y), ("m1", k + 1, y)
+                    links[a].append((b, edge))
+                    links[b].append((a, edge))
+            for (k, y, net), edge in self.via.items():
+                if net == n:
+                    a, b = ("li", k, y), ("m1", k, y)
+                    links[a].append((b, edge))
+                    links[b].append((a, edge))
+            size = len(nodes)
+            level = {key: m.NewIntVar(0, size, "") for key in nodes}
+            roots = {}
+            for key, present in nodes.items():
+                parents = []
+                for other, edge in links[key]:
+                    par = m.NewBoolVar("")
+                    m.AddImplication(par, edge)
+                    m.Add(level[key] >= level[other] + 1).OnlyEnforceIf(par)
+                    parents.append(par)
+                root = m.NewBoolVar(f"root_{n}_{key[0]}_{key[1]}_{key[2]}")
+                roots[key] = root
+                m.Add(sum(parents) + root == present)
+            self.roots[n] = roots
+            self._anchor_root(n, roots)
+
+    def _anchor_root(self, net, roots):
+        """The root of a net: its first contact, else the node of its first
+        pad; a pin with neither roots anywhere, once."""
+        m = self.m
+        for column in self.columns:
+            if column.kind == "junction":
+                for junction in column.rows:
+                    if junction.contact == "signal" and junction.net == net:
+                        key = ("li", column.index, rules.contact_y(junction.kind))
+                        for other, root in roots.items():
+                            m.Add(root == (1 if other == key else 0))
+                        return
+        for (k, name), options in sorted(self.pad.items()):
+            if self.stripe_net[k, name] != net:
+                continue
+            at = {}
+            for pad, var in options.items():
+                at.setdefault(pad.anchor, []).append(var)
+            for other, root in roots.items():
+                layer, kk, y = other
+                if layer == "li" and kk == k and y in at:
+                    m.Add(root == sum(at[y]))
+                else:
+                    m.Add(root == 0)
+            return
+        m.Add(sum(roots.values()) == 1)
+
+    # ------------------------------------------------------------------
+    # Shapes in one column
+    # ------------------------------------------------------------------
+
+    def _same_column(self):
+        """Two li1 shapes of one column closer than li.3 must be one net,
+        joined by the column's li1 between their rows; met1 shapes of one
+        column on different rows, which cannot be joined, must keep m1.2;
+        mcons keep ct.2."""
+        m = self.m
+        for k in self.routing:
+            elements = self.elements[k]
+            for i, a in enumerate(elements):
+                for b in elements[i + 1:]:
+                    if {a.shape.layer, b.shape.layer} in ({"mcon", "dcut"}, {"mcon", "pcut"}):
+                        # Magic has no mcon stacked on a licon
+                        if any(rules.overlaps(ra, rb) for ra in a.shape.rects for rb in b.shape.rects):
+                            m.AddBoolOr([lit.Not() for lit in a.lits + b.lits])
+                        continue
+                    if a.shape.layer != b.shape.layer or a.shape.layer not in ("li", "m1", "mcon"):
+                        continue
+                    distance = rules.rule_distance(a.shape.layer, b.shape.layer)
+                    close = any(rules.rect_distance(ra, rb) < distance
+                                for ra in a.shape.rects for rb in b.shape.rects)
+                    if not close:
+                        continue
+                    lits = list(a.lits + b.lits)
+                    if a.shape.layer == "li":
+                        self._join_in_column(k, a, b, lits)
+                    elif a.rows != b.rows:
+                        if not lits:
+                            raise ValueError(f"{self.cell.name}: column {k} holds {a.name} and "
+                                             f"{b.name} closer than m1.2")
+                        m.AddBoolOr([lit.Not() for lit in lits])
+
+    def _join_in_column(self, k, a, b, lits):
+        m = self.m
+        if a.anchor is None or b.anchor is None:
+            # a strap beside a node: the node cannot be used
+            other = b if a.anchor is None else a
+            fixed = a if a.anchor is None else b
+            if other.net is not None and other.net == fixed.net:
                 return
+            free = list(other.lits)
+            if not free:
+                raise ValueError(f"{self.cell.name}: column {k} holds {a.name} and {b.name} "
+                                 f"closer than li.3")
+            m.AddBoolOr([lit.Not() for lit in free])
+            return
+        low, high = (a, b) if a.anchor[1] <= b.anchor[0] else (b, a)
+        if low.anchor[1] > high.anchor[0]:
+            return                  # they share a row, and so a node
+        if low.net is not None and high.net is not None and low.net != high.net:
+            m.AddBoolOr([lit.Not() for lit in lits])
+            return
+        for i in range(low.anchor[1], high.anchor[0]):
+            y = self.li_ys[i]
+            if lits:
+                m.AddBoolAnd([self.lv_any[k, y]]).OnlyEnforceIf(lits)
+            else:
+                m.Add(self.lv_any[k, y] == 1)
+
+    # ------------------------------------------------------------------
+    # Distances between columns
+    # ------------------------------------------------------------------
+
+    def _distances(self):
+        for k in range(self.count):
+            for l in range(k + 1, min(self.count, k + WINDOW_REACH + 1)):
+                floor = self.lower[k][l]
+                for a in self.elements[k]:
+                    for b in self.elements[l]:
+                        if not a.lits and not b.lits:
+                            continue
+                        need = pair_distance(k, a, l, b)
+                        if need is None or need <= floor:
+                            continue
+                        lits = list(a.lits + b.lits)
+                        if a.shape.layer in ("li", "m1") and a.shape.layer == b.shape.layer:
+                            common = set(a.rows) & set(b.rows)
+                            if l == k + 1:
+                                wires = self.lh_any if a.shape.layer == "li" else self.mh_any
+                                lits += [wires[k, y].Not() for y in common if (k, y) in wires]
+                            elif l == k + 2 and a.shape.layer == "li":
+                                lits += [self.through[k, y].Not() for y in common if (k, y) in self.through]
+                        bar = self.bar_waiver(k, a, l, b)
+                        if bar is not None:
+                            if a.pad is not None and b.pad is not None:
+                                continue
+                            lits.append(bar.Not())
+                        self.separate(k, l, need, lits)
+
+    def _edges(self):
+        """Every shape keeps its layer's margin from both cell edges."""
+        last = self.count - 1
+        for k in range(1, last):
+            for e in self.elements[k]:
+                margin = rules.MARGIN[EDGE_LAYER[e.shape.layer]]
+                x0 = min(r[0] for r in e.shape.rects)
+                x1 = max(r[2] for r in e.shape.rects)
+                if e.lits:
+                    if e.side != "right" and x0 > -rules.INF:
+                        self.separate(0, k, margin - x0, e.lits)
+                    if e.side != "left" and x1 < rules.INF:
+                        self.separate(k, last, x1 + margin, e.lits)
+
+    def wire_count(self):
+        """Drawn routing: li1 and met1 nodes and wires, and mcons."""
+        return (sum(self.occ_li.values()) + sum(self.lh_any.values()) + sum(self.lv_any.values())
+                + sum(self.occ_m1.values()) + sum(self.mh_any.values()) + 2 * sum(self.via_any.values()))
 
     # ------------------------------------------------------------------
     # Access points
     # ------------------------------------------------------------------
 
-    def _access(self):
-        """Access points of every signal pin: a point of the platform's li1
-        track grid under the pin's li1, where a met1 pad of either orientation
-        keeps m1.2 from the rails and from met1 of other nets. Each pin also
-        marks one point as its own, and no two pins mark points in one column
-        of neighbouring track rows, whose mcons would break ct.2, so the router
-        always has one point per pin that fits together."""
-        xs = self.grid.columns
-        rails = [(0, -g.RAIL_HALF, self.width, g.RAIL_HALF),
-                 (0, g.HEIGHT - g.RAIL_HALF, self.width, g.HEIGHT + g.RAIL_HALF)]
-        pins = self.inputs + [n for n in self.cell.outputs if n not in self.inputs]
-        row_at = {g.ROWS[r].y: r for r in self.M1_ROWS}
-        self.access = {}
+    def access(self, sites):
+        """Access points of every input at a width of `sites`: a point of the
+        li1 track grid inside the pin's li1, where a met1 pad keeps m1.2 from
+        every met1 shape of the cell. One point of each input also keeps m1.2
+        with the pad widened to meet m1.6 alone, which the block's router
+        needs. A shape wider than the mcon may lie off the track by the
+        difference, and its met1 pad is checked at every such offset."""
+        m = self.m
+        width = rules.SITE * sites
+        m.Add(self.right == width)
+        x0, pitch = rules.du(tech.TRACK_X0), rules.du(tech.TRACK_X_PITCH)
+        y0, y_pitch = rules.du(tech.TRACK_Y0), rules.du(tech.TRACK_Y_PITCH)
+        tracks = [y0 + j * y_pitch for j in range(1, rules.HEIGHT // y_pitch)]
+        self.points = {}            # (pin, k, y) -> literal
         self.routable = {}
-        for pin in pins:
-            for (tx, ty) in self.grid.tracks:
-                if ty not in row_at:
-                    continue
-                r = row_at[ty]
-                cover = None
-                for k, x in enumerate(xs):
-                    if x == tx:
-                        cover = [(k, r)]
-                    elif k + 1 < len(xs) and x < tx < xs[k + 1]:
-                        cover = [(k, r), (k + 1, r)]
-                if not cover:
-                    continue
-                clear = self._pad_clear(pin, tx, ty, rails, ((g.PAD_LONG, g.PAD_SHORT),
-                                                             (g.PAD_SHORT, g.PAD_LONG)), "least")
-                lone = rules.lone_pad(0, g.METAL_ROWS[0])
-                long_side = lone[2] - lone[0]
-                wide = self._pad_clear(pin, tx, ty, rails, ((long_side, g.PAD_SHORT),
-                                                            (g.PAD_SHORT, long_side)), "lone")
-                if not clear:
-                    continue
-                a = self._bool(f"acc_{pin}_{tx}_{ty}")
-                for u in cover:
-                    self.m.AddImplication(a, self.li[u, pin])
-                self.m.AddBoolOr(clear).OnlyEnforceIf(a)
-                self.access[pin, (tx, ty)] = a
-                self.routable[pin, (tx, ty)] = self.any_of(wide, f"routable_{pin}_{tx}_{ty}")
-
-        # one point of each pin that fits with the others; an input's point
-        # also keeps m1.2 with the router's pad widened to meet m1.6 alone,
-        # which the detailed router needs (DRT-0073)
-        self.primary = {}
-        for (pin, point), a in self.access.items():
-            self.primary[pin, point] = self._bool(f"own_{pin}_{point[0]}_{point[1]}")
-            self.m.AddImplication(self.primary[pin, point], a)
-            if pin in self.inputs:
-                self.m.AddImplication(self.primary[pin, point], self.routable[pin, point])
-
-        # pins whose own point also keeps m1.2 with the router's pad widened
-        # to meet m1.6 alone, which the detailed router needs (DRT-0073)
-        self.routable_pins = []
-        for pin in pins:
-            both = [self.both(self.primary[key], self.routable[key], f"routable_own_{pin}_{key[1][0]}_{key[1][1]}")
-                    for key in self.primary if key[0] == pin]
-            self.routable_pins.append(self.any_of(both, f"routable_pin_{pin}"))
-        for pin in pins:
-            self.m.AddExactlyOne(v for (p, _), v in self.primary.items() if p == pin)
-        pitch = g.du(tech.TRACK_Y_PITCH)
-        items = sorted(self.primary.items())
-        for i, ((pin, (x, y)), a) in enumerate(items):
-            for (other, (x2, y2)), b in items[i + 1:]:
-                if other != pin and x == x2 and abs(y - y2) <= pitch:
-                    self.m.AddBoolOr([a.Not(), b.Not()])
-
-        self.access_count = {}
-        for pin in self.inputs:
-            lits = [v for (p, _), v in self.access.items() if p == pin]
-            count = self.m.NewIntVar(0, max(1, len(lits)), f"count_{pin}")
-            self.m.Add(count == sum(lits))
-            self.m.Add(count >= 1)
-            self.access_count[pin] = count
-
-    def _pad_clear(self, pin, tx, ty, rails, sizes, name):
-        """One literal per pad size that keeps m1.2 from the rails and from
-        met1 of other nets around an mcon on the track point."""
-        xs = self.grid.columns
-        clear = []
-        for width, height in sizes:
-            pad = g.box(tx, ty, width, height)
-            if any(g.rect_distance(pad, rail) < g.M1_SPACE for rail in rails):
+        self.point_offset = {}      # (pin, k, y) -> x of the point less x of its column
+        step = {k: m.NewIntVar(0, sites, f"track_{k}") for k in self.routing}
+        pad = rules.mcon_pad(0, "h").rects[0]
+        lone = rules.lone_pad_width()
+        for pin in self.cell.inputs:
+            if pin not in self.nets:
                 continue
-            blockers = []
-            for u in self.m1_nodes:
-                x = xs[u[0]]
-                if abs(x - tx) > 3 * g.COLUMN:
+            low, high = self.window[pin]
+            for k in range(low, high + 1):
+                for y in tracks:
+                    ways = []
+                    for lit, left, right in self.covering(k, y, pin):
+                        slack = (right - left - rules.MCON) // 2
+                        way = self.bool(f"access_{pin}_{k}_{y}_{len(ways)}")
+                        m.AddImplication(way, lit)
+                        # the point lies inside the shape: x - x_k in [left + 17, right - 17]
+                        offset = m.NewIntVar(left + rules.MCON // 2, right - rules.MCON // 2, "")
+                        m.Add(x0 + pitch * step[k] - self.x[k] == offset).OnlyEnforceIf(way)
+                        grown = rules.Shape("m1", ((pad[0] + left + slack, y + pad[1],
+                                                    pad[2] + right - slack, y + pad[3]),))
+                        wide = rules.Shape("m1", ((-lone // 2 + left + slack, y + pad[1],
+                                                   lone // 2 + right - slack, y + pad[3]),))
+                        self.keep_clear(k, grown, way)
+                        r = self.bool(f"routable_{pin}_{k}_{y}_{len(ways)}")
+                        m.AddImplication(r, way)
+                        self.keep_clear(k, wide, r)
+                        self.routable.setdefault((pin, k, y), []).append(r)
+                        ways.append((way, offset))
+                    if not ways:
+                        continue
+                    a = self.bool(f"access_{pin}_{k}_{y}")
+                    m.AddMaxEquality(a, [way for way, _ in ways])
+                    self.points[pin, k, y] = a
+                    self.point_offset[pin, k, y] = ways
+        counts = {}
+        for pin in self.cell.inputs:
+            counts[pin] = sum(v for (p, _, _), v in self.points.items() if p == pin)
+        routable = []
+        for pin in self.cell.inputs:
+            lits = [r for (p, _, _), rs in self.routable.items() if p == pin for r in rs]
+            has = self.bool(f"routable_pin_{pin}")
+            if lits:
+                m.AddMaxEquality(has, lits)
+            else:
+                m.Add(has == 0)
+            routable.append(has)
+        least = m.NewIntVar(0, len(tracks) * self.count, "least_access")
+        for count in counts.values():
+            m.Add(least <= count)
+        return least, sum(routable), sum(counts.values())
+
+    def covering(self, k, y, pin):
+        """(literal, left, right) of every li1 shape of the pin in column k
+        that covers the mcon's height at y, with its x extent."""
+        low, high = y - rules.MCON // 2, y + rules.MCON // 2
+        out = []
+        if (k, y, pin) in self.li:
+            out.append((self.li[k, y, pin], -rules.LI_HALF, rules.LI_HALF))
+        for i in range(len(self.li_ys) - 1):
+            if self.li_ys[i] <= y <= self.li_ys[i + 1] and (k, self.li_ys[i], pin) in self.lv:
+                out.append((self.lv[k, self.li_ys[i], pin], -rules.LI_HALF, rules.LI_HALF))
+                if (k, self.li_ys[i], pin) in self.wide:
+                    half = rules.li_vertical(0, 0, wide=True).rects[0][2]
+                    out.append((self.wide[k, self.li_ys[i], pin], -half, half))
+        for (kk, name), options in self.pad.items():
+            if kk != k or self.stripe_net[k, name] != pin:
+                continue
+            for option, var in options.items():
+                for r in option.li().rects:
+                    if r[1] <= low and high <= r[3] and r[2] - r[0] >= rules.MCON:
+                        out.append((var, r[0], r[2]))
+        return out
+
+    def keep_clear(self, k, shape, lit):
+        """met1 of the cell keeps m1.2 from shape in column k wherever lit holds."""
+        m = self.m
+        for l in range(max(1, k - WINDOW_REACH), min(self.count - 1, k + WINDOW_REACH + 1)):
+            for e in self.elements[l]:
+                if e.shape.layer != "m1":
                     continue
-                if g.rect_distance(pad, rules.node_m1(x, u[1])) < g.M1_SPACE:
-                    blockers += [self.m1[u, n] for n in self.signals if n != pin]
+                if l == k:
+                    if any(rules.rect_distance(ra, rb) < rules.rule("m1.2")
+                           for ra in shape.rects for rb in e.shape.rects):
+                        m.AddBoolOr([lit.Not()] + [x.Not() for x in e.lits])
                     continue
-                for shape, lit in (("h", self.via_h[u]), ("v", self.via_h[u].Not())):
-                    if g.rect_distance(pad, rules.mcon_pad(x, u[1], shape)) < g.M1_SPACE:
-                        for n in self.signals:
-                            if n != pin:
-                                blockers.append(self.both(
-                                    self.via[u, n], lit,
-                                    f"blk_{name}_{u[0]}_{u[1]}_{n}_{shape}_{pin}_{tx}_{ty}_{width}"))
-            ok = self._bool(f"clear_{name}_{pin}_{tx}_{ty}_{width}")
-            for b in blockers:
-                self.m.AddImplication(ok, b.Not())
-            clear.append(ok)
-        return clear
+                a, b = (shape, e.shape) if k < l else (e.shape, shape)
+                need = rules.m1_2(a, b)
+                if need is None:
+                    continue
+                left, right = (k, l) if k < l else (l, k)
+                if need > self.lower[left][right]:
+                    self.separate(left, right, need, [lit] + list(e.lits))
 
     # ------------------------------------------------------------------
-    # Solve
+    # Reading a solution
     # ------------------------------------------------------------------
 
-    def wire_length(self):
-        return (sum(self.li_any.values()) + sum(self.m1_any.values())
-                + sum(self.via_any.values()))
+    def solution(self, value):
+        """A Solution from a function that gives a variable's value."""
+        pads = {}
+        for key, options in self.pad.items():
+            for pad, var in options.items():
+                if value(var):
+                    pads[key] = pad
+        contacts = {key: ("h" if value(var) else "v") for key, var in self.contact.items()}
+        pick = lambda table: {(k, y): n for (k, y, n), var in table.items() if value(var)}
+        wide = {(k, y) for (k, y, n), var in self.wide.items() if value(var)}
+        vias = {}
+        for (k, y, n), var in self.via.items():
+            if value(var):
+                h, _ = self.via_shape[k, y]
+                vias[k, y] = (n, "h" if value(h) else "v")
+        xs = [value(v) for v in self.x]
+        access = {}
+        for (pin, k, y), ways in sorted(getattr(self, "point_offset", {}).items()):
+            for way, offset in ways:
+                if value(way):
+                    access.setdefault(pin, []).append((xs[k] + value(offset), y))
+                    break
+        return Solution(columns=self.columns, x=xs, width=value(self.right),
+                        pads=pads, contacts=contacts, li=pick(self.li), lh=pick(self.lh),
+                        lv=pick(self.lv), m1=pick(self.m1), mh=pick(self.mh), vias=vias,
+                        access=access, wide=wide)
 
-    @staticmethod
-    def solver(limit):
-        """One thread, a fixed seed and a limit in deterministic time. Presolve's
-        probing is off, because on these models it took most of a limit and
-        the search found layouts three to five times sooner without it."""
-        solver = cp_model.CpSolver()
-        solver.parameters.random_seed = SEED
-        solver.parameters.num_workers = 1
-        solver.parameters.max_deterministic_time = limit
-        solver.parameters.cp_model_probing_level = 0
-        return solver
 
-    def hint(self, values):
-        """Hint every variable from a full solution vector of this model."""
-        self.m.ClearHints()
-        for index, value in enumerate(values):
-            self.m.AddHint(self.m.GetIntVarFromProtoIndex(index), value)
+# ----------------------------------------------------------------------------
+# The frame: shapes that every layout of an order holds
+# ----------------------------------------------------------------------------
 
-    def feasible(self, limit):
-        solver = self.solver(limit)
-        status = solver.Solve(self.m)
-        return solver, status, solver.deterministic_time
+def frame(columns):
+    """Gate regions and full stripes, diffusion cuts, supply straps and
+    diffusion flanks of every column, each present in every layout."""
+    elements = {column.index: [] for column in columns}
+    for column in columns:
+        k = column.index
+        if column.kind == "gate":
+            for kind, device in (("n", column.unit.n), ("p", column.unit.p)):
+                if device is not None:
+                    elements[k].append(Element(rules.gate_region(kind, rules.du(device.w)), (),
+                                               name=f"gate {device.name}"))
+            stripes = column.stripes
+            if len(stripes) == 1 and stripes[0][0] == "np":
+                elements[k].append(Element(
+                    rules.Shape("poly", (rules.stripe(rules.POLY_BOTTOM, rules.POLY_TOP),)), (),
+                    net=stripes[0][1].gate, name="stripe"))
+        elif column.kind == "junction":
+            for junction in column.rows:
+                kind = junction.kind
+                if junction.contact == "supply":
+                    elements[k].append(Element(rules.contact_cut(kind, True), (), name="supply cut"))
+                    elements[k].append(Element(rules.supply_strap(kind), (), net=rules.RAILS[kind],
+                                               name="strap"))
+                elif junction.contact == "signal":
+                    elements[k].append(Element(rules.contact_cut(kind, False), (), name="cut"))
+                elements[k] += flanks(k, junction)
+    return elements
 
-    def optimise(self, limits, start):
-        """From a complete solution (start: status name and values), four
-        lexicographic stages: the pins whose own point the detailed router can
-        use, the least-served input pin, the sum of access points, the wire
-        length. Each stage is hinted with the last solution."""
-        status, values = start
-        spent = 0.0
-        counts = list(self.access_count.values())
-        least = self.m.NewIntVar(0, len(self.grid.tracks), "least_access")
-        self.m.AddMinEquality(least, counts)
-        values = list(values) + [min(values[c.Index()] for c in counts)] if counts else list(values)
-        self.stages = []
-        stages = (("max", sum(self.routable_pins)), ("max", least), ("max", sum(counts)),
-                  ("min", self.wire_length()))
-        for sense, expression in stages:
-            self.hint(values)
-            if sense == "max":
-                self.m.Maximize(expression)
-            else:
-                self.m.Minimize(expression)
-            trial = self.solver(limits.objective)
-            trial_status = trial.Solve(self.m)
-            spent += trial.deterministic_time
-            self.stages.append(trial.StatusName(trial_status))
-            if trial_status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-                break
-            values = list(trial.ResponseProto().solution)
-            status = trial.StatusName(trial_status)
-            value = int(round(trial.ObjectiveValue()))
-            self.m.Add(expression >= value if sense == "max" else expression <= value)
-        self.m.ClearObjective()
-        self.m.ClearHints()
-        return self.extract(values, status), spent
 
-    def extract(self, values, status):
-        def on(var):
-            return values[var.Index()] == 1
+def flanks(k, junction):
+    """A device's diffusion seen from a junction where it ends or meets a
+    device of another width. The flank of the narrower device is not checked
+    against the wider device's gate column, whose own band holds it."""
+    out = []
+    kind = junction.kind
+    left, right = junction.left, junction.right
+    if left and right != left:
+        skip = frozenset({k + 1}) if right and left < right else frozenset()
+        end = rules.diffusion_end(junction.contact, right, left)
+        out.append(Element(rules.flank(kind, left, "left", end), (), side="right", skip=skip,
+                           name="flank"))
+    if right and right != left:
+        skip = frozenset({k - 1}) if left and right < left else frozenset()
+        end = rules.diffusion_end(junction.contact, left, right)
+        out.append(Element(rules.flank(kind, right, "right", end), (), side="left", skip=skip,
+                           name="flank"))
+    return out
 
-        placement = {name: (k, flip, left, right)
-                     for (name, k, flip, left, right), v in self.place.items() if on(v)}
-        pads, splits = {}, {}
-        for (k, c, y), v in sorted(self.pad.items()):
-            if not on(v):
+
+def pair_distance(k, a, l, b):
+    """The least x_l - x_k for element a in column k and b in column l."""
+    if a.side == "left" or b.side == "right":
+        return None
+    if l in a.skip or k in b.skip:
+        return None
+    return rules.least_distance(a.shape, b.shape)
+
+
+def fixed_distances(elements, count):
+    """The least distance between columns that two frame shapes need, with
+    each shape's margin from the cell edges."""
+    fixed = {}
+    last = count - 1
+    signature = [frame_signature(k, elements[k]) for k in range(count)]
+    for k in range(count):
+        for l in range(k + 1, min(count, k + WINDOW_REACH + 1)):
+            need = pair_need(signature[k], signature[l], l - k)
+            if need is not None:
+                fixed[k, l] = need
+        if k in (0, last):
+            continue
+        left, right = edge_need(signature[k])
+        for key, need in (((0, k), left), ((k, last), right)):
+            if need is not None and need > fixed.get(key, -rules.INF):
+                fixed[key] = need
+    return fixed
+
+
+def frame_signature(k, elements):
+    return tuple((e.shape, e.side, tuple(sorted(s - k for s in e.skip)))
+                 for e in elements if not e.lits)
+
+
+@lru_cache(maxsize=None)
+def pair_need(left, right, apart):
+    need = None
+    for shape_a, side_a, skip_a in left:
+        if side_a == "left" or apart in skip_a:
+            continue
+        for shape_b, side_b, skip_b in right:
+            if side_b == "right" or -apart in skip_b:
                 continue
-            if k in self.split and on(self.split[k]):
-                splits.setdefault(k, []).append((c, y, rules.stub_row(y)))
-            else:
-                pads[k] = (c, y, rules.stub_row(y))
-        splits = {k: tuple(sorted(both, key=lambda p: p[1])) for k, both in splits.items()}
-        bars = {k: j for (k, j, y), v in self.bar.items() if on(v)}
-        li = {u: n for (u, n), v in self.li.items() if on(v)}
-        m1 = {u: n for (u, n), v in self.m1.items() if on(v)}
-        vias = {u: (n, "h" if on(self.via_h[u]) else "v")
-                for (u, n), v in self.via.items() if on(v)}
-        access = {pin: [] for pin in self.inputs}
-        for (pin, point), v in self.access.items():
-            if pin in access and on(v):
-                access[pin].append(point)
-        return Solution(self.width, self.grid, placement, pads, bars, li, m1, vias,
-                        access, self.series, status, splits)
+            distance = rules.least_distance(shape_a, shape_b)
+            if distance is not None and (need is None or distance > need):
+                need = distance
+    return need
+
+
+@lru_cache(maxsize=None)
+def edge_need(signature):
+    left = right = None
+    for shape, side, _ in signature:
+        margin = rules.MARGIN[EDGE_LAYER[shape.layer]]
+        x0 = min(r[0] for r in shape.rects)
+        x1 = max(r[2] for r in shape.rects)
+        if side != "right" and x0 > -rules.INF:
+            left = max(left or -rules.INF, margin - x0)
+        if side != "left" and x1 < rules.INF:
+            right = max(right or -rules.INF, x1 + margin)
+    return left, right
+
+
+def longest(fixed, count):
+    """Longest paths between every pair of columns over fixed distances."""
+    lower = [[0] * count for _ in range(count)]
+    for k in range(count):
+        for l in range(k + 1, count):
+            best = lower[k][l - 1]
+            for j in range(k, l):
+                if (j, l) in fixed:
+                    best = max(best, lower[k][j] + fixed[j, l])
+            lower[k][l] = best
+    return lower
+
+
+def floor_width(columns):
+    """The width that the frame alone needs: the least width of the order."""
+    count = len(columns)
+    fixed = fixed_distances(frame(columns), count)
+    reach = [0] * count
+    for l in range(1, count):
+        reach[l] = max([reach[l - 1]] + [reach[k] + need for (k, ll), need in fixed.items() if ll == l])
+    return reach[-1]

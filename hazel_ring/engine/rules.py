@@ -1,140 +1,201 @@
 # ----------------------------------------------------------------------------
-# rules.py  Shapes of the template and the kit rules between them
+# rules.py  Drawn shapes of the template and the rules between them
 # ----------------------------------------------------------------------------
 
+import math
+from dataclasses import dataclass
 from functools import lru_cache
 
 from tech import sky130 as tech
 
-from . import grid as g
+INF = 10 ** 6                   # the open side of a diffusion flank
 
-RAILS = {"n": "VGND", "p": "VPWR"}         # the supply of each row's rail
+
+class TechError(Exception):
+    pass
+
+
+def du(um):
+    """um to Magic units (5 nm), refusing values off the grid."""
+    value = um / tech.UNIT_UM
+    rounded = round(value)
+    if abs(value - rounded) > 1e-6:
+        raise ValueError(f"{um} um is off the 0.005 um grid")
+    return rounded
+
+
+def rule(name):
+    return du(tech.rule(name))
+
 
 # ----------------------------------------------------------------------------
-# Device and contact shapes, in Magic units
+# Template numbers in Magic units
 # ----------------------------------------------------------------------------
+
+HEIGHT        = du(tech.ROW_HEIGHT)                   # 544
+SITE          = du(tech.SITE_WIDTH)                   # 92
+RAIL_HALF     = du(tech.RAIL_HALF_HEIGHT)             # 48
+RAIL_LI_HALF  = du(tech.RAIL_LI_HALF_HEIGHT)          # 17
+
+CUT           = rule("licon.3")                       # 34
+HALF_CUT      = CUT // 2
+GATE          = du(tech.GATE_LENGTH)                  # 30
+HALF_GATE     = GATE // 2
+POLY_OVERHANG = rule("poly.8")                        # 26
+NDIFF_BOTTOM  = du(tech.NDIFF_BOTTOM)                 # 47
+PDIFF_TOP     = du(tech.PDIFF_TOP)                    # 497
+NDIFF_MAX     = du(tech.NDIFF_MAX_W)
+PDIFF_MAX     = du(tech.PDIFF_MAX_W)
+POLY_BOTTOM   = NDIFF_BOTTOM - POLY_OVERHANG          # 21
+POLY_TOP      = PDIFF_TOP + POLY_OVERHANG             # 523
+
+LI_WIDTH      = rule("li.1")                          # 34
+LI_HALF       = LI_WIDTH // 2
+LI_ENCLOSURE  = rule("li.5")                          # 16
+M1_WIDTH      = rule("m1.1")                          # 28
+M1_HALF       = M1_WIDTH // 2
+MCON          = rule("ct.1_a")                        # 34
+PAD_SHORT     = du(tech.PAD_SHORT)                    # 46
+PAD_LONG      = du(tech.PAD_LONG)                     # 58
+PAD_POLY_X    = CUT + 2 * rule("licon.8")             # 54
+PAD_POLY_Y    = CUT + 2 * rule("licon.8a")            # 66
+
+# A diffusion ends 0.125 um past the centre of its end contact (licon.5a),
+# or 0.145 um past a supply contact, whose cut sits licon.5a from the
+# rail-side edge and so takes licon.5c along x
+DIFF_END      = HALF_CUT + rule("licon.5a")           # 25
+SUPPLY_END    = HALF_CUT + rule("licon.5c")           # 29
+
+N_CONTACT     = du(tech.N_CONTACT_Y)                  # 102
+P_CONTACT     = du(tech.P_CONTACT_Y)                  # 442
+N_SUPPLY_CUT  = (NDIFF_BOTTOM + rule("licon.5a"), NDIFF_BOTTOM + rule("licon.5a") + CUT)
+P_SUPPLY_CUT  = (PDIFF_TOP - rule("licon.5a") - CUT, PDIFF_TOP - rule("licon.5a"))
+
+RAILS = {"n": "VGND", "p": "VPWR"}
+
+MARGIN = {layer: du(value) for layer, (value, _) in tech.EDGE_MARGINS.items()}
+
+
+# ----------------------------------------------------------------------------
+# Routing rows
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    y: int
+    li: bool
+    m1: bool
+    pad: bool
+    reason: str
+
+
+def read_rows(table, where="ROWS"):
+    """The rows of a table in tech/sky130.py, checked by name."""
+    if not isinstance(table, tuple) or not table:
+        raise TechError(f"tech/sky130.py: {where} is missing or empty")
+    rows = []
+    for entry in table:
+        if not isinstance(entry, tuple) or len(entry) != 4:
+            raise TechError(f"tech/sky130.py: {where} entry {entry!r} is not "
+                            f"(name, y, layers, reason)")
+        name, y, layers, reason = entry
+        if not isinstance(name, str) or not name:
+            raise TechError(f"tech/sky130.py: {where} entry {entry!r} has no name")
+        if not isinstance(y, (int, float)) or isinstance(y, bool):
+            raise TechError(f"tech/sky130.py: {where} row {name} has y {y!r}, not a number")
+        if not 0 < y < tech.ROW_HEIGHT:
+            raise TechError(f"tech/sky130.py: {where} row {name} at {y} um lies outside the row")
+        try:
+            y_du = du(y)
+        except ValueError:
+            raise TechError(f"tech/sky130.py: {where} row {name} at {y} um is off the grid") from None
+        words = layers.split() if isinstance(layers, str) else []
+        if not words or any(word not in tech.ROW_LAYERS for word in words):
+            raise TechError(f"tech/sky130.py: {where} row {name} has layers {layers!r}, "
+                            f"expected some of {' '.join(tech.ROW_LAYERS)}")
+        if not isinstance(reason, str) or not reason.strip():
+            raise TechError(f"tech/sky130.py: {where} row {name} gives no reason")
+        rows.append(Row(name, y_du, "li1" in words, "met1" in words, "pad" in words, reason))
+    names = [row.name for row in rows]
+    for name in names:
+        if names.count(name) > 1:
+            raise TechError(f"tech/sky130.py: {where} names row {name} twice")
+    ys = [row.y for row in rows]
+    if ys != sorted(set(ys)):
+        raise TechError(f"tech/sky130.py: {where} rows are not in rising order of y")
+    return tuple(rows)
+
+
+def routing_rows(table=None):
+    """(li1 rows, met1 rows, pad rows) of the table, each a tuple of Row."""
+    rows = read_rows(tech.ROWS if table is None else table)
+    li = tuple(row for row in rows if row.li)
+    m1 = tuple(row for row in rows if row.m1)
+    pads = tuple(row for row in rows if row.pad)
+    if not li or not m1:
+        raise TechError("tech/sky130.py: ROWS holds no li1 or no met1 row")
+    if N_CONTACT not in {row.y for row in li} or P_CONTACT not in {row.y for row in li}:
+        raise TechError("tech/sky130.py: ROWS lacks an li1 row at a contact row "
+                        f"({tech.N_CONTACT_Y} and {tech.P_CONTACT_Y} um)")
+    return li, m1, pads
+
+
+# ----------------------------------------------------------------------------
+# Shapes. x is relative to the centre of the shape's column.
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str              # li, m1, mcon, poly, pcut, dcut, ndiff, pdiff, gate
+    rects: tuple            # (x0, y0, x1, y1), ...
+
+
+def box(cx, cy, width, height):
+    return (cx - width // 2, cy - height // 2, cx + width // 2, cy + height // 2)
+
 
 def band(kind, width):
     """y extent of a device's diffusion."""
     if kind == "n":
-        return g.NDIFF_BOTTOM, g.NDIFF_BOTTOM + width
-    return g.PDIFF_TOP - width, g.PDIFF_TOP
+        return NDIFF_BOTTOM, NDIFF_BOTTOM + width
+    return PDIFF_TOP - width, PDIFF_TOP
 
 
-def diffusion(kind, width, x_left, x_right):
-    """Diffusion of one device between its two contact columns."""
-    y0, y1 = band(kind, width)
-    return (x_left - g.DIFF_END, y0, x_right + g.DIFF_END, y1)
+def li_node(y):
+    return Shape("li", (box(0, y, LI_WIDTH, LI_WIDTH),))
 
 
-def contact_licon(kind, x, supply):
-    y0, y1 = (g.SUPPLY_CUT if supply else g.SIGNAL_CUT)[kind]
-    return (x - g.HALF_CONTACT, y0, x + g.HALF_CONTACT, y1)
+def li_vertical(y_low, y_high, wide=False):
+    """li1 of a column between two rows, their nodes included: 0.17 um wide,
+    or 0.33 um for a pin."""
+    half = HALF_CUT + LI_ENCLOSURE if wide else LI_HALF
+    return Shape("li", ((-half, y_low - LI_HALF, half, y_high + LI_HALF),))
 
 
-def contact_li(kind, x, supply):
-    """li1 of a diffusion contact. A supply contact's li1 takes the li.5
-    enclosure across the column and runs only to the rail; a signal
-    contact's li1 takes it along the column and covers its edge-track node."""
-    cut = contact_licon(kind, x, supply)
-    if supply:
-        half = g.HALF_CONTACT + g.LI_EXTEND
-        if kind == "n":
-            return (x - half, 0, x + half, cut[3])
-        return (x - half, cut[1], x + half, g.HEIGHT)
-    track = g.ROWS[g.EDGE_ROW[kind]].y
-    if kind == "n":
-        return (x - g.HALF_CONTACT, cut[1] - g.LI_EXTEND, x + g.HALF_CONTACT, track + g.HALF_CONTACT)
-    return (x - g.HALF_CONTACT, track - g.HALF_CONTACT, x + g.HALF_CONTACT, cut[3] + g.LI_EXTEND)
+def m1_node(y):
+    return Shape("m1", (box(0, y, M1_WIDTH, M1_WIDTH),))
 
 
-# ----------------------------------------------------------------------------
-# Routing shapes
-# ----------------------------------------------------------------------------
-
-def node_li(x, row):
-    return g.box(x, g.ROWS[row].y, g.CONTACT, g.CONTACT)
+MCON_PADS = {"h": (PAD_LONG, PAD_SHORT), "v": (PAD_SHORT, PAD_LONG)}
 
 
-def node_m1(x, row):
-    return g.box(x, g.ROWS[row].y, g.M1_WIDTH, g.M1_WIDTH)
-
-
-def mcon(x, row):
-    return g.box(x, g.ROWS[row].y, g.CONTACT, g.CONTACT)
-
-
-MCON_PADS = {"h": (g.PAD_LONG, g.PAD_SHORT), "v": (g.PAD_SHORT, g.PAD_LONG)}
-
-
-def mcon_pad(x, row, shape):
-    """met1 of an mcon: 0.29 um by 0.23 um (h) or 0.23 um by 0.29 um (v)."""
+def mcon_pad(y, shape):
+    """met1 of an mcon: 0.29 by 0.23 um (h) or 0.23 by 0.29 um (v)."""
     width, height = MCON_PADS[shape]
-    return g.box(x, g.ROWS[row].y, width, height)
+    return Shape("m1", (box(0, y, width, height),))
 
 
-def lone_pad(x, row):
-    """An h pad widened along its row until it alone meets m1.6."""
-    height = g.PAD_SHORT
-    width = g.PAD_LONG
-    while (width * height) * tech.UNIT_UM ** 2 < g.M1_AREA - 1e-9:
+def lone_pad_width():
+    """The width of a 0.23 um tall met1 pad that meets m1.6 on its own."""
+    width = PAD_LONG
+    while not m1_6(width * PAD_SHORT * tech.UNIT_UM ** 2):
         width += 2
-    return g.box(x, g.ROWS[row].y, width, height)
-
-
-def stripe(x):
-    """A gate's poly over the full height, which no other poly may approach."""
-    half = g.GATE // 2
-    return (x - half, 0, x + half, g.HEIGHT)
-
-
-def pad_poly(x_gate, x_pad, y):
-    """Poly pad of a gate contact with the bridge to its stripe, if jogged."""
-    pad = g.box(x_pad, y, g.POLY_PAD_X, g.POLY_PAD_Y)
-    half = g.GATE // 2
-    return (min(pad[0], x_gate - half), pad[1], max(pad[2], x_gate + half), pad[3])
-
-
-def bar_poly(x_gate, x_other, y):
-    """Poly that joins a gate to the padded gate of its net two columns away,
-    at the height of that gate's pad."""
-    half = g.GATE // 2
-    return (min(x_gate, x_other) - half, y - g.POLY_PAD_Y // 2,
-            max(x_gate, x_other) + half, y + g.POLY_PAD_Y // 2)
-
-
-def pad_licon(x_pad, y):
-    return g.box(x_pad, y, g.CONTACT, g.CONTACT)
-
-
-def pad_li(x_pad, y):
-    """li1 over a poly contact, 0.08 um past it in x (li.5)."""
-    return g.box(x_pad, y, g.CONTACT + 2 * g.LI_EXTEND, g.CONTACT)
-
-
-def cover(*rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects),
-            max(r[2] for r in rects), max(r[3] for r in rects))
+    return width
 
 
 def overlaps(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
-def touches(a, b):
-    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
-
-
-def gap_box(a, b):
-    """The rectangle between two shapes that face each other, or None where
-    they meet only at a corner or touch."""
-    x0, x1 = max(a[0], b[0]), min(a[2], b[2])
-    y0, y1 = max(a[1], b[1]), min(a[3], b[3])
-    if x0 < x1 and y0 >= y1:
-        return (x0, y1, x1, y0)
-    if y0 < y1 and x0 >= x1:
-        return (x1, y0, x0, y1)
-    return None
 
 
 def inside(inner, outer):
@@ -142,155 +203,329 @@ def inside(inner, outer):
             and inner[2] <= outer[2] and inner[3] <= outer[3])
 
 
+def mcon(y):
+    return Shape("mcon", (box(0, y, MCON, MCON),))
+
+
+def contact_y(kind):
+    return N_CONTACT if kind == "n" else P_CONTACT
+
+
+def contact_cut(kind, supply):
+    if supply:
+        y0, y1 = N_SUPPLY_CUT if kind == "n" else P_SUPPLY_CUT
+        return Shape("dcut", ((-HALF_CUT, y0, HALF_CUT, y1),))
+    return Shape("dcut", (box(0, contact_y(kind), CUT, CUT),))
+
+
+def contact_li(kind, shape):
+    """li1 of a signal contact: li.5 along x (h) or along y (v)."""
+    y = contact_y(kind)
+    if shape == "h":
+        return Shape("li", (box(0, y, CUT + 2 * LI_ENCLOSURE, CUT),))
+    return Shape("li", (box(0, y, CUT, CUT + 2 * LI_ENCLOSURE),))
+
+
+def supply_strap(kind):
+    """li1 of a supply contact, 0.33 um wide, from its cut to the rail."""
+    half = HALF_CUT + LI_ENCLOSURE
+    if kind == "n":
+        return Shape("li", ((-half, 0, half, N_SUPPLY_CUT[1]),))
+    return Shape("li", ((-half, P_SUPPLY_CUT[0], half, HEIGHT),))
+
+
+def diffusion_end(junction_contact, other_width, width):
+    """How far a device's diffusion reaches past one of its junction columns:
+    to the column where it meets a device of its own width, else past the
+    cut by the enclosure that the contact needs."""
+    if other_width == width:
+        return 0
+    if junction_contact == "supply" and not other_width:
+        return SUPPLY_END
+    return DIFF_END
+
+
+def flank(kind, width, side, end):
+    """Diffusion of a device seen from the junction column at one of its
+    ends: side "left" is the device left of the column, which reaches `end`
+    past it; side "right" the device right of it."""
+    y0, y1 = band(kind, width)
+    layer = "ndiff" if kind == "n" else "pdiff"
+    if side == "left":
+        return Shape(layer, ((-INF, y0, end, y1),))
+    return Shape(layer, ((-end, y0, INF, y1),))
+
+
+def gate_region(kind, width):
+    y0, y1 = band(kind, width)
+    return Shape("gate", ((-HALF_GATE, y0, HALF_GATE, y1),))
+
+
+def stripe(y0, y1):
+    return (-HALF_GATE, y0, HALF_GATE, y1)
+
+
 # ----------------------------------------------------------------------------
-# Rules; each returns True where the pair is legal
+# Gate contacts
 # ----------------------------------------------------------------------------
 
-def poly_2(a, b):
-    """poly.2: poly of two gates."""
-    return g.rect_distance(a, b) >= g.rule("poly.2")
+@dataclass(frozen=True)
+class Pad:
+    """One way to contact a gate: a licon on poly at (jog, y), its li1 joined
+    to the li1 row at anchor."""
+    row: str
+    y: int
+    anchor: int             # y of the li1 row that the pad's li1 joins
+    jog: int                # pad centre from the gate line
+    shape: str              # wide (0.33 x 0.17 um li1) or tall (0.17 x 0.33)
+
+    def poly(self):
+        pad = box(self.jog, self.y, PAD_POLY_X, PAD_POLY_Y)
+        return (min(pad[0], -HALF_GATE), pad[1], max(pad[2], HALF_GATE), pad[3])
+
+    def cut(self):
+        return Shape("pcut", (box(self.jog, self.y, CUT, CUT),))
+
+    def li(self):
+        if self.shape == "wide":
+            pad = box(self.jog, self.y, CUT + 2 * LI_ENCLOSURE, CUT)
+        else:
+            pad = box(self.jog, self.y, CUT, CUT + 2 * LI_ENCLOSURE)
+        rects = [pad]
+        if self.anchor != self.y:
+            rects.append(box(0, self.anchor, LI_WIDTH, LI_WIDTH))
+            low, high = sorted((self.y, self.anchor))
+            rects.append((-LI_HALF, low, LI_HALF, high))
+        return Shape("li", tuple(rects))
 
 
-def poly_4(poly, diff):
-    """poly.4: field poly to diffusion."""
-    return g.rect_distance(poly, diff) >= g.rule("poly.4")
+def pad_options(rows, anchors, n_width, p_width, split=None):
+    """Every pad of a gate stripe that keeps licon.14 (or licon.9 with
+    psdm.5a) and poly.4 from the stripe's own diffusions. n_width or p_width
+    is None where the stripe crosses no device of that row; split is "n" or
+    "p" for the two stripes of a column whose gates differ."""
+    options = []
+    for row in rows:
+        if not row.pad:
+            continue
+        anchor = row.y if row.li else nearest(anchors, row.y)
+        for jog_um in tech.PAD_JOGS:
+            for jog in sorted({du(jog_um), -du(jog_um)}):
+                for shape in ("wide", "tall"):
+                    pad = Pad(row.name, row.y, anchor, jog, shape)
+                    if pad_keeps_own(pad, n_width, p_width):
+                        options.append(pad)
+    return options
 
 
-def licon_14(polycont, ndiff):
-    """licon.14: poly contact to n diffusion."""
-    return g.rect_distance(polycont, ndiff) >= g.rule("licon.14")
+def nearest(anchors, y):
+    return min(anchors, key=lambda a: (abs(a - y), a))
 
 
-def psd_poly_contact(polycont, pdiff):
-    """licon.9 with psdm.5a: poly contact to p diffusion."""
-    return g.rect_distance(polycont, pdiff) >= g.du(tech.PSD_POLY_CONTACT[0])
+def pad_keeps_own(pad, n_width, p_width):
+    poly = pad.poly()
+    cut = pad.cut().rects[0]
+    if n_width is not None:
+        top = band("n", n_width)[1]
+        if cut[1] - top < rule("licon.14") or poly[1] - top < rule("poly.4"):
+            return False
+    if p_width is not None:
+        bottom = band("p", p_width)[0]
+        if bottom - cut[3] < du(tech.PSD_POLY_CONTACT[0]) or bottom - poly[3] < rule("poly.4"):
+            return False
+    return True
+
+
+def split_pads_legal(low, high):
+    """poly.2 between the two pads of a split column, each on its own stripe."""
+    return poly_2_same_column(low.poly(), high.poly())
+
+
+def poly_2_same_column(a, b):
+    return rect_distance(a, b) >= rule("poly.2")
+
+
+# ----------------------------------------------------------------------------
+# Rule families. Each gives the least distance between the centres of two
+# columns, the left one holding a and the right one b, or None where the two
+# shapes never come within the rule at any x.
+# ----------------------------------------------------------------------------
+
+def gap_x(distance, gap_y):
+    """The least x gap between two rectangles gap_y apart in y (Euclidean)."""
+    if gap_y <= 0:
+        return distance
+    if gap_y >= distance:
+        return None
+    return math.isqrt(distance * distance - gap_y * gap_y - 1) + 1
+
+
+def least(a, b, distance):
+    need = None
+    for ra in a.rects:
+        for rb in b.rects:
+            gap_y = max(rb[1] - ra[3], ra[1] - rb[3])
+            gx = gap_x(distance, gap_y)
+            if gx is None:
+                continue
+            value = ra[2] - rb[0] + gx
+            need = value if need is None else max(need, value)
+    return need
 
 
 def li_3(a, b):
-    """li.3: li1 of two shapes that do not touch."""
-    return g.rect_distance(a, b) >= g.LI_SPACE
+    """li.3: li1 spacing."""
+    return least(a, b, rule("li.3"))
 
 
 def m1_2(a, b):
-    return g.rect_distance(a, b) >= g.M1_SPACE
+    """m1.2: met1 spacing."""
+    return least(a, b, rule("m1.2"))
 
 
 def ct_2(a, b):
-    return g.rect_distance(a, b) >= g.MCON_SPACE
+    """ct.2: mcon spacing."""
+    return least(a, b, rule("ct.2"))
 
 
-def m1_6(rect):
-    """m1.6: area of a lone met1 shape."""
-    return (rect[2] - rect[0]) * (rect[3] - rect[1]) * tech.UNIT_UM ** 2 >= g.M1_AREA - 1e-9
+def poly_2(a, b):
+    """poly.2: poly spacing."""
+    return least(a, b, rule("poly.2"))
+
+
+def poly_4(a, b):
+    """poly.4: field poly to diffusion."""
+    return least(a, b, rule("poly.4"))
+
+
+def licon_14(a, b):
+    """licon.14: poly contact to n diffusion."""
+    return least(a, b, rule("licon.14"))
+
+
+def licon_9_psdm_5a(a, b):
+    """licon.9 with psdm.5a: poly contact to p diffusion."""
+    return least(a, b, du(tech.PSD_POLY_CONTACT[0]))
+
+
+def licon_2(a, b):
+    """licon.2: licon spacing."""
+    return least(a, b, rule("licon.2"))
+
+
+def licon_11(a, b):
+    """licon.11: diffusion contact to a standard-cell gate."""
+    return least(a, b, rule("licon.11"))
 
 
 def contacts_apart(a, b):
-    """Magic keeps licon and mcon as separate types on the li1 plane, so they
-    may not touch."""
-    return g.rect_distance(a, b) > 0
+    """An mcon never overlaps a licon: Magic has no contact stacked on another."""
+    return least(a, b, 0)
 
 
-def pad_contact_legal(kind, width, x_pad, y, diff):
-    """A gate contact at (x_pad, y) against one diffusion of a device of kind
-    and width: poly.4 for the pad, licon.14 or the psd rule for its cut."""
-    poly = g.box(x_pad, y, g.POLY_PAD_X, g.POLY_PAD_Y)
-    cut = pad_licon(x_pad, y)
-    if not poly_4(poly, diff):
-        return False
-    return licon_14(cut, diff) if kind == "n" else psd_poly_contact(cut, diff)
+def difftap_3(a, b):
+    """difftap.3: diffusion spacing."""
+    return least(a, b, rule("difftap.3"))
 
 
-def neighbour_pads_legal(dy):
-    """poly.2 between the pads of two gates 0.42 um apart whose centres are dy
-    apart in y (Magic units)."""
-    left = pad_poly(0, 0, 0)
-    right = pad_poly(2 * g.COLUMN, 2 * g.COLUMN, dy)
-    return poly_2(left, right)
+FAMILIES = {
+    ("li", "li"):       li_3,
+    ("m1", "m1"):       m1_2,
+    ("mcon", "mcon"):   ct_2,
+    ("poly", "poly"):   poly_2,
+    ("poly", "ndiff"):  poly_4,
+    ("poly", "pdiff"):  poly_4,
+    ("pcut", "ndiff"):  licon_14,
+    ("pcut", "pdiff"):  licon_9_psdm_5a,
+    ("pcut", "pcut"):   licon_2,
+    ("pcut", "dcut"):   licon_2,
+    ("dcut", "dcut"):   licon_2,
+    ("dcut", "gate"):   licon_11,
+    ("mcon", "pcut"):   contacts_apart,
+    ("mcon", "dcut"):   contacts_apart,
+    ("ndiff", "ndiff"): difftap_3,
+    ("pdiff", "pdiff"): difftap_3,
+}
 
 
-def split_pads_legal(y_low, y_high):
-    """poly.2 between the n and p gate contacts of a split gate column: two
-    poly stripes of different nets in one column, cut in the channel, each
-    ending in its own pad (0.54 um between centres)."""
-    low = pad_poly(0, 0, y_low)
-    high = pad_poly(0, 0, y_high)
-    return poly_2(low, high)
+def family(layer_a, layer_b):
+    return FAMILIES.get((layer_a, layer_b)) or FAMILIES.get((layer_b, layer_a))
 
 
-def unequal_share_legal(columns):
-    """poly.4 and poly.7 where a narrower and a wider device share a contact,
-    the narrower gate `columns` columns from it. The wider diffusion starts at
-    a step that must keep poly.4 from the narrower gate's field poly and still
-    run poly.7 past the wider gate."""
-    half = g.GATE // 2
-    narrow_edge = -columns * g.COLUMN + half
-    wide_edge = g.COLUMN - half
-    return narrow_edge + g.rule("poly.4") <= wide_edge - g.rule("poly.7")
+def least_distance(a, b):
+    """The least centre distance of the columns holding a (left) and b
+    (right), by the rule family of their layers, or None."""
+    function = family(a.layer, b.layer)
+    if function is None:
+        return None
+    return function(a, b)
 
 
 # ----------------------------------------------------------------------------
-# Gate contact heights
+# Drawn checks, used by the writer and the tests
 # ----------------------------------------------------------------------------
 
+def rect_distance(a, b):
+    """Euclidean distance between two rectangles; 0 where they touch or overlap."""
+    dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
+    dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
+    return math.hypot(dx, dy)
+
+
+def placed(shape, x):
+    return [(r[0] + x, r[1], r[2] + x, r[3]) for r in shape.rects]
+
+
+def rule_distance(layer_a, layer_b):
+    """The distance of the rule between two layers, in Magic units."""
+    function = family(layer_a, layer_b)
+    if function is None:
+        return None
+    return RULE_OF[function]
+
+
+RULE_OF = {
+    li_3: rule("li.3"), m1_2: rule("m1.2"), ct_2: rule("ct.2"), poly_2: rule("poly.2"),
+    poly_4: rule("poly.4"), licon_14: rule("licon.14"),
+    licon_9_psdm_5a: du(tech.PSD_POLY_CONTACT[0]), licon_2: rule("licon.2"),
+    licon_11: rule("licon.11"), difftap_3: rule("difftap.3"), contacts_apart: 0,
+}
+
+
+def kept(a, xa, b, xb):
+    """Whether shape a at column x xa and shape b at xb keep their rule, by
+    the drawn rectangles alone."""
+    distance = rule_distance(a.layer, b.layer)
+    if distance is None:
+        return True
+    return all(rect_distance(ra, rb) >= distance
+               for ra in placed(a, xa) for rb in placed(b, xb))
+
+
+# ----------------------------------------------------------------------------
+# Area rules
+# ----------------------------------------------------------------------------
+
+def li_6(area_um2):
+    """li.6: least area of one li1 piece."""
+    return area_um2 >= tech.rule("li.6") - 1e-9
+
+
+def m1_6(area_um2):
+    """m1.6: least area of one met1 piece."""
+    return area_um2 >= tech.rule("m1.6") - 1e-9
+
+
+def m1_7(hole_um2):
+    """m1.7: least area of a hole in met1."""
+    return hole_um2 >= tech.rule("m1.7") - 1e-9
+
+
 @lru_cache(maxsize=None)
-def stub_row(y):
-    """The channel row that a gate contact's li1 overlaps most."""
-    li = pad_li(0, y)
-    best = None
-    for row in g.METAL_ROWS:
-        node = node_li(0, row)
-        overlap = min(li[3], node[3]) - max(li[1], node[1])
-        if overlap > 0 and (best is None or overlap > best[0]):
-            best = (overlap, row)
-    if best is None:
-        raise ValueError(f"a gate contact at {y * tech.UNIT_UM:.3f} um reaches no channel row")
-    return best[1]
-
-
-def pad_keeps_tracks(y):
-    """li.3 from the li1 of both edge tracks and of the signal contacts beside
-    the gate, which reach the same heights."""
-    shape = pad_li(0, y)
-    others = [node_li(0, g.EDGE_ROW["n"]), node_li(0, g.EDGE_ROW["p"])]
-    others += [contact_li(kind, x, False) for kind in "np" for x in (-g.COLUMN, g.COLUMN)]
-    return all(li_3(shape, other) for other in others)
-
-
-def pad_legal(kind, width, y):
-    diff = diffusion(kind, width, -g.COLUMN, g.COLUMN)
-    return pad_contact_legal(kind, width, 0, y, diff) and pad_keeps_tracks(y)
-
-
-@lru_cache(maxsize=None)
-def pad_height(kind, width):
-    """The gate contact nearest this device's diffusion that keeps licon.14
-    (or the psd rule), poly.4 and li.3 from the edge track and the contacts'
-    li1: the lowest for an n device, the highest for a p device."""
-    ys = range(0, g.HEIGHT) if kind == "n" else range(g.HEIGHT, 0, -1)
-    for y in ys:
-        if pad_legal(kind, width, y):
-            return y
-    raise ValueError(f"no gate contact height beside a {width} unit {kind} device")
-
-
-@lru_cache(maxsize=None)
-def column_pad_range(n_width, p_width):
-    """(lowest, highest) gate contact of a column holding an n and a p gate."""
-    low = pad_height("n", n_width) if n_width else pad_height("p", p_width)
-    high = pad_height("p", p_width) if p_width else pad_height("n", n_width)
-    if n_width:
-        low = max(low, pad_height("n", n_width))
-    return low, high
-
-
-@lru_cache(maxsize=None)
-def split_heights(n_width, p_width):
-    """(n pad, p pad) of a split gate column, or None where the two contacts
-    nearest their diffusions break poly.2."""
-    low, high = pad_height("n", n_width), pad_height("p", p_width)
-    return (low, high) if split_pads_legal(low, high) else None
-
-
-def pad_heights(cell):
-    ys = {pad_height(d.kind, g.du(d.w)) for d in cell.devices}
-    return sorted(ys)
+def least_li_run():
+    """The least centre distance of two li1 nodes joined on a row for the
+    piece to meet li.6 alone."""
+    d = 0
+    while not li_6(LI_WIDTH * (LI_WIDTH + d) * tech.UNIT_UM ** 2):
+        d += 1
+    return d
