@@ -103,7 +103,7 @@ class CellModel:
             self.choice[column].append(var)
         return var
 
-    def any_of(self, lits, name, column=None):
+    def any_of(self, lits, name):
         var = self.bool(name)
         if not lits:
             self.m.Add(var == 0)
