@@ -79,6 +79,10 @@ CASES_BUILD  := $(BUILD)/engine_cases
 engine-cases: $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds) $(UNLISTED:%=$(BUILD)/gds/%.gds)
 	signoff run signoff/engine.toml --only drc,lvs
 
+# signoff reads the .mag files, which make would otherwise delete as
+# intermediates of the GDS once the layouts stage ends
+.SECONDARY: $(ENGINE_CASES:%=$(CASES_BUILD)/layout/%.mag) $(UNLISTED:%=$(BUILD)/layout/%.mag)
+
 $(CASES_BUILD)/layout/%.mag: tests/cases/engine/%.cdl $(ENGINE) | setup
 	$(PY) -m hazel_ring.engine $* --cdl tests/cases/engine --out $(CASES_BUILD)/layout
 

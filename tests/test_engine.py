@@ -74,6 +74,14 @@ def test_li1_of_two_nets_on_one_row():
     both_orders(wide, node, 0.42 * UM)
 
 
+def test_a_shape_of_several_rectangles_takes_its_widest():
+    # a wide pad at 1.18 um joined to the li1 of row 1.27 um: three rectangles,
+    # of which the pad itself sets the distance to a node on row 1.27 um
+    joined = rules.Pad("inverter_pad", rules.du(1.18), rules.du(1.27), 0, "wide").li()
+    assert len(joined.rects) == 3
+    both_orders(joined, rules.li_node(rules.du(1.27)), 0.42 * UM)
+
+
 def test_met1_wire_beside_an_mcon_pad():
     y = rules.du(0.93)
     wire = rules.m1_node(y)
@@ -114,8 +122,8 @@ def test_edge_margins_are_half_the_spacing():
 
 
 def test_frame_floor_of_an_inverter():
-    # edge, supply contact, gate, signal contact, edge: 0.26 + 0.21 + 0.21 + 0.26 um
-    # with the supply contact's diffusion 0.145 um past its cut (licon.5c)
+    # edge, supply contact, gate, signal contact, edge: 0.28 + 0.21 + 0.21 + 0.26 um,
+    # the supply contact's diffusion running 0.145 um past its cut (licon.5c)
     cell = load(ROOT / "cdl" / "ha_inv_1.cdl")
     order = cols.orders(cell, 0)[0]
     assert floor_width(cols.build_columns(cell, order)) == 192
@@ -164,6 +172,16 @@ def test_r29_pad_beside_a_gate_036_away():
     # the same with the pad on the right of the line
     assert not rules.kept(stripe, 0, rules.Shape("poly", (pad(1.27).poly(),)), apart)
     assert rules.kept(stripe, 0, rules.Shape("poly", (pad(1.27, 0.06).poly(),)), apart)
+
+
+def test_model_takes_the_left_shape_first():
+    """A pad jogged toward its right neighbour needs more room than one jogged
+    away: the model's pair distance keeps the left column's shape left."""
+    from hazel_ring.engine.model import Element, pair_distance
+    stripe = Element(rules.Shape("poly", (rules.stripe(rules.POLY_BOTTOM, rules.POLY_TOP),)), ())
+    toward = Element(rules.Shape("poly", (pad(1.27, 0.06).poly(),)), ())
+    assert pair_distance(0, toward, 2, stripe) == 0.48 * UM
+    assert pair_distance(0, stripe, 2, toward) == 0.36 * UM
 
 
 def test_r29_series_chain_middle_gate_needs_084():
@@ -427,13 +445,13 @@ def test_access_points_on_the_drawing():
 
 def test_mcon_never_on_a_licon():
     """An mcon may touch a licon of another column but never overlap it."""
-    y = rules.du(1.27)
-    via = rules.mcon(y)
-    for cut in (pad(1.27, 0.06).cut(), pad(1.18).cut(), rules.contact_cut("n", False)):
+    cases = [(rules.mcon(rules.du(1.27)), pad(1.27, 0.06).cut()),
+             (rules.mcon(rules.du(1.27)), pad(1.18).cut()),
+             (rules.mcon(rules.N_CONTACT), rules.contact_cut("n", False))]
+    for via, cut in cases:
         for left, right in ((via, cut), (cut, via)):
             need = rules.least_distance(left, right)
-            if need is None:
-                continue
+            assert need is not None
             apart = [rules.overlaps(a, b) for a in rules.placed(left, 0)
                      for b in rules.placed(right, need)]
             closer = [rules.overlaps(a, b) for a in rules.placed(left, 0)
@@ -457,3 +475,20 @@ def test_writer_refuses_a_contact_on_another():
             tiled[t] = rects
     with pytest.raises(LayoutError, match="viali contact lies on another"):
         magwriter.check_contacts(cell, drawing, tiled)
+
+
+
+@pytest.mark.parametrize("name, folder", [("ha_inv_1", ROOT / "cdl"),
+                                          ("transmission_gate", CASES),
+                                          ("clocked_inverter", CASES)])
+def test_drawn_li1_of_two_nets_keeps_li3(name, folder):
+    """The drawn li1 of every two nets stands 0.17 um apart or more, checked
+    on the rectangles alone, the rails and straps included."""
+    cell = load(folder / f"{name}.cdl")
+    solution, _ = engine_search.search(cell, log=lambda text: None)
+    drawing = draw(cell, solution)
+    shapes = drawing.nets["locali"]
+    for i, (net, a) in enumerate(shapes):
+        for other, b in shapes[i + 1:]:
+            if net != other:
+                assert rules.rect_distance(a, b) >= rules.rule("li.3"), (net, a, other, b)

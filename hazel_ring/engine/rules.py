@@ -462,7 +462,7 @@ def least_distance(a, b):
 
 
 # ----------------------------------------------------------------------------
-# Drawn checks, used by the writer and the tests
+# Drawn checks
 # ----------------------------------------------------------------------------
 
 def rect_distance(a, b):
@@ -494,7 +494,7 @@ RULE_OF = {
 
 def kept(a, xa, b, xb):
     """Whether shape a at column x xa and shape b at xb keep their rule, by
-    the drawn rectangles alone."""
+    the drawn rectangles alone (a check apart from least, for the tests)."""
     distance = rule_distance(a.layer, b.layer)
     if distance is None:
         return True
