@@ -181,10 +181,10 @@ check-flow:
 
 # ---- committed views ------------------------------------------------------
 
-views: layouts gds lib verilog
+views: layouts gds lib verilog $(UNLISTED:%=$(BUILD)/gds/%.gds)
 	mkdir -p layout lef lib verilog
-	cp $(CELLS:%=$(BUILD)/layout/%.mag) layout/
-	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	cp $(CELLS:%=$(BUILD)/layout/%.mag) $(UNLISTED:%=$(BUILD)/layout/%.mag) layout/
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(UNLISTED:%=$(BUILD)/lef/%.lef) lef/
 	cp $(LIBS) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 

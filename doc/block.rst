@@ -117,8 +117,12 @@ utilisation is the flow's own figure after the core is snapped to rows and sites
      - not run
      - not run
 
-The cells of the base block are listed below, as the flow's final report counts
-them.
+The cells of the base block in the CI run of commit dd4d8c0, with ha_fa_bxfa_1
+at 8 sites, are listed below as the flow's final report counts them. The block
+covers 830 um\ :sup:`2` at 73% utilisation, routed with no detailed-routing
+violation left, 1358 um of wire and a worst slack of 2.44 ns at tt, in 37 s of
+the flow on 8 cores. The columns of the table above come from the earlier run,
+with ha_fa_bxfa_1 at 7 sites.
 
 .. list-table::
    :header-rows: 1
@@ -127,26 +131,26 @@ them.
      - instances
      - area, um\ :sup:`2`
    * - ha_inv_1
-     - 64
-     - 240.23
+     - 59
+     - 221.46
    * - ha_fa_bxfa_1
-     - 64
-     - 560.54
+     - 59
+     - 590.57
    * - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 14
      - 17.52
    * - kit fill cells
-     - 101
-     - 307.80
+     - 103
+     - 311.55
 
 No buffer was inserted, so every net joins library pins and block ports only, and
-the detailed router reached every input pin of all 128 instances. Each library
-cell keeps one access point on every pin that fits with those of its other pins,
-because the router otherwise finds no access pattern for an instance (DRT-0085),
-as it did for ha_fa_bxfa_1 in a run of commit 3c5d9e6. The worst slack is taken
-from the flow's final report, with the platform's OpenRCX rules. The worst path
-runs from a block input through seven cells (four COUT arcs of ha_fa_bxfa_1 and
-three ha_inv_1) and takes 0.61 ns.
+the detailed router reached every input pin of all 118 instances. Every input of a
+library cell keeps an access point whose met1 pad, widened to meet m1.6 alone,
+keeps m1.2 from the cell's met1 (doc/cells.rst, section 2.1), because the router
+otherwise finds no access for it (DRT-0073 and DRT-0085 in earlier runs). The
+worst slack is taken from the flow's final report, with the platform's OpenRCX
+rules. In the run of commit 1c4bfdd the worst path ran from a block input through
+seven cells (four COUT arcs of ha_fa_bxfa_1 and three ha_inv_1) in 0.61 ns.
 
 4 Limits
 --------

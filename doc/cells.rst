@@ -204,7 +204,7 @@ buf_1 sizes, so that they share their ground and supply contacts. The cell keeps
 CIN pin, drawn on li1 with its access points, that connects to no device, so that
 every adder of the library has the same pins in the test structures.
 
-ha_fa_bxfa_1 is two sites wider than two buf_1. Its least width is 2.98 um
+ha_fa_bxfa_1 is two sites wider than two buf_1. Its least width is 2.99 um
 (7 sites, against a floor of 2.72 um), set where the pad of each buffer's second
 gate keeps li.3 from the output's li1 vertical, and where the first gate's pad keeps
 it from the internal net's vertical at the strip end. The kit's buf_1 narrows its
@@ -454,8 +454,8 @@ one method. Delays are read from the Liberty tables by bilinear interpolation
 (``python -m hazel_ring.compare``). The worst delay is the largest ``cell_rise`` or
 ``cell_fall`` over every arc, the input capacitance is that of the largest input
 pin, and leakage is the mean over the input vectors. The figures come from the
-``make test`` run of commit 2580785 on a clean clone, recorded in doc/ci.rst, with
-the layouts drawn on the grid of section 2.
+``make test`` run of commit dd4d8c0 on a clean clone, recorded in doc/ci.rst, with
+the layouts drawn by the engine of section 2.
 
 .. list-table::
    :header-rows: 1
@@ -467,8 +467,8 @@ the layouts drawn on the grid of section 2.
      - leakage (pW)
    * - ha_inv_1
      - 3.754
-     - 130.2
-     - 2.486
+     - 132.6
+     - 2.471
      - 4.69
    * - sky130_fd_sc_hd__inv_1
      - 3.754
@@ -476,9 +476,9 @@ the layouts drawn on the grid of section 2.
      - 2.422
      - 4.70
    * - ha_fa_bxfa_1
-     - 8.758
-     - 164.6
-     - 2.259
+     - 10.010
+     - 164.0
+     - 2.318
      - 18.46
    * - sky130_fd_sc_hd__fa_1
      - 20.019
@@ -486,8 +486,8 @@ the layouts drawn on the grid of section 2.
      - 7.357
      - 37.00
 
-ha_inv_1 and the kit's inv_1 differ by 2% in delay, because the devices differ by
-only 0.03 um of pfet width. ha_fa_bxfa_1 is not an adder, so its delay is that of a
+ha_inv_1 and the kit's inv_1 differ by 3% in delay, because the devices differ by
+only 0.03 um of pfet width and ha_inv_1's wiring differs. ha_fa_bxfa_1 is not an adder, so its delay is that of a
 buffer, and fa_1 is listed because BXFA takes its place in the array. The kit's own
 Liberty gives 106.8 ps for inv_1 and 589.6 ps for fa_1 at this point, from an older
 characterisation whose pfet rise is 25% to 30% faster than these models give.

@@ -13,10 +13,12 @@ calls ``make -j$(nproc) test``, which prints the wall time of each stage and the
 user and system time of every process that the stage waited for. The budgets are
 those of the architecture, section 15, in processor-minutes, which hold on any
 machine, with the wall time that they give on 8 cores. The figures below come from
-the run of commit 715e050 on a clean clone with an empty HOME on the 8-core
-development machine (``nproc`` 8), in which ``make test`` took 965 s of wall time
-and 1607 s of processor time (26.8 processor-minutes). An engine search for
-ha_fa_ema_1 ran beside it at low priority, on one core.
+the run of commit dd4d8c0 on a clean clone with an empty HOME on the 8-core
+development machine (``nproc`` 8). Its signoff stage failed on ``rebuilt``,
+because ha_fa_ema_1's layout and LEF were built but not yet committed (they are
+committed since), so ``make test`` stopped after that stage, at 595 s of wall time
+and 930 s of processor time (15.5 processor-minutes), and the kit reference stage
+did not run in it.
 
 .. list-table::
    :header-rows: 1
@@ -27,67 +29,64 @@ ha_fa_ema_1 ran beside it at low priority, on one core.
      - budget, processor-minutes
      - budget, wall time on 8 cores
    * - set-up (venv, OR-Tools, pytest)
-     - 29 s
-     - 29 s
+     - 16 s
+     - 15 s
      - 2
      - 3 min
-   * - engine and stream, both cells in parallel (ha_fa_bxfa_1 251 s)
-     - 256 s
-     - 260 s
+   * - engine and stream: ha_inv_1, ha_fa_bxfa_1, ha_fa_ema_1 and the five
+       engine cases in parallel (ha_fa_ema_1 399 s)
+     - 402 s
+     - 473 s (7.9 min)
      - 20 (whole library)
      - 8 min
    * - extraction (``signoff extract``), library and kit cells
-     - 5 s
-     - 13 s
+     - 3 s
+     - 7 s
      - 1
      - 1 min
    * - characterisation, library and kit reference cells
-     - 53 s
-     - 365 s (6.1 min)
+     - 24 s
+     - 170 s (2.8 min)
      - 60 (whole library)
      - 12 min
    * - Liberty and Verilog
-     - 3 s
-     - 3 s
+     - 1 s
+     - 1 s
      -
      -
    * - routed block (``make block``)
-     - 108 s
-     - 189 s
+     - 38 s
+     - 44 s
      - 6
      - 5 min
-   * - pytest (351 passed, 1 expected failure)
-     - 120 s
-     - 120 s
+   * - pytest (380 passed)
+     - 45 s
+     - 46 s
      - 3
      - 2 min
-   * - engine cases (``signoff/engine.toml``, drc and lvs, three cases)
-     - 38 s
-     - 55 s
+   * - engine cases (``signoff/engine.toml``, drc and lvs, five cases and
+       ha_fa_ema_1)
+     - 5 s
+     - 11 s
      -
      -
    * - ``signoff run signoff/cells.toml`` with two faults, the routed check and
        the benches of the unlisted adders
-     - 338 s
-     - 543 s (9.0 min)
+     - 61 s
+     - 160 s (2.7 min)
      - 18
      - 10 min
-   * - ``signoff run signoff/kitref.toml``
-     - 11 s
-     - 25 s
-     -
-     -
-   * - ``make test`` as a whole
-     - 965 s (16.1 min)
-     - 1607 s (26.8 min)
+   * - ``make test`` as a whole, to the end of the signoff stage
+     - 595 s (9.9 min)
+     - 930 s (15.5 min)
      - 110
      - 45 min
 
-Every stage is within its budget. The faults took 270 s of the signoff stage,
-because the swap fault of ha_fa_bxfa_1 draws that cell again with the engine. The
-stage times vary from run to run on this machine. In the run of commit c72cc4b,
-before this step's engine, ``make test`` took 515 s of wall time and 1026 s of
-processor time.
+Every stage is within its budget but the engine's wall time on 8 cores, which
+ha_fa_ema_1 holds at 399 s on one thread against its own 3 minutes
+(spec:budget:engine_ha_fa_ema_1). The stage times vary from run to run on this
+machine: in the run of commit 5b08d93 the same engine stage took 564 s of wall
+time.
 
 1.1 Characterisation
 ~~~~~~~~~~~~~~~~~~~~
@@ -138,127 +137,109 @@ again when each adder is listed.
 2 Engine
 --------
 
-The engine searches candidates, as the architecture's section 4.4 describes. A
-candidate is an Euler order of the column units (an n and a p device on one gate
-net), a placement of it at the width with any spare columns at the left, at the
-right or in one break, and a gate contact for each gate: a pad at the column's low
-or high height, a pad jogged outward at a strip end where the column has no room
-for two rows, or a poly bar to the padded neighbour of its net. The orders with the
-fewest signal contacts of other nets on a net's edge track are kept (48 a width).
+The engine's search is given in doc/cells.rst, section 2.1. Its limits come from
+the cell's budget in the architecture, section 15 (30 s of wall time for a cell of
+up to 12 devices and 3 minutes for an adder of 28), at 2 wall seconds per
+deterministic second: three quarters of it for the width search, a third of that
+for the first solves of the three best ranked orders, a fortieth for each window
+re-solve and a sixteenth for each access stage.
 
-Where a gate net drives unequal counts of n and p devices, as in a
-transmission gate, the units are not fixed in advance. The order search then
-picks each column among every pair of an n and a p device on one net, every pair
-on two nets whose gate contacts fit a split column (pads at 1.06 and 1.615 um for a
-0.42 um nfet under a 0.55 um pfet, 0.54 um apart by poly.2), and every device
-alone, with at most two columns past the larger row. Pairs on one net are tried
-first and devices alone last. Orders in which a strip has no gate contact
-assignment are dropped before the 48 are kept, because a split column leaves no
-contact height for a padded neighbour 0.42 um away. The joint model has a split
-literal for each gate column of such a cell, which allows gates of two nets in
-the column and then requires one pad below the channel for the n gate and one
-above it for the p gate, on the column itself.
-
-Every candidate is screened before any solve. Each net with contacts in both rows
-needs a crossing, and every net needs its terminals joined on nodes that no other
-net's pads and contacts close, both taken from the drawn shapes. Candidates are
-ranked by the pins that find no open track point near them, the crossings that use
-met1, the edge-track obstacles and the nets whose pads use both rows. A maze router
-(negotiated congestion over the same nodes) then routes each ranked candidate, and
-its route hints the trial. Candidates that it cannot route are tried last.
-
-A trial solves a copy of the joint model with the candidate's placement fixed
-through the domains, on one thread with a fixed seed, no objective and a limit in
-deterministic time. For an infeasible trial, each gate column's devices are freed
-in turn and stay free where the rest is still proved infeasible. The devices left
-give a cut over relative choices, and a later candidate that holds all of them is
-skipped. An UNKNOWN trial cuts nothing.
-Where no candidate routes at a width, the joint model itself is solved once with
-its placement free, at the limit of the trials' share. Up to three routed candidates
-are compared by the access that they reach. The best is kept, and four objective stages run on its copy, each hinted with the last
-solution: pins whose own access point keeps m1.2 with a router's pad widened to
-meet m1.6, the least access over the input pins, the total, and the wire length.
-
-The limits come from the cell's budget in the architecture, section 15 (30 s for a
-cell of up to 12 devices and 3 minutes for an adder of 28), at 3 wall seconds per
-deterministic second. Half of the budget goes to the trials of all widths, a
-fiftieth to each trial and a ninth to each objective stage. Where the trials' share
-runs out at a width, it doubles, up to 8 times, and the width is tried again
-without the candidates already tried, so that a cell over its budget is measured
-instead of failing. Limits given on the command line are kept as they are.
-
-The table below gives each cell's search from the run of commit 2580785, as written
-in ``build/layout/CELL.json``, with the wall time that the engine printed on one
-thread. The two cells were drawn side by side.
+The table below gives each cell's search in the CI run of commit dd4d8c0, as
+written in ``build/layout/CELL.json`` and ``build/engine_cases/layout/CELL.json``,
+with the wall time that the engine took on one thread. The cells were drawn side by
+side. The least width is the right edge of the best order before it is rounded up
+to whole sites.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - floor / kept sites
-     - orders, candidates screened, refused, excluded by cuts
-     - trials (infeasible, unknown, routed), joint solve
-     - access (least, total)
-     - deterministic s (budget)
+     - orders, tried
+     - least width (um)
+     - window passes (um)
+     - access per input
+     - deterministic s (width budget)
      - wall time (budget)
    * - ha_inv_1
      - 3 / 3
-     - 4, 12, 0, 0
-     - 3 (0, 0, 3)
-     - 3, 3
-     - 0.04 (10.0)
-     - 1.0 s (30 s)
+     - 2, 2
+     - 1.09 (OPTIMAL)
+     - none
+     - A 4
+     - 0.05 (11.25)
+     - 0.8 s (30 s)
    * - ha_fa_bxfa_1
-     - 7 / 7
-     - 24, 1536, 502, 74
-     - 23 (22, 1, 0), OPTIMAL
-     - 1, 3
-     - 11.28 (10.0)
-     - 217.0 s (30 s)
+     - 6 / 8
+     - 12, 3
+     - 2.99 (OPTIMAL)
+     - none
+     - A 2, B 2, CIN 2
+     - 8.32 (11.25)
+     - 27.8 s (30 s)
+   * - ha_fa_ema_1
+     - 15 / 19
+     - 2000, 3
+     - 8.13
+     - 8.13, 8.13, 8.13
+     - A 0, B 1, CIN 0
+     - 97.81 (67.50)
+     - 399.1 s (180 s)
+   * - folded_inverter
+     - 3 / 4
+     - 12, 3
+     - 1.49 (OPTIMAL)
+     - none
+     - A 6
+     - 1.16 (11.25)
+     - 5.5 s (30 s)
+   * - series_stack
+     - 3 / 4
+     - 2, 2
+     - 1.51 (OPTIMAL)
+     - none
+     - A 3, B 3
+     - 1.75 (11.25)
+     - 4.7 s (30 s)
+   * - transmission_gate
+     - 3 / 3
+     - 6, 3
+     - 1.20 (OPTIMAL)
+     - none
+     - A 6, EN 2, EN_B 2
+     - 0.56 (11.25)
+     - 2.6 s (30 s)
+   * - clocked_inverter
+     - 3 / 4
+     - 10, 3
+     - 1.51 (OPTIMAL)
+     - none
+     - A 5, CLK 3, CLK_B 2
+     - 2.13 (11.25)
+     - 8.4 s (30 s)
+   * - series_chain
+     - 4 / 5
+     - 2, 2
+     - 1.93 (OPTIMAL)
+     - none
+     - A 1, B 2, C 1
+     - 5.30 (11.25)
+     - 12.9 s (30 s)
 
-ha_fa_bxfa_1 misses its budget seven times over and stands in signoff/pending. Its
-22 infeasible trials each found a core of two gate columns by deletion, which costs
-more than the trial itself, and no candidate routed, so the joint model with the
-placement free routed the 7-site floor. Its access stays at one point on each
-input. The three routed candidates of ha_inv_1 are compared by a solve at one
-trial's limit (0.2 deterministic s), which ended without a solution for each of
-them, so the first was kept and the objective stages then reached three points.
+Every cell of up to 12 devices is drawn within its 30 s, and every first solve of
+those cells is proved optimal for its order. ha_fa_bxfa_1's least width of 2.99 um
+lies within 7 sites, but the access stage found no placement there with a point of
+each input on the track grid and drew it at 8 (doc/cells.rst, section 3).
 
-The engine finds no layout for ha_fa_ema_1, which therefore stays off the cell list.
-In development runs of 2026-12-20 the maze router routed none of the candidates
-that passed the screen at 16 to 20 sites, and negotiated routing kept 50 to 80
-clashing nodes, mostly on the n edge track and channel row 1 beside signal
-contacts. One search with the trials' share from the budget (30 deterministic
-seconds) tried 21 candidates at 17 sites (11 infeasible, 10 unknown) and reported no
-routed candidate up to 20 sites after 838 s of wall time. That run came before the
-joint solve at each width and the cores by deletion, so it does not measure the
-committed search.
-
-The engine finds no layout for ha_fa_axa3_1 either, so it stays off the cell list.
-Its floor is 10 sites (seven devices a row, one break). In development runs of
-2026-12-20 three blockers showed, each hiding the next:
-
-1. The order search let a strip begin or end on p1, the junction between the
-   XNOR's series pfets, which the model leaves uncontacted, so every candidate
-   was infeasible in presolve with only its placement fixed. The search now keeps
-   every series junction inside a strip. With free pairing, orders whose strips
-   all take gate contacts then need two breaks and nine columns, which fit from
-   13 sites, and 60 of 60 candidates tried at 13 sites are feasible with only the
-   placement fixed.
-2. The path check then refuses every candidate past the screen (611 of 611 at 13
-   sites, 1887 of 1887 at 15). In a strip of pass devices nearly every diffusion
-   contact carries a signal. A pad's li1 ends 0.04 um from the node of the
-   contact column beside it, so a low pad closes channel rows 1 and 2 and a high
-   pad rows 3 and 4 in that column, and neighbouring pads cannot both be high or
-   both low. A signal contact between two padded gates can therefore leave only
-   along its edge track, which the next contacts close.
-3. With met1 and mcons allowed on the edge tracks as well (a development
-   variant, not committed), the path check passes every candidate, but the trials
-   ended infeasible or unknown at 13 and 15 sites (9 and 3, 7 and 5 of 12 at
-   10 deterministic s each), and the one routed without pin access passed lvs
-   and failed m1.7, a met1 loop around a hole of 0.16 by 0.17 um, which the
-   engine does not model. Pin access then fails for CIN and SUM.
-
-The joint model with the placement free was proved infeasible at 11 sites
-(12.3 deterministic s) and at 12 sites (394.9 deterministic s, 1607 s of wall
-time), and ended UNKNOWN at 13 sites after 600 deterministic s.
+ha_fa_ema_1 misses both its width and its budget. Its three first solves of 10
+deterministic seconds reached 8.755, 8.13 and 8.95 um, and the window passes on the
+best found no gain, so it stayed at 8.13 um (18 sites). At 18 sites the access stage
+found no input point that the router can use within its limit, so it ran again at
+19. Presolve took about a third of the wall time, which deterministic time hardly
+counts: 399 s of wall time for 97.8 deterministic seconds (561 s in the run of
+commit 5b08d93, whose search was the same). In development runs of
+2026-12-21, on earlier versions of the model, first solves of 30 deterministic
+seconds on the CI's first order reached 7.55 to 8.69 um, and window passes after
+them gained at most 0.08 um, so the first solve decides the width more than the
+windows do. The width, the engine time and the access of ha_fa_ema_1 stand
+in signoff/pending (spec:figure:ema_width, spec:budget:engine_ha_fa_ema_1).
