@@ -152,7 +152,12 @@ the floor in sites (the width that the gates, cuts, straps and diffusions alone
 need), then by the most nets across one column gap, then by the columns that all
 nets cover, and the best order for each place of the breaks is tried first.
 
-Each candidate order gets one solve of the whole model that minimises the width. A
+Each candidate order gets one solve of the whole model that minimises the width.
+Where the best width so far is proved optimal, a later order must come in a whole
+site narrower, so that one that cannot ends infeasible at once. A width not proved
+bounds nothing: in a development run of 2026-12-21 the second order of
+ha_fa_ema_1 found no solution in its 10 deterministic seconds under the bound of
+the first order's 19 sites, where it reaches 8.13 um (18 sites) without it. A
 first solve of a cell of 28 devices rarely comes near its optimum, so the order
 that reached the least width is then re-solved in windows of 12 and then 20
 columns, with the choices outside the window fixed and every position free. A

@@ -148,7 +148,9 @@ The table below gives each cell's search in the CI run of commit dd4d8c0, as
 written in ``build/layout/CELL.json`` and ``build/engine_cases/layout/CELL.json``,
 with the wall time that the engine took on one thread. The cells were drawn side by
 side. The least width is the right edge of the best order before it is rounded up
-to whole sites.
+to whole sites. That run came before the bound of doc/cells.rst, section 2.1, so
+every order tried was solved in full; with the bound, the later orders of the
+small cells end infeasible at once and the widths kept are the same.
 
 .. list-table::
    :header-rows: 1

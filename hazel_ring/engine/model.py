@@ -10,7 +10,6 @@ from ortools.sat.python import cp_model
 from tech import sky130 as tech
 
 from . import rules
-from .columns import Column
 from .netlist import SUPPLIES
 
 SEED = 20261219

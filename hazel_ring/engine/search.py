@@ -175,10 +175,13 @@ def solved(status):
     return status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
 
 
-def first_solve(cell_model, limit, solver, trial):
-    """The least width that one solve of the whole model reaches."""
+def first_solve(cell_model, limit, solver, trial, bound=None):
+    """The least width that one solve of the whole model reaches, at most
+    bound where one is given."""
     m = cell_model.m
     m.Minimize(cell_model.right)
+    if bound is not None:
+        m.Add(cell_model.right <= bound)
     result, status = solver.run(m, limit)
     trial.status = result.StatusName(status)
     if not solved(status):
@@ -261,9 +264,10 @@ def finish(cell_model, sites, hint, limits, solver, stages_out, log):
 
 
 def search(cell, limits=None, log=print):
-    """First solves of the best ranked orders, window re-solves of the one
+    """First solves of the best ranked orders, each bounded by the best width
+    so far where that width is proved optimal, window re-solves of the one
     that reached the least width, then access at its width in whole sites,
-    one or two sites wider where an input has no point the router can use."""
+    one site wider where an input has no point the router can use."""
     limits = limits or Limits.for_cell(cell)
     ranked, count = candidates(cell)
     floor = min(c.floor for c in ranked)
@@ -271,11 +275,21 @@ def search(cell, limits=None, log=print):
     solver = Solver()
     best = None
     for rank, candidate in enumerate(ranked):
+        # a later order must come in at least one site narrower than a best
+        # width proved optimal; under a bound from a width not proved, the
+        # second order of ha_fa_ema_1 found no solution in its limit
+        bound = None
+        if best is not None and best[3].status == "OPTIMAL":
+            bound = rules.SITE * (cols.sites(best[0]) - 1)
+        trial = Trial(rank, describe(candidate.order), candidate.floor)
+        if bound is not None and candidate.floor > bound:
+            trial.status = "floor above the bound"
+            report.trials.append(trial)
+            continue
         upper = rules.SITE * (cols.sites(candidate.floor) + SPARE_SITES)
         model = CellModel(cell, candidate.columns, upper)
-        trial = Trial(rank, describe(candidate.order), candidate.floor)
         before = solver.spent
-        hint = first_solve(model, limits.first / len(ranked), solver, trial)
+        hint = first_solve(model, limits.first / len(ranked), solver, trial, bound)
         trial.deterministic_time = solver.spent - before
         report.trials.append(trial)
         log(f"{cell.name}: order {rank} ({trial.order}): {trial.status}, width {trial.width}, "
