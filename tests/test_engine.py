@@ -492,3 +492,14 @@ def test_drawn_li1_of_two_nets_keeps_li3(name, folder):
         for other, b in shapes[i + 1:]:
             if net != other:
                 assert rules.rect_distance(a, b) >= rules.rule("li.3"), (net, a, other, b)
+
+
+def test_pad_sweep_by_hand():
+    """The met1 pad around an access point, over every place the point may
+    take: on a 0.17 um shape the 0.29 by 0.23 um pad itself, on a 0.33 um
+    shape that pad 0.08 um wider on each side."""
+    pad = rules.mcon_pad(0, "h").rects[0]
+    y = rules.du(1.19)
+    assert rules.pad_sweep(pad, -17, 17, y).rects[0] == (-29, y - 23, 29, y + 23)
+    assert rules.pad_sweep(pad, -33, 33, y).rects[0] == (-45, y - 23, 45, y + 23)
+    assert rules.pad_sweep(pad, -33, 33, y).rects[0][2] - 29 == 0.08 * UM

@@ -46,8 +46,8 @@ module ha_fa_bxfa_1 (
 
     // Delays (rise, fall) in ns
     specify
-        (B +=> COUT) = (0.1705937, 0.1633533);
-        (A +=> SUM) = (0.1683693, 0.1619996);
+        (B +=> COUT) = (0.1706813, 0.1633944);
+        (A +=> SUM) = (0.1709753, 0.164162);
     endspecify
 
 endmodule

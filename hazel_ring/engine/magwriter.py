@@ -207,7 +207,7 @@ def check_gates(cell, drawing):
     for kind, layer in (("n", "scnmos"), ("p", "scpmoshvt")):
         rects = sorted(set(drawing.layers[layer]))
         for i, r in enumerate(rects):
-            if any(overlaps(r, other) for other in rects[:i]):
+            if any(rules.overlaps(r, other) for other in rects[:i]):
                 raise LayoutError(f"{cell.name}: two {kind} gates drawn on one another at x "
                                   f"{r[0] * tech.UNIT_UM:.3f} um")
         if len(rects) != len(drawing.layers[layer]):
@@ -228,10 +228,6 @@ def check_gates(cell, drawing):
                           f"and fingers; not drawn: {', '.join(words) or 'none'}; "
                           f"drawn in excess: {', '.join(more) or 'none'}")
     return len(found)
-
-
-def overlaps(a, b):
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
 def pieces(rects):

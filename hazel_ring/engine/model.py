@@ -723,16 +723,13 @@ class CellModel:
                 for y in tracks:
                     ways = []
                     for lit, left, right in self.covering(k, y, pin):
-                        slack = (right - left - rules.MCON) // 2
                         way = self.bool(f"access_{pin}_{k}_{y}_{len(ways)}")
                         m.AddImplication(way, lit)
                         # the point lies inside the shape: x - x_k in [left + 17, right - 17]
                         offset = m.NewIntVar(left + rules.MCON // 2, right - rules.MCON // 2, "")
                         m.Add(x0 + pitch * step[k] - self.x[k] == offset).OnlyEnforceIf(way)
-                        grown = rules.Shape("m1", ((pad[0] + left + slack, y + pad[1],
-                                                    pad[2] + right - slack, y + pad[3]),))
-                        wide = rules.Shape("m1", ((-lone // 2 + left + slack, y + pad[1],
-                                                   lone // 2 + right - slack, y + pad[3]),))
+                        grown = rules.pad_sweep(pad, left, right, y)
+                        wide = rules.pad_sweep((-lone // 2, pad[1], lone // 2, pad[3]), left, right, y)
                         self.keep_clear(k, grown, way)
                         r = self.bool(f"routable_{pin}_{k}_{y}_{len(ways)}")
                         m.AddImplication(r, way)

@@ -198,9 +198,11 @@ def overlaps(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
-def inside(inner, outer):
-    return (outer[0] <= inner[0] and outer[1] <= inner[1]
-            and inner[2] <= outer[2] and inner[3] <= outer[3])
+def pad_sweep(pad, left, right, y):
+    """The met1 that a pad covers over every place of an access point in an
+    li1 shape from left to right of its column: the point's mcon lies inside
+    the shape, so the point's x runs from left + 0.085 um to right - 0.085 um."""
+    return Shape("m1", ((pad[0] + left + MCON // 2, y + pad[1], pad[2] + right - MCON // 2, y + pad[3]),))
 
 
 def mcon(y):

@@ -38,7 +38,7 @@ class Limits:
     @classmethod
     def for_cell(cls, cell):
         total = budget_seconds(cell) / WALL_PER_DETERMINISTIC
-        return cls(first=total / 3, window=total / 40, total=total * 0.75, objective=total / 16)
+        return cls(first=total / 3, window=total / 40, total=total * 0.75, objective=total / 10)
 
 
 def budget_seconds(cell):
@@ -72,7 +72,6 @@ class Report:
     budget: float = 0.0
     access: dict = field(default_factory=dict)
     stages: list = field(default_factory=list)
-    access_sites: int = None
 
 
 def describe(order):
@@ -325,7 +324,6 @@ def search(cell, limits=None, log=print):
                 break
             log(f"{cell.name}: at {sites} sites {routable} inputs have a point the router can use")
     sites, model, hint, report.stages = kept
-    report.access_sites = sites
     report.deterministic_time = solver.spent
     value = {var.Index(): v for var, v in hint}
     solution = model.solution(lambda var: value[var.Index()])
