@@ -44,7 +44,7 @@ export REQUIREMENTS = import tomllib; p = tomllib.load(open("pyproject.toml", "r
 export REFERENCE = import json; report = json.load(open("build/signoff/kitref/report.json")); \
     print("kit reference:", report["checks"]["reference"]["items"][0]["text"])
 
-.PHONY: all setup check-pdk check-flow layouts gds lef extract charz lib verilog kitref engine-cases \
+.PHONY: all setup check-pdk check-flow layouts gds lef extract charz lib verilog kitref beside engine-cases \
         block views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -70,18 +70,16 @@ layouts: $(CELLS:%=$(BUILD)/layout/%.mag)
 $(BUILD)/layout/%.mag: cdl/%.cdl $(ENGINE) | setup
 	$(PY) -m hazel_ring.engine $* --out $(BUILD)/layout
 
-# Engine cases of tests/cases/engine, and the cells drawn but not listed yet,
-# judged by signoff drc and lvs
+# Engine cases of tests/cases/engine, judged by signoff drc and lvs
 ENGINE_CASES := folded_inverter series_stack transmission_gate clocked_inverter series_chain
-UNLISTED     := ha_fa_ema_1
 CASES_BUILD  := $(BUILD)/engine_cases
 
-engine-cases: $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds) $(UNLISTED:%=$(BUILD)/gds/%.gds)
+engine-cases: $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds)
 	signoff run signoff/engine.toml --only drc,lvs
 
 # signoff reads the .mag files, which make would otherwise delete as
 # intermediates of the GDS once the layouts stage ends
-.SECONDARY: $(ENGINE_CASES:%=$(CASES_BUILD)/layout/%.mag) $(UNLISTED:%=$(BUILD)/layout/%.mag)
+.SECONDARY: $(ENGINE_CASES:%=$(CASES_BUILD)/layout/%.mag)
 
 $(CASES_BUILD)/layout/%.mag: tests/cases/engine/%.cdl $(ENGINE) | setup
 	$(PY) -m hazel_ring.engine $* --cdl tests/cases/engine --out $(CASES_BUILD)/layout
@@ -143,6 +141,15 @@ $(BUILD)/verilog/%.v: $(BUILD)/lib/hazel_ring__$(TYPICAL).lib cells/truth.toml h
 
 kitref: $(KITREF_LIB)
 
+# ha_fa_ema_1 beside the kit's fa_1 at tt, from the two characterisations
+beside: $(BUILD)/beside/ha_fa_ema_1.rst
+
+$(BUILD)/beside/ha_fa_ema_1.rst: $(CHARZ_DONE) $(BUILD)/lef/ha_fa_ema_1.lef hazel_ring/beside.py | check-pdk
+	$(PY) -m hazel_ring.beside ha_fa_ema_1 sky130_fd_sc_hd__fa_1 \
+	    --result $(BUILD)/charz/ha_fa_ema_1/$(TYPICAL)/result.json \
+	    --kit-result $(BUILD)/kitref/charz/sky130_fd_sc_hd__fa_1/$(TYPICAL)/result.json \
+	    --lef $(BUILD)/lef/ha_fa_ema_1.lef --kit-lef '$(KIT_LEF)' --out $@
+
 $(KITREF_LIB): $(CHARZ_DONE) hazel_ring/liberty.py | check-pdk
 	$(PY) -m hazel_ring.liberty $(KITREF) --name kitref --truth cells/kitref.toml \
 	    --results $(BUILD)/kitref/charz --lef '$(KIT_LEF)' --corner $(TYPICAL) \
@@ -185,10 +192,10 @@ check-flow:
 
 # ---- committed views ------------------------------------------------------
 
-views: layouts gds lib verilog $(UNLISTED:%=$(BUILD)/gds/%.gds)
+views: layouts gds lib verilog
 	mkdir -p layout lef lib verilog
-	cp $(CELLS:%=$(BUILD)/layout/%.mag) $(UNLISTED:%=$(BUILD)/layout/%.mag) layout/
-	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(UNLISTED:%=$(BUILD)/lef/%.lef) lef/
+	cp $(CELLS:%=$(BUILD)/layout/%.mag) layout/
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
 	cp $(LIBS) lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 
@@ -196,15 +203,17 @@ views: layouts gds lib verilog $(UNLISTED:%=$(BUILD)/gds/%.gds)
 
 test: setup
 	@echo "nproc: $$(nproc)"
-	@$(call stage,layouts and stream) $(MAKE) layouts gds $(UNLISTED:%=$(BUILD)/gds/%.gds) \
+	@$(call stage,layouts and stream) $(MAKE) layouts gds \
 	    $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds)
 	@$(call stage,extraction) $(MAKE) extract $(KITREF:%=$(BUILD)/extracted/%.spice)
 	@$(call stage,characterisation) $(MAKE) charz
-	@$(call stage,Liberty and Verilog) $(MAKE) lib verilog kitref
+	@$(call stage,Liberty and Verilog) $(MAKE) lib verilog kitref beside
 	@$(call stage,routed block) $(MAKE) block
 	@$(call stage,pytest) $(PY) -m pytest -q
 	@$(call stage,engine cases) $(MAKE) engine-cases
 	@$(call stage,signoff) signoff run signoff/cells.toml
+	@$(PY) -m hazel_ring.rings $(RING_BENCHES:ring_%=%) --lib '$(BUILD)/lib/hazel_ring__{corner}.lib' \
+	    --measured $(BUILD)/signoff/cells/spec/values.csv
 	@$(call stage,kit reference) signoff run signoff/kitref.toml
 	@$(PY) -c "$$REFERENCE"
 	@$(MAKE) --no-print-directory pending
@@ -225,14 +234,15 @@ clean:
 
 # ---- rings ----------------------------------------------------------------
 
-# The ring benches run on the extraction wherever a cell has a layout;
-# RING_NETLIST=--schematic runs them on the schematics.
+# The ring benches run on the extraction of listed cells; RING_NETLIST=--schematic
+# runs them on the schematics, where RING_BENCHES can take ring_axa3 as well.
 RING_NETLIST ?=
-RING_BENCHES := ring_ema ring_axa3
+RING_BENCHES ?= ring_ema
 RING_OUT     := $(BUILD)/signoff/cells.sim.rings
 RING_VALUES  := $(RING_OUT)/spec/values.csv
 
 .PHONY: rings
 rings: setup
 	signoff sim signoff/cells.toml $(RING_BENCHES) $(RING_NETLIST) --out $(RING_OUT)
-	$(PY) -m hazel_ring.rings --lib '$(BUILD)/lib/hazel_ring__{corner}.lib' --measured $(RING_VALUES)
+	$(PY) -m hazel_ring.rings $(RING_BENCHES:ring_%=%) --lib '$(BUILD)/lib/hazel_ring__{corner}.lib' \
+	    --measured $(RING_VALUES)

@@ -170,8 +170,12 @@ hinted with the last: the inputs that have an access point whose met1 pad also
 keeps m1.2 when widened to meet m1.6 alone (which the block's router needs), then
 the least access count over the inputs, then all access points, then the least
 drawn wire. An input's verticals may be drawn 0.33 um wide in this stage, so that
-an access point may lie up to 0.08 um off its column. If some input has no such
-point, the stages run again one site wider. Every solve has one worker, a fixed
+an access point may lie up to 0.08 um off its column. Before the wire stage, the
+three counts are raised together in windows of 12 columns, as the width was, with
+a score in which each count outweighs every count after it, and a window is kept
+only where the score rises. If some input has no such point, the stages run again
+one site wider, and where the first stage proves that some input can have none,
+the later stages are skipped at that width. Every solve has one worker, a fixed
 seed and a limit in deterministic time set from the cell's budget.
 
 3 Cells built
@@ -202,6 +206,12 @@ of the CI run recorded in ``doc/ci.rst``.
      - 8
      - two sky130_fd_sc_hd__buf_1
      - 6
+   * - ha_fa_ema_1
+     - exact full adder
+     - 28 (0.42 / 0.55 core, 0.65 / 0.97 outputs)
+     - 19
+     - sky130_fd_sc_hd__fa_1
+     - 16
 
 ha_fa_bxfa_1 is the study's BXFA adder, in which SUM follows A and COUT follows B,
 each through a buffer of two inverters. Both stages of each buffer have the kit's
@@ -214,10 +224,11 @@ ha_fa_bxfa_1 is two sites wider than two buf_1. Its least width is 2.99 um
 gate keeps li.3 from the output's li1 vertical, and where the first gate's pad keeps
 it from the internal net's vertical at the strip end. The kit's buf_1 narrows its
 output's li1 beside that pad and routes the internal net on its edge track at
-0.70 um, neither of which the rows of Table 4b give. At 7 sites no placement found
-within the access stage's limit lets a point of each input fall on the track grid,
-because the two buffers' columns are tied 0.42 um apart and leave 0.24 um of play,
-so the access stage draws the cell at 8 sites (spec:figure:bxfa_width).
+0.70 um, neither of which the rows of Table 4b give. At 7 sites the access stage
+proves that no placement of the kept order lets a point of each input that the
+router can use fall on the track grid, because the two buffers' columns are tied
+0.42 um apart and leave 0.24 um of play, so it draws the cell at 8 sites
+(spec:figure:bxfa_width).
 
 4 Logic, Liberty and Verilog
 ----------------------------

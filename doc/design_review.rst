@@ -49,8 +49,10 @@ concern exist.
        ring_axa3_frequency) runs from A to COUT with B = 0 and CIN = 1, a tie
        that tests/test_rings.py checks against the truth table, and
        oscillates on its schematic with 11 and 7 full periods (section 9.5).
-       Both runs on the extraction wait for the layouts (cells:spec:ring_ema,
-       cells:spec:ring_axa3).
+       On the extraction of ha_fa_ema_1 the EMA ring passes its row in
+       ``signoff run signoff/cells.toml`` (doc/cells.rst, section 8.3). The
+       AXA3 ring's run on the extraction waits for its layout
+       (cells:spec:ring_axa3).
    * - R2
      - The restoring ha_inv_1 reads the pfet-passed COUT low of AXA3 (0.85 V
        at tt) as a 1. The array then captures a wrong COUT at 010 and 100
@@ -325,8 +327,9 @@ columns placed by compaction of Table 4.
      - blocks step 5 and every later cell
      - Superseded by R26, which replaces the fixed rows and columns. The
        failing case is gone: ha_fa_ema_1 routes and passes drc and lvs.
-     - ``make test`` runs ``signoff run signoff/engine.toml --only drc,lvs``
-       on ha_fa_ema_1. Its width is R26's open case.
+     - ha_fa_ema_1 is in the cell list, and ``signoff run
+       signoff/cells.toml`` in ``make test`` judges it in every check. Its
+       width is R26's open case.
    * - R19
      - One ngspice process per cell and corner holds every copy in each
        transient. Each copy is carried through every other copy's time
@@ -444,10 +447,11 @@ R31).
        ha_fa_ema_1 routes and passes drc and lvs, but wider than the 16
        sites of the kit's fa_1 (doc/ci.rst, section 2).
      - tests/test_engine.py: each distance of Table 4a kept at its least
-       value and refused 0.005 um closer in both column orders. ``make
-       test`` runs signoff drc and lvs on ha_fa_ema_1 (signoff/engine.toml),
-       and the engine benchmark is in doc/ci.rst. The width stays in
-       signoff/pending (spec:figure:ema_width, spec:review:r26_ema_width).
+       value and refused 0.005 um closer in both column orders.
+       ha_fa_ema_1 is in the cell list and passes every check of ``signoff
+       run signoff/cells.toml`` in ``make test``, and the engine benchmark is
+       in doc/ci.rst. The width stays in signoff/pending
+       (spec:figure:ema_width, spec:review:r26_ema_width).
    * - R27
      - A supply cut set by licon.5c leaves its li1 0.07 to 0.15 um from an n
        edge track at 0.70 um, and a 0.33 um tall pad at 1.04 um starts

@@ -503,3 +503,58 @@ def test_pad_sweep_by_hand():
     assert rules.pad_sweep(pad, -17, 17, y).rects[0] == (-29, y - 23, 29, y + 23)
     assert rules.pad_sweep(pad, -33, 33, y).rects[0] == (-45, y - 23, 45, y + 23)
     assert rules.pad_sweep(pad, -33, 33, y).rects[0][2] - 29 == 0.08 * UM
+
+
+# ----------------------------------------------------------------------------
+# Access stages
+# ----------------------------------------------------------------------------
+
+def width_solution(path, limit=2.0):
+    cell = load(path)
+    ranked, _ = engine_search.candidates(cell, 1)
+    model = CellModel(cell, ranked[0].columns, rules.SITE * (cols.sites(ranked[0].floor) + 10))
+    trial = engine_search.Trial(0, "", 0)
+    hint = engine_search.first_solve(model, limit, engine_search.Solver(), trial)
+    assert hint is not None
+    return cell, model, engine_search.names(hint), trial.width
+
+
+def test_access_windows_never_lower_the_score_and_report_the_drawn_counts():
+    cell, model, named, width = width_solution(CASES / "series_chain.cdl")
+    sites = cols.sites(width)
+    stage_model, start = engine_search.access_model(cell, model, named, sites)
+    limits = engine_search.Limits(first=1, window=0.3, total=3, objective=0.3)
+    stages = []
+    found = engine_search.finish(stage_model, sites, start, limits, engine_search.Solver(),
+                                 stages, log=lambda text: None)
+    assert found is not None
+    names = [s["stage"] for s in stages]
+    assert names == ["routable inputs", "least access", "access points", "access windows", "wire"]
+    before = {s["stage"]: s["value"] for s in stages[:3]}
+    after = stages[3]
+    key = lambda c: (c["routable inputs"], c["least access"], c["access points"])
+    assert key(after) >= key(before)
+    value = {var.Index(): v for var, v in found}
+    solution = stage_model.solution(lambda var: value[var.Index()])
+    counts = [len(solution.access.get(pin, [])) for pin in cell.inputs]
+    assert after["access points"] == sum(counts)
+    assert after["least access"] == min(counts)
+
+
+def test_stages_stop_where_an_input_is_proved_unroutable():
+    """ha_fa_bxfa_1 at 7 sites: no placement gives all three inputs a point
+    that the router can use, which the first stage proves, so the later
+    stages are skipped; without the need they all run."""
+    cell, model, named, width = width_solution(ROOT / "cdl" / "ha_fa_bxfa_1.cdl")
+    assert cols.sites(width) == 7
+    limits = engine_search.Limits(first=1, window=0.3, total=3, objective=5)
+    for need, expected in ((3, ["routable inputs"]),
+                           (None, ["routable inputs", "least access", "access points",
+                                   "access windows", "wire"])):
+        stage_model, start = engine_search.access_model(cell, model, named, 7)
+        stages = []
+        found = engine_search.finish(stage_model, 7, start, limits, engine_search.Solver(),
+                                     stages, log=lambda text: None, need=need)
+        assert found is not None
+        assert [s["stage"] for s in stages] == expected
+        assert stages[0]["status"] == "OPTIMAL" and stages[0]["value"] == 2

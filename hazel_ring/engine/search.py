@@ -22,6 +22,7 @@ FLOORED = 400                   # orders, by routing demand, whose floor is comp
 WINDOWS = (12, 20)              # columns re-solved together, in turn
 SPARE_SITES = 40                # sites past the floor that the positions may take
 ACCESS_SITES = 1                # sites added at most for an input's access
+ACCESS_WINDOW_SHARE = 2         # access window passes, in access-stage limits
 
 
 class WidthError(Exception):
@@ -230,36 +231,105 @@ def compact(cell_model, best, limits, solver, trial, log):
     return best
 
 
-def finish(cell_model, sites, hint, limits, solver, stages_out, log):
+def finish(cell_model, sites, hint, limits, solver, stages_out, log, need=None):
     """At the kept width: the inputs with a point that the block's router can
     use are maximised, then the least access count over the inputs, then all
-    points together, then the drawn wire is minimised, each stage hinted
-    with the last and holding the value it reached."""
+    points together, each stage hinted with the last and holding the value it
+    reached. Window re-solves then raise the three together, and the drawn
+    wire is minimised last. Where fewer than `need` inputs are proved
+    routable, the stages stop there."""
     m = cell_model.m
     least, routable, total = cell_model.access(sites)
-    stages = (("routable inputs", routable, True), ("least access", least, True),
-              ("access points", total, True), ("wire", cell_model.wire_count(), False))
+    # the three counts in one score, each outweighing all below it; no count
+    # exceeds the number of points
+    span = len(cell_model.points) + 1
+    score = m.NewIntVar(0, span ** 3, "access_score")
+    m.Add(score == span * span * routable + span * least + total)
     best = hint
-    for name, objective, maximise in stages:
-        if maximise:
-            m.Maximize(objective)
-        else:
-            m.Minimize(objective)
-        result, status = solver.run(m, limits.objective, hint=best)
-        if not solved(status):
-            stages_out.append({"stage": name, "status": result.StatusName(status)})
-            if best is hint:
-                return None
+    for name, objective in (("routable inputs", routable), ("least access", least),
+                            ("access points", total)):
+        m.Maximize(objective)
+        found = stage(m, name, best, limits.objective, solver, stages_out, log)
+        if found is None:
+            return None if best is hint else best
+        best, reached = found
+        m.Add(objective >= reached)
+        if need is not None and objective is routable and reached < need \
+                and stages_out[-1]["status"] == "OPTIMAL":
+            return best
+
+    best = access_windows(cell_model, score, best, limits, solver, stages_out, log)
+    m.Add(score >= value_of(best, score))
+
+    m.Minimize(cell_model.wire_count())
+    found = stage(m, "wire", best, limits.objective, solver, stages_out, log)
+    return best if found is None else found[0]
+
+
+def stage(m, name, hint, limit, solver, stages_out, log):
+    """One objective stage: (values, reached), or None without a solution."""
+    result, status = solver.run(m, limit, hint=hint)
+    if not solved(status):
+        stages_out.append({"stage": name, "status": result.StatusName(status)})
+        return None
+    reached = round(result.ObjectiveValue())
+    stages_out.append({"stage": name, "status": result.StatusName(status), "value": reached})
+    log(f"  {name}: {reached} ({result.StatusName(status)})")
+    return values(m, result), reached
+
+
+def value_of(assignment, var):
+    return next(v for x, v in assignment if x.Index() == var.Index())
+
+
+def access_windows(cell_model, score, best, limits, solver, stages_out, log):
+    """Window re-solves of the access score with the routing outside the
+    window fixed; a window is kept only where it raises the score. The
+    passes end when one gains nothing or their share of the budget is spent."""
+    current = value_of(best, score)
+    routing = cell_model.routing
+    size = WINDOWS[0]
+    stop = solver.spent + ACCESS_WINDOW_SHARE * limits.objective
+    passes = 0
+    while solver.spent < stop:
+        gained = False
+        for start in range(0, max(1, len(routing) - size // 2), max(1, size // 3)):
+            if solver.spent >= stop:
+                break
+            copy = fixed_copy(cell_model, set(routing[start:start + size]), best)
+            target = copy.GetIntVarFromProtoIndex(score.Index())
+            copy.Add(target >= current + 1)
+            copy.Maximize(target)
+            result, status = solver.run(copy, limits.window, hint=best, linearization=0, presolve=1)
+            if solved(status):
+                best = values(copy, result)
+                current = result.Value(target)
+                gained = True
+        passes += 1
+        if not gained:
             break
-        best = values(m, result)
-        reached = round(result.ObjectiveValue())
-        stages_out.append({"stage": name, "status": result.StatusName(status), "value": reached})
-        log(f"  {name}: {reached} ({result.StatusName(status)})")
-        if maximise:
-            m.Add(objective >= reached)
-        else:
-            m.Add(objective <= reached)
+    span = len(cell_model.points) + 1
+    counts = {"routable inputs": current // (span * span), "least access": current // span % span,
+              "access points": current % span}
+    stages_out.append({"stage": "access windows", "passes": passes, **counts})
+    log(f"  access windows: {counts} after {passes} passes")
     return best
+
+
+def names(hint):
+    return {var.Name(): v for var, v in hint if var.Name()}
+
+
+def access_model(cell, model, named, sites):
+    """The access model of a width solution, which adds the pins' wider li1,
+    and its hint, taken over by name with the right edge moved out to a whole
+    number of sites."""
+    stage_model = CellModel(cell, model.columns, model.upper, pins=True)
+    named = dict(named)
+    named[stage_model.right.Name()] = rules.SITE * sites
+    start = [(stage_model.m.GetIntVarFromProtoIndex(i), named[v.name])
+             for i, v in enumerate(stage_model.m.Proto().variables) if v.name in named]
+    return stage_model, start
 
 
 def search(cell, limits=None, log=print):
@@ -307,21 +377,20 @@ def search(cell, limits=None, log=print):
         log(f"{cell.name}: order {trial.rank} after window passes: width {trial.width}")
     report.sites = cols.sites(trial.width)
     report.below = "infeasible for the kept order" if trial.status == "OPTIMAL" else "not proved"
-    named = {var.Name(): v for var, v in hint if var.Name()}
+    named = names(hint)
+    inputs = len([p for p in cell.inputs if p in model.nets])
     for sites in range(report.sites, report.sites + ACCESS_SITES + 1):
-        # the access model adds the pins' wider li1; the hint goes over by
-        # name, with the right edge moved out to a whole number of sites
-        stage_model = CellModel(cell, model.columns, model.upper, pins=True)
-        named[stage_model.right.Name()] = rules.SITE * sites
-        start = [(stage_model.m.GetIntVarFromProtoIndex(i), named[v.name])
-                 for i, v in enumerate(stage_model.m.Proto().variables) if v.name in named]
+        stage_model, start = access_model(cell, model, named, sites)
         stages = []
-        found = finish(stage_model, sites, start, limits, solver, stages, log)
+        need = inputs if sites < report.sites + ACCESS_SITES else None
+        found = finish(stage_model, sites, start, limits, solver, stages, log, need)
         if found is not None:
-            routable = next((s.get("value", 0) for s in stages if s["stage"] == "routable inputs"), 0)
+            counted = [s for s in stages if s["stage"] == "access windows"]
             kept = (sites, stage_model, found, stages)
-            if routable == len([p for p in cell.inputs if p in stage_model.nets]):
+            if counted and counted[0]["routable inputs"] == inputs:
                 break
+            routable = counted[0]["routable inputs"] if counted else \
+                next(s.get("value") for s in stages if s["stage"] == "routable inputs")
             log(f"{cell.name}: at {sites} sites {routable} inputs have a point the router can use")
     sites, model, hint, report.stages = kept
     report.deterministic_time = solver.spent

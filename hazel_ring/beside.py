@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------------
+# beside.py  A cell beside its kit counterpart from two characterisations
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from .liberty_reader import bilinear
+
+SLEW = 0.1          # ns
+LOAD = 0.0088       # pF
+SITE = 0.46         # um
+
+KINDS = ("cell_rise", "cell_fall", "rise_power", "fall_power", "rise_load_energy",
+         "fall_load_energy")
+
+
+class BesideError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_result(path) -> dict:
+    """A characteriser's result.json, with every field that the table uses."""
+    path = Path(path)
+    try:
+        result = json.loads(path.read_text())
+    except OSError as error:
+        raise BesideError(f"{path}: {error.strerror or error}") from error
+    except json.JSONDecodeError as error:
+        raise BesideError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from error
+    if not isinstance(result, dict):
+        raise BesideError(f"{path}: not a characterisation result")
+    for key in ("cell", "corner", "index_1", "index_2", "leakage_nw", "capacitance_pf", "arcs"):
+        if key not in result:
+            raise BesideError(f"{path}: no {key}")
+    rows, columns = len(result["index_1"]), len(result["index_2"])
+    if not result["arcs"]:
+        raise BesideError(f"{path}: no arcs")
+    for arc in result["arcs"]:
+        for kind in KINDS:
+            table = arc.get(kind)
+            if (not isinstance(table, list) or len(table) != rows
+                    or any(not isinstance(row, list) or len(row) != columns for row in table)):
+                raise BesideError(f"{path}: arc {arc.get('pin')} to {arc.get('output')} "
+                                  f"has no {rows} x {columns} table {kind}")
+    if not result["leakage_nw"] or not result["capacitance_pf"]:
+        raise BesideError(f"{path}: no leakage or no pin capacitance")
+    result["path"] = str(path)
+    return result
+
+
+def lef_width(path, cell) -> float:
+    """The SIZE width of one macro of a LEF file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BesideError(f"{path}: {error.strerror or error}") from error
+    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
+                      text, re.M | re.S)
+    if macro is None:
+        raise BesideError(f"{path}: no macro {cell}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
+    if size is None:
+        raise BesideError(f"{path}: macro {cell} has no SIZE")
+    return float(size.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def at(result, table, slew, load) -> float:
+    index_1, index_2 = result["index_1"], result["index_2"]
+    for value, index, name in ((slew, index_1, "slew"), (load, index_2, "load")):
+        if not index[0] <= value <= index[-1]:
+            raise BesideError(f"{result['path']}: {name} {value} lies outside the tables")
+    return bilinear(index_1, index_2, table, slew, load)
+
+
+def figures(result, width, slew=SLEW, load=LOAD) -> dict:
+    """Width, worst delay with its arc, energy per output transition, the
+    largest input capacitance and the mean leakage of one result.
+
+    The energy of an output edge is the supply's, the load's charge included,
+    so a rise costs its internal energy and C V^2 and a fall its internal
+    energy alone; the figure is the mean over every arc and both edges.
+    """
+    worst = None
+    energies = []
+    for arc in result["arcs"]:
+        for edge in ("rise", "fall"):
+            delay = at(result, arc[f"cell_{edge}"], slew, load) * 1e3
+            state = " ".join(f"{pin}={value}" for pin, value in sorted(arc["state"].items()))
+            where = f"{arc['pin']} to {arc['output']} {edge} ({state})"
+            if worst is None or delay > worst[0]:
+                worst = (delay, where)
+            energies.append((at(result, arc[f"{edge}_power"], slew, load)
+                             + at(result, arc[f"{edge}_load_energy"], slew, load)) * 1e3)
+    capacitance = max((c["rise"] + c["fall"]) / 2 for c in result["capacitance_pf"].values())
+    leakage = result["leakage_nw"].values()
+    return {
+        "cell": result["cell"],
+        "width_um": width,
+        "sites": round(width / SITE),
+        "worst_delay_ps": worst[0],
+        "worst_arc": worst[1],
+        "energy_fj": sum(energies) / len(energies),
+        "input_capacitance_ff": capacitance * 1e3,
+        "leakage_pw": sum(leakage) / len(leakage) * 1e3,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+COLUMNS = (
+    # heading                         key                     format
+    ("cell",                          "cell",                 "{}"),
+    ("width (um)",                    "width_um",             "{:.2f}"),
+    ("sites",                         "sites",                "{}"),
+    ("worst delay (ps)",              "worst_delay_ps",       "{:.1f}"),
+    ("worst arc",                     "worst_arc",            "{}"),
+    ("energy per transition (fJ)",    "energy_fj",            "{:.2f}"),
+    ("input capacitance (fF)",        "input_capacitance_ff", "{:.3f}"),
+    ("leakage (pW)",                  "leakage_pw",           "{:.2f}"),
+)
+
+
+def table(rows, command) -> str:
+    lines = [f".. generated by {command}; do not edit", "", ".. list-table::",
+             "   :header-rows: 1", ""]
+    for index, (heading, _, _) in enumerate(COLUMNS):
+        lines.append(f"   {'*' if index == 0 else ' '} - {heading}")
+    for row in rows:
+        for index, (_, key, form) in enumerate(COLUMNS):
+            lines.append(f"   {'*' if index == 0 else ' '} - {form.format(row[key])}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hazel_ring.beside")
+    parser.add_argument("cell")
+    parser.add_argument("kit")
+    parser.add_argument("--result", required=True, help="the cell's result.json")
+    parser.add_argument("--kit-result", required=True, help="the kit cell's result.json")
+    parser.add_argument("--lef", required=True, help="the cell's LEF")
+    parser.add_argument("--kit-lef", required=True, help="the kit's LEF")
+    parser.add_argument("--out", help="RST table; standard output by default")
+    args = parser.parse_args(argv)
+
+    try:
+        results = [read_result(args.result), read_result(args.kit_result)]
+        for cell, result in zip((args.cell, args.kit), results):
+            if result["cell"] != cell:
+                raise BesideError(f"{result['path']}: a result of {result['cell']}, not of {cell}")
+        if results[0]["corner"] != results[1]["corner"]:
+            raise BesideError(f"{args.result} is at {results[0]['corner']} and "
+                              f"{args.kit_result} at {results[1]['corner']}")
+        rows = [figures(result, lef_width(lef, cell))
+                for cell, result, lef in zip((args.cell, args.kit), results, (args.lef, args.kit_lef))]
+    except BesideError as error:
+        print(f"beside: {error}", file=sys.stderr)
+        return 1
+    command = f"python -m hazel_ring.beside {args.cell} {args.kit} at {SLEW} ns and {LOAD * 1e3} fF"
+    text = table(rows, command)
+    if args.out:
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

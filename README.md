@@ -22,7 +22,9 @@ and slew between two Liberty files, such as a rebuilt library and the committed 
 `make block` places and routes a block of every listed cell with
 OpenROAD-flow-scripts (doc/block.rst). The ring-oscillator benches in benches/ are
 signoff [[bench]] rows, and `make rings` prints each ring's frequency beside the one
-that the Liberty delays of one lap predict. The cell list is `cells` in
+that the Liberty delays of one lap predict. `make beside` writes ha_fa_ema_1 beside
+sky130_fd_sc_hd__fa_1 from the two characterisations (doc/cells.rst, section 8.4).
+The cell list is `cells` in
 signoff/cells.toml, and every other reader takes it from there.
 CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty HOME.
 
