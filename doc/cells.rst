@@ -691,12 +691,54 @@ B = 1 for a falling COUT), while the ring runs at A = 1 and B = 0.
 8.4 Beside the kit
 ~~~~~~~~~~~~~~~~~~
 
-ha_fa_ema_1 has no layout yet, because the engine finds no routing for it (the
-cause stands in doc/ci.rst, section 2). Its width, worst delay, energy, input
-capacitance and leakage beside sky130_fd_sc_hd__fa_1 at tt_025C_1v80, with a
-0.1 ns input slew and an 8.8 fF load, by the method of section 6, wait for the
-layout and are listed in signoff/pending (spec:table:ema_beside_fa_1). Until then
-the figures of section 8.2 are from the schematic only.
+The table below places ha_fa_ema_1 beside sky130_fd_sc_hd__fa_1 at tt_025C_1v80,
+with a 0.1 ns input slew and an 8.8 fF load. Both rows come from the project's
+characteriser on the netlists that ``signoff extract`` writes, from the engine's
+layout and from the kit's own, and ``make beside`` writes the table from the two
+result files (``python -m hazel_ring.beside``). Each table value is read by
+bilinear interpolation. The worst delay is the largest ``cell_rise`` or
+``cell_fall`` over every arc and side state. The energy of an output edge is the
+supply's over the edge, so a rise costs its internal energy and the load's
+C VDD\ :sup:`2` (28.5 fJ at 8.8 fF) and a fall its internal energy alone, and the
+table gives the mean over every arc and both edges. The input capacitance is that
+of the largest input pin, the mean of its rise and fall, and leakage is the mean
+over the eight input vectors. The figures come from the ``make test`` run of
+commit @RUN@ on a clean clone, recorded in doc/ci.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ha_fa_ema_1
+     - sky130_fd_sc_hd__fa_1
+   * - width (sites)
+     - @W@
+     - 7.36 um (16)
+   * - worst delay (ps)
+     - @D@
+     - 646.5
+   * - worst arc
+     - A to SUM rise, B = 0, CIN = 1
+     - A to SUM rise, B = 0, CIN = 1
+   * - energy per output transition (fJ)
+     - @E@
+     - 27.98
+   * - input capacitance (fF)
+     - @C@
+     - 7.357
+   * - leakage (pW)
+     - @L@
+     - 37.00
+
+ha_fa_ema_1 is faster than fa_1 in its worst arc and leaks less, but it is three
+sites wider and spends more energy per transition, for 4% more input capacitance
+on A (spec:figure:ema_energy, spec:figure:ema_width). Its schematic was 10% faster
+than fa_1's netlist from A to SUM (section 8.2), and the extraction keeps most of
+that lead. Where the extra energy goes has not been measured net by net. The core
+pfets at the kit's 0.42 um do not close the gap: in a development run of 2026-12-21
+with that one change, on a layout of the same order, columns and width, the worst
+delay rose to 666.0 ps, over fa_1's, and the energy fell only to 29.35 fJ, so the
+0.55 um pfets of section 8.1 stay.
 
 9 ha_fa_axa3_1
 --------------
