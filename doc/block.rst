@@ -53,8 +53,10 @@ KLayout) and LVS on the final GDS.
 3 Results
 ---------
 
-The block of the current list holds 64 instances each of ha_inv_1 and ha_fa_bxfa_1,
-with 96 block inputs and 32 block outputs. That is more ports than the die's edges
+The block of the current list holds 22 instances each of ha_inv_1, ha_fa_bxfa_1
+and ha_fa_ema_1, with 66 block inputs and 22 block outputs. The utilisation study
+below ran on an earlier list, 64 instances each of ha_inv_1 and ha_fa_bxfa_1 with
+96 block inputs and 32 block outputs. That is more ports than the die's edges
 hold at the platform's default of two tracks between pins, so the flow places pins
 on every track (``PLACE_PINS_ARGS``). The table below gives the flow's results at
 four requested core utilisations. The base column comes from the CI run of commit
@@ -117,12 +119,13 @@ utilisation is the flow's own figure after the core is snapped to rows and sites
      - not run
      - not run
 
-The cells of the base block in the CI run of commit dd4d8c0, with ha_fa_bxfa_1
-at 8 sites, are listed below as the flow's final report counts them. The block
-covers 830 um\ :sup:`2` at 73% utilisation, routed with no detailed-routing
-violation left, 1358 um of wire and a worst slack of 2.44 ns at tt, in 37 s of
-the flow on 8 cores. The columns of the table above come from the earlier run,
-with ha_fa_bxfa_1 at 7 sites.
+The cells of the base block in the CI run of commit 539a9d3, the first with
+ha_fa_ema_1 in the list, are given below as the flow's final report counts them.
+The generator takes 22 rounds of the three cells. The block covers 843 um\ :sup:`2`
+at 74% utilisation, routed with no detailed-routing violation left (28, 18, 6 and 0
+after each iteration), 1107 um of wire and a worst slack of 1.09 ns at tt, in 59 s
+of the flow on 8 cores. The columns of the table above come from an earlier run,
+with ha_inv_1 and ha_fa_bxfa_1 only and ha_fa_bxfa_1 at 7 sites.
 
 .. list-table::
    :header-rows: 1
@@ -131,26 +134,31 @@ with ha_fa_bxfa_1 at 7 sites.
      - instances
      - area, um\ :sup:`2`
    * - ha_inv_1
-     - 59
-     - 221.46
+     - 22
+     - 82.58
    * - ha_fa_bxfa_1
-     - 59
-     - 590.57
+     - 22
+     - 220.22
+   * - ha_fa_ema_1
+     - 22
+     - 523.01
    * - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 14
      - 17.52
    * - kit fill cells
-     - 103
-     - 311.55
+     - 83
+     - 297.79
 
 No buffer was inserted, so every net joins library pins and block ports only, and
-the detailed router reached every input pin of all 118 instances. Every input of a
-library cell keeps an access point whose met1 pad, widened to meet m1.6 alone,
-keeps m1.2 from the cell's met1 (doc/cells.rst, section 2.1), because the router
-otherwise finds no access for it (DRT-0073 and DRT-0085 in earlier runs). The
-worst slack is taken from the flow's final report, with the platform's OpenRCX
-rules. In the run of commit 1c4bfdd the worst path ran from a block input through
-seven cells (four COUT arcs of ha_fa_bxfa_1 and three ha_inv_1) in 0.61 ns.
+the detailed router reached every input pin of all 66 instances. Every input of
+ha_inv_1 and ha_fa_bxfa_1 keeps an access point whose met1 pad, widened to meet
+m1.6 alone, keeps m1.2 from the cell's met1 (doc/cells.rst, section 2.1), because
+the router otherwise finds no access for it (DRT-0073 and DRT-0085 in earlier runs).
+The inputs of ha_fa_ema_1 also carry the met1 buses that join their gates, which
+the router reaches directly, so its CIN routes without an access point of its own
+on li1. The worst slack is taken from the flow's final report, with the platform's
+OpenRCX rules. In the run of commit 1c4bfdd the worst path ran from a block input
+through seven cells (four COUT arcs of ha_fa_bxfa_1 and three ha_inv_1) in 0.61 ns.
 
 4 Limits
 --------

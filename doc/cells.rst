@@ -230,6 +230,20 @@ router can use fall on the track grid, because the two buffers' columns are tied
 0.42 um apart and leave 0.24 um of play, so it draws the cell at 8 sites
 (spec:figure:bxfa_width).
 
+ha_fa_ema_1 is the mirror adder of section 8, drawn at 19 sites against the 16 of
+sky130_fd_sc_hd__fa_1. Its best first solve reached 8.13 um (18 sites), and the
+window passes gained nothing. At 18 sites no solve within the access stage's limit
+gave each input a point that the router can use, so the cell was drawn one site
+wider (spec:figure:ema_width). Its inputs join their gates through met1 buses on
+the channel rows, CIN at 0.93 um, A at 1.27 um and B at 1.615 um, as the kit's
+fa_1 joins A and B, whose pins are met1 alone. A pad on the 1.19 um or 1.53 um
+track needs the rows on both sides of it clear. CIN's li1 lies only on the 0.93 um
+row, between the track rows, and every column that it spans lies under A's bus,
+so CIN has no access point (spec:figure:ema_access). In development runs of
+2026-12-21 a solve that required one ended UNKNOWN after 120 deterministic seconds
+at 18 and at 19 sites, so the case is open, not proved. The block's router reaches
+CIN through its met1 (doc/block.rst).
+
 4 Logic, Liberty and Verilog
 ----------------------------
 
@@ -440,8 +454,8 @@ and the kit reference median is 8.35% against the bar of 10% (section 7).
 5.3 Index grids
 ~~~~~~~~~~~~~~~
 
-The table below lists the grids of the run recorded in section 6. They are the
-same as before the units.
+The table below lists the grids of the run recorded in section 6. Those of
+ha_inv_1 and ha_fa_bxfa_1 are the same as before the units.
 
 .. list-table::
    :header-rows: 1
@@ -458,6 +472,10 @@ same as before the units.
      - 9 x 7
      - 7 x 7
      - 10 x 7
+   * - ha_fa_ema_1
+     - 8 x 7
+     - 7 x 7
+     - 9 x 7
 
 6 Cells beside the kit
 ----------------------
@@ -470,7 +488,7 @@ one method. Delays are read from the Liberty tables by bilinear interpolation
 (``python -m hazel_ring.compare``). The worst delay is the largest ``cell_rise`` or
 ``cell_fall`` over every arc, the input capacitance is that of the largest input
 pin, and leakage is the mean over the input vectors. The figures come from the
-``make test`` run of commit dd4d8c0 on a clean clone, recorded in doc/ci.rst, with
+``make test`` run of commit 539a9d3 on a clean clone, recorded in doc/ci.rst, with
 the layouts drawn by the engine of section 2.
 
 .. list-table::
@@ -493,9 +511,14 @@ the layouts drawn by the engine of section 2.
      - 4.70
    * - ha_fa_bxfa_1
      - 10.010
-     - 164.0
-     - 2.318
+     - 164.2
+     - 2.682
      - 18.46
+   * - ha_fa_ema_1
+     - 23.773
+     - 583.5
+     - 7.672
+     - 35.02
    * - sky130_fd_sc_hd__fa_1
      - 20.019
      - 646.5
@@ -504,7 +527,8 @@ the layouts drawn by the engine of section 2.
 
 ha_inv_1 and the kit's inv_1 differ by 3% in delay, because the devices differ by
 only 0.03 um of pfet width and ha_inv_1's wiring differs. ha_fa_bxfa_1 is not an adder, so its delay is that of a
-buffer, and fa_1 is listed because BXFA takes its place in the array. The kit's own
+buffer, and fa_1 is listed because BXFA takes its place in the array. ha_fa_ema_1
+is the exact adder beside fa_1, with energy as well in section 8.4. The kit's own
 Liberty gives 106.8 ps for inv_1 and 589.6 ps for fa_1 at this point, from an older
 characterisation whose pfet rise is 25% to 30% faster than these models give.
 
@@ -680,7 +704,40 @@ signoff/cells.toml ring_ema --schematic`` on 2026-12-20.
      - 6
      - 418.6
 
-For a first look at the gap, ``python -m hazel_ring.charz`` and
+On the extraction the bench runs in ``signoff run signoff/cells.toml``, with
+ha_fa_ema_1 and ha_inv_1 from the netlists that ``signoff extract`` writes. The
+table below gives it from the ``make test`` run of commit 539a9d3, beside the
+prediction of ``python -m hazel_ring.rings``, which ``make test`` and ``make rings``
+print, from the Liberty of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - full periods
+     - frequency (MHz)
+     - Liberty prediction (MHz)
+     - measured / predicted - 1
+   * - tt_025C_1v80
+     - 5
+     - 396.0
+     - 386.2
+     - +2.5%
+   * - ss_100C_1v60
+     - 3
+     - 243.1
+     - 236.3
+     - +2.9%
+
+The extracted ring runs at 59% of the schematic's frequency at tt_025C_1v80. In
+the prediction each CIN to COUT stage takes about 320 ps for a falling COUT and
+175 ps for a rising one at the 2.5 fF of the next ha_inv_1, where the schematic
+took 266 ps for its worst edge at 8.8 fF. At ss_100C_1v60 the window of 4 ns to
+20 ns holds 3.9 periods, so the row ``ring_ema`` counts 3 full periods, exactly
+its least. A ring a few percent slower would fail it, and the row is kept as it
+is, because a longer window or a lower bar would only hide that.
+
+For a first look at the gap on the schematic, ``python -m hazel_ring.charz`` and
 ``python -m hazel_ring.liberty`` were run on the schematic netlists of
 ha_fa_ema_1 and ha_inv_1 at both corners, outside the build. From that Liberty the
 prediction is 637.0 MHz at tt_025C_1v80 and 397.8 MHz at ss_100C_1v60, 4.7% and
@@ -703,7 +760,7 @@ C VDD\ :sup:`2` (28.5 fJ at 8.8 fF) and a fall its internal energy alone, and th
 table gives the mean over every arc and both edges. The input capacitance is that
 of the largest input pin, the mean of its rise and fall, and leakage is the mean
 over the eight input vectors. The figures come from the ``make test`` run of
-commit @RUN@ on a clean clone, recorded in doc/ci.rst.
+commit 539a9d3 on a clean clone, recorded in doc/ci.rst.
 
 .. list-table::
    :header-rows: 1
@@ -712,22 +769,22 @@ commit @RUN@ on a clean clone, recorded in doc/ci.rst.
      - ha_fa_ema_1
      - sky130_fd_sc_hd__fa_1
    * - width (sites)
-     - @W@
+     - 8.74 um (19)
      - 7.36 um (16)
    * - worst delay (ps)
-     - @D@
+     - 583.5
      - 646.5
    * - worst arc
      - A to SUM rise, B = 0, CIN = 1
      - A to SUM rise, B = 0, CIN = 1
    * - energy per output transition (fJ)
-     - @E@
+     - 29.91
      - 27.98
    * - input capacitance (fF)
-     - @C@
+     - 7.672
      - 7.357
    * - leakage (pW)
-     - @L@
+     - 35.02
      - 37.00
 
 ha_fa_ema_1 is faster than fa_1 in its worst arc and leaks less, but it is three
