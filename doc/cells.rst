@@ -241,8 +241,12 @@ track needs the rows on both sides of it clear. CIN's li1 lies only on the 0.93 
 row, between the track rows, and every column that it spans lies under A's bus,
 so CIN has no access point (spec:figure:ema_access). In development runs of
 2026-12-21 a solve that required one ended UNKNOWN after 120 deterministic seconds
-at 18 and at 19 sites, so the case is open, not proved. The block's router reaches
-CIN through its met1 (doc/block.rst).
+at 18 and at 19 sites, so the case is open, not proved. Windows of 12 columns
+centred on CIN's gates, with everything outside them fixed, found such a point at
+19 sites in 10 deterministic seconds each from one starting solution, and none from
+two others. A repair step built on these windows was therefore tried in the search
+and left out, because it added 63 deterministic seconds to ha_fa_ema_1 and gave
+CIN no point. The block's router reaches CIN through its met1 (doc/block.rst).
 
 4 Logic, Liberty and Verilog
 ----------------------------
