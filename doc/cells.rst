@@ -239,9 +239,13 @@ the channel rows, CIN at 0.93 um, A at 1.27 um and B at 1.615 um, as the kit's
 fa_1 joins A and B, whose pins are met1 alone. A pad on the 1.19 um or 1.53 um
 track needs the rows on both sides of it clear. CIN's li1 lies only on the 0.93 um
 row, between the track rows, and every column that it spans lies under A's bus,
-so CIN has no access point (spec:figure:ema_access). In development runs of
-2026-12-21 a solve that required one ended UNKNOWN after 120 deterministic seconds
-at 18 and at 19 sites, so the case is open, not proved. Windows of 12 columns
+so CIN has no access point (spec:figure:ema_access). Such a point exists at 19
+sites. In development runs of 2026-12-21 a solve of the whole model that required
+one ended UNKNOWN after 120 deterministic seconds at 18 and at 19 sites, and the
+same solve at 19 sites with 4 workers found a layout with a point that the router
+can use on each input after 1111 deterministic seconds (683 s of wall time), CIN's
+on the 2.21 um row with the wide pad. That is twelve times the engine's whole
+budget for the cell, so the engine does not reach it. Windows of 12 columns
 centred on CIN's gates, with everything outside them fixed, found such a point at
 19 sites in 10 deterministic seconds each from one starting solution, and none from
 two others. A repair step built on these windows was therefore tried in the search

@@ -89,8 +89,9 @@ its wall time on 8 cores, because ha_fa_ema_1 takes 685 s on one thread against
 its own 3 minutes (spec:budget:engine_ha_fa_ema_1), and the architecture counts a
 one-thread stage at its wall time. Counted that way the whole run still fits the
 110 processor-minutes. The engine's wall time varies from run to run on this
-machine, with what else runs beside it: the same search took 590 s to 702 s in
-development runs of 2026-12-21.
+machine: the same search took 590 s to 702 s in development runs of 2026-12-21,
+and 1081 s in the CI run of commit 4179002, where every stage ran slower (1597 s
+for the whole of ``make test``, with the same figures).
 
 1.1 Characterisation
 ~~~~~~~~~~~~~~~~~~~~
@@ -234,8 +235,11 @@ to whole sites.
      - 15.8 s (30 s)
 
 Every cell of up to 12 devices is drawn within its 30 s, and every first solve of
-those cells is proved optimal for its order. ha_fa_bxfa_1 comes within 0.5 s of its
-budget. Its least width of 2.99 um lies within 7 sites, but there the access stage
+those cells is proved optimal for its order, but ha_fa_bxfa_1 holds its budget only
+on a quiet machine. It came within 0.5 s of it here and took 38.9 s for the same
+7.66 deterministic seconds in the run of commit 4179002
+(spec:budget:engine_ha_fa_bxfa_1). Its solves take about four wall seconds for
+each deterministic second, where the limits assume two. Its least width of 2.99 um lies within 7 sites, but there the access stage
 proves that no placement gives each input a point that the router can use, and it
 draws the cell at 8 (doc/cells.rst, section 3). Before the stages stopped at such a
 proof, the window passes at 7 sites took its time to 39.8 s in a development run of
