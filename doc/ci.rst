@@ -234,14 +234,14 @@ to whole sites.
      - 6.39 (11.25)
      - 15.8 s (30 s)
 
-Every cell of up to 12 devices is drawn within its 30 s, and every first solve of
-those cells is proved optimal for its order, but ha_fa_bxfa_1 holds its budget only
-on a quiet machine. It came within 0.5 s of it here and took 38.9 s for the same
-7.66 deterministic seconds in the run of commit 4179002
-(spec:budget:engine_ha_fa_bxfa_1). Its solves take about four wall seconds for
-each deterministic second, where the limits assume two. Its least width of 2.99 um lies within 7 sites, but there the access stage
-proves that no placement gives each input a point that the router can use, and it
-draws the cell at 8 (doc/cells.rst, section 3). Before the stages stopped at such a
+In this run every cell of up to 12 devices was drawn within its 30 s, and every
+first solve of those cells was proved optimal for its order. ha_fa_bxfa_1 came
+within 0.5 s of its budget, and in the run of commit 4179002 it took 38.9 s for the
+same 7.66 deterministic seconds (spec:budget:engine_ha_fa_bxfa_1). Its solves take
+about four wall seconds for each deterministic second, where the limits assume two.
+Its least width of 2.99 um lies within 7 sites, but there the access stage proves
+that no placement gives each input a point that the router can use, and it draws
+the cell at 8 (doc/cells.rst, section 3). Before the stages stopped at such a
 proof, the window passes at 7 sites took its time to 39.8 s in a development run of
 2026-12-21.
 
