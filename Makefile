@@ -212,8 +212,7 @@ test: setup
 	@$(call stage,pytest) $(PY) -m pytest -q
 	@$(call stage,engine cases) $(MAKE) engine-cases
 	@$(call stage,signoff) signoff run signoff/cells.toml
-	@$(PY) -m hazel_ring.rings $(RING_BENCHES:ring_%=%) --lib '$(BUILD)/lib/hazel_ring__{corner}.lib' \
-	    --measured $(BUILD)/signoff/cells/spec/values.csv
+	@$(call ring_gap,$(BUILD)/signoff/cells/spec/values.csv)
 	@$(call stage,kit reference) signoff run signoff/kitref.toml
 	@$(PY) -c "$$REFERENCE"
 	@$(MAKE) --no-print-directory pending
@@ -241,8 +240,11 @@ RING_BENCHES ?= ring_ema
 RING_OUT     := $(BUILD)/signoff/cells.sim.rings
 RING_VALUES  := $(RING_OUT)/spec/values.csv
 
+# Each ring's frequency beside the Liberty prediction, from a values.csv of signoff
+ring_gap = $(PY) -m hazel_ring.rings $(RING_BENCHES:ring_%=%) \
+    --lib '$(BUILD)/lib/hazel_ring__{corner}.lib' --measured $(1)
+
 .PHONY: rings
 rings: setup
 	signoff sim signoff/cells.toml $(RING_BENCHES) $(RING_NETLIST) --out $(RING_OUT)
-	$(PY) -m hazel_ring.rings $(RING_BENCHES:ring_%=%) --lib '$(BUILD)/lib/hazel_ring__{corner}.lib' \
-	    --measured $(RING_VALUES)
+	$(call ring_gap,$(RING_VALUES))

@@ -6,10 +6,10 @@ from __future__ import annotations
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
+from .liberty import LibertyWriteError, lef_width
 from .liberty_reader import bilinear
 
 SLEW = 0.1          # ns
@@ -56,22 +56,6 @@ def read_result(path) -> dict:
         raise BesideError(f"{path}: no leakage or no pin capacitance")
     result["path"] = str(path)
     return result
-
-
-def lef_width(path, cell) -> float:
-    """The SIZE width of one macro of a LEF file."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BesideError(f"{path}: {error.strerror or error}") from error
-    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
-                      text, re.M | re.S)
-    if macro is None:
-        raise BesideError(f"{path}: no macro {cell}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
-    if size is None:
-        raise BesideError(f"{path}: macro {cell} has no SIZE")
-    return float(size.group(1))
 
 
 # ----------------------------------------------------------------------------
@@ -168,7 +152,7 @@ def main(argv=None):
                               f"{args.kit_result} at {results[1]['corner']}")
         rows = [figures(result, lef_width(lef, cell))
                 for cell, result, lef in zip((args.cell, args.kit), results, (args.lef, args.kit_lef))]
-    except BesideError as error:
+    except (BesideError, LibertyWriteError, OSError) as error:
         print(f"beside: {error}", file=sys.stderr)
         return 1
     command = f"python -m hazel_ring.beside {args.cell} {args.kit} at {SLEW} ns and {LOAD * 1e3} fF"

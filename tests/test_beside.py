@@ -128,13 +128,17 @@ def test_result_of_another_cell_or_corner_fails(tmp_path, capsys):
     assert "at ss_100C_1v60" in capsys.readouterr().err
 
 
-def test_lef_width_and_its_failures():
-    assert beside.lef_width(LEF, "ha_fa_ema_1") == 8.74
-    assert beside.lef_width(LEF, "sky130_fd_sc_hd__fa_1") == 7.36
-    with pytest.raises(beside.BesideError, match="no macro nokit_fa_1"):
-        beside.lef_width(LEF, "nokit_fa_1")
-    with pytest.raises(beside.BesideError, match="macro nokit_no_size has no SIZE"):
-        beside.lef_width(LEF, "nokit_no_size")
+def test_macro_missing_or_without_size_fails_by_name(tmp_path, capsys):
+    for cell, message in (("nokit_fa_1", "no MACRO nokit_fa_1"),
+                          ("nokit_no_size", "MACRO nokit_no_size has no SIZE")):
+        result = json.loads(OURS.read_text())
+        result["cell"] = cell
+        path = tmp_path / f"{cell}.json"
+        path.write_text(json.dumps(result))
+        status = beside.main([cell, "sky130_fd_sc_hd__fa_1", "--result", str(path),
+                              "--kit-result", str(KIT), "--lef", str(LEF), "--kit-lef", str(LEF)])
+        assert status == 1
+        assert message in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------

@@ -477,7 +477,6 @@ def test_writer_refuses_a_contact_on_another():
         magwriter.check_contacts(cell, drawing, tiled)
 
 
-
 @pytest.mark.parametrize("name, folder", [("ha_inv_1", ROOT / "cdl"),
                                           ("transmission_gate", CASES),
                                           ("clocked_inverter", CASES)])

@@ -258,7 +258,7 @@ def finish(cell_model, sites, hint, limits, solver, stages_out, log, need=None):
                 and stages_out[-1]["status"] == "OPTIMAL":
             return best
 
-    best = access_windows(cell_model, score, best, limits, solver, stages_out, log)
+    best = access_windows(cell_model, score, span, best, limits, solver, stages_out, log)
     m.Add(score >= value_of(best, score))
 
     m.Minimize(cell_model.wire_count())
@@ -282,7 +282,7 @@ def value_of(assignment, var):
     return next(v for x, v in assignment if x.Index() == var.Index())
 
 
-def access_windows(cell_model, score, best, limits, solver, stages_out, log):
+def access_windows(cell_model, score, span, best, limits, solver, stages_out, log):
     """Window re-solves of the access score with the routing outside the
     window fixed; a window is kept only where it raises the score. The
     passes end when one gains nothing or their share of the budget is spent."""
@@ -308,7 +308,6 @@ def access_windows(cell_model, score, best, limits, solver, stages_out, log):
         passes += 1
         if not gained:
             break
-    span = len(cell_model.points) + 1
     counts = {"routable inputs": current // (span * span), "least access": current // span % span,
               "access points": current % span}
     stages_out.append({"stage": "access windows", "passes": passes, **counts})
