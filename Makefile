@@ -71,7 +71,8 @@ $(BUILD)/layout/%.mag: cdl/%.cdl $(ENGINE) | setup
 	$(PY) -m hazel_ring.engine $* --out $(BUILD)/layout
 
 # Engine cases of tests/cases/engine, judged by signoff drc and lvs
-ENGINE_CASES := folded_inverter series_stack transmission_gate clocked_inverter series_chain
+ENGINE_CASES := folded_inverter series_stack transmission_gate clocked_inverter series_chain \
+                pfet_to_ground
 CASES_BUILD  := $(BUILD)/engine_cases
 
 engine-cases: $(ENGINE_CASES:%=$(CASES_BUILD)/gds/%.gds)
@@ -150,6 +151,23 @@ $(BUILD)/beside/ha_fa_ema_1.rst: $(CHARZ_DONE) $(BUILD)/lef/ha_fa_ema_1.lef haze
 	    --kit-result $(BUILD)/kitref/charz/sky130_fd_sc_hd__fa_1/$(TYPICAL)/result.json \
 	    --lef $(BUILD)/lef/ha_fa_ema_1.lef --kit-lef '$(KIT_LEF)' --out $@
 
+# ha_fa_axa3_1 beside fa_1 and ha_fa_ema_1, with its swing on the extraction.
+# The swing rows come from signoff, so make test runs this after signoff.
+BESIDE_SWING ?= $(BUILD)/signoff/cells/spec/values.csv
+
+.PHONY: beside-axa3
+beside-axa3: $(BUILD)/beside/ha_fa_axa3_1.rst
+
+$(BUILD)/beside/ha_fa_axa3_1.rst: $(CHARZ_DONE) $(BESIDE_SWING) $(BUILD)/lef/ha_fa_axa3_1.lef \
+    $(BUILD)/lef/ha_fa_ema_1.lef hazel_ring/beside.py | check-pdk
+	$(PY) -m hazel_ring.beside ha_fa_axa3_1 sky130_fd_sc_hd__fa_1 \
+	    --result $(BUILD)/charz/ha_fa_axa3_1/$(TYPICAL)/result.json \
+	    --kit-result $(BUILD)/kitref/charz/sky130_fd_sc_hd__fa_1/$(TYPICAL)/result.json \
+	    --lef $(BUILD)/lef/ha_fa_axa3_1.lef --kit-lef '$(KIT_LEF)' \
+	    --peer ha_fa_ema_1 --peer-result $(BUILD)/charz/ha_fa_ema_1/$(TYPICAL)/result.json \
+	    --peer-lef $(BUILD)/lef/ha_fa_ema_1.lef \
+	    --swing $(BESIDE_SWING) --bench swing_axa3 --out $@
+
 $(KITREF_LIB): $(CHARZ_DONE) hazel_ring/liberty.py | check-pdk
 	$(PY) -m hazel_ring.liberty $(KITREF) --name kitref --truth cells/kitref.toml \
 	    --results $(BUILD)/kitref/charz --lef '$(KIT_LEF)' --corner $(TYPICAL) \
@@ -209,10 +227,15 @@ test: setup
 	@$(call stage,characterisation) $(MAKE) charz
 	@$(call stage,Liberty and Verilog) $(MAKE) lib verilog kitref beside
 	@$(call stage,routed block) $(MAKE) block
-	@$(call stage,pytest) $(PY) -m pytest -q
+	@$(call stage,pytest) $(PY) -m pytest -q \
+	    --deselect tests/test_beside.py::test_built_axa3_table_against_the_built_files
 	@$(call stage,engine cases) $(MAKE) engine-cases
 	@$(call stage,signoff) signoff run signoff/cells.toml
 	@$(call ring_gap,$(BUILD)/signoff/cells/spec/values.csv)
+	@$(PY) -m hazel_ring.levels ha_fa_axa3_1 --values $(BUILD)/signoff/cells/spec/values.csv \
+	    --check signoff/cells.toml
+	@$(call stage,ha_fa_axa3_1 beside the kit) $(MAKE) beside-axa3
+	@$(PY) -m pytest -q tests/test_beside.py::test_built_axa3_table_against_the_built_files
 	@$(call stage,kit reference) signoff run signoff/kitref.toml
 	@$(PY) -c "$$REFERENCE"
 	@$(MAKE) --no-print-directory pending
@@ -234,9 +257,9 @@ clean:
 # ---- rings ----------------------------------------------------------------
 
 # The ring benches run on the extraction of listed cells; RING_NETLIST=--schematic
-# runs them on the schematics, where RING_BENCHES can take ring_axa3 as well.
+# runs them on the schematics, where RING_BENCHES can take ring_axa3r as well.
 RING_NETLIST ?=
-RING_BENCHES ?= ring_ema
+RING_BENCHES ?= ring_ema ring_axa3
 RING_OUT     := $(BUILD)/signoff/cells.sim.rings
 RING_VALUES  := $(RING_OUT)/spec/values.csv
 

@@ -1,9 +1,9 @@
 * ring_axa3.sp  Gated ring oscillator of ha_fa_axa3_1 stages
 * ----------------------------------------------------------------------------
 
-* ha_fa_axa3_1 is not in the library's cell list yet, so the deck brings its
-* schematic. signoff drops this copy and simulates its own once the cell is
-* listed.
+* The deck brings the schematic of ha_fa_axa3_1 for runs on it. signoff
+* drops this copy and simulates its own netlist, the extraction where the
+* cell is listed.
 .include "$ROOT/cdl/ha_fa_axa3_1.cdl"
 
 .param vdd=1.8
@@ -19,8 +19,9 @@ venable enable 0 pwl(0 0 1n 0 1.05n {vdd})
 xenable ring enable 0 0 vpwr vpwr n0 sky130_fd_sc_hd__nand2_1
 
 * stages, B = 0, CIN = 1, A to COUT
-* A low passes through the transmission gate on x and a high comes from CIN
-* through the one on xb, so both edges reach the rails. The CIN to COUT path
+* With A low both XNOR pfets are on and x sits at VDD, so the nfet leg passes
+* A's low to COUT. With A high the nfet gated by A pulls x to B's low, so the
+* pfet leg passes CIN's high. Both edges reach the rails. The CIN to COUT path
 * is not used because it passes a low through the pfet leg alone.
 xadd1 n0 0 vpwr 0 0 vpwr vpwr c1 s1 ha_fa_axa3_1
 xinv1 c1 0 0 vpwr vpwr n1 ha_inv_1

@@ -501,6 +501,12 @@ R31).
      - The specification names AXA3 as the study's 8-transistor adder, but
        cdl/ha_fa_axa3_1.cdl has 14 devices with restored outputs.
      - a cell of the specification not built
-     - Not taken up in this step. ha_fa_axa3_1 keeps the study's eight
-       devices in step 7, and the 14-device circuit becomes ha_fa_axa3r_1.
-     - Listed in signoff/pending (spec:cell:ha_fa_axa3_1).
+     - Fixed. cdl/ha_fa_axa3_1.cdl holds the study's eight devices and is
+       listed, and the 14-device circuit is cdl/ha_fa_axa3r_1.cdl, a cell of
+       the second stage with its own benches. The vectors that no level can
+       pass stand in signoff/pending with their measured levels.
+     - The swing bench (swing_axa3) on the extraction of ha_fa_axa3_1 at
+       tt_025C_1v80 and ss_100C_1v60 in signoff/cells.toml, and the logic
+       check at the levels that python -m hazel_ring.levels derives from it
+       (tests/test_levels.py). The figures are in doc/cells.rst, section 9.
+       ha_fa_axa3r_1 waits in signoff/pending (spec:cell:ha_fa_axa3r_1).

@@ -5,7 +5,9 @@
 from __future__ import annotations
 
 import argparse
+import csv
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -18,6 +20,10 @@ SITE = 0.46         # um
 
 KINDS = ("cell_rise", "cell_fall", "rise_power", "fall_power", "rise_load_energy",
          "fall_load_energy")
+
+SWING_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+OUTPUTS       = ("COUT", "SUM")
+RAILS         = "0 / VDD"
 
 
 class BesideError(Exception):
@@ -46,6 +52,9 @@ def read_result(path) -> dict:
     if not result["arcs"]:
         raise BesideError(f"{path}: no arcs")
     for arc in result["arcs"]:
+        if not isinstance(arc.get("state"), dict) or "pin" not in arc or "output" not in arc:
+            raise BesideError(f"{path}: an arc without its pin, output or state ({arc.get('pin')} "
+                              f"to {arc.get('output')})")
         for kind in KINDS:
             table = arc.get(kind)
             if (not isinstance(table, list) or len(table) != rows
@@ -56,6 +65,49 @@ def read_result(path) -> dict:
         raise BesideError(f"{path}: no leakage or no pin capacitance")
     result["path"] = str(path)
     return result
+
+
+def read_swing(path, bench, corners=SWING_CORNERS, outputs=OUTPUTS) -> dict:
+    """(output, corner) -> (highest low, lowest high) in volts from signoff's
+    values.csv, every level there once and measured on the layout."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames or ()):
+                raise BesideError(f"{path}: not signoff's values.csv (columns {reader.fieldnames})")
+            lines = list(reader)
+    except OSError as error:
+        raise BesideError(f"{path}: {error.strerror or error}") from error
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise BesideError(f"{path}: not CSV ({error})") from error
+
+    levels = {}
+    for corner in corners:
+        for output in outputs:
+            pair = []
+            for side in ("low", "high"):
+                row = f"{bench}_{output.lower()}_{side}_v"
+                found = [line for line in lines if line["row"] == row and line["where"] == corner]
+                if len(found) != 1:
+                    raise BesideError(f"{path}: {len(found)} values of {row} at {corner}, "
+                                      f"one is needed")
+                line = found[0]
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise BesideError(f"{path}: {row} at {corner} is {line['value']!r}, "
+                                      f"not a number")
+                if line["unit"] != "V":
+                    raise BesideError(f"{path}: {row} at {corner} is in {line['unit']!r}, not V")
+                if line["netlist"] != "layout":
+                    raise BesideError(f"{path}: {row} at {corner} was measured on the "
+                                      f"{line['netlist']!r} netlist, not on the layout")
+                pair.append(value)
+            levels[output, corner] = tuple(pair)
+    return levels
 
 
 # ----------------------------------------------------------------------------
@@ -83,8 +135,7 @@ def figures(result, width, slew=SLEW, load=LOAD) -> dict:
     for arc in result["arcs"]:
         for edge in ("rise", "fall"):
             delay = at(result, arc[f"cell_{edge}"], slew, load) * 1e3
-            state = " ".join(f"{pin}={value}" for pin, value in sorted(arc["state"].items()))
-            where = f"{arc['pin']} to {arc['output']} {edge} ({state})"
+            where = f"{arc['pin']} to {arc['output']} {edge} ({conditions(arc)})"
             if worst is None or delay > worst[0]:
                 worst = (delay, where)
             energies.append((at(result, arc[f"{edge}_power"], slew, load)
@@ -101,6 +152,25 @@ def figures(result, width, slew=SLEW, load=LOAD) -> dict:
         "input_capacitance_ff": capacitance * 1e3,
         "leakage_pw": sum(leakage) / len(leakage) * 1e3,
     }
+
+
+def conditions(arc) -> str:
+    return " ".join(f"{pin}={value}" for pin, value in sorted(arc["state"].items()))
+
+
+def coverage(result, kit) -> str:
+    """The arcs that the delay and energy are taken over: all of them when the
+    cell times every arc of the kit cell, else each one by name."""
+    def key(arc):
+        return arc["pin"], arc["output"], conditions(arc)
+
+    arcs = result["arcs"]
+    if {key(arc) for arc in arcs} >= {key(arc) for arc in kit["arcs"]}:
+        return f"all {len(arcs)} arc{'s' if len(arcs) != 1 else ''}"
+    names = [f"{arc['pin']} to {arc['output']} ({conditions(arc)})" for arc in arcs]
+    if len(names) == 1:
+        return f"{names[0]} only"
+    return f"{', '.join(names[:-1])} and {names[-1]} only"
 
 
 # ----------------------------------------------------------------------------
@@ -131,6 +201,28 @@ def table(rows, command) -> str:
     return "\n".join(lines) + "\n"
 
 
+# rows of the swing table
+FIGURES = COLUMNS[1:6] + (("delay and energy over", "coverage", "{}"),) + COLUMNS[6:]
+
+
+def swing_table(rows, levels, command) -> str:
+    """One column per cell, the first cell's swing from the levels and the
+    others at the rails."""
+    lines = [f".. generated by {command}; do not edit", "", ".. list-table::",
+             "   :header-rows: 1", "", "   * - parameter"]
+    lines += [f"     - {row['cell']}" for row in rows]
+    for heading, key, form in FIGURES:
+        lines.append(f"   * - {heading}")
+        lines += [f"     - {form.format(row[key])}" for row in rows]
+    for corner in SWING_CORNERS:
+        for output in OUTPUTS:
+            low, high = levels[output, corner]
+            lines.append(f"   * - {output} highest low / lowest high at {corner} (V)")
+            lines.append(f"     - {low:.3f} / {high:.3f}")
+            lines += [f"     - {RAILS}"] * (len(rows) - 1)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hazel_ring.beside")
     parser.add_argument("cell")
@@ -139,24 +231,50 @@ def main(argv=None):
     parser.add_argument("--kit-result", required=True, help="the kit cell's result.json")
     parser.add_argument("--lef", required=True, help="the cell's LEF")
     parser.add_argument("--kit-lef", required=True, help="the kit's LEF")
+    parser.add_argument("--peer", help="a third cell, placed after the kit's")
+    parser.add_argument("--peer-result", help="the third cell's result.json")
+    parser.add_argument("--peer-lef", help="the third cell's LEF")
+    parser.add_argument("--swing", help="signoff's values.csv with the cell's swing rows")
+    parser.add_argument("--bench", help="the swing bench whose _v rows are read (swing_axa3)")
     parser.add_argument("--out", help="RST table; standard output by default")
     args = parser.parse_args(argv)
+    if args.peer and not (args.peer_result and args.peer_lef):
+        parser.error("--peer needs --peer-result and --peer-lef")
+    if bool(args.swing) != bool(args.bench):
+        parser.error("--swing and --bench go together")
+
+    cells = [args.cell, args.kit]
+    paths = [args.result, args.kit_result]
+    lefs = [args.lef, args.kit_lef]
+    if args.peer:
+        cells.append(args.peer)
+        paths.append(args.peer_result)
+        lefs.append(args.peer_lef)
 
     try:
-        results = [read_result(args.result), read_result(args.kit_result)]
-        for cell, result in zip((args.cell, args.kit), results):
+        results = [read_result(path) for path in paths]
+        for cell, result in zip(cells, results):
             if result["cell"] != cell:
                 raise BesideError(f"{result['path']}: a result of {result['cell']}, not of {cell}")
-        if results[0]["corner"] != results[1]["corner"]:
-            raise BesideError(f"{args.result} is at {results[0]['corner']} and "
-                              f"{args.kit_result} at {results[1]['corner']}")
+        for path, result in zip(paths[1:], results[1:]):
+            if result["corner"] != results[0]["corner"]:
+                raise BesideError(f"{args.result} is at {results[0]['corner']} and "
+                                  f"{path} at {result['corner']}")
         rows = [figures(result, lef_width(lef, cell))
-                for cell, result, lef in zip((args.cell, args.kit), results, (args.lef, args.kit_lef))]
+                for cell, result, lef in zip(cells, results, lefs)]
+        levels = read_swing(args.swing, args.bench) if args.swing else None
     except (BesideError, LibertyWriteError, OSError) as error:
         print(f"beside: {error}", file=sys.stderr)
         return 1
-    command = f"python -m hazel_ring.beside {args.cell} {args.kit} at {SLEW} ns and {LOAD * 1e3} fF"
-    text = table(rows, command)
+
+    command = (f"python -m hazel_ring.beside {' '.join(cells)} "
+               f"at {SLEW} ns and {LOAD * 1e3} fF")
+    if levels is None:
+        text = table(rows, command)
+    else:
+        for row, result in zip(rows, results):
+            row["coverage"] = coverage(result, results[1])
+        text = swing_table(rows, levels, f"{command}, swing from {args.swing}")
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(text)

@@ -136,6 +136,10 @@ def cell_group(logic, result, area):
                           f'                related_pin : "{pin}";',
                           f'                timing_sense : "{sense}";',
                           '                timing_type : "combinational";']
+                when = timed_states(logic, pin, output, sense, states)
+                if when is not None:
+                    lines += [f'                when : "{when}";',
+                              f'                sdf_cond : "{when}";']
                 for edge in ("rise", "fall"):
                     delay, slew = slowest(states, edge)
                     lines += table(f"cell_{edge}", template, slews, loads, delay, 16)
@@ -144,6 +148,21 @@ def cell_group(logic, result, area):
         lines.append("        }")
     lines.append("    }")
     return lines
+
+
+def timed_states(logic, pin, output, sense, arcs):
+    """The `when` of a timing group whose arcs leave out side states of
+    reduced swing, or None where they hold every state of the sense."""
+    others = [name for name in logic.inputs if name != pin]
+    every = [state for moved, state, found in logic.arcs(pin) if moved == output and found == sense]
+    kept = [arc["state"] for arc in arcs]
+    if len(kept) == len(every):
+        return None
+    minterms = [int("".join(str(state[name]) for name in others), 2) for state in kept]
+    terms = truth.minimal_cover(minterms, len(others))
+    products = ["&".join(("!" if bit == "0" else "") + name
+                         for bit, name in zip(term, others) if bit != "-") for term in terms]
+    return products[0] if len(products) == 1 else " | ".join(f"({p})" for p in products)
 
 
 def library(name, corner, cells, templates):

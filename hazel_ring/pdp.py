@@ -171,7 +171,8 @@ def crossing(times, values, level, start, stop, last=False):
 def delays(cell, logic, times, traces, order, hold, vdd) -> list[Delay]:
     """The delay of every output edge at a step where one input changes, from
     that input's half-supply crossing at the adder pin to the output's last
-    crossing within the hold."""
+    crossing within the hold. Arcs of reduced swing, which cross no threshold
+    and have no Liberty timing, are left out."""
     half = vdd / 2
     found = []
     for index, (before, after) in enumerate(swing.steps(order), start=1):
@@ -183,9 +184,11 @@ def delays(cell, logic, times, traces, order, hold, vdd) -> list[Delay]:
         begin = crossing(times, traces[pin], half, start, stop)
         if begin is None:
             raise PdpError(f"{cell}: {pin} does not cross {half:.3f} V at step {before} to {after}")
+        state = tuple(sorted((name, int(after[position]))
+                             for position, name in enumerate(logic.inputs) if name != pin))
         for output in logic.outputs:
             old, new = logic.value(output, before), logic.value(output, after)
-            if old == new:
+            if old == new or (pin, output, state) in logic.reduced:
                 continue
             end = crossing(times, traces[output], half, begin, stop, last=True)
             if end is None:

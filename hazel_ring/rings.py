@@ -58,10 +58,12 @@ NAND = Gate("sky130_fd_sc_hd__nand2_1", "A", "Y")
 INV  = Gate("ha_inv_1", "A", "Y")
 
 RINGS = {
-    "ema":  Ring("ema", NAND, (Gate("ha_fa_ema_1", "CIN", "COUT"), INV),
-                 4, "benches/ring_ema.sp", "ring_ema_frequency", (("A", 1), ("B", 0))),
-    "axa3": Ring("axa3", NAND, (Gate("ha_fa_axa3_1", "A", "COUT"), INV),
-                 4, "benches/ring_axa3.sp", "ring_axa3_frequency", (("B", 0), ("CIN", 1))),
+    "ema":   Ring("ema", NAND, (Gate("ha_fa_ema_1", "CIN", "COUT"), INV),
+                  4, "benches/ring_ema.sp", "ring_ema_frequency", (("A", 1), ("B", 0))),
+    "axa3":  Ring("axa3", NAND, (Gate("ha_fa_axa3_1", "A", "COUT"), INV),
+                  4, "benches/ring_axa3.sp", "ring_axa3_frequency", (("B", 0), ("CIN", 1))),
+    "axa3r": Ring("axa3r", NAND, (Gate("ha_fa_axa3r_1", "A", "COUT"), INV),
+                  4, "benches/ring_axa3r.sp", "ring_axa3r_frequency", (("B", 0), ("CIN", 1))),
 }
 
 

@@ -7,10 +7,11 @@ from __future__ import annotations
 import itertools
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 KEYS = {"kit", "inputs", "outputs", "rows"}
+OPTIONAL = {"reduced"}
 
 
 class TruthError(Exception):
@@ -24,6 +25,7 @@ class Logic:
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     table: dict[str, tuple[int, ...]]      # output -> value per input vector, counting order
+    reduced: frozenset = frozenset()       # (pin, output, side state) that reach no rail
 
     def vectors(self):
         return list(itertools.product((0, 1), repeat=len(self.inputs)))
@@ -46,6 +48,13 @@ class Logic:
                 if low == high:
                     continue
                 sense = "positive_unate" if high > low else "negative_unate"
+                yield output, state, sense
+
+    def timed_arcs(self, pin: str):
+        """The arcs of pin whose output reaches both rails, so that Liberty's
+        thresholds give them a delay."""
+        for output, state, sense in self.arcs(pin):
+            if (pin, output, tuple(sorted(state.items()))) not in self.reduced:
                 yield output, state, sense
 
     def vector(self, state, pin, level):
@@ -83,7 +92,7 @@ def _cell(path, name, entry) -> Logic:
     where = f"{path}: {name}"
     if not isinstance(entry, dict):
         raise TruthError(f"{where}: not a table")
-    unknown = set(entry) - KEYS
+    unknown = set(entry) - KEYS - OPTIONAL
     missing = KEYS - set(entry)
     if unknown:
         raise TruthError(f"{where}: unknown key {sorted(unknown)[0]}")
@@ -115,9 +124,41 @@ def _cell(path, name, entry) -> Logic:
         for column, bit in zip(columns, parts[1]):
             column.append(int(bit))
 
-    return Logic(name=name, kit=str(entry["kit"]), inputs=tuple(inputs),
-                 outputs=tuple(outputs),
-                 table={pin: tuple(column) for pin, column in zip(outputs, columns)})
+    logic = Logic(name=name, kit=str(entry["kit"]), inputs=tuple(inputs),
+                  outputs=tuple(outputs),
+                  table={pin: tuple(column) for pin, column in zip(outputs, columns)})
+    if "reduced" in entry:
+        logic = replace(logic, reduced=_reduced(where, logic, entry["reduced"]))
+    return logic
+
+
+def _reduced(where, logic, entries) -> frozenset:
+    """Arcs given as 'PIN OUTPUT NAME=LEVEL ...', each an arc of the table."""
+    if not isinstance(entries, list) or not entries:
+        raise TruthError(f"{where}: reduced must be a list of arcs")
+    found = set()
+    for text in entries:
+        words = text.split() if isinstance(text, str) else []
+        shape = f"reduced arc {text!r} is not 'PIN OUTPUT' and a level of every other input"
+        if len(words) < 2:
+            raise TruthError(f"{where}: {shape}")
+        pin, output = words[0], words[1]
+        state = {}
+        for word in words[2:]:
+            name, _, level = word.partition("=")
+            if level not in ("0", "1") or name in state:
+                raise TruthError(f"{where}: {shape}")
+            state[name] = int(level)
+        if pin not in logic.inputs or output not in logic.outputs or \
+                sorted(state) != sorted(name for name in logic.inputs if name != pin):
+            raise TruthError(f"{where}: {shape}")
+        if not any(moved == output and level == state for moved, level, _ in logic.arcs(pin)):
+            raise TruthError(f"{where}: reduced arc {text!r}: {pin} does not move {output} there")
+        key = (pin, output, tuple(sorted(state.items())))
+        if key in found:
+            raise TruthError(f"{where}: reduced arc {text!r} is given twice")
+        found.add(key)
+    return frozenset(found)
 
 
 # ----------------------------------------------------------------------------

@@ -53,7 +53,7 @@ def _input_paths(logic, pin, name, groups):
     arc = f"cell {logic.name}: pin {output}: arc {name} -> {output}"
     others = [other for other in logic.inputs if other != name]
     expected = {}
-    for moved, state, sense in logic.arcs(name):
+    for moved, state, sense in logic.timed_arcs(name):
         if moved == output:
             expected.setdefault(sense, set()).add(tuple(state[other] for other in others))
 

@@ -92,14 +92,14 @@ def test_written_block_uses_every_cell_and_leaves_no_pin_open(tmp_path):
 
 
 def test_library_gets_copies_by_hand_count(tmp_path):
-    # ha_inv_1 is 1.38 um, ha_fa_bxfa_1 3.68 um and ha_fa_ema_1 8.74 um wide,
-    # all 2.72 um high: 37.536 um2 a round, so 800 um2 needs 22 rounds
-    # (21.31), 66 instances.
+    # ha_inv_1 is 1.38 um, ha_fa_bxfa_1 3.68 um, ha_fa_ema_1 8.74 um and
+    # ha_fa_axa3_1 4.60 um wide, all 2.72 um high: 50.048 um2 a round, so
+    # 800 um2 needs 16 rounds (15.98), 64 instances.
     code, out = generate(tmp_path)
     ports, instances = parse(out.read_text())
-    assert len(instances) == 66
+    assert len(instances) == 64
     assert Counter(cell for cell, _, _ in instances) == \
-        {"ha_inv_1": 22, "ha_fa_bxfa_1": 22, "ha_fa_ema_1": 22}
+        {"ha_inv_1": 16, "ha_fa_bxfa_1": 16, "ha_fa_ema_1": 16, "ha_fa_axa3_1": 16}
 
 
 def test_no_path_is_longer_than_the_depth(tmp_path):

@@ -364,6 +364,25 @@ def test_gate_tied_to_a_supply_fails_with_message():
         engine_search.search(cell, log=lambda text: None)
 
 
+def test_supply_on_the_other_row_is_routed_to_its_rail():
+    """A pfet's source on VGND is a signal contact, never strapped to the
+    rail of its own row, and reaches VGND's rail by li1 in some column."""
+    cell = load(CASES / "pfet_to_ground.cdl")
+    columns = cols.build_columns(cell, cols.orders(cell, 0)[0])
+    grounds = [j for c in columns for j in c.rows if j.net == "VGND"]
+    assert [(j.kind, j.contact) for j in grounds] == [("p", "signal")]
+
+    solution, report = engine_search.search(cell, log=lambda text: None)
+    assert list(solution.drops.values()) == [("VGND", rules.N_CONTACT)]
+    drawing = draw(cell, solution)
+    x = solution.x[next(iter(solution.drops))]
+    drop = [r for net, r in drawing.nets["locali"]
+            if net == "VGND" and r[0] <= x <= r[2] and r[1] <= 0 and r[3] >= rules.N_CONTACT]
+    assert drop
+    straps = [r for net, r in drawing.nets["locali"] if net == "VPWR" and r[1] < rules.HEIGHT - 100]
+    assert not straps
+
+
 def test_split_column_of_a_clocked_inverter():
     """n and p gates on different nets get an order: in one split column, or
     in columns of their own."""
@@ -479,7 +498,8 @@ def test_writer_refuses_a_contact_on_another():
 
 @pytest.mark.parametrize("name, folder", [("ha_inv_1", ROOT / "cdl"),
                                           ("transmission_gate", CASES),
-                                          ("clocked_inverter", CASES)])
+                                          ("clocked_inverter", CASES),
+                                          ("pfet_to_ground", CASES)])
 def test_drawn_li1_of_two_nets_keeps_li3(name, folder):
     """The drawn li1 of every two nets stands 0.17 um apart or more, checked
     on the rectangles alone, the rails and straps included."""

@@ -62,6 +62,18 @@ def test_written_library_reads_back(tmp_path):
     assert float(cell.named("pin", "CIN").attributes["capacitance"]) == pytest.approx(0.0025)
 
 
+def test_when_only_where_states_of_reduced_swing_are_left_out():
+    logic = LOGIC["ha_fa_axa3_1"]
+    kept = [arc("A", "COUT", {"B": 0, "CIN": 1}, 0.05)]
+    assert liberty.timed_states(logic, "A", "COUT", "positive_unate", kept) == "!B&CIN"
+    both = kept + [arc("A", "COUT", {"B": 1, "CIN": 0}, 0.07)]
+    assert liberty.timed_states(logic, "A", "COUT", "positive_unate", both) is None
+    ema = LOGIC["ha_fa_ema_1"]
+    every = [arc("A", "COUT", state, 0.05) for output, state, sense in ema.arcs("A")
+             if output == "COUT"]
+    assert liberty.timed_states(ema, "A", "COUT", "positive_unate", every) is None
+
+
 def test_writer_refuses_missing_results(tmp_path):
     with pytest.raises(liberty.LibertyWriteError, match="no characterisation"):
         liberty.write("test", CORNER, ["ha_fa_bxfa_1"], LOGIC, tmp_path, {"ha_fa_bxfa_1": 4.14},

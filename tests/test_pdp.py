@@ -78,13 +78,13 @@ def run(tmp_path, **kwargs):
 def test_product_by_hand(tmp_path):
     # 2.28 pJ over 228 ns is 10 uW; the slowest edge takes 300 ps, so the
     # product is 3 fJ
-    found = run(tmp_path, slow=("010", "011"))
+    found = run(tmp_path, slow=("001", "101"))
     assert found["axa3_power_uw"] == pytest.approx(10.0)
     assert found["axa3_delay_ns"] == pytest.approx(0.3, abs=0.011)
     assert found["axa3_pdp_fj"] == pytest.approx(3.0, rel=0.04)
 
 
-@pytest.mark.parametrize("slow", [("010", "011"), ("111", "101")])
+@pytest.mark.parametrize("slow", [("001", "101"), ("011", "001")])
 def test_worst_delay_at_either_step(tmp_path, slow):
     logic = truth.read(TRUTH)[CELL]
     names = waves(tmp_path / "waves.txt", slow=slow)
@@ -113,8 +113,17 @@ def test_steps_with_two_inputs_changing_are_left_out(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_output_that_never_follows_fails(tmp_path):
-    with pytest.raises(PdpError, match="COUT does not follow A at step 010 to 110"):
-        run(tmp_path, skip=("COUT", "010", "110"))
+    with pytest.raises(PdpError, match="COUT does not follow A at step 001 to 101"):
+        run(tmp_path, skip=("COUT", "001", "101"))
+
+
+def test_arcs_of_reduced_swing_are_left_out(tmp_path):
+    # CIN to COUT at A = 0, B = 1 has no Liberty timing, so neither a slow
+    # edge there nor one that never comes is an arc of the figure
+    found = run(tmp_path, slow=("010", "011"))
+    assert found["axa3_delay_ns"] == pytest.approx(0.1, abs=0.011)
+    found = run(tmp_path, skip=("COUT", "010", "011"))
+    assert found["axa3_delay_ns"] == pytest.approx(0.1, abs=0.011)
 
 
 @pytest.mark.parametrize("lines, words", [

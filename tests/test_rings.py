@@ -241,8 +241,12 @@ def test_ring_tie_sensitises_its_path(name):
     assert sense == "positive_unate"
 
 
-def test_axa3_tie_from_a_to_cout():
-    logic = logic_of("ha_fa_axa3_1")
+@pytest.mark.parametrize("name, cell", [("axa3", "ha_fa_axa3_1"), ("axa3r", "ha_fa_axa3r_1")])
+def test_axa3_tie_from_a_to_cout(name, cell):
+    ring = rings.RINGS[name]
+    assert ring.stage[0] == Gate(cell, "A", "COUT")
+    assert dict(ring.tie) == {"B": 0, "CIN": 1}
+    logic = logic_of(cell)
     assert rings.tie_sense(logic, "A", "COUT", {"B": 0, "CIN": 1}) == "positive_unate"
     assert rings.ties(logic, "A", "COUT") == [({"B": 0, "CIN": 1}, "positive_unate"),
                                               ({"B": 1, "CIN": 0}, "positive_unate")]
@@ -277,7 +281,8 @@ def test_command_checks_the_tie(monkeypatch, capsys):
     assert "A does not move COUT at B = 1, CIN = 1" in capsys.readouterr().err
 
 
-def test_command_needs_the_truth_table(monkeypatch, capsys):
+@pytest.mark.parametrize("name", sorted(rings.RINGS))
+def test_command_needs_the_truth_table(monkeypatch, capsys, name):
     monkeypatch.chdir(ROOT)
-    assert rings.main(["axa3", "--truth", str(ROOT / "cells" / "kitref.toml")]) == 1
-    assert "has no truth table of ha_fa_axa3_1" in capsys.readouterr().err
+    assert rings.main([name, "--truth", str(ROOT / "cells" / "kitref.toml")]) == 1
+    assert f"has no truth table of {rings.RINGS[name].stage[0].cell}" in capsys.readouterr().err

@@ -30,6 +30,11 @@ def minterms(logic, output):
     ("unknown_key",       "unknown key drive"),
     ("missing_key",       "no kit"),
     ("duplicate_pin",     "named twice"),
+    ("reduced_not_an_arc", "reduced arc 'A Y B=0': A does not move Y there"),
+    ("reduced_garbled",   "reduced arc 'A Y B=2' is not"),
+    ("reduced_twice",     "reduced arc 'A Y B=1' is given twice"),
+    ("reduced_no_side",   "reduced arc 'A Y' is not"),
+    ("reduced_empty",     "reduced must be a list of arcs"),
 ])
 def test_refused(case, words):
     path = CASES / f"{case}.toml"
@@ -80,6 +85,25 @@ def test_axa3_errs_only_on_sum_at_010_and_100():
     assert wrong == ["010", "100"]
     assert logic.table["COUT"] == exact.table["COUT"]
     assert set(truth.minimal_cover(minterms(logic, "SUM"), 3)) == {"001", "111"}
+
+
+def test_axa3_times_only_its_full_swing_arcs():
+    logic = truth.read(CELLS / "truth.toml")["ha_fa_axa3_1"]
+    timed = {pin: [(output, state, sense) for output, state, sense in logic.timed_arcs(pin)]
+             for pin in logic.inputs}
+    assert timed == {"A": [("COUT", {"B": 0, "CIN": 1}, POSITIVE)],
+                     "B": [("COUT", {"A": 0, "CIN": 1}, POSITIVE)],
+                     "CIN": []}
+    every = sum(len(list(logic.arcs(pin))) for pin in logic.inputs)
+    assert every == 12 and len(logic.reduced) == 10
+
+
+def test_exact_cells_have_no_reduced_arc():
+    for name, logic in truth.read(CELLS / "truth.toml").items():
+        if name != "ha_fa_axa3_1":
+            assert not logic.reduced
+            assert all(list(logic.arcs(pin)) == list(logic.timed_arcs(pin))
+                       for pin in logic.inputs)
 
 
 def test_inverter():

@@ -53,10 +53,14 @@ def arcs(logic, when):
     """The timing groups of a cell, one per sense or, with `when`, per side state."""
     for output in logic.outputs:
         for pin in logic.inputs:
-            found = [(state, sense) for moved, state, sense in logic.arcs(pin) if moved == output]
+            found = [(state, sense) for moved, state, sense in logic.timed_arcs(pin)
+                     if moved == output]
+            every = [sense for moved, _, sense in logic.arcs(pin) if moved == output]
             for sense in (POSITIVE, NEGATIVE):
                 states = [state for state, other in found if other == sense]
-                if states and when and states[0]:
+                # a group that leaves out states of reduced swing needs its when
+                partial = len(states) < every.count(sense)
+                if states and (when or partial) and states[0]:
                     for state in states:
                         condition = "&".join(("" if level else "!") + name
                                              for name, level in state.items())
@@ -265,7 +269,13 @@ def simulated_delays(tmp_path, logic, models, written):
         for output in logic.outputs:
             old, new = logic.table[output][before], logic.table[output][after]
             if old != new:
-                rise, fall = delays[logic.inputs[place], output, state]
+                pin = logic.inputs[place]
+                others = tuple(sorted(zip([n for n in logic.inputs if n != pin], state)))
+                if (pin, output, others) in logic.reduced:
+                    # an arc of reduced swing has no path, so the model moves at once
+                    rise, fall = 0, 0
+                else:
+                    rise, fall = delays[pin, output, state]
                 expected.append((number * STEP_PS + (rise if new else fall), output, str(new)))
     found = [(int(time), pin, level) for _, time, pin, level in
              (line.split() for line in lines if line.startswith("edge "))]

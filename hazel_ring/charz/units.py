@@ -78,7 +78,7 @@ class LeakageUnit:
 def side_states(logic, pin) -> dict[tuple, list]:
     """The outputs that pin moves in each side state."""
     states: dict[tuple, list] = {}
-    for output, state, sense in logic.arcs(pin):
+    for output, state, sense in logic.timed_arcs(pin):
         states.setdefault(tuple(sorted(state.items())), []).append((output, sense))
     return states
 

@@ -134,7 +134,7 @@ def build_columns(cell, order):
             net = left[1] if left is not None else right[0]
             left_w = rules.du(previous.device(kind).w) if left is not None else 0
             right_w = rules.du(unit.device(kind).w) if right is not None else 0
-            if net in SUPPLIES:
+            if net == rules.RAILS[kind]:
                 contact = "supply"
             elif net in series and left is not None and right is not None:
                 contact = ""

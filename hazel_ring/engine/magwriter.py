@@ -126,6 +126,8 @@ def draw(cell, solution):
         up = next_row(solution, y)
         shape = rules.li_vertical(y, up, wide=(k, y) in solution.wide)
         out.put("locali", moved(shape, xs[k])[0], net)
+    for k, (net, y) in solution.drops.items():
+        out.put("locali", moved(rules.rail_drop(net, y), xs[k])[0], net)
     for (k, y), net in solution.lh.items():
         out.put("locali", (xs[k] - rules.LI_HALF, y - rules.LI_HALF, xs[k + 1] + rules.LI_HALF,
                            y + rules.LI_HALF), net)

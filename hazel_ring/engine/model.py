@@ -55,6 +55,7 @@ class Solution:
     vias: dict                  # (column, row y) -> (net, pad shape)
     access: dict = field(default_factory=dict)      # pin -> [(x, y)]
     wide: set = field(default_factory=set)          # (column, row y) of 0.33 um li1 verticals
+    drops: dict = field(default_factory=dict)       # column -> (rail net, row y), li1 from the rail
 
 
 class CellModel:
@@ -344,6 +345,23 @@ class CellModel:
                 if not self.tall_pad_allowed(y):
                     m.Add(v == 0)
                 self.via_shape[k, y] = (h, v)
+        # rail drops: a rail net routed as a signal reaches its rail in
+        # any column, by li1 from its routing row nearest the rail
+        self.drop = {}
+        for n in self.nets:
+            if n not in rules.RAILS.values():
+                continue
+            i = 0 if n == "VGND" else len(self.li_ys) - 1
+            y = self.li_ys[i]
+            for k in self.routing:
+                if (k, y, n) not in self.li:
+                    continue
+                var = self.bool(f"drop_{k}_{n}", k)
+                m.AddImplication(var, self.li[k, y, n])
+                self.drop[k, n] = var
+                self.add(k, Element(rules.rail_drop(n, y), (var,), net=n, anchor=(i, i),
+                                    rows=(y,), name="rail drop"))
+
         # wires to the next column
         for k in self.routing:
             l = k + 1
@@ -408,6 +426,9 @@ class CellModel:
 
         self._terminals()
         self._degrees()
+
+    def drop_row(self, rail):
+        return self.li_ys[0] if rail == "VGND" else self.li_ys[-1]
 
     def tall_pad_allowed(self, y):
         """The tall mcon pad keeps m1.2 from the rails only away from them."""
@@ -477,6 +498,8 @@ class CellModel:
         pins = set(self.cell.inputs) | set(self.cell.outputs)
         for (k, y, n), node in self.li.items():
             edges = self.li_edges(k, y, n)
+            if (k, n) in self.drop and y == self.drop_row(n):
+                edges.append(self.drop[k, n])
             term = self.is_terminal.get((k, y))
             via = self.via.get((k, y, n))
             extra = [via] if via is not None else []
@@ -558,6 +581,16 @@ class CellModel:
         """The root of a net: its first contact, else the node of its first
         pad; a pin with neither roots anywhere, once."""
         m = self.m
+        if net in rules.RAILS.values():
+            # a rail net roots at its rail, so every drop is a root
+            y = self.drop_row(net)
+            for (layer, k, yy), root in roots.items():
+                drop = self.drop.get((k, net))
+                if layer == "li" and yy == y and drop is not None:
+                    m.Add(root == drop)
+                else:
+                    m.Add(root == 0)
+            return
         for column in self.columns:
             if column.kind == "junction":
                 for junction in column.rows:
@@ -690,6 +723,7 @@ class CellModel:
     def wire_count(self):
         """Drawn routing: li1 and met1 nodes and wires, and mcons."""
         return (sum(self.occ_li.values()) + sum(self.lh_any.values()) + sum(self.lv_any.values())
+                + sum(self.drop.values())
                 + sum(self.occ_m1.values()) + sum(self.mh_any.values()) + 2 * sum(self.via_any.values()))
 
     # ------------------------------------------------------------------
@@ -827,10 +861,11 @@ class CellModel:
                 if value(way):
                     access.setdefault(pin, []).append((xs[k] + value(offset), y))
                     break
+        drops = {k: (n, self.drop_row(n)) for (k, n), var in self.drop.items() if value(var)}
         return Solution(columns=self.columns, x=xs, width=value(self.right),
                         pads=pads, contacts=contacts, li=pick(self.li), lh=pick(self.lh),
                         lv=pick(self.lv), m1=pick(self.m1), mh=pick(self.mh), vias=vias,
-                        access=access, wide=wide)
+                        access=access, wide=wide, drops=drops)
 
 
 # ----------------------------------------------------------------------------

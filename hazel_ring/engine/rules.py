@@ -236,6 +236,14 @@ def supply_strap(kind):
     return Shape("li", ((-half, P_SUPPLY_CUT[0], half, HEIGHT),))
 
 
+def rail_drop(rail, y):
+    """li1 of a column from a rail to the routing row y, for a supply net
+    that reaches the other row's diffusion (a pfet's source on VGND)."""
+    if rail == "VGND":
+        return Shape("li", ((-LI_HALF, 0, LI_HALF, y + LI_HALF),))
+    return Shape("li", ((-LI_HALF, y - LI_HALF, LI_HALF, HEIGHT),))
+
+
 def diffusion_end(junction_contact, other_width, width):
     """How far a device's diffusion reaches past one of its junction columns:
     to the column where it meets a device of its own width, else past the
