@@ -119,6 +119,15 @@ Where devices of two widths share a junction, each diffusion runs 0.125 um past
 the cut, and the narrower gate stands 0.275 um from it (poly.4 to the wider
 diffusion). A series junction whose net reaches nothing else is left uncontacted.
 
+A supply on the other row's diffusion, such as the pfet of ha_fa_axa3_1 whose
+source is VGND, gets a signal contact and is routed like a signal. It reaches its
+rail by a 0.17 um li1 drop from its routing row nearest that rail (0.51 um for
+VGND, 2.21 um for VPWR) in any column where that row is free, and the net's tree
+is rooted at its drops instead of at a contact. A strap to its own row's rail
+would short it to the other supply. The engine case
+``tests/cases/engine/pfet_to_ground.cdl`` goes through signoff drc and lvs in
+``make engine-cases``.
+
 A pad is a licon on a gate's poly at a pad row, with li1 0.33 by 0.17 um (wide) or
 0.17 by 0.33 um (tall), on its gate line or jogged 0.06 um to either side. Each
 option is kept only where its cut keeps licon.14 (licon.9 with psdm.5a for a pfet)
@@ -212,6 +221,12 @@ of the CI run recorded in ``doc/ci.rst``.
      - 19
      - sky130_fd_sc_hd__fa_1
      - 16
+   * - ha_fa_axa3_1
+     - SUM = CIN & !(A ^ B), COUT = majority, reduced swing
+     - 8 (0.42 / 0.42)
+     - 10
+     - sky130_fd_sc_hd__xor2_1
+     - 7
 
 ha_fa_bxfa_1 is the study's BXFA adder, in which SUM follows A and COUT follows B,
 each through a buffer of two inverters. Both stages of each buffer have the kit's
@@ -252,6 +267,10 @@ two others. A repair step built on these windows was therefore tried in the sear
 and left out, because it added 63 deterministic seconds to ha_fa_ema_1 and gave
 CIN no point. The block's router reaches CIN through its met1 (doc/block.rst).
 
+ha_fa_axa3_1 is the study's eight-device AXA3 of section 9, drawn at 10 sites
+against the 7 of sky130_fd_sc_hd__xor2_1 and a floor of 8 for its orders
+(section 9.9, spec:figure:axa3_width).
+
 4 Logic, Liberty and Verilog
 ----------------------------
 
@@ -261,6 +280,12 @@ the Verilog model (``python -m hazel_ring.verilog``) assigns the same expression
 the two views cannot disagree. BXFA follows the study's Table II: SUM = A and
 COUT = B, which is wrong at 001, 010, 101 and 110. Its CIN pin has a capacitance in
 Liberty and no arc, and no path in Verilog.
+
+An arc whose output reaches no rail is listed under ``reduced`` in the cell's
+entry, as ``PIN OUTPUT`` and the level of every other input. Such an arc crosses
+none of the library's thresholds, so it has no Liberty timing and no specify
+path, and a timing group that leaves out some states of its sense carries a
+``when`` of the states it keeps. Only ha_fa_axa3_1 has such arcs (section 9.5).
 
 Each Verilog model has a specify block with one path per Liberty timing group. The
 delay of a path is the entry of the group's ``cell_rise`` and ``cell_fall`` tables
@@ -811,15 +836,442 @@ delay rose to 666.0 ps, over fa_1's, and the energy fell only to 29.35 fJ, so th
 ha_fa_axa3_1 is the approximate XNOR adder 3 (AXA3) of the study "Exploring
 Approximate Computing for the Design of Full Adders aiming Energy Efficiency"
 (Silva and Meinhardt, translated from Portuguese), Sections III and IV. An XNOR
-of A and B selects the outputs: COUT is A where A = B and CIN otherwise, which is
-the exact majority, and SUM is CIN where A = B and low otherwise, so
+x of A and B selects the outputs: COUT is A where A = B and CIN otherwise, which
+is the exact majority, and SUM is CIN where A = B and low otherwise, so
 SUM = CIN & !(A ^ B). SUM is wrong at 010 and 100 (the study's Table II, a total
-error distance of 2 on SUM and 0 on COUT). The study gives the cell eight
-devices (its Table III), and its figure is not in the text copy, so the
-schematic is derived from the truth table and that count.
+error distance of 2 on SUM and 0 on COUT). The cell keeps the study's eight
+devices (its Table III), because the test structures exist to measure the
+study's circuits, so its outputs do not reach the rails and its swing is a
+measured result (design review, R31). The table below lists the devices, all at
+L = 0.15 um.
 
-The cell holds 14 devices, 11 in the core and 3 that restore the XNOR, for the
-reason given in section 9.1. The table below lists them, all at L = 0.15 um.
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - nfet
+     - pfet
+     - n width (um)
+     - p width (um)
+   * - XNOR x of A and B
+     - 2
+     - 2
+     - 0.42
+     - 0.42
+   * - COUT, A on x = 1 (nfet), CIN on x = 0 (pfet)
+     - 1
+     - 1
+     - 0.42
+     - 0.42
+   * - SUM, CIN on x = 1 (nfet), VGND on x = 0 (pfet)
+     - 1
+     - 1
+     - 0.42
+     - 0.42
+
+9.1 Derivation
+~~~~~~~~~~~~~~
+
+The study's figure is not in the text copy, so the schematic is derived from the
+truth table and the device count. Eight devices hold the function as a
+four-device XNOR and one pass device per output leg. The XNOR pulls x up through
+two pfets in series at A = B = 0 and passes B to x through an nfet gated by A,
+and A through one gated by B, so x is low at 01 and 10 and rises only to about
+one threshold under VDD at 11. COUT takes A through an nfet gated by x and CIN
+through a pfet gated by x, and SUM takes CIN through an nfet gated by x and VGND
+through a pfet gated by x. The nfet legs are gated by the nfet-passed high of x,
+so an nfet-passed output high lies about two thresholds under VDD, while the
+pfet legs leave a low near one threshold over VGND.
+
+The same logic with x restored by a keeper, its complement from an inverter and
+every output leg a transmission gate is ha_fa_axa3r_1 (section 10), 14 devices
+with full swing, a cell of the second stage.
+
+9.2 Sizing
+~~~~~~~~~~
+
+Every device is at 0.42 um, the least width of a pass device in the template.
+The levels of a pass output are set by the thresholds and not by the widths
+(the architecture, section 8), so wider devices would add input capacitance and
+buy only speed. One width in each row also lets every junction be shared without
+the extra diffusion that unequal widths cost.
+
+9.3 Swing and logic levels
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/swing_axa3.sp`` is the swing bench of section 10.3, generated
+by ``python -m hazel_ring.swing write``: the walk that holds each of the 392
+runs of three vectors once, 10 ns a vector, one ha_inv_1 on each output, and the
+worst level of each output at each vector over the runs that end there. signoff
+runs it on the extraction of ha_fa_axa3_1. The table below gives those levels
+from ``signoff sim signoff/cells.toml swing_axa3`` on 2026-12-21, a development
+run whose figures stand in signoff/pending. Highs are the lowest over the runs,
+lows the highest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A B CIN
+     - COUT SUM
+     - COUT tt (V)
+     - COUT ss (V)
+     - SUM tt (V)
+     - SUM ss (V)
+   * - 000
+     - 0 0
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - 001
+     - 0 1
+     - 0.000
+     - 0.000
+     - 1.126
+     - 0.924
+   * - 010
+     - 0 0
+     - 0.825
+     - 0.773
+     - 0.825
+     - 0.764
+   * - 011
+     - 1 0
+     - 1.800
+     - 1.600
+     - 0.825
+     - 0.773
+   * - 100
+     - 0 0
+     - 0.825
+     - 0.773
+     - 0.799
+     - 0.737
+   * - 101
+     - 1 0
+     - 1.800
+     - 1.600
+     - 0.825
+     - 0.773
+   * - 110
+     - 1 0
+     - 0.534
+     - 0.353
+     - 0.000
+     - 0.000
+   * - 111
+     - 1 1
+     - 0.591
+     - 0.454
+     - 0.536
+     - 0.359
+
+The pfet legs leave COUT and SUM near 0.8 V where they should be low, and the
+nfet legs, gated by an x that is itself nfet-passed, leave the highs at 110 and
+111 near half the supply or under it. COUT floats at 010 and 100, where its pfet
+leg passes a low that it cannot finish, so its level there is the one the vector
+before left. Reached through 000, where the nfet leg drives it to VGND, COUT
+starts the step to 110 from about 0 V and reaches only 0.534 V in 10 ns, while
+through 100 it starts near 0.8 V and reaches 0.880 V. Both outputs therefore have
+a high under their low at both corners, COUT at 110 and SUM at 111, and no level
+and no inverter can tell those vectors apart from a low. The levels also drift,
+because the passed levels charge through devices near their threshold: the
+largest change over the second half of a hold is 0.033 of VDD at tt_025C_1v80
+and 0.052 at ss_100C_1v60. Every swing row fails, as a property of the circuit,
+and stands in signoff/pending (cells:spec:swing_axa3_*) with these levels. On
+the schematic, which has no junction areas or wiring, the same bench gives
+COUT 0.814 V and 0.576 V for its highest low and lowest high at tt_025C_1v80
+(``signoff sim signoff/cells.toml swing_axa3 --schematic --corner
+tt_025C_1v80``, 2026-12-21).
+
+The logic check judges the cell at its ``levels`` in signoff/cells.toml, written
+by ``python -m hazel_ring.levels ha_fa_axa3_1`` from the rows ending in ``_v``
+of the bench's run on the extraction. Each level is a line in VDD through the
+figures at ss_100C_1v60 and tt_025C_1v80, so it holds at both corners of the
+bench and is carried to ff_n40C_1v95 along the line. Where an output's lowest
+high lies over its highest low at both corners and the two lines do not cross by
+ff_n40C_1v95, the pair is that window. Otherwise no pair holds every vector, and
+the high is set 0.1 mV over the low, because signoff needs the high above the
+low, so that exactly the vectors whose high lies under the low fail. Both
+outputs take that form: COUT [0.2595 VDD + 0.3583 V, 0.2595 VDD + 0.3584 V] and
+SUM [0.2624 VDD + 0.3529 V, 0.2624 VDD + 0.3530 V]. Each vector is held 10 ns
+(``step_ns``), as in the bench. ``make test`` checks the configured levels
+against the bench's run of that build and fails where they differ, and
+tests/test_levels.py checks the lines by hand, the window just closed and just
+open, and refuses a missing, garbled or schematic figure.
+
+Every logic item of the cell fails and stands in signoff/pending
+(cells:logic:ha_fa_axa3_1/*). signoff's logic run steps through 000, 010 and 110
+and reads COUT at 0.535 V at tt_025C_1v80, 0.356 V at ss_100C_1v60 and 0.665 V
+at ff_n40C_1v95 after 9 ns, and SUM at 111 at 0.537, 0.358 and 0.665 V, all
+under their lows. A first version of the bench applied each ordered pair of
+vectors once and gave COUT's high at 110 as 0.880 V, which signoff's run
+contradicted, and the walk of runs of three vectors came from that difference.
+
+9.4 Restored levels
+~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/restored_axa3.sp`` is the restored-level bench of section
+10.4: each output drives ha_inv_1 into the D pin of sky130_fd_sc_hd__dfxtp_1. The
+table below gives its figures on the extraction from ``signoff sim
+signoff/cells.toml restored_axa3`` on 2026-12-21, named after the output that
+ha_inv_1 restores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80 (V)
+     - ss_100C_1v60 (V)
+   * - highest low after COUT (COUT high)
+     - 1.799
+     - 1.600
+   * - lowest high after COUT (COUT low)
+     - 0.299
+     - 0.077
+   * - highest low after SUM (SUM high)
+     - 1.799
+     - 1.600
+   * - lowest high after SUM (SUM low)
+     - 0.302
+     - 0.080
+
+ha_inv_1 switches near 0.8 V, so it reads the pfet-passed lows of about 0.8 V as
+highs, and the highs of about 0.5 V at 110 and 111 as lows. All five restored
+rows fail and stand in signoff/pending (cells:spec:restored_axa3_*). The
+architecture (section 8) adds a restoring inverter whose switching point lies
+inside an output's window as a cell of its own, but neither output of
+ha_fa_axa3_1 has a window, so no inverter can restore it, and its vectors are
+marked as not restorable.
+
+9.5 Liberty of the pass outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only two arcs of ha_fa_axa3_1 reach both rails: A to COUT with B = 0 and
+CIN = 1, and B to COUT with A = 0 and CIN = 1. There x is driven to a full rail
+(VDD through both pfets at A = B = 0, VGND through an nfet where A and B differ),
+so the nfet leg passes a low and the pfet leg a high. In every other arc an
+output stops short of a rail, so the library's 50% delay and 20% to 80% slew are
+not crossed. Those ten arcs are listed under ``reduced`` in cells/truth.toml. The
+characteriser simulates only the timed arcs, and still stops on an output that
+does not settle within 2% of its rail. The Liberty writer gives each timing group
+that leaves out states a ``when`` (``!B&CIN`` and ``!A&CIN``), and the Verilog
+model takes the same conditions. An arc of reduced swing has no Liberty timing
+and no specify path, so the model moves at once there. signoff's liberty check
+reports the twelve arc edges that are missing (cells:liberty:ha_fa_axa3_1/*).
+
+In a trial with a Liberty that timed every arc, signoff's arcs check measured a
+delay on the arc of A to COUT with B = 1 and CIN = 0, where COUT moves from 0.47 V
+to 0.54 V in its run, by a rule that its documentation does not state, so the
+characteriser does not follow it there. The two timed arcs pass the arcs check
+at every corner. The input capacitance of A and CIN fails it: the characteriser
+measures 9.885 fF and 8.067 fF at tt_025C_1v80 at its probe load of 9.5 fF, and
+signoff's charge over swing gives 3.6 to 5.3 fF and 2.5 to 3.1 fF, because a
+conducting pass device carries the output load's charge to the pin
+(cells:arcs:ha_fa_axa3_1/*/capacitance/*).
+
+The characteriser drives the pin by an ideal ramp, and on a pass output that
+ramp drives the load through the pass device, so the Liberty delay measures the
+source as much as the cell. ``python -m hazel_ring.drive`` compares the arc of A
+to COUT (B = 0, CIN = 1) at tt_025C_1v80 with a bench in which ha_inv_1, driven
+by an ideal 0.1 ns ramp, drives pin A. COUT carries one ha_inv_1 input and
+8.8 fF. The delay runs from 50% of A to 50% of COUT on both edges, and the Liberty
+table is read at the bench's 20% to 80% slew of A and at the load (the capacitor
+and ha_inv_1's Liberty pin capacitance, 11.27 fF). The table below gives the
+result of a development run on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge of A and COUT
+     - slew of A (ps)
+     - bench (ps)
+     - Liberty (ps)
+     - Liberty against bench
+   * - rise
+     - 100.6
+     - 173.1
+     - 188.0
+     - +8.6%
+   * - fall
+     - 24.3
+     - 409.7
+     - 385.8
+     - -5.8%
+
+On a falling A the nfet leg connects COUT to A, so COUT's charge flows back into
+pin A. The ideal source absorbs it without moving, but ha_inv_1 sinks it through
+its own nfet, which lifts A by about 0.14 V and adds about 30 ps, so a path timed
+from the Liberty is optimistic by that much. On a rising A the inverter's edge
+differs in shape from a straight ramp of the same slew (about 7 ps shorter), and
+most of the rest is the bilinear interpolation of a table that bends in load
+between its 8.8 fF and 23 fF points. tests/test_drive.py holds the two within a
+factor of 1.5 and checks that a rising A gives a rising COUT.
+
+9.6 Ring oscillator
+~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/ring_axa3.sp`` is the ring of section 8.3 with four stages of
+ha_fa_axa3_1 and ha_inv_1, each from A to COUT with B = 0 and CIN = 1. With that
+tie x is driven to a rail, so a low on A passes through the nfet leg and a high
+comes from CIN through the pfet leg, and both edges reach the rails (the one timed
+arc of A). The table below gives the ring on the extraction and the prediction of
+``make rings`` from the Liberty, from the same development run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - full periods
+     - frequency (MHz)
+     - Liberty (MHz)
+     - measured against Liberty
+   * - tt_025C_1v80
+     - 6
+     - 435.4
+     - 375.7
+     - +15.9%
+   * - ss_100C_1v60
+     - 3
+     - 249.4
+     - 214.3
+     - +16.4%
+
+The ring meets ``ring_axa3`` (at least 3 full periods) at ss_100C_1v60 with
+exactly 3, so a slightly slower layout would fail it. The ring runs faster than
+the Liberty predicts, by more than the EMA ring does (section 8.3).
+
+9.7 Power-delay product
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/pdp_adders.sp`` holds ha_fa_axa3_1 and ha_fa_ema_1 side by
+side at tt_025C_1v80, each input driven through two ha_inv_1 stages and each
+output loaded by four ha_inv_1, over the walk of section 9.3 with 4 ns a vector.
+Power is the supply energy over the walk divided by its duration, and the
+critical delay is the largest delay over the steps at which one input changes,
+from that input's crossing of VDD/2 at the adder pin to the output's last
+crossing within the hold. Arcs of reduced swing cross no threshold and are left
+out, so the delay of ha_fa_axa3_1 is that of its two timed arcs. The table below
+gives the figures on the extractions from ``signoff sim signoff/cells.toml
+pdp_adders`` on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - energy over the walk (pJ)
+     - power (uW)
+     - critical delay (ns)
+     - power-delay product (fJ)
+   * - ha_fa_ema_1
+     - 3.566
+     - 15.64
+     - 0.571
+     - 8.928
+   * - ha_fa_axa3_1
+     - 1.469
+     - 6.44
+     - 0.393
+     - 2.535
+
+The ratio is 0.284. The row pdp_axa3_ratio records it without a limit, because
+the study's ratio at 7 nm (0.26) is context only and no pass mark, and the
+bench stays.
+
+9.8 Beside the kit
+~~~~~~~~~~~~~~~~~~
+
+``make beside-axa3`` writes ``build/beside/ha_fa_axa3_1.rst`` after signoff,
+from the three characterisations at tt_025C_1v80 (0.1 ns, 8.8 fF), the LEF widths
+and the swing rows of signoff's run. The table below gives it for the same
+development run. Worst delay and energy per transition of ha_fa_axa3_1 are over
+its two timed arcs only, four edges against the 36 of the exact adders, so they
+do not compare like for like.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - ha_fa_axa3_1
+     - sky130_fd_sc_hd__fa_1
+     - ha_fa_ema_1
+   * - devices
+     - 8
+     - 28
+     - 28
+   * - width (um)
+     - 4.60 (10 sites)
+     - 7.36 (16 sites)
+     - 8.74 (19 sites)
+   * - worst delay (ps)
+     - 393.5 (A to COUT fall)
+     - 646.5 (A to SUM rise)
+     - 583.5 (A to SUM rise)
+   * - energy per transition (fJ)
+     - 8.89
+     - 27.98
+     - 29.91
+   * - input capacitance (fF)
+     - 9.885
+     - 7.357
+     - 7.672
+   * - leakage (pW)
+     - 17.54
+     - 37.00
+     - 35.02
+   * - COUT highest low / lowest high, tt (V)
+     - 0.825 / 0.534
+     - rails
+     - rails
+   * - SUM highest low / lowest high, tt (V)
+     - 0.825 / 0.536
+     - rails
+     - rails
+   * - COUT highest low / lowest high, ss (V)
+     - 0.773 / 0.353
+     - rails
+     - rails
+   * - SUM highest low / lowest high, ss (V)
+     - 0.773 / 0.359
+     - rails
+     - rails
+
+9.9 Layout
+~~~~~~~~~~
+
+The pfet of SUM's low leg has its source on VGND in the p row, which the engine
+routes to the ground rail by li1 (section 2). The engine draws the cell at
+10 sites (4.60 um) against the 7 of sky130_fd_sc_hd__xor2_1, in 59.0 s of wall
+time and 21.09 deterministic seconds on one thread in the make test run of commit
+f4a61d2, against a budget of 30 s (11.25 deterministic seconds for the width) for
+a cell of its size (doc/ci.rst, section 2). Every order with the fewest breaks needs at least 8 sites (3.26 um),
+because the p row breaks twice where the n row breaks once. The first solves
+reached 3.955 um (9 sites), and at 9 sites only two inputs had a point that the
+router can use, so the access stage added a site. A, B and CIN have one access
+point each, against two. The width, the access points and the budget stand in
+signoff/pending (spec:figure:axa3_width, spec:budget:engine_ha_fa_axa3_1).
+
+9.10 Planted fault
+~~~~~~~~~~~~~~~~~~
+
+tests/faults/swap_a_cin_axa3.patch swaps A and CIN in cdl/ha_fa_axa3_1.cdl, so
+SUM = A & !(CIN ^ B), low at 001 where the model says high, while COUT stays the
+majority. The layout follows and LVS matches. The [[fault]] entry rebuilds the
+cell and expects logic to fail, but every logic item of the cell already fails
+without the fault (section 9.3), so no passing item turns and signoff does not
+count it as caught (cells:faults:swap_a_cin_axa3).
+
+10 ha_fa_axa3r_1
+----------------
+
+ha_fa_axa3r_1 has the logic of ha_fa_axa3_1 (section 9) with its XNOR restored
+and every output leg a transmission gate, so both outputs reach the rails. It is
+the approximate XNOR adder that a design would use, and a cell of the second
+stage: it is not listed, has no committed layout, and its rows wait in
+signoff/pending (spec:cell:ha_fa_axa3r_1, cells:spec:swing_axa3r_*,
+cells:spec:restored_axa3r_*, cells:spec:ring_axa3r). Its datasheet will state its
+14 devices beside the study's eight. The table below lists them, all at
+L = 0.15 um.
 
 .. list-table::
    :header-rows: 1
@@ -855,63 +1307,24 @@ reason given in section 9.1. The table below lists them, all at L = 0.15 um.
      - 0.42
      - 0.55
 
-9.1 Derivation
-~~~~~~~~~~~~~~
+10.1 Derivation
+~~~~~~~~~~~~~~~
 
-Eight devices hold the function as a four-device XNOR and one pass device per
-output leg. The XNOR pulls x up through two pfets in series at A = B = 0 and
-passes B to x through an nfet gated by A, and A through one gated by B, so x is
-low at 01 and 10 and rises only to about one threshold under VDD at 11. COUT
-takes A through an nfet gated by x and CIN through a pfet gated by x, and SUM
-takes CIN through an nfet gated by x and VGND through a pfet gated by x. That
-schematic is kept as tests/cases/swing/ha_fa_axa3_1_study.cdl.
+The study's eight devices leave SUM's high at 111 and COUT's at 110 under their
+lows (section 9.3, design review S1). ha_fa_axa3r_1
+therefore restores x and its complement and makes each output leg a transmission
+gate. A pfet keeper from VPWR, gated by xb, lifts the nfet-passed high of x to
+VPWR, and an inverter gives xb. COUT takes A through a transmission gate on at
+x = 1 (nfet gated by x, pfet by xb) and CIN through one on at x = 0, and SUM
+takes CIN through a transmission gate on at x = 1 and is pulled to VGND by an
+nfet gated by xb. The core is the XNOR and the output legs (4 + 4 + 3 = 11
+devices), and with the keeper and the inverter the cell holds 14. The keeper also
+holds x at VPWR where the study's XNOR left it floating, and a first schematic
+without it showed x at 2.2 V, above VDD, after a rising input had coupled into
+it.
 
-Through the swing bench of section 9.3 it fails as the design review feared
-(Table 1, case S1). The nfet legs are gated by the nfet-passed high of x, so an
-nfet-passed output high lies about two thresholds under VDD, while the pfet
-legs leave a low near one threshold over VGND. The table below gives the worst
-levels of the study's schematic, from ``signoff sim signoff/cells.toml
-swing_axa3 --schematic`` on 2026-12-20 in a copy of the project whose
-cdl/ha_fa_axa3_1.cdl was that file.
-
-.. list-table::
-   :header-rows: 1
-
-   * - level
-     - tt_025C_1v80 (V)
-     - ss_100C_1v60 (V)
-   * - COUT, highest low (at 100)
-     - 0.814
-     - 0.759
-   * - COUT, lowest high (at 110)
-     - 0.849
-     - 0.804
-   * - SUM, highest low (at 010)
-     - 0.814
-     - 0.759
-   * - SUM, lowest high (at 111)
-     - 0.576
-     - 0.404
-
-The SUM high at 111 lies under the SUM low at both corners, so no inverter can
-restore it, and the COUT window is 35 mV at tt_025C_1v80. The levels also moved
-with the vector before (the SUM high at 111 reached 1.55 V from some vectors in a
-first run on a scratch bench), which is why every ordered pair is applied
-(case S2).
-
-The library's schematic therefore restores x and its complement and makes each
-output leg a transmission gate. A pfet keeper from VPWR, gated by xb, lifts the
-nfet-passed high of x to VPWR, and an inverter gives xb. COUT takes A through a
-transmission gate on at x = 1 (nfet gated by x, pfet by xb) and CIN through one
-on at x = 0, and SUM takes CIN through a transmission gate on at x = 1 and is
-pulled to VGND by an nfet gated by xb. The core is the XNOR and the output legs
-(4 + 4 + 3 = 11 devices), and with the keeper and the inverter the cell holds
-14. The keeper also holds x at VPWR where the study's XNOR left it floating, and
-a first schematic without it showed x at 2.2 V, above VDD, after a rising input
-had coupled into it. The datasheet states both counts beside the study's eight.
-
-9.2 Sizing
-~~~~~~~~~~
+10.2 Sizing
+~~~~~~~~~~~
 
 Every nfet is at the template's least width of 0.42 um and every pfet at
 0.55 um, the column pair of the mirror adder (section 8.1), so that the n and p
@@ -921,22 +1334,27 @@ driven by the cell's inputs through the transmission gates, so the pass devices
 set the output resistance and not a gain stage. The keeper is as wide as the
 other pfets, so that the p row has one width. It fights the XNOR's nfets only
 while x falls, where an nfet of 0.42 um with its gate at VDD is the stronger, and
-a scratch bench over the same 56 pairs gave rail levels with a keeper of 0.42 um
+a scratch bench over the 56 ordered pairs gave rail levels with a keeper of 0.42 um
 and of 0.55 um alike.
 
-9.3 Swing bench
-~~~~~~~~~~~~~~~
+10.3 Swing bench
+~~~~~~~~~~~~~~~~
 
-The bench ``benches/swing_axa3.sp`` drives ha_fa_axa3_1 from ideal sources with
+The bench ``benches/swing_axa3r.sp`` drives ha_fa_axa3r_1 from ideal sources with
 100 ps ramps, and each output drives the A pin of one ha_inv_1 (2.49 fF in its
 Liberty at tt_025C_1v80), the load that the output sees in the array and in the
 rings. The deck is generated by ``python -m hazel_ring.swing write``.
 
-The inputs follow one walk of 57 vectors in which each of the 56 ordered pairs
-of distinct vectors is one step, so every vector is reached once from each of
-the other seven. A single pass in counting order reaches each vector from one
-neighbour only, and the charge left by that neighbour can hide a bad level
-(the design review, Table 1, case S2). Each vector is held for 10 ns. The hold
+The inputs follow one walk of 394 vectors that holds each of the 392 runs of
+three vectors, each differing from the one before, exactly once, so every vector
+is reached once after every two vectors that can come before it. A single pass
+in counting order reaches each vector from one neighbour only, and the charge
+left by that neighbour can hide a bad level (the design review, Table 1, case
+S2). A pass output that floats at one vector keeps the level of the vector
+before, so one predecessor is not enough either: on ha_fa_axa3_1 a walk of the
+56 ordered pairs gave COUT a lowest high of 0.880 V at 110 at tt_025C_1v80, and
+the walk of runs gives 0.534 V, reached through 000 and 010 (section 9.3). Each
+vector is held for 10 ns. The hold
 was chosen from a run of the same deck on the schematic with every waveform
 written out. The slowest output came within 1 mV of its final level 1.27 ns after
 the input edge at ss_100C_1v60 and 0.48 ns after it at tt_025C_1v80, in both
@@ -945,14 +1363,14 @@ completes it. The hold is therefore about eight times the slowest settling.
 
 The deck writes both output levels at the middle and at the end of every hold to
 ``levels.txt`` in its run folder. The bench's post command
-(``python3.11 -m hazel_ring.swing post swing_axa3``) reads that file and fails on
+(``python3.11 -m hazel_ring.swing post swing_axa3r``) reads that file and fails on
 a missing, repeated or garbled line, naming the line. For every vector and
-output it keeps the lowest high or the highest low over the seven pairs that end
+output it keeps the lowest high or the highest low over the 49 runs that end
 there, by the truth table in ``cells/truth.toml``, and it prints the figures
 below as shares of VDD, so that one bound serves both corners.
 
 The table below lists the [[spec]] rows of the bench and their figures from
-``signoff sim signoff/cells.toml swing_axa3 --schematic`` on 2026-12-20.
+``signoff sim signoff/cells.toml swing_axa3r --schematic`` on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -962,27 +1380,27 @@ The table below lists the [[spec]] rows of the bench and their figures from
      - bound
      - tt_025C_1v80
      - ss_100C_1v60
-   * - swing_axa3_cout_low
+   * - swing_axa3r_cout_low
      - highest COUT low over VDD
      - at most 0.1
      - 1.4e-08
      - 1.9e-07
-   * - swing_axa3_cout_high
+   * - swing_axa3r_cout_high
      - lowest COUT high over VDD
      - at least 0.9
      - 1.000
      - 1.000
-   * - swing_axa3_sum_low
+   * - swing_axa3r_sum_low
      - highest SUM low over VDD
      - at most 0.1
      - 9.5e-09
      - 1.2e-08
-   * - swing_axa3_sum_high
+   * - swing_axa3r_sum_high
      - lowest SUM high over VDD
      - at least 0.9
      - 1.000
      - 1.000
-   * - swing_axa3_settle
+   * - swing_axa3r_settle
      - largest change of a level over the second half of its hold, over VDD
      - at most 0.01
      - 1.4e-08
@@ -1054,15 +1472,16 @@ outputs reach both rails at both corners and the case of the design review
      - 1.800
      - 1.600
 
-ha_fa_axa3_1 is not in the library's cell list yet, so signoff reports its rows
-as not measured and exits non-zero after printing the figures. The figures above
-are those that the post command printed in that run.
+ha_fa_axa3r_1 is not in the library's cell list, so signoff reports its rows as
+not measured and exits non-zero after printing the figures. The figures above are
+those that the post command printed in that run, and equal those of the same
+schematic's run on 2026-12-20, when it was drawn as ha_fa_axa3_1.
 
-9.4 Restored-level bench
-~~~~~~~~~~~~~~~~~~~~~~~~
+10.4 Restored-level bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench ``benches/restored_axa3.sp``, generated by the same command, applies
-the same walk and hold. Each output of ha_fa_axa3_1 drives one ha_inv_1, whose
+The bench ``benches/restored_axa3r.sp``, generated by the same command, applies
+the same walk and hold. Each output of ha_fa_axa3r_1 drives one ha_inv_1, whose
 output (the restored level) drives the D pin of the kit's
 sky130_fd_sc_hd__dfxtp_1, which stands in until the library's own flip-flop
 exists. The clock is held low, so the master latch is transparent and its D pin
@@ -1070,17 +1489,17 @@ loads ha_inv_1 as a capturing flip-flop does. The restored levels settled within
 1 mV in 1.25 ns at ss_100C_1v60 and 0.54 ns at tt_025C_1v80 in a run with every
 waveform written out.
 
-The post command (``python3.11 -m hazel_ring.swing post restored_axa3``) reads
-the levels as in section 9.3, expects each restored level to be the inverse of
+The post command (``python3.11 -m hazel_ring.swing post restored_axa3r``) reads
+the levels as in section 10.3, expects each restored level to be the inverse of
 its output, and prints the same figures. Each figure is named after the output
-that ha_inv_1 restores, so ``restored_axa3.cout_low_share`` is the highest low of
-the inverter after COUT. The rows restored_axa3_cout_low, restored_axa3_sum_low
-(at most 0.1), restored_axa3_cout_high, restored_axa3_sum_high (at least 0.9) and
-restored_axa3_settle (at most 0.01) bound them at both corners, and the rows
+that ha_inv_1 restores, so ``restored_axa3r.cout_low_share`` is the highest low of
+the inverter after COUT. The rows restored_axa3r_cout_low, restored_axa3r_sum_low
+(at most 0.1), restored_axa3r_cout_high, restored_axa3r_sum_high (at least 0.9) and
+restored_axa3r_settle (at most 0.01) bound them at both corners, and the rows
 ending in ``_v`` record the worst levels in volts.
 
 The table below gives the figures from ``signoff sim signoff/cells.toml
-restored_axa3 --schematic`` on 2026-12-20.
+restored_axa3r --schematic`` on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -1105,9 +1524,9 @@ restored_axa3 --schematic`` on 2026-12-20.
      - 7.0e-07
 
 The table below gives the worst restored level at each vector, from the same
-run. ha_inv_1 reads every level of ha_fa_axa3_1 correctly at both corners, and
+run. ha_inv_1 reads every level of ha_fa_axa3r_1 correctly at both corners, and
 every restored level lies within 5 uV of its rail, so no vector or corner of
-ha_fa_axa3_1 has to be marked as not restorable.
+ha_fa_axa3r_1 has to be marked as not restorable.
 
 .. list-table::
    :header-rows: 1
@@ -1167,12 +1586,12 @@ ha_fa_axa3_1 has to be marked as not restorable.
      - 0.000
      - 0.000
 
-9.5 Ring oscillator bench
-~~~~~~~~~~~~~~~~~~~~~~~~~
+10.5 Ring oscillator bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench ``benches/ring_axa3.sp`` is built as the ring of section 8.3, with the
+The bench ``benches/ring_axa3r.sp`` is built as the ring of section 8.3, with the
 kit's sky130_fd_sc_hd__nand2_1 as the enable gate and four stages of
-ha_fa_axa3_1 and ha_inv_1. Each stage runs from A to COUT with B = 0 and
+ha_fa_axa3r_1 and ha_inv_1. Each stage runs from A to COUT with B = 0 and
 CIN = 1, where COUT = A (the design review, Table 1, case R1). A low on A passes
 through the transmission gate that x switches on (x = 1 at A = B = 0), and a high
 comes from CIN through the one that xb switches on, so both edges reach the
@@ -1180,18 +1599,16 @@ rails. The tie is checked against the truth table by
 ``hazel_ring.rings.tie_sense``, which refuses a tie under which A does not move
 COUT. The only other tie that sensitises A to COUT, B = 1 and CIN = 0, is not
 used, because A = 1 then makes x high through the nfets and the keeper, the
-slowest settling of section 9.3.
+slowest settling of section 10.3.
 
-The row ``ring_axa3`` needs at least 3 full periods from 4 ns to 20 ns at
-tt_025C_1v80 and ss_100C_1v60, and ``ring_axa3_frequency`` records the
-frequency. The ring has an entry in ``hazel_ring.rings``, so ``make rings`` runs
-both ring benches and prints each frequency beside the Liberty prediction once
-the cell has a Liberty. Until ha_fa_axa3_1 is listed and characterised, signoff
-reports both rows as not measured and exits non-zero, so ``make rings`` stops
-before the prediction, as it does for ring_ema.
+The row ``ring_axa3r`` needs at least 3 full periods from 4 ns to 20 ns at
+tt_025C_1v80 and ss_100C_1v60, and ``ring_axa3r_frequency`` records the
+frequency. The ring has an entry in ``hazel_ring.rings``, and
+``make rings RING_BENCHES=ring_axa3r RING_NETLIST=--schematic`` runs it on the
+schematic. The cell has no Liberty, so no prediction is printed beside it.
 
 The table below gives the bench on the schematic, from ``signoff sim
-signoff/cells.toml ring_axa3 --schematic`` on 2026-12-20.
+signoff/cells.toml ring_axa3r --schematic`` on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -1210,107 +1627,10 @@ The ring runs 10.5% faster than the EMA ring at tt_025C_1v80 and 9.3% faster at
 ss_100C_1v60 (section 8.3). Both are schematic figures without wiring or
 diffusion capacitance.
 
-9.6 Power-delay product
-~~~~~~~~~~~~~~~~~~~~~~~
+10.6 Layout
+~~~~~~~~~~~
 
-The bench ``benches/pdp_adders.sp``, generated by ``python -m hazel_ring.pdp
-write``, holds ha_fa_axa3_1 and ha_fa_ema_1 side by side at tt_025C_1v80, as the
-architecture's supply sweep (section 11) sets them up. Each input is driven from
-an ideal source through two ha_inv_1 stages and each output carries four
-ha_inv_1 loads. The second driver stage shares the adder's own supply, so the
-energy of the adder includes charging its inputs and, for the pass-transistor
-adder, the charge that it passes to its loads. The inputs follow the walk of
-section 9.3 with 4 ns a vector. Power is the supply energy over the walk divided
-by its duration. The critical delay is the largest delay over every step at which
-one input changes (24 steps, every arc and edge), from that input's crossing of
-VDD/2 at the adder pin to the last crossing of the output within the hold. The
-post command (``python3.11 -m hazel_ring.pdp post``) prints both and their
-product, and the row pdp_axa3_ratio bounds the ratio of ha_fa_axa3_1's product
-to ha_fa_ema_1's at 0.30.
-
-The table below gives the figures on the schematics, from ``signoff sim
-signoff/cells.toml pdp_adders --schematic`` on 2026-12-20.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - energy over the walk (pJ)
-     - power (uW)
-     - critical delay (ns)
-     - power-delay product (fJ)
-   * - ha_fa_ema_1
-     - 2.249
-     - 9.86
-     - 0.348
-     - 3.429
-   * - ha_fa_axa3_1
-     - 1.893
-     - 8.30
-     - 0.404
-     - 3.358
-
-The ratio is 0.979, against at most 0.30 (the study's ratio at 7 nm is 0.26),
-and stands in signoff/pending (spec:figure:axa3_pdp). The eight devices of the
-study would save most of the energy, but they fail the swing (section 9.1), and
-the transmission gates, the keeper and the inverter that restore it bring the
-energy to 84% of the mirror adder's.
-
-9.7 Beside the kit
-~~~~~~~~~~~~~~~~~~
-
-The width, worst delay, energy per transition, input capacitance and leakage of
-ha_fa_axa3_1 beside sky130_fd_sc_hd__fa_1 and ha_fa_ema_1 at tt_025C_1v80, from
-extracted netlists, wait for the layouts (spec:table:axa3_beside_fa_1). The
-table below gives what the characteriser measured on the two schematics
-(``python -m hazel_ring.charz ha_fa_axa3_1 ha_fa_ema_1 --netlist 'cdl/{cell}.cdl'
---corner tt_025C_1v80``, outside the build, 2026-12-20) beside fa_1 from its
-extraction, as the kit reference characterisation of a local ``make test`` on
-the same day measured it. Input capacitance is the
-larger of rise and fall. On a pass-transistor output the characteriser's ideal
-input ramp drives the load through the transmission gate, so its delays and
-energies measure the source more than the cell and are left out here. Section
-9.6 gives the comparison with real drivers.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - devices
-     - A (fF)
-     - B (fF)
-     - CIN (fF)
-     - mean leakage (nW)
-   * - sky130_fd_sc_hd__fa_1 (extracted)
-     - 28
-     - 7.37
-     - 6.38
-     - 4.91
-     - 0.037
-   * - ha_fa_ema_1 (schematic)
-     - 28
-     - 4.46
-     - 4.14
-     - 2.97
-     - 0.035
-   * - ha_fa_axa3_1 (schematic)
-     - 14 (the study: 8)
-     - 11.30
-     - 5.25
-     - 10.68
-     - 0.029
-
-The capacitance of A and CIN on ha_fa_axa3_1 includes the output load that a
-conducting transmission gate puts on them, so it depends on the load, unlike
-that of a static input.
-
-9.8 Layout
-~~~~~~~~~~
-
-ha_fa_axa3_1 has no committed layout and is not listed. The fixed-step engine of
-the first AXA3 step found none (its pads closed the channel rows around every
-signal contact between two padded gates). In a development run of 2026-12-21 the
-engine of section 2 drew this 14-device schematic at 14 sites in 227 s of wall
-time (12.96 sites before its access stage added one), which no check has judged. Step 7 draws the study's eight
-devices instead (design review, R31), so the width against the 7 sites of
-sky130_fd_sc_hd__xor2_1 stays open (spec:figure:axa3_width).
+ha_fa_axa3r_1 has no committed layout and is not listed (spec:cell:ha_fa_axa3r_1).
+In a development run of 2026-12-21, when it was still ha_fa_axa3_1, the engine of
+section 2 drew it at 14 sites in 227 s of wall time (12.96 sites before its
+access stage added one), and no check has judged that drawing.

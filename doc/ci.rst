@@ -13,10 +13,12 @@ calls ``make -j$(nproc) test``, which prints the wall time of each stage and the
 user and system time of every process that the stage waited for. The budgets are
 those of the architecture, section 15, in processor-minutes, which hold on any
 machine, with the wall time that they give on 8 cores. The figures below come from
-the run of commit 539a9d3 on a clean clone with an empty HOME on the 8-core
-development machine (``nproc`` 8), the first with ha_fa_ema_1 in the cell list. It
-passed, and ``make test`` took 1033 s of wall time and 1826 s of processor time
-(30.4 processor-minutes).
+the run of commit f4a61d2 on a clean clone with an empty HOME on the 8-core
+development machine (``nproc`` 8), the first with ha_fa_axa3_1 in the cell list. It
+passed, and ``make test`` took 1034 s of wall time and 1980 s of processor time
+(33.0 processor-minutes). Its swing and restored-level benches still walked the 56
+ordered pairs, and the walk of runs of three vectors that replaced them adds about
+a minute of processor time to the signoff stage in development runs.
 
 .. list-table::
    :header-rows: 1
@@ -27,24 +29,24 @@ passed, and ``make test`` took 1033 s of wall time and 1826 s of processor time
      - budget, processor-minutes
      - budget, wall time on 8 cores
    * - set-up (venv, OR-Tools, pytest)
-     - 19 s
-     - 18 s
+     - 13 s
+     - 12 s
      - 2
      - 3 min
-   * - engine and stream: ha_inv_1, ha_fa_bxfa_1, ha_fa_ema_1 and the five
-       engine cases in parallel (ha_fa_ema_1 685 s)
-     - 688 s
-     - 761 s (12.7 min)
+   * - engine and stream: ha_inv_1, ha_fa_bxfa_1, ha_fa_ema_1, ha_fa_axa3_1 and
+       the six engine cases in parallel (ha_fa_ema_1 616 s)
+     - 618 s
+     - 734 s (12.2 min)
      - 20 (whole library)
      - 8 min
    * - extraction (``signoff extract``), library and kit cells
-     - 3 s
-     - 10 s
+     - 2 s
+     - 9 s
      - 1
      - 1 min
    * - characterisation, library and kit reference cells
-     - 81 s
-     - 627 s (10.5 min)
+     - 82 s
+     - 505 s (8.4 min)
      - 60 (whole library)
      - 12 min
    * - Liberty, Verilog and the table of ha_fa_ema_1 beside fa_1
@@ -53,45 +55,49 @@ passed, and ``make test`` took 1033 s of wall time and 1826 s of processor time
      -
      -
    * - routed block (``make block``)
-     - 61 s
-     - 74 s
+     - 92 s
+     - 251 s
      - 6
      - 5 min
-   * - pytest (393 passed)
-     - 90 s
-     - 91 s
+   * - pytest (479 passed)
+     - 112 s
+     - 113 s
      - 3
      - 2 min
    * - engine cases (``signoff/engine.toml``, drc and lvs)
-     - 6 s
-     - 11 s
+     - 7 s
+     - 14 s
      -
      -
-   * - ``signoff run signoff/cells.toml`` with two faults, the routed check and
-       the benches, and the ring comparison
-     - 72 s
-     - 212 s (3.5 min)
+   * - ``signoff run signoff/cells.toml`` with three faults, the routed check and
+       the benches, the ring comparison and the check of the logic levels
+     - 91 s
+     - 317 s (5.3 min)
      - 18
      - 10 min
+   * - ha_fa_axa3_1 beside fa_1 and ha_fa_ema_1, and its check
+     - 2 s
+     - 2 s
+     -
+     -
    * - kit reference (``signoff run signoff/kitref.toml``)
      - 6 s
      - 14 s
      -
      -
    * - ``make test`` as a whole
-     - 1033 s (17.2 min)
-     - 1826 s (30.4 min)
+     - 1034 s (17.2 min)
+     - 1980 s (33.0 min)
      - 110
      - 45 min
 
-Every stage is within its budget in processor-minutes. The engine stage misses
-its wall time on 8 cores, because ha_fa_ema_1 takes 685 s on one thread against
-its own 3 minutes (spec:budget:engine_ha_fa_ema_1), and the architecture counts a
-one-thread stage at its wall time. Counted that way the whole run still fits the
-110 processor-minutes. The engine's wall time varies from run to run on this
-machine: the same search took 590 s to 702 s in development runs of 2026-12-21,
-and 1081 s in the CI run of commit 4179002, where every stage ran slower (1597 s
-for the whole of ``make test``, with the same figures).
+Every stage is within its budget in processor-minutes. The engine stage misses its wall time on 8 cores, because ha_fa_ema_1 takes 616 s on
+one thread against its own 3 minutes (spec:budget:engine_ha_fa_ema_1), and the
+architecture counts a one-thread stage at its wall time. Counted that way the whole
+run still fits the 110 processor-minutes. The engine's wall time varies from run to
+run on this machine: the same search took 590 s to 702 s in development runs of
+2026-12-21, and 1081 s in the CI run of commit 4179002, where every stage ran
+slower (1597 s for the whole of ``make test``, with the same figures).
 
 1.1 Characterisation
 ~~~~~~~~~~~~~~~~~~~~
@@ -101,7 +107,7 @@ runs every unit of the listed cells at three corners and of the kit's inv_1 and
 fa_1 at tt_025C_1v80 on one queue over 8 workers (doc/cells.rst, section 5). Before
 the units, the same stage took 886 s of wall time in the CI run of commit 72aec21,
 almost all of it the kit's fa_1 in one ngspice process. The table below gives the
-units and ngspice processor time of each cell in the run of commit 539a9d3, as the
+units and ngspice processor time of each cell in the run of commit f4a61d2, as the
 characteriser prints them.
 
 .. list-table::
@@ -114,11 +120,15 @@ characteriser prints them.
    * - ha_fa_ema_1
      - tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
      - 25, 13, 25
-     - 141 s, 114 s, 160 s (415 s)
+     - 108 s, 85 s, 120 s (313 s)
    * - ha_fa_bxfa_1
      - the same
      - 18, 10, 18
-     - 24 s, 17 s, 27 s (68 s)
+     - 22 s, 16 s, 23 s (62 s)
+   * - ha_fa_axa3_1
+     - the same
+     - 6, 6, 6
+     - 6 s, 6 s, 6 s (18 s)
    * - ha_inv_1
      - the same
      - 3, 3, 3
@@ -126,20 +136,21 @@ characteriser prints them.
    * - sky130_fd_sc_hd__fa_1
      - tt_025C_1v80
      - 25
-     - 136 s
+     - 106 s
    * - sky130_fd_sc_hd__inv_1
      - tt_025C_1v80
      - 3
      - 1 s
    * - the stage
      -
-     - 146
-     - 623 s (10.4 min) in 80 s of wall time
+     - 164
+     - 502 s (8.4 min) in 81 s of wall time
 
-ha_fa_ema_1 at three corners takes 6.9 processor-minutes, under the 12 that its
-schematic took on commit 0a9c0e6 with the same units, and within the 37 minutes
+ha_fa_ema_1 at three corners takes 5.2 processor-minutes, within the 37 minutes
 that the plan gives the five adders. At ss_100C_1v60 its grid needs no points
-added at bends, so it runs 13 units instead of 25.
+added at bends, so it runs 13 units instead of 25. ha_fa_axa3_1 runs only the
+units of its two timed arcs and the capacitance of CIN (doc/cells.rst, section
+9.5).
 
 2 Engine
 --------
@@ -152,7 +163,7 @@ for the first solves of the three best ranked orders, a fortieth for each window
 re-solve, a tenth for each access stage and a fifth for the access window passes at
 each width.
 
-The table below gives each cell's search in the CI run of commit 539a9d3, as
+The table below gives each cell's search in the CI run of commit f4a61d2, as
 written in ``build/layout/CELL.json`` and ``build/engine_cases/layout/CELL.json``,
 with the wall time that the engine took on one thread. The cells were drawn side by
 side. The least width is the right edge of the best order before it is rounded up
@@ -176,7 +187,7 @@ to whole sites.
      - none
      - A 4
      - 0.05 (11.25)
-     - 0.9 s (30 s)
+     - 0.4 s (30 s)
    * - ha_fa_bxfa_1
      - 6 / 8
      - 12, 3
@@ -184,7 +195,15 @@ to whole sites.
      - none
      - A 2, B 6, CIN 2
      - 7.66 (11.25)
-     - 29.5 s (30 s)
+     - 20.5 s (30 s)
+   * - ha_fa_axa3_1
+     - 8 / 10
+     - 192, 3
+     - 3.955
+     - 3.955, 3.955, 3.955, 3.955
+     - A 1, B 1, CIN 1
+     - 21.09 (11.25)
+     - 59.0 s (30 s)
    * - ha_fa_ema_1
      - 15 / 19
      - 2000, 3
@@ -192,7 +211,7 @@ to whole sites.
      - 8.13, 8.13, 8.13
      - A 2, B 2, CIN 0
      - 156.32 (67.50)
-     - 684.5 s (180 s)
+     - 616.4 s (180 s)
    * - folded_inverter
      - 3 / 4
      - 12, 3
@@ -200,7 +219,7 @@ to whole sites.
      - none
      - A 5
      - 1.12 (11.25)
-     - 3.9 s (30 s)
+     - 2.9 s (30 s)
    * - series_stack
      - 3 / 4
      - 2, 2
@@ -208,7 +227,7 @@ to whole sites.
      - none
      - A 3, B 3
      - 1.86 (11.25)
-     - 6.1 s (30 s)
+     - 4.4 s (30 s)
    * - transmission_gate
      - 3 / 3
      - 6, 3
@@ -216,7 +235,7 @@ to whole sites.
      - none
      - A 6, EN 2, EN_B 2
      - 0.04 (11.25)
-     - 1.4 s (30 s)
+     - 0.9 s (30 s)
    * - clocked_inverter
      - 3 / 4
      - 10, 3
@@ -224,7 +243,7 @@ to whole sites.
      - none
      - A 5, CLK 3, CLK_B 2
      - 1.88 (11.25)
-     - 9.5 s (30 s)
+     - 7.0 s (30 s)
    * - series_chain
      - 4 / 5
      - 2, 2
@@ -232,18 +251,34 @@ to whole sites.
      - none
      - A 3, B 3, C 4
      - 6.39 (11.25)
-     - 15.8 s (30 s)
+     - 12.3 s (30 s)
+   * - pfet_to_ground
+     - 3 / 3
+     - 2, 2
+     - 1.20 (OPTIMAL)
+     - none
+     - A 2, B 2
+     - 0.35 (11.25)
+     - 1.3 s (30 s)
 
-In this run every cell of up to 12 devices was drawn within its 30 s, and every
-first solve of those cells was proved optimal for its order. ha_fa_bxfa_1 came
-within 0.5 s of its budget, and in the run of commit 4179002 it took 38.9 s for the
-same 7.66 deterministic seconds (spec:budget:engine_ha_fa_bxfa_1). Its solves take
-about four wall seconds for each deterministic second, where the limits assume two.
-Its least width of 2.99 um lies within 7 sites, but there the access stage proves
-that no placement gives each input a point that the router can use, and it draws
-the cell at 8 (doc/cells.rst, section 3). Before the stages stopped at such a
-proof, the window passes at 7 sites took its time to 39.8 s in a development run of
-2026-12-21.
+In this run every cell of up to 12 devices but ha_fa_axa3_1 was drawn within its
+30 s, and every first solve of those cells was proved optimal for its order.
+ha_fa_bxfa_1 took 20.5 s here, 29.5 s in the run of commit 539a9d3 and 38.9 s in
+that of commit 4179002, for the same 7.66 deterministic seconds
+(spec:budget:engine_ha_fa_bxfa_1). Its solves take two to four wall seconds for each
+deterministic second, where the limits assume two. Its least width of 2.99 um lies
+within 7 sites, but there the access stage proves that no placement gives each
+input a point that the router can use, and it draws the cell at 8 (doc/cells.rst,
+section 3). Before the stages stopped at such a proof, the window passes at 7 sites
+took its time to 39.8 s in a development run of 2026-12-21.
+
+ha_fa_axa3_1 misses its width, its budget and its access. None of its first solves
+was proved optimal within its share of the limit, the best reached 3.955 um
+(9 sites), and its window passes gained nothing. At 9 sites the access stages found
+a routable point on two inputs only, without proving the third impossible, so every
+stage ran again at 10 sites: 21.09 deterministic seconds against the 11.25 of its
+width budget, and 59.0 s of wall time here against 91.8 s in a development run of
+2026-12-21 (spec:budget:engine_ha_fa_axa3_1, spec:figure:axa3_width).
 
 ha_fa_ema_1 misses its width, its budget and its access. Its three first solves of
 10 deterministic seconds reached 8.755, 8.13 and 8.95 um, and the window passes on
@@ -251,7 +286,7 @@ the best found no gain, so it stayed at 8.13 um (18 sites). At 18 sites the acce
 stages and their window passes found a routable point on one input only, so they
 ran again at 19, where the window passes raised the points from 3 to 4 (A 2, B 2)
 and CIN kept none (doc/cells.rst, section 3). Presolve takes much wall time that
-deterministic time hardly counts: 684.5 s of wall time for 156.3 deterministic
+deterministic time hardly counts: 616.4 s of wall time for 156.3 deterministic
 seconds, of which the width search took 52.8. In development runs of 2026-12-21,
 on earlier versions of the model, first solves of 30 deterministic seconds on the
 CI's first order reached 7.55 to 8.69 um, and window passes after them gained at

@@ -47,12 +47,12 @@ concern exist.
        (``signoff sim signoff/cells.toml ring_ema --schematic``, doc/cells.rst,
        section 8.3). The AXA3 ring (benches/ring_axa3.sp, rows ring_axa3 and
        ring_axa3_frequency) runs from A to COUT with B = 0 and CIN = 1, a tie
-       that tests/test_rings.py checks against the truth table, and
-       oscillates on its schematic with 11 and 7 full periods (section 9.5).
-       On the extraction of ha_fa_ema_1 the EMA ring passes its row in
-       ``signoff run signoff/cells.toml`` (doc/cells.rst, section 8.3). The
-       AXA3 ring's run on the extraction waits for its layout
-       (cells:spec:ring_axa3).
+       that tests/test_rings.py checks against the truth table. With the
+       study's eight devices that tie drives x to a rail, so both edges
+       reach the rails. On the extractions both rings pass their rows in
+       ``signoff run signoff/cells.toml``, the AXA3 ring with 6 full periods
+       at tt_025C_1v80 and exactly 3 at ss_100C_1v60 (doc/cells.rst,
+       sections 8.3 and 9.6).
    * - R2
      - The restoring ha_inv_1 reads the pfet-passed COUT low of AXA3 (0.85 V
        at tt) as a 1. The array then captures a wrong COUT at 010 and 100
@@ -65,11 +65,16 @@ concern exist.
        section 8).
      - The restored-level bench of ha_fa_axa3_1 (benches/restored_axa3.sp,
        rows restored_axa3_*) through ha_inv_1 into the D pin of
-       sky130_fd_sc_hd__dfxtp_1, over all 56 ordered pairs. On the schematic
-       every restored level lies within 5 uV of its rail at tt_025C_1v80 and
-       ss_100C_1v60 (doc/cells.rst, section 9.4), so no restoring inverter
-       of its own is needed for AXA3. The run on the extraction waits for the
-       layout (cells:spec:restored_axa3_*), and EXA's bench comes with EXA.
+       sky130_fd_sc_hd__dfxtp_1, over every run of three vectors, on the
+       extraction. The case holds for the study's eight devices: ha_inv_1
+       reads COUT's low of 0.825 V (tt) as a 1 and restores it to only
+       0.299 V (doc/cells.rst, section 9.4). Neither output of ha_fa_axa3_1
+       has a window between its highest low and its lowest high, so no sized
+       inverter can restore it, and the vectors stand in signoff/pending
+       with their levels (cells:spec:restored_axa3_*). The scan simulator
+       comes in the second stage. On the schematic of ha_fa_axa3r_1 every restored
+       level lies within 5 uV of its rail (section 10.4). EXA's bench comes
+       with EXA.
    * - R3
      - Pass-transistor outputs rise to only 61% (tt) and 56% (ss) of VDD, and
        an ss fall stops at 51%. The 20% to 80% slew and the 50% delay are not
@@ -79,11 +84,17 @@ concern exist.
        output with ``levels`` is tried on the first such cell, and an arc that
        signoff cannot serve stays open in a 'tool:' row with the project's
        measurement standing in (the architecture, section 8).
-     - The swing bench of ha_fa_axa3_1 (benches/swing_axa3.sp) puts both
-       outputs of its schematic at the rails at both corners (doc/cells.rst,
-       section 9.3), because each output leg is a transmission gate (case
-       S1), so its arcs can take the kit's thresholds. The case stays open for
-       EXA, whose bench comes with the cell (spec:cell:ha_fa_exa_1).
+     - Tried on ha_fa_axa3_1, the study's eight devices (doc/cells.rst,
+       sections 9.3 and 9.5). Its swing bench runs on the extraction, and the
+       logic check runs at the bench's levels. Only the arcs that reach both
+       rails get Liberty timing (A and B to COUT with the other low and CIN
+       high), and the ten others are listed under reduced in cells/truth.toml.
+       signoff measured a delay on an arc that moves 70 mV by a rule that its
+       documentation does not state, so no 'tool:' row was needed for the
+       timed arcs, which pass arcs. The missing arcs, the failing logic and
+       swing rows and the pin capacitance of the pass inputs stand in
+       signoff/pending. EXA's bench comes with the cell
+       (spec:cell:ha_fa_exa_1).
    * - R4
      - An nfet narrower than 0.42 um, as the specification's 0.36 um floor
        allows, has no ngspice model at L = 0.15 um and is extracted as
@@ -192,36 +203,40 @@ concern exist.
        the COUT nfet leg. A COUT high may then stop near 0.5 V while a
        pfet-passed low stops near 0.85 V, and no inverter can restore that.
      - breaks a requirement (if it holds)
-     - The case holds, and for SUM too. On the study's eight devices
-       (tests/cases/swing/ha_fa_axa3_1_study.cdl) the swing bench gave a SUM
-       high at 111 of 0.576 V (tt) and 0.404 V (ss) under a SUM low of
-       0.814 V and 0.759 V, and a COUT window of only 35 mV at tt. Fixed in
-       cdl/ha_fa_axa3_1.cdl: a keeper restores x, an inverter gives xb, and
-       each output leg is a transmission gate, 11 core devices and 14 in all
-       (doc/cells.rst, section 9.1).
-     - ``signoff sim signoff/cells.toml swing_axa3 --schematic`` on both
-       schematics (2026-12-20), with the levels in doc/cells.rst, sections
-       9.1 and 9.3. The rows swing_axa3_* hold the levels to within 10% of a
-       rail at both corners, and run on the extraction once the cell is
-       listed (cells:spec:swing_axa3_*).
+     - The case holds, and for SUM too. On the study's eight devices the
+       swing bench gave a SUM high at 111 of 0.576 V (tt) and 0.404 V (ss)
+       under a SUM low of 0.814 V and 0.759 V, and a COUT window of only
+       35 mV at tt. No fix in ha_fa_axa3_1, which keeps the study's circuit
+       and reports its swing (R31). The restored circuit, with a keeper on
+       x, an inverter for xb and transmission-gate legs (14 devices), is
+       ha_fa_axa3r_1 (doc/cells.rst, section 10.1).
+     - The rows swing_axa3_* on the extraction of ha_fa_axa3_1, which fail
+       with the levels of doc/cells.rst, section 9.3 (cells:spec:swing_axa3_*),
+       and swing_axa3r_* on the schematic of ha_fa_axa3r_1, which reach the
+       rails (``signoff sim signoff/cells.toml swing_axa3r --schematic``,
+       2026-12-21).
    * - S2
      - The swing benches apply each vector once. In counting order the
        previous vector leaves COUT at the level the next vector should pass,
        so stored charge hides a bad level.
      - breaks a requirement (if it holds)
      - The case holds on the study's schematic. In a scratch run over the
-       same 56 pairs its SUM high at 111 ranged from 0.58 V to 1.55 V with
-       the vector before it. Both benches
-       follow one walk of 57 vectors that takes each of the 56 ordered pairs
+       56 ordered pairs its SUM high at 111 ranged from 0.58 V to 1.55 V with
+       the vector before it. It holds two vectors back as well: on the
+       extraction of ha_fa_axa3_1 COUT floats at 010, and its high at 110 is
+       0.880 V after 100 and 010 but 0.534 V after 000 and 010 at
+       tt_025C_1v80, which signoff's logic run found and the walk of pairs
+       missed. The benches follow one walk of 394 vectors that holds each of
+       the 392 runs of three vectors, each differing from the one before,
        once, hold each vector 10 ns (eight times the slowest settling seen),
        and keep the worst level per vector and output. A settle row
        (swing_axa3_settle, restored_axa3_settle) fails if a level still moves
        by 1% of VDD in the second half of its hold.
-     - tests/test_swing.py: the walk holds every ordered pair of distinct
-       vectors exactly once and no pair of equal ones, the worst level comes
-       out the same in either order of two unequal levels, a missing,
-       repeated or garbled level line fails by name, and the swing figures
-       agree with DC operating points of every vector.
+     - tests/test_swing.py: the walk of the benches holds every run of three
+       vectors exactly once, the worst level comes out the same in either
+       order of two unequal levels, two vectors back included, a missing,
+       repeated or garbled level line fails by name, and the swing figures of
+       ha_fa_axa3r_1 agree with DC operating points of every vector.
 
 The least-width formula of the architecture, section 4.2, is
 0.84 + 0.42 N + 0.21 (T - 1) um for N devices in T diffusion strips, and it
@@ -270,8 +285,8 @@ adder (the architecture, sections 4.2.1 and 4.4).
        of tests/cases/engine/transmission_gate.cdl is drawn at its formula
        width of 3 sites with access points on every input, and it and
        tests/cases/engine/clocked_inverter.cdl pass signoff drc and lvs in
-       signoff/engine.toml, which ``make test`` runs. signoff's drc on
-       ha_fa_axa3_1 waits for its layout (spec:cell:ha_fa_axa3_1).
+       signoff/engine.toml, which ``make test`` runs. ha_fa_axa3_1 has no
+       split column, and passes signoff's drc.
    * - R15
      - The mirror exclusion in the joint model can drop the only layout with
        access points.

@@ -5,12 +5,11 @@
 from __future__ import annotations
 
 import argparse
-import csv
 import json
-import math
 import sys
 from pathlib import Path
 
+from . import levels
 from .liberty import LibertyWriteError, lef_width
 from .liberty_reader import bilinear
 
@@ -69,45 +68,13 @@ def read_result(path) -> dict:
 
 def read_swing(path, bench, corners=SWING_CORNERS, outputs=OUTPUTS) -> dict:
     """(output, corner) -> (highest low, lowest high) in volts from signoff's
-    values.csv, every level there once and measured on the layout."""
-    path = Path(path)
+    values.csv, by the reader of the logic levels."""
     try:
-        with path.open(newline="") as handle:
-            reader = csv.DictReader(handle)
-            if not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames or ()):
-                raise BesideError(f"{path}: not signoff's values.csv (columns {reader.fieldnames})")
-            lines = list(reader)
-    except OSError as error:
-        raise BesideError(f"{path}: {error.strerror or error}") from error
-    except (csv.Error, UnicodeDecodeError) as error:
-        raise BesideError(f"{path}: not CSV ({error})") from error
-
-    levels = {}
-    for corner in corners:
-        for output in outputs:
-            pair = []
-            for side in ("low", "high"):
-                row = f"{bench}_{output.lower()}_{side}_v"
-                found = [line for line in lines if line["row"] == row and line["where"] == corner]
-                if len(found) != 1:
-                    raise BesideError(f"{path}: {len(found)} values of {row} at {corner}, "
-                                      f"one is needed")
-                line = found[0]
-                try:
-                    value = float(line["value"])
-                except (TypeError, ValueError):
-                    value = math.nan
-                if not math.isfinite(value):
-                    raise BesideError(f"{path}: {row} at {corner} is {line['value']!r}, "
-                                      f"not a number")
-                if line["unit"] != "V":
-                    raise BesideError(f"{path}: {row} at {corner} is in {line['unit']!r}, not V")
-                if line["netlist"] != "layout":
-                    raise BesideError(f"{path}: {row} at {corner} was measured on the "
-                                      f"{line['netlist']!r} netlist, not on the layout")
-                pair.append(value)
-            levels[output, corner] = tuple(pair)
-    return levels
+        found = levels.measured(path, bench, outputs, corners)
+    except levels.LevelsError as error:
+        raise BesideError(str(error)) from None
+    return {(output, corner): (found[output, "low", corner], found[output, "high", corner])
+            for corner in corners for output in outputs}
 
 
 # ----------------------------------------------------------------------------

@@ -36,17 +36,20 @@ class LevelsError(Exception):
 def measured(path, bench, outputs, wanted=FITTED) -> dict[tuple[str, str, str], float]:
     """(output, 'low' or 'high', corner) -> volts from signoff's values.csv.
 
-    Every level must be there once, measured on the layout's extraction.
+    Every level must be there once, in volts, measured on the layout's
+    extraction.
     """
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or ()):
+            if not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames or ()):
                 raise LevelsError(f"{path}: not signoff's values.csv "
                                   f"(columns {reader.fieldnames})")
             lines = list(reader)
     except OSError as error:
         raise LevelsError(f"{path}: {error.strerror or error}") from None
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise LevelsError(f"{path}: not CSV ({error})") from None
 
     found = {}
     for output in outputs:
@@ -57,15 +60,20 @@ def measured(path, bench, outputs, wanted=FITTED) -> dict[tuple[str, str, str], 
                 if len(rows) != 1:
                     raise LevelsError(f"{path}: {len(rows)} values of {row} at {corner}, "
                                       f"one is needed")
-                if rows[0]["netlist"] != "layout":
-                    raise LevelsError(f"{path}: {row} at {corner} was measured on the "
-                                      f"{rows[0]['netlist']}, not on the extraction")
+                line = rows[0]
                 try:
-                    value = float(rows[0]["value"])
-                except ValueError:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
                     value = math.nan
                 if not math.isfinite(value):
-                    raise LevelsError(f"{path}: {row} at {corner} is {rows[0]['value']!r}")
+                    raise LevelsError(f"{path}: {row} at {corner} is {line['value']!r}, "
+                                      f"not a number")
+                if line["unit"] != "V":
+                    raise LevelsError(f"{path}: {row} at {corner} is in {line['unit']!r}, "
+                                      f"not V")
+                if line["netlist"] != "layout":
+                    raise LevelsError(f"{path}: {row} at {corner} was measured on the "
+                                      f"{line['netlist']}, not on the extraction")
                 found[output, side, corner] = value
     return found
 

@@ -23,6 +23,7 @@ LEVELS   = "levels.txt"
 HOLD_PS  = 10_000
 EDGE_PS  = 100                  # input ramp, 0 to 100%
 STEP_PS  = 10                   # transient step and the grid the levels are read on
+HISTORY  = 2                    # vectors before each level that the walk varies
 GUARD_PS = 100                  # the end level is read this long before the next edge
 
 
@@ -54,16 +55,21 @@ def vectors(width: int) -> list[str]:
     return ["".join(bits) for bits in itertools.product("01", repeat=width)]
 
 
-def walk(width: int) -> list[str]:
-    """Vectors in an order whose steps are every ordered pair of distinct vectors once.
+def walk(width: int, depth: int = 1) -> list[str]:
+    """Vectors in an order that holds every run of depth + 1 vectors, each
+    differing from the one before, exactly once.
 
-    Every vector has as many pairs leaving it as entering it, so one closed
-    walk (an Euler circuit, by Hierholzer's method) takes them all. Pairs leave
-    each vector in counting order, so the walk is always the same.
+    A run is a step between two runs of depth vectors, and every such run has
+    as many steps leaving it as entering it, so one closed walk (an Euler
+    circuit, by Hierholzer's method) takes them all. Steps leave each run in
+    counting order, so the walk is always the same.
     """
     names = vectors(width)
-    leaving = {name: [other for other in names if other != name] for name in names}
-    stack, found = [names[0]], []
+    runs = [(name,) for name in names]
+    for _ in range(depth - 1):
+        runs = [run + (name,) for run in runs for name in names if name != run[-1]]
+    leaving = {run: [run[1:] + (name,) for name in names if name != run[-1]] for run in runs}
+    stack, found = [runs[0]], []
     while stack:
         here = stack[-1]
         if leaving[here]:
@@ -71,11 +77,12 @@ def walk(width: int) -> list[str]:
         else:
             found.append(stack.pop())
     found.reverse()
-    return found
+    return list(found[0][:-1]) + [run[-1] for run in found]
 
 
-def steps(order: list[str]) -> list[tuple[str, str]]:
-    return list(zip(order, order[1:]))
+def steps(order: list[str], depth: int = 1) -> list[tuple[str, ...]]:
+    """Every run of depth + 1 vectors of the walk, in order."""
+    return list(zip(*(order[shift:] for shift in range(depth + 1))))
 
 
 # ----------------------------------------------------------------------------
@@ -103,7 +110,7 @@ def pwl_source(name: str, net: str, bits: list[str], hold_ps: int) -> list[str]:
 
 def deck(bench: Bench, schematic: str, hold_ps: int = HOLD_PS) -> str:
     cell = netlist.read_cdl(schematic)
-    order = walk(len(cell.inputs))
+    order = walk(len(cell.inputs), HISTORY)
     stop = len(order) * hold_ps
     if hold_ps % STEP_PS or (hold_ps // 2) % STEP_PS or hold_ps <= 2 * GUARD_PS:
         raise SwingError(f"a hold of {hold_ps} ps does not fit the {STEP_PS} ps grid")
@@ -133,12 +140,12 @@ def deck(bench: Bench, schematic: str, hold_ps: int = HOLD_PS) -> str:
              "vpwr  vpwr 0 {vdd}",
              "",
              f"* inputs, ideal, {len(order)} vectors of {hold_ps / 1000:g} ns",
-             "* The vectors follow one walk in which every ordered pair of distinct",
-             "* vectors is one step, so each level is read after each possible",
-             "* predecessor and stored charge cannot hide a bad level.",
-             "*   " + " ".join(order[:19]),
-             "*   " + " ".join(order[19:38]),
-             "*   " + " ".join(order[38:])]
+             "* The vectors follow one walk that holds every run of three vectors, each",
+             "* differing from the one before, once, so each level is read after every",
+             "* two vectors that can come before it. A pass output that floats keeps",
+             "* the level of the vector before, so a single predecessor can hide a",
+             "* bad level."]
+    lines += ["*   " + " ".join(order[start:start + 19]) for start in range(0, len(order), 19)]
     for position, pin in enumerate(cell.inputs):
         lines += pwl_source(f"v{nets[pin]}", nets[pin], [vector[position] for vector in order],
                          hold_ps)
@@ -163,7 +170,7 @@ def deck(bench: Bench, schematic: str, hold_ps: int = HOLD_PS) -> str:
 
     saved = " ".join(measured[pin] for pin in cell.outputs)
     lines += ["",
-              "* levels at the middle and the end of each hold, one line per pair",
+              "* levels at the middle and the end of each hold, one line per run",
               ".control",
               "set num_threads=1",
               f"save vpwr {saved}",
@@ -171,10 +178,10 @@ def deck(bench: Bench, schematic: str, hold_ps: int = HOLD_PS) -> str:
               "let supply = mean(v(vpwr))",
               f'echo "vdd $&supply" > {LEVELS}',
               f"linearize {saved}"]
-    for index, (before, after) in enumerate(steps(order), start=1):
+    for index, history in enumerate(steps(order, HISTORY), start=HISTORY):
         middle = (index * hold_ps + hold_ps // 2) // STEP_PS
         end = ((index + 1) * hold_ps - GUARD_PS) // STEP_PS
-        words = [f"pair {before} {after}"]
+        words = ["step " + " ".join(history)]
         for pin in cell.outputs:
             net = measured[pin]
             lines += [f"let {nets[pin]}_middle = v({net})[{middle}]",
@@ -196,6 +203,7 @@ class Level:
     output: str
     middle: float               # V, half way through the hold
     end: float                  # V, at the end of the hold
+    earlier: str = ""           # the vector before `before`
 
 
 @dataclass(frozen=True)
@@ -205,6 +213,7 @@ class Worst:
     high: bool                  # the level should be high
     level: float                # V
     before: str                 # the vector it was reached from
+    earlier: str = ""           # and the one before that
 
 
 def _number(text: str) -> float:
@@ -222,6 +231,7 @@ def read_levels(path, outputs, width) -> tuple[float, list[Level]]:
     except OSError as error:
         raise SwingError(f"{path}: {error.strerror}") from None
     known = set(vectors(width))
+    shape = "step EARLIER BEFORE AFTER " + " ".join(f"{pin} MIDDLE END" for pin in outputs)
 
     vdd, found, seen = None, [], {}
     for number, text in enumerate(lines, start=1):
@@ -241,33 +251,33 @@ def read_levels(path, outputs, width) -> tuple[float, list[Level]]:
             continue
 
         try:
-            if words[0] != "pair" or len(words) != 3 + 3 * len(outputs):
+            if words[0] != "step" or len(words) != 4 + 3 * len(outputs):
                 raise ValueError
-            before, after = words[1], words[2]
-            if before not in known or after not in known:
+            history = tuple(words[1:4])
+            if set(history) - known:
                 raise ValueError
             levels = []
             for position, pin in enumerate(outputs):
-                name, middle, end = words[3 + 3 * position: 6 + 3 * position]
+                name, middle, end = words[4 + 3 * position: 7 + 3 * position]
                 if name != pin:
                     raise ValueError
-                levels.append(Level(before, after, pin, _number(middle), _number(end)))
+                levels.append(Level(history[1], history[2], pin, _number(middle), _number(end),
+                                    history[0]))
         except ValueError:
-            shape = " ".join(f"{pin} MIDDLE END" for pin in outputs)
-            raise SwingError(f"{where}: not 'pair BEFORE AFTER {shape}'") from None
-        if before == after:
-            raise SwingError(f"{where}: holds vector {before} twice")
-        if (before, after) in seen:
-            raise SwingError(f"{where}: pair {before} {after} repeats line "
-                             f"{seen[before, after]}")
-        seen[before, after] = number
+            raise SwingError(f"{where}: not '{shape}'") from None
+        for one, two in zip(history, history[1:]):
+            if one == two:
+                raise SwingError(f"{where}: holds vector {one} twice")
+        if history in seen:
+            raise SwingError(f"{where}: step {' '.join(history)} repeats line {seen[history]}")
+        seen[history] = number
         found += levels
 
     if vdd is None:
         raise SwingError(f"{path}: no vdd line")
-    missing = [pair for pair in itertools.permutations(sorted(known), 2) if pair not in seen]
+    missing = [run for run in steps(walk(width, HISTORY), HISTORY) if run not in seen]
     if missing:
-        raise SwingError(f"{path}: no line for pair {' '.join(missing[0])}"
+        raise SwingError(f"{path}: no line for step {' '.join(sorted(missing)[0])}"
                          + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
     return vdd, found
 
@@ -280,12 +290,13 @@ def worst(levels, expected) -> dict[tuple[str, str], Worst]:
     predecessor whatever order they were simulated in.
     """
     picked = {}
-    for level in sorted(levels, key=lambda one: (one.output, one.after, one.before)):
+    for level in sorted(levels, key=lambda one: (one.output, one.after, one.before, one.earlier)):
         key = (level.output, level.after)
         high = bool(expected(level.output, level.after))
         held = picked.get(key)
         if held is None or (level.end < held.level if high else level.end > held.level):
-            picked[key] = Worst(level.output, level.after, high, level.end, level.before)
+            picked[key] = Worst(level.output, level.after, high, level.end, level.before,
+                                level.earlier)
     return picked
 
 

@@ -266,7 +266,7 @@ def replaced(row, corner, column, value):
     (replaced("swing_axa3_cout_low_v", "ss_100C_1v60", "unit", "mV"),
      "swing_axa3_cout_low_v at ss_100C_1v60 is in 'mV', not V"),
     (replaced("swing_axa3_sum_high_v", "ss_100C_1v60", "netlist", "schematic"),
-     "swing_axa3_sum_high_v at ss_100C_1v60 was measured on the 'schematic' netlist"),
+     "swing_axa3_sum_high_v at ss_100C_1v60 was measured on the schematic, not on the extraction"),
     (lambda lines: ["row,where,value,netlist"] + lines[1:], "not signoff's values.csv"),
     (lambda lines: lines[:1], "0 values of swing_axa3_cout_low_v at tt_025C_1v80"),
 ])
@@ -281,8 +281,8 @@ def test_schematic_swing_fails_the_table(tmp_path, capsys):
                                      "schematic"))
     status, out = run_axa3(tmp_path, swing=path)
     assert status == 1 and not out.exists()
-    assert "swing_axa3_cout_low_v at tt_025C_1v80 was measured on the 'schematic' netlist, " \
-           "not on the layout" in capsys.readouterr().err
+    assert "swing_axa3_cout_low_v at tt_025C_1v80 was measured on the schematic, " \
+           "not on the extraction" in capsys.readouterr().err
 
 
 def test_swing_file_missing_or_not_text_fails_by_name(tmp_path, capsys):

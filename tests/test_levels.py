@@ -40,25 +40,26 @@ def fitted(tmp_path, values):
 # Lines
 # ----------------------------------------------------------------------------
 
-def test_cout_low_by_hand():
-    # (0.825348 - 0.773459) / 0.2 = 0.259445 V/V, 0.773459 - 1.6 * 0.259445 = 0.358347 V
-    found = levels.measured(VALUES, "swing_axa3", OUTPUTS)
-    low, high = levels.fit(found, OUTPUTS, SUPPLIES)["COUT"]
-    assert low == (0.2594, 0.3583)
-    assert levels.text(low) == "0.2594*vdd + 0.3583"
-    assert levels.value(high, 1.8) == pytest.approx(0.879844, abs=1e-4)
-    assert levels.value(high, 1.6) == pytest.approx(0.833386, abs=1e-4)
-
-
 def above(low):
     return (low[0], round(low[1] + 0.0001, 4))
 
 
-def test_sum_high_under_its_low_takes_the_low():
+def test_cout_low_by_hand():
+    # (0.825359 - 0.773465) / 0.2 = 0.25947 V/V, 0.773465 - 1.6 * 0.25947 = 0.358313 V
     found = levels.measured(VALUES, "swing_axa3", OUTPUTS)
-    low, high = levels.fit(found, OUTPUTS, SUPPLIES)["SUM"]
-    assert found["SUM", "high", "tt_025C_1v80"] < found["SUM", "low", "tt_025C_1v80"]
-    assert low == (0.2924, 0.2987) and high == (0.2924, 0.2988)
+    low, high = levels.fit(found, OUTPUTS, SUPPLIES)["COUT"]
+    assert low == (0.2595, 0.3583)
+    assert levels.text(low) == "0.2595*vdd + 0.3583"
+    assert levels.value(low, 1.8) == pytest.approx(0.825359, abs=1e-4)
+    assert levels.value(low, 1.6) == pytest.approx(0.773465, abs=1e-4)
+
+
+@pytest.mark.parametrize("output", OUTPUTS)
+def test_high_under_its_low_takes_the_low(output):
+    found = levels.measured(VALUES, "swing_axa3", OUTPUTS)
+    low, high = levels.fit(found, OUTPUTS, SUPPLIES)[output]
+    assert found[output, "high", "tt_025C_1v80"] < found[output, "low", "tt_025C_1v80"]
+    assert high == above(low)
 
 
 def test_window_of_zero_is_closed_and_just_over_it_is_not(tmp_path):
@@ -100,14 +101,14 @@ def test_missing_row_fails_by_name(tmp_path):
 
 def test_garbled_value_fails_by_name(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text(VALUES.read_text().replace("0.879844", "n/a"))
+    path.write_text(VALUES.read_text().replace("0.533958", "n/a"))
     with pytest.raises(LevelsError, match="swing_axa3_cout_high_v at tt_025C_1v80 is 'n/a'"):
         levels.measured(path, "swing_axa3", OUTPUTS)
 
 
 def test_schematic_figures_are_refused(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text(VALUES.read_text().replace("0.35879,V,layout", "0.35879,V,schematic"))
+    path.write_text(VALUES.read_text().replace("0.358789,V,layout", "0.358789,V,schematic"))
     with pytest.raises(LevelsError, match="measured on the schematic"):
         levels.measured(path, "swing_axa3", OUTPUTS)
 
@@ -137,11 +138,11 @@ def test_garbled_configuration_fails_by_name(tmp_path, pair):
 def test_a_changed_level_is_reported():
     found = levels.fit(levels.measured(VALUES, "swing_axa3", OUTPUTS), OUTPUTS, SUPPLIES)
     config = dict(found)
-    config["COUT"] = ((0.2594, 0.3584), found["COUT"][1])
+    config["COUT"] = ((0.2595, 0.3582), found["COUT"][1])
     problems = levels.check(found, config, "ha_fa_axa3_1")
-    assert problems == ["ha_fa_axa3_1: levels of COUT are [0.2594*vdd + 0.3584, "
-                        "0.2323*vdd + 0.4617], the swing bench gives "
-                        "[0.2594*vdd + 0.3583, 0.2323*vdd + 0.4617]"]
+    assert problems == ["ha_fa_axa3_1: levels of COUT are [0.2595*vdd + 0.3582, "
+                        "0.2595*vdd + 0.3584], the swing bench gives "
+                        "[0.2595*vdd + 0.3583, 0.2595*vdd + 0.3584]"]
     del config["SUM"]
     assert "the configuration has no levels of SUM" in levels.check(found, config,
                                                                      "ha_fa_axa3_1")[1]

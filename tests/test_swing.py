@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_swing.py  Swing and restored-level benches over vector pairs
+# test_swing.py  Swing and restored-level benches over vector runs
 # ----------------------------------------------------------------------------
 
 import itertools
@@ -38,6 +38,16 @@ def test_walk_holds_every_ordered_pair_once():
     assert not [pair for pair in pairs if pair[0] == pair[1]]
 
 
+def test_walk_of_the_benches_holds_every_run_of_three_once():
+    order = swing.walk(3, swing.HISTORY)
+    runs = swing.steps(order, swing.HISTORY)
+    expected = [(a, b, c) for a in swing.vectors(3) for b in swing.vectors(3)
+                for c in swing.vectors(3) if a != b and b != c]
+    assert len(runs) == len(expected) == 392
+    assert sorted(runs) == sorted(expected)
+    assert len(order) == 394 and order[:2] == order[-2:]
+
+
 def seconds(word):
     scale = {"p": 1e-12, "n": 1e-9}
     return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
@@ -60,15 +70,15 @@ def test_deck_applies_the_walk(name):
     text = (ROOT / bench.deck).read_text()
     points = sources(text)
     hold = swing.HOLD_PS * 1e-12
-    for index, vector in enumerate(swing.walk(3)):
+    for index, vector in enumerate(swing.walk(3, swing.HISTORY)):
         middle = (index + 0.5) * hold
         applied = ""
         for pin in ("a", "b", "cin"):
             times, values = points[pin]
             applied += str(values[max(i for i, time in enumerate(times) if time <= middle)])
         assert applied == vector, f"vector {index} of the walk"
-    labels = re.findall(r'^echo "pair (\d+) (\d+) ', text, re.MULTILINE)
-    assert labels == swing.steps(swing.walk(3))
+    labels = re.findall(r'^echo "step (\d+) (\d+) (\d+) ', text, re.MULTILINE)
+    assert labels == swing.steps(swing.walk(3, swing.HISTORY), swing.HISTORY)
 
 
 @pytest.mark.parametrize("name", sorted(swing.BENCHES))
@@ -87,7 +97,7 @@ def test_committed_deck_is_the_generated_one(name):
 def test_hold_must_fit_the_grid(hold, accepted):
     bench = swing.BENCHES["swing_axa3"]
     if accepted:
-        assert "pair 111 000" in swing.deck(bench, f"cdl/{CELL}.cdl", hold)
+        assert "step 000 111 000" in swing.deck(bench, f"cdl/{CELL}.cdl", hold)
     else:
         with pytest.raises(SwingError, match=f"a hold of {hold} ps"):
             swing.deck(bench, f"cdl/{CELL}.cdl", hold)
@@ -114,6 +124,18 @@ def test_equal_levels_keep_one_predecessor_in_either_order():
     found = [Level("001", "011", "COUT", 1.7, 1.7), Level("111", "011", "COUT", 1.7, 1.7)]
     kept = {swing.worst(order, high_at)[("COUT", "011")].before for order in (found, found[::-1])}
     assert kept == {"001"}
+
+
+@pytest.mark.parametrize("first, second", [(0.53, 0.88), (0.88, 0.53)])
+def test_worst_high_over_two_vectors_before(first, second):
+    # COUT floats at 010, so 110 reached through 000 starts from a low and
+    # through 100 from a pfet-passed low of 0.8 V
+    found = [Level("010", "110", "COUT", first, first, "000"),
+             Level("010", "110", "COUT", second, second, "100")]
+    for order in (found, found[::-1]):
+        picked = swing.worst(order, high_at)[("COUT", "110")]
+        assert picked.level == 0.53
+        assert picked.earlier == ("000" if first == 0.53 else "100")
 
 
 def test_figures_take_the_worst_vector_in_either_order():
@@ -153,14 +175,15 @@ def test_restored_levels_expect_the_inverse(tmp_path, adder):
 def test_complete_file():
     vdd, found = swing.read_levels(CASES / "levels_tt.txt", OUTPUTS, 3)
     assert vdd == 1.8
-    assert len(found) == 56 * 2
+    assert len(found) == 392 * 2
+    assert found[0] == Level("001", "000", "COUT", 1.15469e-08, 1.15554e-08, "000")
 
 
 @pytest.mark.parametrize("case, words", [
-    ("missing_pair",  "no line for pair 010 011$"),
-    ("repeated_pair", "line 59 'pair 001 000 .*': pair 001 000 repeats line 4$"),
-    ("garbled_level", "line 30 'pair 010 011 COUT  1.8 .*': not 'pair BEFORE AFTER "
-                      "COUT MIDDLE END SUM MIDDLE END'"),
+    ("missing_step",  "no line for step 000 010 011$"),
+    ("repeated_step", "line 395 'step 001 000 001 .*': step 001 000 001 repeats line 4$"),
+    ("garbled_level", "line 29 'step 000 010 011 COUT  1.8 .*': not 'step EARLIER BEFORE "
+                      "AFTER COUT MIDDLE END SUM MIDDLE END'"),
     ("no_vdd",        "no vdd line"),
 ])
 def test_refused(case, words):
@@ -170,7 +193,7 @@ def test_refused(case, words):
 
 def test_equal_vectors_refused(tmp_path):
     path = tmp_path / "levels.txt"
-    path.write_text("vdd 1.8\npair 011 011 COUT 1.8 1.8 SUM 0 0\n")
+    path.write_text("vdd 1.8\nstep 010 011 011 COUT 1.8 1.8 SUM 0 0\n")
     with pytest.raises(SwingError, match="line 2 .*: holds vector 011 twice"):
         swing.read_levels(path, OUTPUTS, 3)
 
@@ -190,7 +213,7 @@ def test_post_without_a_truth_table(name):
 def test_post_command_fails_on_a_garbled_file(tmp_path, capsys):
     (tmp_path / "levels.txt").write_text((CASES / "garbled_level.txt").read_text())
     assert swing.main(["post", "swing_axa3", "--folder", str(tmp_path), "--truth", str(TRUTH)]) == 1
-    assert "line 30" in capsys.readouterr().err
+    assert "line 29" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------

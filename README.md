@@ -23,7 +23,11 @@ and slew between two Liberty files, such as a rebuilt library and the committed 
 OpenROAD-flow-scripts (doc/block.rst). The ring-oscillator benches in benches/ are
 signoff [[bench]] rows, and `make rings` prints each ring's frequency beside the one
 that the Liberty delays of one lap predict. `make beside` writes ha_fa_ema_1 beside
-sky130_fd_sc_hd__fa_1 from the two characterisations (doc/cells.rst, section 8.4).
+sky130_fd_sc_hd__fa_1 from the two characterisations (doc/cells.rst, section 8.4),
+and `make beside-axa3`, after a signoff run, ha_fa_axa3_1 beside both with its
+swing (section 9.8). `python -m hazel_ring.levels ha_fa_axa3_1` writes that
+cell's logic levels from its swing bench, and `python -m hazel_ring.drive`
+compares one of its arcs with an inverter-driven bench (section 9.5).
 The cell list is `cells` in
 signoff/cells.toml, and every other reader takes it from there.
 CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty HOME.
