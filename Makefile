@@ -44,7 +44,7 @@ export REQUIREMENTS = import tomllib; p = tomllib.load(open("pyproject.toml", "r
 export REFERENCE = import json; report = json.load(open("build/signoff/kitref/report.json")); \
     print("kit reference:", report["checks"]["reference"]["items"][0]["text"])
 
-.PHONY: all setup check-pdk check-flow layouts gds lef extract charz lib verilog kitref beside engine-cases \
+.PHONY: all setup check-pdk check-flow layouts gds lef extract charz lib verilog kitref beside engine-cases levels \
         block views test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -232,8 +232,7 @@ test: setup
 	@$(call stage,engine cases) $(MAKE) engine-cases
 	@$(call stage,signoff) signoff run signoff/cells.toml
 	@$(call ring_gap,$(BUILD)/signoff/cells/spec/values.csv)
-	@$(PY) -m hazel_ring.levels ha_fa_axa3_1 --values $(BUILD)/signoff/cells/spec/values.csv \
-	    --check signoff/cells.toml
+	@$(PY) -m hazel_ring.levels ha_fa_axa3_1 --runs $(BUILD)/signoff/cells/spec --check
 	@$(call stage,ha_fa_axa3_1 beside the kit) $(MAKE) beside-axa3
 	@$(PY) -m pytest -q tests/test_beside.py::test_built_axa3_table_against_the_built_files
 	@$(call stage,kit reference) signoff run signoff/kitref.toml
@@ -246,6 +245,11 @@ pytest: setup
 signoff: layouts gds lib verilog kitref block
 	signoff run signoff/cells.toml
 	signoff run signoff/kitref.toml
+
+# The logic levels of ha_fa_axa3_1 from the swing bench's run in the last
+# signoff run; make test checks them
+levels: setup
+	$(PY) -m hazel_ring.levels ha_fa_axa3_1 --runs $(BUILD)/signoff/cells/spec
 
 pending:
 	@echo "---- signoff/pending ----"

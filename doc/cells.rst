@@ -902,11 +902,11 @@ the extra diffusion that unequal widths cost.
 The bench ``benches/swing_axa3.sp`` is the swing bench of section 10.3, generated
 by ``python -m hazel_ring.swing write``: the walk that holds each of the 392
 runs of three vectors once, 10 ns a vector, one ha_inv_1 on each output, and the
-worst level of each output at each vector over the runs that end there. signoff
-runs it on the extraction of ha_fa_axa3_1. The table below gives those levels
-from ``signoff sim signoff/cells.toml swing_axa3`` on 2026-12-21, a development
-run whose figures stand in signoff/pending. Highs are the lowest over the runs,
-lows the highest.
+worst level of each output at each vector over the runs that end there, read at
+the middle and at the end of each hold. signoff runs it on the extraction of
+ha_fa_axa3_1. The table below gives those levels from ``signoff sim
+signoff/cells.toml swing_axa3`` on 2026-12-21, a development run whose figures
+stand in signoff/pending. Highs are the lowest over the runs, lows the highest.
 
 .. list-table::
    :header-rows: 1
@@ -927,86 +927,93 @@ lows the highest.
      - 0 1
      - 0.000
      - 0.000
-     - 1.126
-     - 0.924
+     - 1.099
+     - 0.887
    * - 010
      - 0 0
-     - 0.825
-     - 0.773
-     - 0.825
-     - 0.764
+     - 0.850
+     - 0.810
+     - 0.849
+     - 0.787
    * - 011
      - 1 0
      - 1.800
      - 1.600
-     - 0.825
-     - 0.773
+     - 0.850
+     - 0.809
    * - 100
      - 0 0
-     - 0.825
-     - 0.773
-     - 0.799
-     - 0.737
+     - 0.850
+     - 0.811
+     - 0.809
+     - 0.743
    * - 101
      - 1 0
      - 1.800
      - 1.600
-     - 0.825
-     - 0.773
+     - 0.850
+     - 0.809
    * - 110
      - 1 0
-     - 0.534
-     - 0.353
+     - 0.490
+     - 0.302
      - 0.000
      - 0.000
    * - 111
      - 1 1
-     - 0.591
-     - 0.454
-     - 0.536
-     - 0.359
+     - 0.532
+     - 0.376
+     - 0.492
+     - 0.310
 
 The pfet legs leave COUT and SUM near 0.8 V where they should be low, and the
 nfet legs, gated by an x that is itself nfet-passed, leave the highs at 110 and
 111 near half the supply or under it. COUT floats at 010 and 100, where its pfet
-leg passes a low that it cannot finish, so its level there is the one the vector
-before left. Reached through 000, where the nfet leg drives it to VGND, COUT
-starts the step to 110 from about 0 V and reaches only 0.534 V in 10 ns, while
-through 100 it starts near 0.8 V and reaches 0.880 V. Both outputs therefore have
-a high under their low at both corners, COUT at 110 and SUM at 111, and no level
-and no inverter can tell those vectors apart from a low. The levels also drift,
-because the passed levels charge through devices near their threshold: the
-largest change over the second half of a hold is 0.033 of VDD at tt_025C_1v80
-and 0.052 at ss_100C_1v60. Every swing row fails, as a property of the circuit,
-and stands in signoff/pending (cells:spec:swing_axa3_*) with these levels. On
-the schematic, which has no junction areas or wiring, the same bench gives
-COUT 0.814 V and 0.576 V for its highest low and lowest high at tt_025C_1v80
-(``signoff sim signoff/cells.toml swing_axa3 --schematic --corner
-tt_025C_1v80``, 2026-12-21).
+leg passes a low that it cannot finish, so its level there is the one that the
+vector before left. Reached through 001, where the nfet leg drives it to VGND,
+COUT starts the step to 110 from about 0 V and has reached only 0.490 V by the
+middle of the hold, while through 100 it starts near 0.8 V and stays there. Both
+outputs therefore have a high under their low at both corners, COUT at 110 and
+111 and SUM at 111, and no level and no inverter can tell those vectors from a
+low. The levels also drift, because the passed levels charge through devices
+near their threshold: the largest change over the second half of a hold is 0.033
+of VDD at tt_025C_1v80 and 0.052 at ss_100C_1v60, which is why each level is the
+worse of the middle and the end of the hold. Every swing row fails, as a
+property of the circuit, and stands in signoff/pending (cells:spec:swing_axa3_*)
+with these levels. On the schematic, which has no junction areas or wiring, the
+same bench gave COUT 0.814 V and 0.576 V for its highest low and lowest high at
+the end of the hold at tt_025C_1v80 (``signoff sim signoff/cells.toml swing_axa3
+--schematic --corner tt_025C_1v80``, 2026-12-21, before the middle of the hold
+was read).
 
-The logic check judges the cell at its ``levels`` in signoff/cells.toml, written
-by ``python -m hazel_ring.levels ha_fa_axa3_1`` from the rows ending in ``_v``
-of the bench's run on the extraction. Each level is a line in VDD through the
-figures at ss_100C_1v60 and tt_025C_1v80, so it holds at both corners of the
-bench and is carried to ff_n40C_1v95 along the line. Where an output's lowest
-high lies over its highest low at both corners and the two lines do not cross by
-ff_n40C_1v95, the pair is that window. Otherwise no pair holds every vector, and
-the high is set 0.1 mV over the low, because signoff needs the high above the
-low, so that exactly the vectors whose high lies under the low fail. Both
-outputs take that form: COUT [0.2595 VDD + 0.3583 V, 0.2595 VDD + 0.3584 V] and
-SUM [0.2624 VDD + 0.3529 V, 0.2624 VDD + 0.3530 V]. Each vector is held 10 ns
-(``step_ns``), as in the bench. ``make test`` checks the configured levels
-against the bench's run of that build and fails where they differ, and
-tests/test_levels.py checks the lines by hand, the window just closed and just
-open, and refuses a missing, garbled or schematic figure.
+The logic check judges the cell by ``signoff/levels.toml``, which
+``python -m hazel_ring.levels ha_fa_axa3_1`` (``make levels``) writes from the
+bench's ``levels.txt`` at ss_100C_1v60 and tt_025C_1v80. At each corner the low
+level of an output is its highest low, and a vector whose high lies at or under
+it is not restorable. The high level is the lowest of the other highs. Neither
+level is taken closer to its rail than 10% of VDD, the bound of an output that
+reaches its rail. Each level is then a line in VDD through the two corners, so
+it holds at both and is carried to ff_n40C_1v95 along the line, and the file is
+refused where the lines cross at any of the three corners. The file gives
+signoff the walk of the bench as its sequence of vectors, 10 ns each, with every
+step into an unrestorable vector marked as not judged. For ha_fa_axa3_1 those are
+110 and 111, so 296 of the 394 steps are judged, and the levels are COUT
+[0.1973 VDD + 0.4950 V, 0.9 VDD] and SUM [0.2030 VDD + 0.4844 V,
+1.0631 VDD - 0.8144 V]. Each unrestorable vector stands in signoff/pending with
+its levels (spec:vector:ha_fa_axa3_1/110 and /111). ``make test`` regenerates the
+file from the bench's run of the build and fails where it differs from the
+committed one, and tests/test_levels.py checks the thresholds and the lines by
+hand, a high just over and at the low, both orders of unequal levels, and a
+levels file with a missing step, a garbled line, a missing corner or another
+supply, each refused by name.
 
-Every logic item of the cell fails and stands in signoff/pending
-(cells:logic:ha_fa_axa3_1/*). signoff's logic run steps through 000, 010 and 110
-and reads COUT at 0.535 V at tt_025C_1v80, 0.356 V at ss_100C_1v60 and 0.665 V
-at ff_n40C_1v95 after 9 ns, and SUM at 111 at 0.537, 0.358 and 0.665 V, all
-under their lows. A first version of the bench applied each ordered pair of
-vectors once and gave COUT's high at 110 as 0.880 V, which signoff's run
-contradicted, and the walk of runs of three vectors came from that difference.
+With these levels every logic item of ha_fa_axa3_1 passes at the three corners.
+A first version of the levels judged every vector, with the high set just over
+the low where no window existed, and every logic item failed, COUT at 110 after
+000 and 010 (0.535 V at tt_025C_1v80 after 9 ns in signoff's run) and SUM at 111.
+A first version of the bench applied each ordered pair of vectors once and gave
+COUT's high at 110 as 0.880 V, which signoff's run contradicted. The walk of runs
+of three vectors came from that difference.
 
 9.4 Restored levels
 ~~~~~~~~~~~~~~~~~~~
@@ -1024,25 +1031,27 @@ ha_inv_1 restores.
      - tt_025C_1v80 (V)
      - ss_100C_1v60 (V)
    * - highest low after COUT (COUT high)
-     - 1.799
+     - 1.800
      - 1.600
    * - lowest high after COUT (COUT low)
-     - 0.299
-     - 0.077
+     - 0.085
+     - 0.028
    * - highest low after SUM (SUM high)
-     - 1.799
+     - 1.800
      - 1.600
    * - lowest high after SUM (SUM low)
-     - 0.302
-     - 0.080
+     - 0.085
+     - 0.028
 
 ha_inv_1 switches near 0.8 V, so it reads the pfet-passed lows of about 0.8 V as
 highs, and the highs of about 0.5 V at 110 and 111 as lows. All five restored
 rows fail and stand in signoff/pending (cells:spec:restored_axa3_*). The
 architecture (section 8) adds a restoring inverter whose switching point lies
-inside an output's window as a cell of its own, but neither output of
-ha_fa_axa3_1 has a window, so no inverter can restore it, and its vectors are
-marked as not restorable.
+inside the window of the restorable vectors as a cell of its own. For
+ha_fa_axa3_1 that window runs from the highest low to the lowest other high,
+0.850 V to 1.099 V at tt_025C_1v80 and 0.811 V to 0.887 V at ss_100C_1v60 (SUM's
+high at 001 is the lower bound of both). Such an inverter is not built yet
+(spec:cell:restoring_inverter), and no inverter can restore 110 and 111.
 
 9.5 Liberty of the pass outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1220,19 +1229,19 @@ do not compare like for like.
      - 37.00
      - 35.02
    * - COUT highest low / lowest high, tt (V)
-     - 0.825 / 0.534
+     - 0.850 / 0.490
      - rails
      - rails
    * - SUM highest low / lowest high, tt (V)
-     - 0.825 / 0.536
+     - 0.850 / 0.492
      - rails
      - rails
    * - COUT highest low / lowest high, ss (V)
-     - 0.773 / 0.353
+     - 0.811 / 0.302
      - rails
      - rails
    * - SUM highest low / lowest high, ss (V)
-     - 0.773 / 0.359
+     - 0.809 / 0.310
      - rails
      - rails
 
@@ -1257,9 +1266,9 @@ signoff/pending (spec:figure:axa3_width, spec:budget:engine_ha_fa_axa3_1).
 tests/faults/swap_a_cin_axa3.patch swaps A and CIN in cdl/ha_fa_axa3_1.cdl, so
 SUM = A & !(CIN ^ B), low at 001 where the model says high, while COUT stays the
 majority. The layout follows and LVS matches. The [[fault]] entry rebuilds the
-cell and expects logic to fail, but every logic item of the cell already fails
-without the fault (section 9.3), so no passing item turns and signoff does not
-count it as caught (cells:faults:swap_a_cin_axa3).
+cell, and the logic check of section 9.3 fails at 001, which it judges, so
+signoff counts the fault as caught. With the first version of the levels, under
+which every logic item of the cell failed already, it was not.
 
 10 ha_fa_axa3r_1
 ----------------
@@ -1352,8 +1361,9 @@ in counting order reaches each vector from one neighbour only, and the charge
 left by that neighbour can hide a bad level (the design review, Table 1, case
 S2). A pass output that floats at one vector keeps the level of the vector
 before, so one predecessor is not enough either: on ha_fa_axa3_1 a walk of the
-56 ordered pairs gave COUT a lowest high of 0.880 V at 110 at tt_025C_1v80, and
-the walk of runs gives 0.534 V, reached through 000 and 010 (section 9.3). Each
+56 ordered pairs gave COUT a lowest high of 0.880 V at 110 at tt_025C_1v80 at the
+end of the hold, and the walk of runs gives 0.534 V, reached through 000 and 010
+(section 9.3). Each
 vector is held for 10 ns. The hold
 was chosen from a run of the same deck on the schematic with every waveform
 written out. The slowest output came within 1 mV of its final level 1.27 ns after

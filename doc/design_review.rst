@@ -67,12 +67,13 @@ concern exist.
        rows restored_axa3_*) through ha_inv_1 into the D pin of
        sky130_fd_sc_hd__dfxtp_1, over every run of three vectors, on the
        extraction. The case holds for the study's eight devices: ha_inv_1
-       reads COUT's low of 0.825 V (tt) as a 1 and restores it to only
-       0.299 V (doc/cells.rst, section 9.4). Neither output of ha_fa_axa3_1
-       has a window between its highest low and its lowest high, so no sized
-       inverter can restore it, and the vectors stand in signoff/pending
-       with their levels (cells:spec:restored_axa3_*). The scan simulator
-       comes in the second stage. On the schematic of ha_fa_axa3r_1 every restored
+       reads COUT's low of 0.850 V (tt) as a 1 and restores it to only
+       0.085 V (doc/cells.rst, section 9.4). COUT's high at 110 and 111 and
+       SUM's at 111 lie under their lows, so no inverter can restore those
+       vectors (spec:vector:ha_fa_axa3_1/110, /111). A sized restoring
+       inverter for the others is not built (spec:cell:restoring_inverter),
+       and the rows stand in signoff/pending (cells:spec:restored_axa3_*).
+       The scan simulator comes in the second stage. On the schematic of ha_fa_axa3r_1 every restored
        level lies within 5 uV of its rail (section 10.4). EXA's bench comes
        with EXA.
    * - R3
@@ -91,9 +92,10 @@ concern exist.
        high), and the ten others are listed under reduced in cells/truth.toml.
        signoff measured a delay on an arc that moves 70 mV by a rule that its
        documentation does not state, so no 'tool:' row was needed for the
-       timed arcs, which pass arcs. The missing arcs, the failing logic and
-       swing rows and the pin capacitance of the pass inputs stand in
-       signoff/pending. EXA's bench comes with the cell
+       timed arcs, which pass arcs. The logic check passes at the levels of
+       signoff/levels.toml with 110 and 111 not judged. The missing arcs, the
+       unrestorable vectors, the failing swing rows and the pin capacitance
+       of the pass inputs stand in signoff/pending. EXA's bench comes with the cell
        (spec:cell:ha_fa_exa_1).
    * - R4
      - An nfet narrower than 0.42 um, as the specification's 0.36 um floor
@@ -203,10 +205,12 @@ concern exist.
        the COUT nfet leg. A COUT high may then stop near 0.5 V while a
        pfet-passed low stops near 0.85 V, and no inverter can restore that.
      - breaks a requirement (if it holds)
-     - The case holds, and for SUM too. On the study's eight devices the
-       swing bench gave a SUM high at 111 of 0.576 V (tt) and 0.404 V (ss)
-       under a SUM low of 0.814 V and 0.759 V, and a COUT window of only
-       35 mV at tt. No fix in ha_fa_axa3_1, which keeps the study's circuit
+     - The case holds, and for SUM too. On the schematic of the study's
+       eight devices the walk of pairs gave a SUM high at 111 of 0.576 V (tt)
+       and 0.404 V (ss) under a SUM low of 0.814 V and 0.759 V, and a COUT
+       window of only 35 mV at tt. On the extraction, with the walk of runs
+       of three vectors, COUT's high at 110 (0.490 V at tt) lies under its
+       low (0.850 V) as well. No fix in ha_fa_axa3_1, which keeps the study's circuit
        and reports its swing (R31). The restored circuit, with a keeper on
        x, an inverter for xb and transmission-gate legs (14 devices), is
        ha_fa_axa3r_1 (doc/cells.rst, section 10.1).
@@ -522,6 +526,9 @@ R31).
        pass stand in signoff/pending with their measured levels.
      - The swing bench (swing_axa3) on the extraction of ha_fa_axa3_1 at
        tt_025C_1v80 and ss_100C_1v60 in signoff/cells.toml, and the logic
-       check at the levels that python -m hazel_ring.levels derives from it
-       (tests/test_levels.py). The figures are in doc/cells.rst, section 9.
+       check at the levels and vectors that python -m hazel_ring.levels
+       derives from it (signoff/levels.toml, tests/test_levels.py), which
+       passes with 110 and 111 unjudged and listed in signoff/pending
+       (spec:vector:ha_fa_axa3_1/110, /111). The swap fault of AXA3 is
+       caught by that check. The figures are in doc/cells.rst, section 9.
        ha_fa_axa3r_1 waits in signoff/pending (spec:cell:ha_fa_axa3r_1).

@@ -6,23 +6,23 @@ from __future__ import annotations
 
 import argparse
 import csv
+import difflib
 import math
-import re
 import sys
-import tomllib
+from pathlib import Path
 
+from . import swing, truth
 from .corners import CornerError, corners
 
-VALUES  = "build/signoff/cells/spec/values.csv"
-CONFIG  = "signoff/cells.toml"
+RUNS    = "build/signoff/cells/spec"           # signoff's run folders of the benches
+OUT     = "signoff/levels.toml"
 FITTED  = ("ss_100C_1v60", "tt_025C_1v80")     # the corners of the swing rows
-SPAN    = ("ss_100C_1v60", "ff_n40C_1v95")     # the supplies the levels must hold over
+SPAN    = ("ss_100C_1v60", "tt_025C_1v80", "ff_n40C_1v95")
+RAIL    = 0.1                                  # share of VDD that a rail output may miss
+STEP_NS = swing.HOLD_PS // 1000
 DIGITS  = 4
-STEP    = 10 ** -DIGITS                        # V, the least step of a written level
 
-CELLS = {"ha_fa_axa3_1": ("swing_axa3", ("COUT", "SUM"))}
-
-TERM = re.compile(r"^\s*(?P<slope>-?\d+(\.\d+)?)\*vdd\s*(?P<sign>[+-])\s*(?P<offset>\d+(\.\d+)?)\s*$")
+BENCHES = {"ha_fa_axa3_1": "swing_axa3"}
 
 
 class LevelsError(Exception):
@@ -30,7 +30,7 @@ class LevelsError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Measured levels
+# Signoff's figures
 # ----------------------------------------------------------------------------
 
 def measured(path, bench, outputs, wanted=FITTED) -> dict[tuple[str, str, str], float]:
@@ -79,6 +79,44 @@ def measured(path, bench, outputs, wanted=FITTED) -> dict[tuple[str, str, str], 
 
 
 # ----------------------------------------------------------------------------
+# Thresholds of one corner
+# ----------------------------------------------------------------------------
+
+def worst_levels(path, logic):
+    """The supply and the worst level of each output at each vector of one
+    corner's levels.txt, over the second half of every hold."""
+    try:
+        vdd, found = swing.read_levels(path, logic.outputs, len(logic.inputs))
+    except swing.SwingError as error:
+        raise LevelsError(str(error)) from None
+    return vdd, swing.worst(found, logic.value)
+
+
+def thresholds(vdd, picked, outputs):
+    """Each output's highest 0 and lowest 1, and the vectors whose high lies
+    at or under the highest low, which no threshold can tell from a low.
+
+    A low is taken no lower than RAIL of VDD and a high no higher than
+    1 - RAIL of it, the bounds that signoff holds a rail output to.
+    """
+    result, unrestorable = {}, set()
+    for output in outputs:
+        lows = [one.level for one in picked.values() if one.output == output and not one.high]
+        highs = [one for one in picked.values() if one.output == output and one.high]
+        if not lows or not highs:
+            raise LevelsError(f"{output} is never both low and high")
+        low = max(max(lows), RAIL * vdd)
+        lost = {one.vector for one in highs if one.level <= low}
+        kept = [one.level for one in highs if one.vector not in lost]
+        if not kept:
+            raise LevelsError(f"every high of {output} lies at or under its highest low "
+                              f"({low:.4f} V)")
+        result[output] = (low, min(min(kept), (1 - RAIL) * vdd))
+        unrestorable |= lost
+    return result, unrestorable
+
+
+# ----------------------------------------------------------------------------
 # Lines in the supply
 # ----------------------------------------------------------------------------
 
@@ -100,75 +138,77 @@ def value(term, vdd) -> float:
     return term[0] * vdd + term[1]
 
 
-def fit(found, outputs, supplies) -> dict[str, tuple[tuple, tuple]]:
-    """Each output's highest 0 and lowest 1 as lines in vdd through the two
-    fitted corners.
-
-    Where an output's lowest high lies under its highest low at a fitted
-    corner, or the lines cross between the library's least and greatest
-    supply, no pair holds every vector: the high takes the low's line one
-    written step higher (signoff needs the high above the low), so that
-    exactly the vectors whose high lies under it fail.
-    """
+def fit(per_corner, outputs, supplies) -> dict[str, tuple[tuple, tuple]]:
+    """Each output's levels as lines in vdd through the two fitted corners,
+    refused where the high does not stay above the low at every corner."""
     result = {}
     for output in outputs:
-        low = line([(supplies[c], found[output, "low", c]) for c in FITTED])
-        high = line([(supplies[c], found[output, "high", c]) for c in FITTED])
-        window = all(found[output, "high", c] >= found[output, "low", c] for c in FITTED)
-        span = [supplies[c] for c in SPAN]
-        if not window or any(value(high, v) <= value(low, v) for v in span):
-            high = (low[0], round(low[1] + STEP, DIGITS))
+        low = line([(supplies[c], per_corner[c][output][0]) for c in FITTED])
+        high = line([(supplies[c], per_corner[c][output][1]) for c in FITTED])
+        for corner in SPAN:
+            if value(high, supplies[corner]) <= value(low, supplies[corner]):
+                raise LevelsError(f"the levels of {output} cross at {corner}: "
+                                  f"[{text(low)}, {text(high)}]")
         result[output] = (low, high)
     return result
 
 
-def toml(fitted) -> str:
+# ----------------------------------------------------------------------------
+# The generated configuration
+# ----------------------------------------------------------------------------
+
+def sequence(logic, unjudged) -> list[str]:
+    """The bench's walk as signoff vectors, with the unrestorable ones not judged."""
+    entries = []
+    for vector in swing.walk(len(logic.inputs), swing.HISTORY):
+        setting = " ".join(f"{pin}={bit}" for pin, bit in zip(logic.inputs, vector))
+        entries.append(("? " if vector in unjudged else "") + setting)
+    return entries
+
+
+def configuration(cell, bench, fitted, unjudged, entries) -> str:
     pairs = ", ".join(f'{output} = ["{text(low)}", "{text(high)}"]'
                       for output, (low, high) in fitted.items())
-    return f"levels = {{{pairs}}}"
+    lines = ["# " + "-" * 76,
+             f"# levels.toml  Logic levels of {cell} from {bench}",
+             "# " + "-" * 76,
+             f"# Generated by python -m hazel_ring.levels {cell} from the levels.txt of",
+             f"# {bench} at {' and '.join(FITTED)} on the extraction; edit the",
+             "# generator, not this file.",
+             "",
+             "[[cell]]",
+             f'name    = "{cell}"',
+             f"levels  = {{{pairs}}}",
+             f"step_ns = {STEP_NS}",
+             f"# not judged, no level tells their high from a low: {' '.join(sorted(unjudged))}",
+             "vectors = ["]
+    for start in range(0, len(entries), 4):
+        lines.append("    " + " ".join(f'"{entry}",' for entry in entries[start:start + 4]))
+    lines += ["]", ""]
+    return "\n".join(lines)
 
 
-# ----------------------------------------------------------------------------
-# The configuration
-# ----------------------------------------------------------------------------
-
-def configured(path, cell) -> dict[str, tuple[tuple, tuple]]:
+def build(cell, runs, truth_path, limits):
+    bench = BENCHES[cell]
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LevelsError(f"{path}: {error}") from None
-    entries = [entry for entry in data.get("cell", []) if entry.get("name") == cell]
-    if len(entries) != 1 or "levels" not in entries[0]:
-        raise LevelsError(f"{path}: no [[cell]] {cell} with levels")
-    result = {}
-    for output, pair in entries[0]["levels"].items():
-        terms = []
-        for word in pair if isinstance(pair, list) and len(pair) == 2 else [None]:
-            match = TERM.match(word) if isinstance(word, str) else None
-            if not match:
-                raise LevelsError(f"{path}: {cell} levels of {output}: {pair!r} is not "
-                                  f"two 'SLOPE*vdd + OFFSET' strings")
-            sign = -1 if match["sign"] == "-" else 1
-            terms.append((float(match["slope"]), sign * float(match["offset"])))
-        result[output] = tuple(terms)
-    return result
+        logic = truth.read(truth_path)[cell]
+    except KeyError:
+        raise LevelsError(f"{truth_path}: no truth table of {cell}") from None
+    supplies = {name: entry["vdd"] for name, entry in corners(limits).items()}
+    missing = [name for name in SPAN if name not in supplies]
+    if missing:
+        raise LevelsError(f"{limits}: no corner {missing[0]}")
 
-
-def check(fitted, found_in_config, cell) -> list[str]:
-    problems = []
-    for output in sorted(set(fitted) | set(found_in_config)):
-        if output not in found_in_config:
-            problems.append(f"{cell}: the configuration has no levels of {output}")
-        elif output not in fitted:
-            problems.append(f"{cell}: the configuration has levels of {output}, "
-                            f"which the bench does not measure")
-        elif found_in_config[output] != fitted[output]:
-            low, high = fitted[output]
-            problems.append(f"{cell}: levels of {output} are "
-                            f"[{', '.join(map(text, found_in_config[output]))}], "
-                            f"the swing bench gives [{text(low)}, {text(high)}]")
-    return problems
+    per_corner, unjudged = {}, set()
+    for corner in FITTED:
+        path = Path(runs) / bench / corner / swing.LEVELS
+        vdd, picked = worst_levels(path, logic)
+        if abs(vdd - supplies[corner]) > 1e-3:
+            raise LevelsError(f"{path}: vdd {vdd} V, where {corner} has {supplies[corner]} V")
+        per_corner[corner], lost = thresholds(vdd, picked, logic.outputs)
+        unjudged |= lost
+    fitted = fit(per_corner, logic.outputs, supplies)
+    return configuration(cell, bench, fitted, unjudged, sequence(logic, unjudged))
 
 
 # ----------------------------------------------------------------------------
@@ -177,30 +217,33 @@ def check(fitted, found_in_config, cell) -> list[str]:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m hazel_ring.levels")
-    parser.add_argument("cell", choices=sorted(CELLS))
-    parser.add_argument("--values", default=VALUES, help="signoff's spec/values.csv")
-    parser.add_argument("--check", metavar="CONFIG",
-                        help=f"compare with the cell's levels in CONFIG (such as {CONFIG})")
+    parser.add_argument("cell", choices=sorted(BENCHES))
+    parser.add_argument("--runs", default=RUNS, help="folder of signoff's bench runs")
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--check", action="store_true",
+                        help="compare with --out instead of writing it")
+    parser.add_argument("--truth", default="cells/truth.toml")
     parser.add_argument("--limits", default="signoff/cells.limits.toml")
     args = parser.parse_args(argv)
 
-    bench, outputs = CELLS[args.cell]
     try:
-        supplies = {name: entry["vdd"] for name, entry in corners(args.limits).items()}
-        missing = [name for name in FITTED + SPAN if name not in supplies]
-        if missing:
-            raise LevelsError(f"{args.limits}: no corner {missing[0]}")
-        fitted = fit(measured(args.values, bench, outputs), outputs, supplies)
-        if args.check:
-            problems = check(fitted, configured(args.check, args.cell), args.cell)
-            for problem in problems:
-                print(f"levels: {problem}", file=sys.stderr)
-            if problems:
-                return 1
-            print(f"levels: {args.cell}: {args.check} holds the swing bench's levels")
-        else:
-            print(toml(fitted))
-    except (LevelsError, CornerError, OSError) as error:
+        written = build(args.cell, args.runs, args.truth, args.limits)
+        if not args.check:
+            Path(args.out).write_text(written, encoding="utf-8")
+            return 0
+        try:
+            held = Path(args.out).read_text(encoding="utf-8")
+        except OSError as error:
+            raise LevelsError(f"{args.out}: {error.strerror or error}") from None
+        if held != written:
+            difference = difflib.unified_diff(held.splitlines(), written.splitlines(),
+                                              args.out, "the swing bench", lineterm="", n=0)
+            print(f"levels: {args.out} differs from the swing bench's run in {args.runs}:",
+                  file=sys.stderr)
+            print("\n".join(list(difference)[:12]), file=sys.stderr)
+            return 1
+        print(f"levels: {args.cell}: {args.out} holds the swing bench's levels")
+    except (LevelsError, CornerError, truth.TruthError, OSError) as error:
         print(f"levels: {error}", file=sys.stderr)
         return 1
     return 0

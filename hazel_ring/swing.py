@@ -283,8 +283,11 @@ def read_levels(path, outputs, width) -> tuple[float, list[Level]]:
 
 
 def worst(levels, expected) -> dict[tuple[str, str], Worst]:
-    """The lowest high and the highest low of each output at each vector.
+    """The lowest high and the highest low of each output at each vector,
+    over the second half of every hold (its middle and its end).
 
+    A passed level still creeps at the end of a hold, so a level read
+    anywhere in the second half stays on the safe side of this one.
     expected(output, vector) gives the logic level that the output should
     hold. Levels are taken in a fixed order, so equal levels give the same
     predecessor whatever order they were simulated in.
@@ -293,9 +296,10 @@ def worst(levels, expected) -> dict[tuple[str, str], Worst]:
     for level in sorted(levels, key=lambda one: (one.output, one.after, one.before, one.earlier)):
         key = (level.output, level.after)
         high = bool(expected(level.output, level.after))
+        value = min(level.middle, level.end) if high else max(level.middle, level.end)
         held = picked.get(key)
-        if held is None or (level.end < held.level if high else level.end > held.level):
-            picked[key] = Worst(level.output, level.after, high, level.end, level.before,
+        if held is None or (value < held.level if high else value > held.level):
+            picked[key] = Worst(level.output, level.after, high, value, level.before,
                                 level.earlier)
     return picked
 

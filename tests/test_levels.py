@@ -2,94 +2,178 @@
 # test_levels.py  Levels of ha_fa_axa3_1 from its swing bench
 # ----------------------------------------------------------------------------
 
+import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from hazel_ring import levels
+from hazel_ring import levels, swing, truth
 from hazel_ring.levels import LevelsError
+from hazel_ring.swing import Worst
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases" / "levels"
 VALUES   = CASES / "values.csv"
-CONFIG   = ROOT / "signoff" / "cells.toml"
+RUNS     = CASES                                # swing_axa3/CORNER/levels.txt
+LIMITS   = ROOT / "signoff" / "cells.limits.toml"
+TRUTH    = ROOT / "cells" / "truth.toml"
+CONFIG   = ROOT / "signoff" / "levels.toml"
 SUPPLIES = {"ss_100C_1v60": 1.6, "tt_025C_1v80": 1.8, "ff_n40C_1v95": 1.95}
 OUTPUTS  = ("COUT", "SUM")
+CELL     = "ha_fa_axa3_1"
 
 
-def rows(values):
-    """A values.csv of the swing rows: (output, side, corner) -> volts."""
-    lines = ["row,where,value,unit,netlist"]
-    for (output, side, corner), volts in values.items():
-        lines.append(f"swing_axa3_{output.lower()}_{side}_v,{corner},{volts},V,layout")
-    return "\n".join(lines) + "\n"
+def worst(*entries):
+    """Worst records of COUT: (vector, high, level)."""
+    return {("COUT", vector): Worst("COUT", vector, high, level, "000")
+            for vector, high, level in entries}
 
 
-def window(low_ss, low_tt, high_ss, high_tt):
-    return {("COUT", "low", "ss_100C_1v60"): low_ss, ("COUT", "low", "tt_025C_1v80"): low_tt,
-            ("COUT", "high", "ss_100C_1v60"): high_ss, ("COUT", "high", "tt_025C_1v80"): high_tt}
-
-
-def fitted(tmp_path, values):
-    path = tmp_path / "values.csv"
-    path.write_text(rows(values))
-    return levels.fit(levels.measured(path, "swing_axa3", ("COUT",)), ("COUT",), SUPPLIES)["COUT"]
+def build(runs=RUNS):
+    return levels.build(CELL, runs, TRUTH, LIMITS)
 
 
 # ----------------------------------------------------------------------------
-# Lines
+# Thresholds of one corner
 # ----------------------------------------------------------------------------
 
-def above(low):
-    return (low[0], round(low[1] + 0.0001, 4))
+def test_thresholds_by_hand():
+    picked = worst(("010", False, 0.85), ("100", False, 0.82), ("011", True, 1.8),
+                   ("110", True, 0.49), ("111", True, 1.2))
+    found, lost = levels.thresholds(1.8, picked, ("COUT",))
+    # the highest low is 0.85 V; 110 lies under it, and the lowest other high
+    # (1.2 V) is under 90% of 1.8 V
+    assert found["COUT"] == (0.85, 1.2)
+    assert lost == {"110"}
 
 
-def test_cout_low_by_hand():
-    # (0.825359 - 0.773465) / 0.2 = 0.25947 V/V, 0.773465 - 1.6 * 0.25947 = 0.358313 V
+@pytest.mark.parametrize("order", [1, -1])
+def test_highest_low_and_lowest_high_in_either_order(order):
+    entries = [("010", False, 0.80), ("100", False, 0.84), ("011", True, 1.30), ("101", True, 1.25)]
+    found, _ = levels.thresholds(1.8, worst(*entries[::order]), ("COUT",))
+    assert found["COUT"] == (0.84, 1.25)
+
+
+def test_a_high_just_over_the_low_is_kept_and_one_at_it_is_not():
+    kept = worst(("010", False, 0.85), ("110", True, 0.8501), ("011", True, 1.8))
+    found, lost = levels.thresholds(1.8, kept, ("COUT",))
+    assert not lost and found["COUT"] == (0.85, 0.8501)
+    at = worst(("010", False, 0.85), ("110", True, 0.85), ("011", True, 1.8))
+    found, lost = levels.thresholds(1.8, at, ("COUT",))
+    assert lost == {"110"} and found["COUT"] == (0.85, pytest.approx(1.62))
+
+
+def test_rail_outputs_take_the_rail_bounds():
+    # 0.1 and 0.9 of 1.8 V, the bounds of an output without levels
+    found, _ = levels.thresholds(1.8, worst(("010", False, 0.0), ("011", True, 1.8)), ("COUT",))
+    assert found["COUT"] == (pytest.approx(0.18), pytest.approx(1.62))
+
+
+def test_no_high_above_the_low_fails():
+    with pytest.raises(LevelsError, match="every high of COUT lies at or under its highest low"):
+        levels.thresholds(1.8, worst(("010", False, 0.85), ("110", True, 0.5)), ("COUT",))
+
+
+# ----------------------------------------------------------------------------
+# Lines in the supply
+# ----------------------------------------------------------------------------
+
+def test_line_by_hand():
+    # (0.85 - 0.81) / 0.2 = 0.2 V/V, 0.81 - 1.6 * 0.2 = 0.49 V
+    assert levels.line([(1.6, 0.81), (1.8, 0.85)]) == (0.2, 0.49)
+    assert levels.text((0.2, 0.49)) == "0.2000*vdd + 0.4900"
+    assert levels.text((1.0631, -0.8144)) == "1.0631*vdd - 0.8144"
+
+
+def test_lines_that_cross_at_ff_fail():
+    # lows rise 0.4 V per volt, highs 0.1: equal at 1.9333 V, crossed at 1.95 V
+    per_corner = {"ss_100C_1v60": {"COUT": (0.81, 0.91)}, "tt_025C_1v80": {"COUT": (0.89, 0.93)}}
+    with pytest.raises(LevelsError, match="the levels of COUT cross at ff_n40C_1v95"):
+        levels.fit(per_corner, ("COUT",), SUPPLIES)
+    per_corner["tt_025C_1v80"] = {"COUT": (0.89, 0.95)}
+    assert levels.fit(per_corner, ("COUT",), SUPPLIES)["COUT"] == ((0.4, 0.17), (0.2, 0.59))
+
+
+# ----------------------------------------------------------------------------
+# The case run
+# ----------------------------------------------------------------------------
+
+def test_case_run_leaves_110_and_111_unjudged():
+    logic = truth.read(TRUTH)[CELL]
+    for corner in levels.FITTED:
+        vdd, picked = levels.worst_levels(RUNS / "swing_axa3" / corner / "levels.txt", logic)
+        _, lost = levels.thresholds(vdd, picked, OUTPUTS)
+        assert lost == {"110", "111"}
+    entries = levels.sequence(logic, {"110", "111"})
+    assert len(entries) == 394
+    assert sum(entry.startswith("? ") for entry in entries) == 2 * 49
+    assert entries[0] == "A=0 B=0 CIN=0"
+
+
+def test_configuration_is_the_case_run():
+    # the case files are the swing bench's run on the extraction that wrote
+    # signoff/levels.toml; make test checks it against the run of its build
+    assert CONFIG.read_text() == build()
+    cell = tomllib.loads(CONFIG.read_text())["cell"][0]
+    assert cell["name"] == CELL and cell["step_ns"] == 10
+    assert set(cell["levels"]) == set(OUTPUTS)
+
+
+def test_check_reports_a_changed_file(tmp_path, capsys):
+    changed = tmp_path / "levels.toml"
+    changed.write_text(CONFIG.read_text().replace("step_ns = 10", "step_ns = 9"))
+    assert levels.main([CELL, "--runs", str(RUNS), "--out", str(changed), "--check",
+                        "--truth", str(TRUTH), "--limits", str(LIMITS)]) == 1
+    assert "+step_ns = 10" in capsys.readouterr().err
+    assert levels.main([CELL, "--runs", str(RUNS), "--out", str(CONFIG), "--check",
+                        "--truth", str(TRUTH), "--limits", str(LIMITS)]) == 0
+
+
+def copy_runs(tmp_path):
+    shutil.copytree(RUNS / "swing_axa3", tmp_path / "swing_axa3")
+    return tmp_path
+
+
+def test_levels_file_missing_a_step_fails_by_name(tmp_path):
+    runs = copy_runs(tmp_path)
+    path = runs / "swing_axa3" / "ss_100C_1v60" / "levels.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("step 000 010 110 ")))
+    with pytest.raises(LevelsError, match="ss_100C_1v60/levels.txt: no line for step 000 010 110$"):
+        build(runs)
+
+
+def test_garbled_levels_file_fails_by_name(tmp_path):
+    runs = copy_runs(tmp_path)
+    path = runs / "swing_axa3" / "tt_025C_1v80" / "levels.txt"
+    path.write_text(path.read_text().replace("step 000 001 000 COUT 9.57279E-09",
+                                             "step 000 001 000 COUT x"))
+    with pytest.raises(LevelsError, match="tt_025C_1v80/levels.txt: line 4 .*: not 'step"):
+        build(runs)
+
+
+def test_missing_corner_or_supply_fails_by_name(tmp_path):
+    runs = copy_runs(tmp_path)
+    shutil.rmtree(runs / "swing_axa3" / "tt_025C_1v80")
+    with pytest.raises(LevelsError, match="tt_025C_1v80/levels.txt: No such file"):
+        build(runs)
+    runs = copy_runs(tmp_path / "other")
+    path = runs / "swing_axa3" / "ss_100C_1v60" / "levels.txt"
+    path.write_text(path.read_text().replace("vdd 1.6", "vdd 1.8"))
+    with pytest.raises(LevelsError, match="vdd 1.8 V, where ss_100C_1v60 has 1.6 V"):
+        build(runs)
+
+
+# ----------------------------------------------------------------------------
+# signoff's values.csv, read by the comparison table too
+# ----------------------------------------------------------------------------
+
+def test_values_by_name():
     found = levels.measured(VALUES, "swing_axa3", OUTPUTS)
-    low, high = levels.fit(found, OUTPUTS, SUPPLIES)["COUT"]
-    assert low == (0.2595, 0.3583)
-    assert levels.text(low) == "0.2595*vdd + 0.3583"
-    assert levels.value(low, 1.8) == pytest.approx(0.825359, abs=1e-4)
-    assert levels.value(low, 1.6) == pytest.approx(0.773465, abs=1e-4)
+    assert found["COUT", "low", "tt_025C_1v80"] == 0.825359
+    assert found["SUM", "high", "ss_100C_1v60"] == 0.358789
 
-
-@pytest.mark.parametrize("output", OUTPUTS)
-def test_high_under_its_low_takes_the_low(output):
-    found = levels.measured(VALUES, "swing_axa3", OUTPUTS)
-    low, high = levels.fit(found, OUTPUTS, SUPPLIES)[output]
-    assert found[output, "high", "tt_025C_1v80"] < found[output, "low", "tt_025C_1v80"]
-    assert high == above(low)
-
-
-def test_window_of_zero_is_closed_and_just_over_it_is_not(tmp_path):
-    low, high = fitted(tmp_path, window(0.80, 0.85, 0.80, 0.85))
-    assert low == (0.25, 0.4) and high == above(low)
-    low, high = fitted(tmp_path, window(0.80, 0.85, 0.8001, 0.8501))
-    assert low == (0.25, 0.4) and high == (0.25, 0.4001)
-    low, high = fitted(tmp_path, window(0.80, 0.85, 0.81, 0.87))
-    assert high == (0.3, 0.33)
-    low, high = fitted(tmp_path, window(0.80, 0.85, 0.7999, 0.87))
-    assert high == above(low)
-    low, high = fitted(tmp_path, window(0.80, 0.85, 0.81, 0.8499))
-    assert high == above(low)
-
-
-def test_lines_that_cross_before_the_fastest_corner(tmp_path):
-    # lows rise 0.3 V per volt to 0.905 V at 1.95 V; highs from 0.835 V at ss
-    # to 0.8751 V at tt reach 0.90515 V there, and to 0.8749 V only 0.90485 V
-    low, high = fitted(tmp_path, window(0.80, 0.86, 0.835, 0.8751))
-    assert high != above(low)
-    low, high = fitted(tmp_path, window(0.80, 0.86, 0.835, 0.8749))
-    assert high == above(low)
-    # a window of 0.04 V at ss and 0.035 V at tt meets only at 3.2 V
-    low, high = fitted(tmp_path, window(0.80, 0.85, 0.84, 0.885))
-    assert high == (0.225, 0.48)
-
-
-# ----------------------------------------------------------------------------
-# Refused input
-# ----------------------------------------------------------------------------
 
 def test_missing_row_fails_by_name(tmp_path):
     text = VALUES.read_text().splitlines()
@@ -115,43 +199,8 @@ def test_schematic_figures_are_refused(tmp_path):
 
 def test_not_a_values_file(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text("pair 000 001 COUT 0 0\n")
+    path.write_text("step 000 001 000 COUT 0 0\n")
     with pytest.raises(LevelsError, match="not signoff's values.csv"):
         levels.measured(path, "swing_axa3", OUTPUTS)
     with pytest.raises(LevelsError, match="No such file"):
         levels.measured(tmp_path / "none.csv", "swing_axa3", OUTPUTS)
-
-
-@pytest.mark.parametrize("pair", ['["0.25*vdd + 0.4"]', '["0.25 vdd", "0.25*vdd + 0.4"]',
-                                  '"0.25*vdd + 0.4"'])
-def test_garbled_configuration_fails_by_name(tmp_path, pair):
-    path = tmp_path / "cells.toml"
-    path.write_text(f'[[cell]]\nname = "ha_fa_axa3_1"\nlevels = {{COUT = {pair}}}\n')
-    with pytest.raises(LevelsError, match="levels of COUT"):
-        levels.configured(path, "ha_fa_axa3_1")
-
-
-# ----------------------------------------------------------------------------
-# The configuration against the bench
-# ----------------------------------------------------------------------------
-
-def test_a_changed_level_is_reported():
-    found = levels.fit(levels.measured(VALUES, "swing_axa3", OUTPUTS), OUTPUTS, SUPPLIES)
-    config = dict(found)
-    config["COUT"] = ((0.2595, 0.3582), found["COUT"][1])
-    problems = levels.check(found, config, "ha_fa_axa3_1")
-    assert problems == ["ha_fa_axa3_1: levels of COUT are [0.2595*vdd + 0.3582, "
-                        "0.2595*vdd + 0.3584], the swing bench gives "
-                        "[0.2595*vdd + 0.3583, 0.2595*vdd + 0.3584]"]
-    del config["SUM"]
-    assert "the configuration has no levels of SUM" in levels.check(found, config,
-                                                                     "ha_fa_axa3_1")[1]
-
-
-def test_configuration_holds_the_levels_of_the_case_run(capsys):
-    # the case file is the swing bench's run on the extraction that the
-    # configuration's levels were written from; make test checks the levels
-    # against the run of that commit after signoff
-    assert levels.main(["ha_fa_axa3_1", "--values", str(VALUES), "--check", str(CONFIG),
-                        "--limits", str(ROOT / "signoff" / "cells.limits.toml")]) == 0
-    assert "holds the swing bench's levels" in capsys.readouterr().out

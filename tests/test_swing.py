@@ -126,6 +126,18 @@ def test_equal_levels_keep_one_predecessor_in_either_order():
     assert kept == {"001"}
 
 
+@pytest.mark.parametrize("middle, end, high, kept", [
+    (1.50, 1.60, True, 1.50),   # a high still rising: its middle is the worse
+    (1.60, 1.50, True, 1.50),
+    (0.85, 0.82, False, 0.85),  # a low still falling: its middle is the worse
+    (0.82, 0.85, False, 0.85),
+])
+def test_worst_over_the_second_half_of_a_hold(middle, end, high, kept):
+    vector = "011" if high else "010"
+    picked = swing.worst([Level("001", vector, "COUT", middle, end)], high_at)
+    assert picked[("COUT", vector)].level == kept
+
+
 @pytest.mark.parametrize("first, second", [(0.53, 0.88), (0.88, 0.53)])
 def test_worst_high_over_two_vectors_before(first, second):
     # COUT floats at 010, so 110 reached through 000 starts from a low and

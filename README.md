@@ -25,8 +25,9 @@ signoff [[bench]] rows, and `make rings` prints each ring's frequency beside the
 that the Liberty delays of one lap predict. `make beside` writes ha_fa_ema_1 beside
 sky130_fd_sc_hd__fa_1 from the two characterisations (doc/cells.rst, section 8.4),
 and `make beside-axa3`, after a signoff run, ha_fa_axa3_1 beside both with its
-swing (section 9.8). `python -m hazel_ring.levels ha_fa_axa3_1` writes that
-cell's logic levels from its swing bench, and `python -m hazel_ring.drive`
+swing (section 9.8). `make levels` writes signoff/levels.toml, the logic levels
+of that cell, from its swing bench's run in the last signoff run, and
+`python -m hazel_ring.drive`
 compares one of its arcs with an inverter-driven bench (section 9.5).
 The cell list is `cells` in
 signoff/cells.toml, and every other reader takes it from there.
