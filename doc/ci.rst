@@ -17,8 +17,12 @@ the run of commit f4a61d2 on a clean clone with an empty HOME on the 8-core
 development machine (``nproc`` 8), the first with ha_fa_axa3_1 in the cell list. It
 passed, and ``make test`` took 1034 s of wall time and 1980 s of processor time
 (33.0 processor-minutes). Its swing and restored-level benches still walked the 56
-ordered pairs, and the walk of runs of three vectors that replaced them adds about
-a minute of processor time to the signoff stage in development runs.
+ordered pairs. In the run of commit 6eb7bd4 all four walked every run of three
+vectors, and the signoff stage took 351 s of wall time and 1348 s of processor
+time (22.5 processor-minutes, over its 18). Each restored-level bench took 170 s
+to 247 s there, because it holds the kit's flip-flops. Since then only the
+benches of ha_fa_axa3_1, whose outputs float, walk the runs of three vectors, and
+those of ha_fa_axa3r_1 walk the pairs again (doc/cells.rst, section 10.3).
 
 .. list-table::
    :header-rows: 1

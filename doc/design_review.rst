@@ -230,16 +230,20 @@ concern exist.
        extraction of ha_fa_axa3_1 COUT floats at 010, and its high at 110 is
        0.880 V after 100 and 010 but 0.534 V after 000 and 010 at
        tt_025C_1v80, which signoff's logic run found and the walk of pairs
-       missed. The benches follow one walk of 394 vectors that holds each of
-       the 392 runs of three vectors, each differing from the one before,
-       once, hold each vector 10 ns (eight times the slowest settling seen),
-       and keep the worst level per vector and output. A settle row
-       (swing_axa3_settle, restored_axa3_settle) fails if a level still moves
-       by 1% of VDD in the second half of its hold.
-     - tests/test_swing.py: the walk of the benches holds every run of three
-       vectors exactly once, the worst level comes out the same in either
-       order of two unequal levels, two vectors back included, a missing,
-       repeated or garbled level line fails by name, and the swing figures of
+       missed. The benches of ha_fa_axa3_1 follow one walk of 394 vectors
+       that holds each of the 392 runs of three vectors, each differing from
+       the one before, once. Those of ha_fa_axa3r_1, whose every node is
+       driven at every vector, take each of the 56 ordered pairs once. Each
+       vector is held 10 ns (eight times the slowest settling seen), and the
+       worst level per vector and output is the worse of the middle and the
+       end of each hold. A settle row (swing_axa3_settle, restored_axa3_settle)
+       fails if a level still moves by 1% of VDD in the second half of its
+       hold.
+     - tests/test_swing.py: the walks hold every ordered pair and every run
+       of three vectors exactly once, the worst level comes out the same in
+       either order of two unequal levels, two vectors back included, and is
+       the worse of the middle and the end of a hold, a missing, repeated or
+       garbled level line fails by name, and the swing figures of
        ha_fa_axa3r_1 agree with DC operating points of every vector.
 
 The least-width formula of the architecture, section 4.2, is

@@ -82,11 +82,11 @@ def measured(path, bench, outputs, wanted=FITTED) -> dict[tuple[str, str, str], 
 # Thresholds of one corner
 # ----------------------------------------------------------------------------
 
-def worst_levels(path, logic):
+def worst_levels(path, logic, history=swing.HISTORY):
     """The supply and the worst level of each output at each vector of one
     corner's levels.txt, over the second half of every hold."""
     try:
-        vdd, found = swing.read_levels(path, logic.outputs, len(logic.inputs))
+        vdd, found = swing.read_levels(path, logic.outputs, len(logic.inputs), history)
     except swing.SwingError as error:
         raise LevelsError(str(error)) from None
     return vdd, swing.worst(found, logic.value)
@@ -157,10 +157,10 @@ def fit(per_corner, outputs, supplies) -> dict[str, tuple[tuple, tuple]]:
 # The generated configuration
 # ----------------------------------------------------------------------------
 
-def sequence(logic, unjudged) -> list[str]:
+def sequence(logic, unjudged, history=swing.HISTORY) -> list[str]:
     """The bench's walk as signoff vectors, with the unrestorable ones not judged."""
     entries = []
-    for vector in swing.walk(len(logic.inputs), swing.HISTORY):
+    for vector in swing.walk(len(logic.inputs), history):
         setting = " ".join(f"{pin}={bit}" for pin, bit in zip(logic.inputs, vector))
         entries.append(("? " if vector in unjudged else "") + setting)
     return entries
@@ -202,13 +202,14 @@ def build(cell, runs, truth_path, limits):
     per_corner, unjudged = {}, set()
     for corner in FITTED:
         path = Path(runs) / bench / corner / swing.LEVELS
-        vdd, picked = worst_levels(path, logic)
+        vdd, picked = worst_levels(path, logic, swing.BENCHES[bench].history)
         if abs(vdd - supplies[corner]) > 1e-3:
             raise LevelsError(f"{path}: vdd {vdd} V, where {corner} has {supplies[corner]} V")
         per_corner[corner], lost = thresholds(vdd, picked, logic.outputs)
         unjudged |= lost
     fitted = fit(per_corner, logic.outputs, supplies)
-    return configuration(cell, bench, fitted, unjudged, sequence(logic, unjudged))
+    return configuration(cell, bench, fitted, unjudged,
+                         sequence(logic, unjudged, swing.BENCHES[bench].history))
 
 
 # ----------------------------------------------------------------------------

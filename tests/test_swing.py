@@ -70,15 +70,16 @@ def test_deck_applies_the_walk(name):
     text = (ROOT / bench.deck).read_text()
     points = sources(text)
     hold = swing.HOLD_PS * 1e-12
-    for index, vector in enumerate(swing.walk(3, swing.HISTORY)):
+    for index, vector in enumerate(swing.walk(3, bench.history)):
         middle = (index + 0.5) * hold
         applied = ""
         for pin in ("a", "b", "cin"):
             times, values = points[pin]
             applied += str(values[max(i for i, time in enumerate(times) if time <= middle)])
         assert applied == vector, f"vector {index} of the walk"
-    labels = re.findall(r'^echo "step (\d+) (\d+) (\d+) ', text, re.MULTILINE)
-    assert labels == swing.steps(swing.walk(3, swing.HISTORY), swing.HISTORY)
+    runs = [tuple(line.split()) for line in
+            re.findall(r'^echo "step ((?:\d{3} )+)', text, re.MULTILINE)]
+    assert runs == swing.steps(swing.walk(3, bench.history), bench.history)
 
 
 @pytest.mark.parametrize("name", sorted(swing.BENCHES))
@@ -168,7 +169,7 @@ def test_settle_takes_the_largest_change_in_either_direction():
         assert figures["settle_share"] == pytest.approx(0.05)
 
 
-@pytest.mark.parametrize("adder", ["axa3", "axa3r"])
+@pytest.mark.parametrize("adder", ["axa3"])
 def test_restored_levels_expect_the_inverse(tmp_path, adder):
     folder = tmp_path / "run"
     folder.mkdir()
@@ -189,6 +190,17 @@ def test_complete_file():
     assert vdd == 1.8
     assert len(found) == 392 * 2
     assert found[0] == Level("001", "000", "COUT", 1.15469e-08, 1.15554e-08, "000")
+
+
+def test_complete_file_of_pairs():
+    vdd, found = swing.read_levels(CASES / "levels_pairs_tt.txt", OUTPUTS, 3, 1)
+    assert vdd == 1.8
+    assert len(found) == 56 * 2
+    assert {(one.before, one.after) for one in found} == set(itertools.permutations(
+        swing.vectors(3), 2))
+    assert all(one.earlier == "" for one in found)
+    with pytest.raises(SwingError, match="not 'step BEFORE AFTER COUT MIDDLE END"):
+        swing.read_levels(CASES / "levels_tt.txt", OUTPUTS, 3, 1)
 
 
 @pytest.mark.parametrize("case, words", [
