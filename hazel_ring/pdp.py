@@ -184,11 +184,11 @@ def delays(cell, logic, times, traces, order, hold, vdd) -> list[Delay]:
         begin = crossing(times, traces[pin], half, start, stop)
         if begin is None:
             raise PdpError(f"{cell}: {pin} does not cross {half:.3f} V at step {before} to {after}")
-        state = tuple(sorted((name, int(after[position]))
-                             for position, name in enumerate(logic.inputs) if name != pin))
+        state = {name: int(after[position])
+                 for position, name in enumerate(logic.inputs) if name != pin}
         for output in logic.outputs:
             old, new = logic.value(output, before), logic.value(output, after)
-            if old == new or (pin, output, state) in logic.reduced:
+            if old == new or logic.is_reduced(pin, output, state):
                 continue
             end = crossing(times, traces[output], half, begin, stop, last=True)
             if end is None:

@@ -50,11 +50,15 @@ class Logic:
                 sense = "positive_unate" if high > low else "negative_unate"
                 yield output, state, sense
 
+    def is_reduced(self, pin: str, output: str, state: dict) -> bool:
+        """Whether pin moves output short of a rail in this side state."""
+        return (pin, output, tuple(sorted(state.items()))) in self.reduced
+
     def timed_arcs(self, pin: str):
         """The arcs of pin whose output reaches both rails, so that Liberty's
         thresholds give them a delay."""
         for output, state, sense in self.arcs(pin):
-            if (pin, output, tuple(sorted(state.items()))) not in self.reduced:
+            if not self.is_reduced(pin, output, state):
                 yield output, state, sense
 
     def vector(self, state, pin, level):

@@ -270,8 +270,8 @@ def simulated_delays(tmp_path, logic, models, written):
             old, new = logic.table[output][before], logic.table[output][after]
             if old != new:
                 pin = logic.inputs[place]
-                others = tuple(sorted(zip([n for n in logic.inputs if n != pin], state)))
-                if (pin, output, others) in logic.reduced:
+                others = dict(zip([n for n in logic.inputs if n != pin], state))
+                if logic.is_reduced(pin, output, others):
                     # an arc of reduced swing has no path, so the model moves at once
                     rise, fall = 0, 0
                 else:
