@@ -999,7 +999,11 @@ signoff the walk of the bench as its sequence of vectors, 10 ns each, with every
 step into an unrestorable vector marked as not judged. For ha_fa_axa3_1 those are
 110 and 111, so 296 of the 394 steps are judged, and the levels are COUT
 [0.1973 VDD + 0.4950 V, 0.9 VDD] and SUM [0.2030 VDD + 0.4844 V,
-1.0631 VDD - 0.8144 V]. Each unrestorable vector stands in signoff/pending with
+1.0631 VDD - 0.8144 V]. These levels hold for one ha_inv_1 input on each
+output. A larger load slows the pass outputs, whose transitions have no Liberty
+timing, and at the Liberty's max_capacitance they fail these levels within the
+hold, so that max_capacitance holds only for the two timed arcs of COUT
+(section 9.5). Each unrestorable vector stands in signoff/pending with
 its levels (spec:vector:ha_fa_axa3_1/110 and /111). ``make test`` regenerates the
 file from the bench's run of the build and fails where it differs from the
 committed one, and tests/test_levels.py checks the thresholds and the lines by
@@ -1110,8 +1114,9 @@ result of a development run on 2026-12-21.
 
 On a falling A the nfet leg connects COUT to A, so COUT's charge flows back into
 pin A. The ideal source absorbs it without moving, but ha_inv_1 sinks it through
-its own nfet, which lifts A by about 0.14 V and adds about 30 ps, so a path timed
-from the Liberty is optimistic by that much. On a rising A the inverter's edge
+its own nfet, which lifts A by about 0.14 V and adds about 30 ps at this load.
+The gap grows with the load on COUT, so a path through pin A timed from the
+Liberty is optimistic, by more at a larger load. On a rising A the inverter's edge
 differs in shape from a straight ramp of the same slew (about 7 ps shorter), and
 most of the rest is the bilinear interpolation of a table that bends in load
 between its 8.8 fF and 23 fF points. tests/test_drive.py holds the two within a

@@ -536,3 +536,22 @@ R31).
        (spec:vector:ha_fa_axa3_1/110, /111). The swap fault of AXA3 is
        caught by that check. The figures are in doc/cells.rst, section 9.
        ha_fa_axa3r_1 waits in signoff/pending (spec:cell:ha_fa_axa3r_1).
+
+Later findings came from measuring the listed cells against their documents and
+their Liberty. Table 5 lists them.
+
+.. list-table:: Table 5. Findings on the listed cells
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R32
+     - ha_fa_axa3_1's levels and its Liberty's optimism through pin A were
+       stated without their load.
+     - misleads a user
+     - Fixed. doc/cells.rst, sections 9.3 and 9.5, name the load.
+     - None; a change of documents.
