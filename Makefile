@@ -15,6 +15,7 @@ ENGINE     := $(wildcard hazel_ring/engine/*.py) tech/sky130.py
 CHARZ      := $(wildcard hazel_ring/charz/*.py) hazel_ring/truth.py hazel_ring/corners.py \
               hazel_ring/liberty_reader.py signoff/cells.limits.toml
 KIT_LEF    =  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+KIT_LIB    =  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(TYPICAL).lib
 LIBS       := $(CORNERS:%=$(BUILD)/lib/hazel_ring__%.lib)
 KITREF_LIB := $(BUILD)/kitref/lib/kitref__$(TYPICAL).lib
 CHARZ_DONE := $(BUILD)/charz/.done
@@ -138,7 +139,8 @@ $(LIBS) &: $(CHARZ_DONE) $(CELLS:%=$(BUILD)/lef/%.lef) hazel_ring/liberty.py haz
 verilog: $(CELLS:%=$(BUILD)/verilog/%.v)
 
 $(BUILD)/verilog/%.v: $(BUILD)/lib/hazel_ring__$(TYPICAL).lib cells/truth.toml hazel_ring/verilog.py
-	$(PY) -m hazel_ring.verilog --truth cells/truth.toml --lib $< --out $(BUILD)/verilog $*
+	$(PY) -m hazel_ring.verilog --truth cells/truth.toml --lib $< --kit-lib '$(KIT_LIB)' \
+	    --out $(BUILD)/verilog $*
 
 kitref: $(KITREF_LIB)
 

@@ -208,3 +208,22 @@ def bilinear(index_1, index_2, rows, x, y) -> float:
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def grid(library: Group, cell: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """The slew and load index of a cell's first delay table."""
+    group = library.named("cell", cell)
+    tables = [table for pin in (group.subgroups("pin") if group else [])
+              for timing in pin.subgroups("timing") for table in timing.subgroups("cell_rise")]
+    if not tables:
+        raise LibertyError(f"{library.where()}: no delay table of {cell}")
+    axes = []
+    for axis in ("index_1", "index_2"):
+        found = tables[0].complex_attribute(axis)
+        if not found or len(found) != 1:
+            raise LibertyError(f"{tables[0].where()}: cell_rise of {cell} has no {axis}")
+        try:
+            axes.append(tuple(float(x) for x in found[0].split(",")))
+        except ValueError:
+            raise LibertyError(f"{tables[0].where()}: bad {axis} {found[0]!r}") from None
+    return axes[0], axes[1]

@@ -11,7 +11,7 @@ import sys
 
 from . import liberty_reader, truth
 
-POINT    = 3                                    # fourth transition and load index
+POINT    = 3                                    # fourth transition and load of the kit grid
 SUPPLIES = (("VGND", 0), ("VNB", 0), ("VPB", 1), ("VPWR", 1))
 SIGNS    = {"positive_unate": "+", "negative_unate": "-"}
 WHEN     = re.compile(r"\s*(?:([A-Za-z][A-Za-z0-9_]*)|([!&|*+()]))")
@@ -26,8 +26,8 @@ class VerilogError(Exception):
 # Timing paths
 # ----------------------------------------------------------------------------
 
-def paths(logic: truth.Logic, cell: liberty_reader.Group) -> list[str]:
-    """One specify path per timing group of the cell."""
+def paths(logic: truth.Logic, cell: liberty_reader.Group, point) -> list[str]:
+    """One specify path per timing group of the cell, with its delays at point."""
     lines = []
     for output in logic.outputs:
         pin = cell.named("pin", output)
@@ -44,11 +44,11 @@ def paths(logic: truth.Logic, cell: liberty_reader.Group) -> list[str]:
                 raise VerilogError(f"{where}: timing_type {kind} is not combinational")
         for name in logic.inputs:
             groups = [group for group in timings if group.attributes["related_pin"] == name]
-            lines += _input_paths(logic, pin, name, groups)
+            lines += _input_paths(logic, pin, name, groups, point)
     return lines
 
 
-def _input_paths(logic, pin, name, groups):
+def _input_paths(logic, pin, name, groups, point):
     output = pin.args[0]
     arc = f"cell {logic.name}: pin {output}: arc {name} -> {output}"
     others = [other for other in logic.inputs if other != name]
@@ -77,8 +77,8 @@ def _input_paths(logic, pin, name, groups):
                                f"for the same states")
         covered[sense] |= states
 
-        rise = _delay(group, "cell_rise", arc)
-        fall = _delay(group, "cell_fall", arc)
+        rise = _delay(group, "cell_rise", arc, point)
+        fall = _delay(group, "cell_fall", arc, point)
         path = f"({name} {SIGNS[sense]}=> {output}) = ({rise!r}, {fall!r});"
         lines.append(path if condition is None else f"if ({condition}) {path}")
 
@@ -130,23 +130,40 @@ def _when(text, group, arc, others):
     return "".join(verilog), states
 
 
-def _delay(group, kind, arc):
+def _delay(group, kind, arc, point):
     tables = group.subgroups(kind)
     if len(tables) != 1:
         raise VerilogError(f"{group.where()}: {arc}: "
                            f"{'no' if not tables else 'more than one'} {kind}")
     rows = liberty_reader.table(tables[0])
-    if len(rows) <= POINT or len(rows[0]) <= POINT:
-        raise VerilogError(f"{tables[0].where()}: {arc}: {kind} is {len(rows)}x{len(rows[0])}, "
-                           f"4x4 at least is needed")
-    return rows[POINT][POINT]
+    found = []
+    for axis, value in zip(("index_1", "index_2"), point):
+        index = tables[0].complex_attribute(axis) or ("",)
+        try:
+            numbers = [float(word) for word in index[0].split(",")]
+        except ValueError:
+            numbers = []
+        found += [k for k, number in enumerate(numbers) if abs(number - value) <= 1e-5 * value]
+    if len(found) != 2:
+        raise VerilogError(f"{tables[0].where()}: {arc}: {kind} has no entry at "
+                           f"{point[0]:g} ns and {point[1]:g} pF")
+    return rows[found[0]][found[1]]
+
+
+def kit_point(library, logic) -> tuple[float, float]:
+    """The fourth slew and load of the kit counterpart's grid."""
+    slews, loads = liberty_reader.grid(library, logic.kit)
+    if len(slews) <= POINT or len(loads) <= POINT:
+        raise VerilogError(f"{library.where()}: {logic.kit} has a grid of {len(slews)}x"
+                           f"{len(loads)}, 4x4 at least is needed")
+    return slews[POINT], loads[POINT]
 
 
 # ----------------------------------------------------------------------------
 # Module text
 # ----------------------------------------------------------------------------
 
-def model(logic: truth.Logic, cell: liberty_reader.Group, truth_path, lib_path) -> str:
+def model(logic: truth.Logic, cell: liberty_reader.Group, truth_path, lib_path, point) -> str:
     ports = logic.inputs + logic.outputs
     supplies = [name for name, _ in SUPPLIES]
     lines = [
@@ -183,7 +200,7 @@ def model(logic: truth.Logic, cell: liberty_reader.Group, truth_path, lib_path) 
         "",
         "    // Delays (rise, fall) in ns",
         "    specify",
-        *[f"        {path}" for path in paths(logic, cell)],
+        *[f"        {path}" for path in paths(logic, cell, point)],
         "    endspecify",
         "",
         "endmodule",
@@ -194,7 +211,8 @@ def model(logic: truth.Logic, cell: liberty_reader.Group, truth_path, lib_path) 
     return "\n".join(lines) + "\n"
 
 
-def models(truth_path, lib_path, names) -> dict[str, str]:
+def models(truth_path, lib_path, names, points) -> dict[str, str]:
+    """The model of each cell, its delays at that cell's (slew, load) in points."""
     logics = truth.read(truth_path)
     library = liberty_reader.read(lib_path)
     unit = library.attributes.get("time_unit")
@@ -208,7 +226,7 @@ def models(truth_path, lib_path, names) -> dict[str, str]:
         cell = library.named("cell", name)
         if cell is None:
             raise VerilogError(f"{lib_path}: no cell group for {name}")
-        texts[name] = model(logics[name], cell, truth_path, lib_path)
+        texts[name] = model(logics[name], cell, truth_path, lib_path, points[name])
     return texts
 
 
@@ -221,11 +239,16 @@ def main(argv=None):
     parser.add_argument("--truth", required=True)
     parser.add_argument("--lib", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--kit-lib", required=True,
+                        help="the kit's Liberty at the typical corner, for the delay point")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
     try:
-        texts = models(args.truth, args.lib, args.cells)
+        logics = truth.read(args.truth)
+        kit = liberty_reader.read(args.kit_lib)
+        points = {name: kit_point(kit, logics[name]) for name in args.cells if name in logics}
+        texts = models(args.truth, args.lib, args.cells, points)
     except (VerilogError, liberty_reader.LibertyError, truth.TruthError, OSError) as error:
         sys.exit(f"verilog: {error}")
 

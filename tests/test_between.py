@@ -314,13 +314,16 @@ def built_liberty():
 def test_inverter_between_load_points_against_a_plain_deck(tmp_path):
     # The run checks itself at a grid point against the characteriser's table;
     # here one point between loads is simulated again in a plain deck at a 1 ps step.
-    rows, _ = between.run(LOGIC["ha_inv_1"], corners()[TYPICAL], built_liberty(),
+    library = built_liberty()
+    loads = liberty_reader.grid(library, "ha_inv_1")[1]
+    rows, _ = between.run(LOGIC["ha_inv_1"], corners()[TYPICAL], library,
                           extracted("ha_inv_1"), header(tmp_path), tmp_path / "run")
     slew = max(row["slew_ns"] for row in rows)
-    load = sorted({row["load_pf"] for row in rows})[7]
+    load = min({row["load_pf"] for row in rows}, key=lambda value: abs(value - 0.015))
     found = {(row["edge"], row["kind"]): row for row in rows
              if row["slew_ns"] == slew and row["load_pf"] == load}
-    assert len(rows) == 3 * 12 * 4 and len(found) == 4
+    assert len(rows) == 3 * 2 * (len(loads) - 1) * 4 and len(found) == 4
+    assert load not in loads
 
     ramp = slew / RAMP
     deck = (CHARZ / "inv_single.sp").read_text().format(

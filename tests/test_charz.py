@@ -221,6 +221,45 @@ def test_bend_just_past_the_least_error_in_share():
         assert sorted(bends(index, [1.0, 1.0 + a, 1.0 + 5 * a])) == expected
 
 
+def smooth(ratio, a):
+    """Delays in ns on 0, 0.01, 0.02 pF whose slope shrinks by ratio at the middle."""
+    return [0.0, a, a + a / ratio]
+
+
+def test_load_axis_takes_a_smooth_bend_that_the_slew_axis_leaves():
+    # A slope ratio of 1.5 is no sharp turn, yet the parabola puts the error
+    # of straight interpolation at the middle of each segment at a / 24, here
+    # 4.2 ps (ha_inv_1 and ha_fa_axa3_1 at slow inputs bend so).
+    index = [0.0, 0.01, 0.02]
+    values = smooth(1.5, 0.1)
+    assert not bends(index, values)
+    assert sorted(bends(index, values, turns_only=False)) == [0.005, 0.015]
+    record = {"cell_rise": [values], "cell_fall": [[0.1] * 3]}
+    assert added_points([record], [0.5], index) == ([], [0.005, 0.015])
+
+
+def test_smooth_load_bend_just_past_the_least_error_in_ps():
+    # The estimate is a / 24 on both segments, and 2% of either segment's
+    # mean delay lies under it, so the ps bound binds at a = 24 BEND_PS ps.
+    index = [0.0, 0.01, 0.02]
+    least = 24 * BEND_PS * 1e-3
+    for scale, expected in ((1.01, True), (0.99, False)):
+        assert bool(bends(index, smooth(1.5, least * scale), turns_only=False)) == expected
+
+
+def test_every_load_segment_can_take_its_point():
+    # A delay that bends all along the kit's load axis gets a point in every
+    # segment whose estimate passes, here five of six, past the three that
+    # the slew axis keeps at most. The first segment is too short to miss 1 ps.
+    loads = [0.0005 * 2.7 ** k for k in range(7)]
+    row = [10 * load ** 0.5 for load in loads]
+    record = {"cell_rise": [row], "cell_fall": [[0.1] * 7]}
+    _, added = added_points([record], [0.5], loads)
+    assert len(added) == 5 > BEND_MAX
+    assert added[0] > loads[1]
+    assert [sum(load < point for load in loads) for point in added] == [2, 3, 4, 5, 6]
+
+
 def test_most_bent_points_are_kept_in_either_order():
     # Bends of unequal strength at 1, 3 and 5 along one column; with BEND_MAX
     # points at most, the weakest bend's points are the ones left out.

@@ -31,6 +31,8 @@ PATH     = re.compile(r"^\s+(?:if \((.*)\) )?\((\w+) ([+-])=> (\w+)\) = \(([\d.]
 SOURCES = {name: path for path in (TRUTH, KITREF) for name in truth.read(ROOT / path)}
 LOGICS  = {**truth.read(ROOT / TRUTH), **truth.read(ROOT / KITREF)}
 FA      = "sky130_fd_sc_hd__fa_1"
+POINT   = (0.08, 0.08)                  # the fourth entry of the test index on both axes
+POINTS  = {name: POINT for name in LOGICS}
 
 
 # ----------------------------------------------------------------------------
@@ -45,7 +47,7 @@ class Arc:
     sense: str
     states: list
     when: str | None
-    rise: int = 0                                   # [3][3] entries in ps
+    rise: int = 0                                   # entries at POINT in ps
     fall: int = 0
 
 
@@ -69,17 +71,22 @@ def arcs(logic, when):
                     yield Arc(logic.name, pin, output, sense, states, None)
 
 
-def liberty(logics, size=4, swap=False, when=False, drop=(), omit=None):
+def liberty(logics, size=4, swap=False, when=False, drop=(), omit=None, added=()):
     """Kit-style Liberty of the cells, and the arcs it holds.
 
     Every entry of a table differs, so the entry taken can be told from the delay.
-    cell_fall is written ahead of cell_rise, as in the kit.
+    cell_fall is written ahead of cell_rise, as in the kit. added holds index
+    points put between the others, as the characteriser adds them.
     """
-    index = ", ".join(f"{0.01 * 2 ** i:.4f}" for i in range(size))
+    values = sorted({0.01 * 2 ** i for i in range(size)} | set(added))
+    index = ", ".join(f"{value:.4f}" for value in values)
+    centre = [k for k, value in enumerate(values) if abs(value - POINT[0]) < 1e-9]
+    centre = centre[0] if centre else 3
+    size = len(values)
 
     def table(kind, ps):
-        rows = [", ".join(f"{(ps + 10 * (i - 3) + j - 3) / 1000:.4f}" for j in range(size))
-                for i in range(size)]
+        rows = [", ".join(f"{(ps + 10 * (i - centre) + j - centre) / 1000:.4f}"
+                          for j in range(size)) for i in range(size)]
         values = ", \\\n                        ".join(f'"{row}"' for row in rows)
         return [f'                {kind} ("del_1_{size}_{size}") {{',
                 f'                    index_1("{index}");',
@@ -123,7 +130,7 @@ def build(tmp_path, names, **options):
     path.write_text(text)
     models = {}
     for name in names:
-        models.update(verilog.models(ROOT / SOURCES[name], path, [name]))
+        models.update(verilog.models(ROOT / SOURCES[name], path, [name], POINTS))
     return models, written
 
 
@@ -230,6 +237,29 @@ def specify(text):
                   for _, pin, sign, output, rise, fall in PATH.findall(text))
 
 
+@pytest.mark.parametrize("added", [(0.015,), (0.015, 0.03, 0.06, 0.12)])
+def test_specify_entries_by_value_past_added_points(tmp_path, added):
+    # Points added below the fourth move it along the index, and the delay
+    # must still be the one at POINT.
+    models, written = build(tmp_path, ["ha_fa_bxfa_1"], size=7, added=added)
+    assert specify(models["ha_fa_bxfa_1"]) == sorted(
+        (arc.pin, SIGNS[arc.sense], arc.output, arc.rise, arc.fall) for arc in written)
+
+
+def test_kit_point_is_the_fourth_of_the_kit_grid(kit):
+    _, library = kit
+    assert verilog.kit_point(library, LOGICS["ha_inv_1"]) == pytest.approx((0.122474, 0.00952062),
+                                                                           rel=1e-5)
+    assert verilog.kit_point(library, LOGICS["ha_fa_ema_1"]) == pytest.approx(
+        (0.122474, 0.00884774), rel=1e-5)
+
+
+def test_kit_point_refuses_a_small_grid(tmp_path):
+    path = write(tmp_path, liberty([LOGICS[FA]], size=3)[0])
+    with pytest.raises(VerilogError, match="grid of 3x3, 4x4 at least is needed"):
+        verilog.kit_point(liberty_reader.read(path), LOGICS["ha_fa_ema_1"])
+
+
 @pytest.mark.parametrize("size", [4, 7])
 @pytest.mark.parametrize("name", sorted(LOGICS))
 def test_specify_entries(tmp_path, name, size):
@@ -315,18 +345,18 @@ def write(tmp_path, text):
 def test_missing_cell(tmp_path):
     path = write(tmp_path, liberty([LOGICS["ha_inv_1"]])[0])
     with pytest.raises(VerilogError, match=r": no cell group for ha_fa_bxfa_1$"):
-        verilog.models(ROOT / TRUTH, path, ["ha_inv_1", "ha_fa_bxfa_1"])
+        verilog.models(ROOT / TRUTH, path, ["ha_inv_1", "ha_fa_bxfa_1"], POINTS)
 
 
 def test_unknown_cell(tmp_path):
     path = write(tmp_path, liberty([LOGICS["ha_inv_1"]])[0])
     with pytest.raises(VerilogError, match=r"truth.toml: no cell ha_nand2_1$"):
-        verilog.models(ROOT / TRUTH, path, ["ha_nand2_1"])
+        verilog.models(ROOT / TRUTH, path, ["ha_nand2_1"], POINTS)
 
 
 def test_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
-        verilog.models(ROOT / TRUTH, tmp_path / "absent.lib", ["ha_inv_1"])
+        verilog.models(ROOT / TRUTH, tmp_path / "absent.lib", ["ha_inv_1"], POINTS)
 
 
 @pytest.mark.parametrize("name, options, words", [
@@ -340,12 +370,12 @@ def test_missing_file(tmp_path):
     ("ha_inv_1", {"omit": "cell_fall"}, "cell ha_inv_1: pin Y: arc A -> Y: no cell_fall"),
     ("ha_inv_1", {"omit": "cell_rise"}, "cell ha_inv_1: pin Y: arc A -> Y: no cell_rise"),
     ("ha_fa_bxfa_1", {"size": 3},
-     "cell ha_fa_bxfa_1: pin COUT: arc B -> COUT: cell_rise is 3x3, 4x4 at least is needed"),
+     "cell ha_fa_bxfa_1: pin COUT: arc B -> COUT: cell_rise has no entry at 0.08 ns and 0.08 pF"),
 ])
 def test_missing_arc(tmp_path, name, options, words):
     path = write(tmp_path, liberty([LOGICS[name]], **options)[0])
     with pytest.raises(VerilogError) as caught:
-        verilog.models(ROOT / SOURCES[name], path, [name])
+        verilog.models(ROOT / SOURCES[name], path, [name], POINTS)
     assert str(caught.value).startswith(str(path) + ":")
     assert str(caught.value).endswith(words)
 
@@ -354,14 +384,14 @@ def test_sequential_arc(tmp_path):
     text = liberty([LOGICS["ha_inv_1"]])[0].replace('"combinational"', '"setup_rising"')
     with pytest.raises(VerilogError, match=r"cell ha_inv_1: pin Y: "
                                            r"timing_type setup_rising is not combinational$"):
-        verilog.models(ROOT / TRUTH, write(tmp_path, text), ["ha_inv_1"])
+        verilog.models(ROOT / TRUTH, write(tmp_path, text), ["ha_inv_1"], POINTS)
 
 
 def test_arc_not_in_truth(tmp_path):
     text = liberty([dataclasses.replace(LOGICS[FA], name="ha_fa_bxfa_1")])[0]
     with pytest.raises(VerilogError, match=r"cell ha_fa_bxfa_1: pin COUT: arc A -> COUT: "
                                            r"timing_sense positive_unate is not in the truth"):
-        verilog.models(ROOT / TRUTH, write(tmp_path, text), ["ha_fa_bxfa_1"])
+        verilog.models(ROOT / TRUTH, write(tmp_path, text), ["ha_fa_bxfa_1"], POINTS)
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -377,7 +407,7 @@ def test_refused_liberty(tmp_path, old, new, words):
     assert old in text
     path = write(tmp_path, text.replace(old, new, 1))
     with pytest.raises(VerilogError, match=re.escape(words)):
-        verilog.models(ROOT / KITREF, path, [FA])
+        verilog.models(ROOT / KITREF, path, [FA], POINTS)
 
 
 # ----------------------------------------------------------------------------
@@ -385,8 +415,12 @@ def test_refused_liberty(tmp_path, old, new, words):
 # ----------------------------------------------------------------------------
 
 def command(tmp_path, lib, *cells):
+    # A kit of the test's own, whose grids put POINT fourth on both axes
+    kit = tmp_path / "kit.lib"
+    kit.write_text(liberty([LOGICS["sky130_fd_sc_hd__inv_1"], LOGICS[FA]])[0])
     return subprocess.run([sys.executable, "-m", "hazel_ring.verilog", "--truth", str(TRUTH),
-                           "--lib", str(lib), "--out", str(tmp_path / "verilog"), *cells],
+                           "--lib", str(lib), "--kit-lib", str(kit),
+                           "--out", str(tmp_path / "verilog"), *cells],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -397,7 +431,7 @@ def test_command(tmp_path):
     assert run.returncode == 0, run.stderr
     for name in names:
         text = (tmp_path / "verilog" / f"{name}.v").read_text()
-        assert text == verilog.models(TRUTH, path, [name])[name]
+        assert text == verilog.models(TRUTH, path, [name], POINTS)[name]
         assert text.splitlines()[:4] == [
             "// " + "-" * 76,
             f"// {name}.v  Behavioural model of {name}",
@@ -491,11 +525,20 @@ def test_kit_full_adder(kit):
     assert ("capacitive_load_unit", ("1.0000000000", "pf")) in library.complex
 
 
-@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__inv_1", FA])
+def test_kit_model_refuses_tables_on_another_index(kit):
+    # The kit's fa_1 puts SUM on a load index of its own, so the point of its
+    # first table (COUT's) is no entry of SUM's tables.
+    path, library = kit
+    with pytest.raises(VerilogError, match="pin SUM: arc A -> SUM: cell_rise has no entry at"):
+        verilog.model(LOGICS[FA], library.named("cell", FA), KITREF, path,
+                      verilog.kit_point(library, LOGICS[FA]))
+
+
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__inv_1"])
 def test_kit_model(tmp_path, kit, name):
     path, library = kit
     cell = library.named("cell", name)
-    text = verilog.model(LOGICS[name], cell, KITREF, path)
+    text = verilog.model(LOGICS[name], cell, KITREF, path, verilog.kit_point(library, LOGICS[name]))
     expected = []
     for pin in cell.subgroups("pin"):
         for timing in pin.subgroups("timing"):
@@ -505,4 +548,4 @@ def test_kit_model(tmp_path, kit, name):
                              SIGNS[timing.attributes["timing_sense"]], pin.args[0],
                              round(rise * 1000), round(fall * 1000)))
     assert specify(text) == sorted(expected)
-    assert len(expected) == (1 if name.endswith("inv_1") else 9)
+    assert len(expected) == 1

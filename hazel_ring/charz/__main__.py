@@ -26,17 +26,6 @@ def kit_root():
     return Path(root)
 
 
-def kit_grid(cell, library):
-    """The slew and load index of the kit cell's first delay table."""
-    group = library.named("cell", cell)
-    tables = [table for pin in (group.subgroups("pin") if group else [])
-              for timing in pin.subgroups("timing") for table in timing.subgroups("cell_rise")]
-    if not tables:
-        raise CharzError(f"{library.where()}: no delay table of {cell}")
-    return tuple(tuple(float(x) for x in tables[0].complex_attribute(axis)[0].split(","))
-                 for axis in ("index_1", "index_2"))
-
-
 def jobs_of(names, truth_path, netlist, out, chosen, known, kit, models):
     """One job per cell and corner of one group of cells, whose netlists and
     corners main() has already checked."""
@@ -47,7 +36,7 @@ def jobs_of(names, truth_path, netlist, out, chosen, known, kit, models):
             raise CharzError(f"{truth_path}: no entry for {name}")
         path = Path(netlist.format(cell=name))
         count = sum(trimmed.devices(path).values())
-        slews, loads = kit_grid(logic[name].kit, kit)
+        slews, loads = liberty_reader.grid(kit, logic[name].kit)
         for corner in chosen:
             trimmed.check(models[corner], path)
             jobs.append(Job(logic[name], known[corner], slews, loads, os.path.abspath(path),

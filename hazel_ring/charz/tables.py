@@ -57,15 +57,15 @@ def _shape(states, key):
 BEND_RATIO = 2.0       # slopes of neighbouring segments differ by this factor, or in sign
 BEND_ERROR = 0.02      # least estimated midpoint error, as a share of the delay
 BEND_PS    = 1.0       # and in ps
-BEND_MAX   = 3         # points added to one axis at most
+BEND_MAX   = 3         # points added to the slew axis at most
 
 
-def bends(index: list[float], values: list[float]) -> dict[float, float]:
+def bends(index: list[float], values: list[float], turns_only: bool = True) -> dict[float, float]:
     """Midpoints to add along one axis, each with its estimated error in ns.
 
-    Where the slope turns sharply at a point, a parabola through it and its
-    neighbours gives the error of straight interpolation at the middle of
-    each segment beside it.
+    A parabola through each point and its neighbours gives the error of
+    straight interpolation at the middle of each segment beside it. With
+    turns_only, only where the slope turns sharply at the point.
     """
     found: dict[float, float] = {}
     for k in range(1, len(index) - 1):
@@ -74,7 +74,7 @@ def bends(index: list[float], values: list[float]) -> dict[float, float]:
         left, right = (y1 - y0) / (x1 - x0), (y2 - y1) / (x2 - x1)
         sharp = left * right < 0 or (
             min(abs(left), abs(right)) * BEND_RATIO < max(abs(left), abs(right)))
-        if not sharp:
+        if turns_only and not sharp:
             continue
         curvature = (right - left) / (x2 - x0)
         for a, b, ya, yb in ((x0, x1, y0, y1), (x1, x2, y1, y2)):
@@ -86,7 +86,13 @@ def bends(index: list[float], values: list[float]) -> dict[float, float]:
 
 
 def added_points(records, slews, loads) -> tuple[list[float], list[float]]:
-    """New slew and load points where any delay table of the records bends."""
+    """New slew points where any delay table turns sharply, and new load points
+    wherever the delay bends between loads.
+
+    The kit's load axis steps by about 2.7 times, and at slow inputs the delay
+    bends smoothly over several of its segments without a sharp turn at any
+    point, so every segment of that axis can take its midpoint.
+    """
     on_slew: dict[float, float] = {}
     on_load: dict[float, float] = {}
     for record in records:
@@ -95,8 +101,8 @@ def added_points(records, slews, loads) -> tuple[list[float], list[float]]:
             for j in range(len(loads)):
                 _merge(on_slew, bends(slews, [table[i][j] for i in range(len(slews))]))
             for i in range(len(slews)):
-                _merge(on_load, bends(loads, table[i]))
-    return _largest(on_slew), _largest(on_load)
+                _merge(on_load, bends(loads, table[i], turns_only=False))
+    return _largest(on_slew, BEND_MAX), sorted(on_load)
 
 
 def _merge(into, found):
@@ -104,6 +110,6 @@ def _merge(into, found):
         into[point] = max(into.get(point, 0.0), error)
 
 
-def _largest(found):
-    chosen = sorted(found, key=lambda point: (-found[point], point))[:BEND_MAX]
+def _largest(found, most):
+    chosen = sorted(found, key=lambda point: (-found[point], point))[:most]
     return sorted(chosen)
