@@ -289,9 +289,10 @@ path, and a timing group that leaves out some states of its sense carries a
 
 Each Verilog model has a specify block with one path per Liberty timing group. The
 delay of a path is the entry of the group's ``cell_rise`` and ``cell_fall`` tables
-at the fourth input transition (0.1225 ns) and the fourth load (the kit cell's
-fourth index, 9.5 fF for inv_1 and 8.8 fF for fa_1) of the typical corner,
-tt_025C_1v80. A pin that moves an output with both senses gets one conditional
+at the kit cell's fourth input transition (0.1225 ns) and fourth load (9.5 fF for
+inv_1 and 8.8 fF for fa_1) of the typical corner, tt_025C_1v80. The entry is found
+by its index values, because points added below the fourth move it along the
+index, and a table without that point is refused. A pin that moves an output with both senses gets one conditional
 path per sense. The models carry the supplies under ``USE_POWER_PINS`` as the kit's
 do.
 
@@ -328,18 +329,23 @@ over as many workers as ``nproc`` gives, each running ngspice on one thread in a
 folder of its own. Once every unit of a cell and corner has its grid, the points
 added at bends join the queue as a second wave.
 
-The index grid is the kit counterpart's 7 x 7 grid. Where a delay table bends
-sharply along the slew axis (neighbouring slopes differ in sign or by more than a
-factor of two, and a parabola through the three points puts the error of straight
-interpolation at a segment's middle above 2% and 1 ps), the midpoint of that
-segment is added, at most three per axis. The load axis uses the same test and
-needed no point on any cell. The second wave simulates only the points of the
-joined index that the grid lacks. Delay is taken at 50% of VDD, slew between 20%
-and 80%. For each input, output and sense the table takes, point by point, the
-side state with the largest delay, with that state's slew.
+The index grid is the kit counterpart's 7 x 7 grid, with points added where a delay
+table bends. A parabola through each point and its neighbours gives the error of
+straight interpolation at the middle of the segments beside it, and a segment
+whose error passes 2% and 1 ps gets its midpoint. Along the slew axis this applies
+only where the slope turns sharply (neighbouring slopes differ in sign or by more
+than a factor of two), at most three points. Along the load axis it applies to
+every segment, because the kit's loads step by about 2.7 times and at slow inputs
+the delay bends smoothly over several segments. An inverter's output starts to
+move before a slow input ramp has ended, and the pass output of ha_fa_axa3_1
+first follows its input through the nfet and then rises through the pfet. The
+second wave simulates only the points of the joined index that the grid lacks.
+Delay is taken at 50% of VDD, slew between 20% and 80%. For each input, output and
+sense the table takes, point by point, the side state with the largest delay, with
+that state's slew.
 
 Pin capacitance is the input charge of the rising and the falling edge at the
-fourth slew and load of the grid (0.1225 ns and 9.5 fF for inv_1), over VDD, as the
+fourth slew and load of the kit's grid (0.1225 ns and 9.5 fF for inv_1), over VDD, as the
 mean over the pin's side states. Leakage is the supply power of each input vector
 at the DC operating point, and the cell's figure is their mean. Internal energy is
 the supply energy in each edge's window less leakage and less the energy that
@@ -487,8 +493,11 @@ and the kit reference median is 8.35% against the bar of 10% (section 7).
 5.3 Index grids
 ~~~~~~~~~~~~~~~
 
-The table below lists the grids of the run recorded in section 6. Those of
-ha_inv_1 and ha_fa_bxfa_1 are the same as before the units.
+The table below lists the grids, slews by loads, of the run that section 5.4
+records. Every load axis holds the kit's seven loads. ha_inv_1 adds 2.45, 6.54,
+17.5, 46.7 and 124.6 fF at every corner, ha_fa_axa3_1 adds 6.12, 15.95, 41.6 and
+108.3 fF (and 2.35 fF at ff_n40C_1v95), ha_fa_ema_1 adds 41.6 fF, and ha_fa_bxfa_1
+adds 2.35 and 6.12 fF at ff_n40C_1v95.
 
 .. list-table::
    :header-rows: 1
@@ -498,17 +507,78 @@ ha_inv_1 and ha_fa_bxfa_1 are the same as before the units.
      - ss_100C_1v60
      - ff_n40C_1v95
    * - ha_inv_1
-     - 10 x 7
-     - 9 x 7
-     - 10 x 7
+     - 10 x 12
+     - 9 x 12
+     - 10 x 12
    * - ha_fa_bxfa_1
      - 9 x 7
      - 7 x 7
-     - 10 x 7
+     - 10 x 9
    * - ha_fa_ema_1
-     - 8 x 7
-     - 7 x 7
-     - 9 x 7
+     - 8 x 8
+     - 7 x 8
+     - 9 x 8
+   * - ha_fa_axa3_1
+     - 10 x 11
+     - 10 x 11
+     - 10 x 12
+
+5.4 Between load points
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A signoff bench for each cell (between_ha_inv_1 and the others in
+signoff/cells.toml) holds the delay and slew tables between their load points. Its
+command, ``python -m hazel_ring.between CELL``, simulates every pin and side state
+of the cell with the characteriser's deck, on the extraction that signoff writes for
+the bench and with the models of signoff's header cut to the devices in use. It
+takes the three slowest slews of the Liberty's index and, in every load segment,
+the loads at a third and at the middle. At each point it takes the slowest side
+state that a timing group allows, as the characteriser does, and compares that
+state's delay and slew with the shipped table read by bilinear interpolation, as
+OpenSTA reads it. The row's figure is the largest gap over its allowance, which is
+5% of the ngspice value or 2 ps where that is more, and it must be at most 1. Each
+run first compares one grid point with its table and fails where they differ by
+more than 0.5% and 0.5 ps, so a deck other than the characteriser's cannot pass.
+Every point goes to ``between.csv`` in the run's folder. tests/test_between.py
+checks the points and limits by hand, and one point of ha_inv_1 between loads
+against a plain deck at a 1 ps step.
+
+The table below gives the figure at each corner in ``signoff run
+signoff/cells.toml`` on a development build of commit 059d3b4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - ha_inv_1
+     - 0.358
+     - 0.232
+     - 0.708
+   * - ha_fa_bxfa_1
+     - 0.291
+     - 0.215
+     - 0.351
+   * - ha_fa_ema_1
+     - 0.764
+     - 1.166
+     - 0.344
+   * - ha_fa_axa3_1
+     - 0.427
+     - 0.543
+     - 0.463
+
+ha_fa_ema_1 misses at ss_100C_1v60 on the fall slew of B to SUM (negative sense)
+at a 1.5 ns input, 119.4 ps against the table's 112.4 ps at 5.21 fF. The slowest
+side state changes inside the segment from 3.40 to 8.85 fF, from A = 0 and CIN = 1
+below to A = 1 and CIN = 0 above, whose delays lie within 2 ps of each other at
+3.40 fF while their slews differ by 8 to 14 ps over the segment. The table gives
+each point the slew of its slowest state, so it steps from one state's slew to the
+other's. Just past the change, straight interpolation misses by up to the whole
+step, however short the segment that holds it, so no added load mends it. The miss
+stands in signoff/pending (cells:spec:between_ha_fa_ema_1).
 
 6 Cells beside the kit
 ----------------------
@@ -572,8 +642,8 @@ characterisation whose pfet rise is 25% to 30% faster than these models give.
 characteriser's Liberty of sky130_fd_sc_hd__inv_1 and __fa_1 at tt_025C_1v80. The
 median error of their delay and slew tables against the kit's own tables must be
 at most 10%. The same run re-simulates the tables with signoff's arcs check, and
-they pass it. The table below gives the result of the CI run of commit c72cc4b,
-the first with the characteriser's units.
+they pass it. The table below gives the result on a development build of commit
+059d3b4, whose inv_1 grid holds the added loads of section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -581,11 +651,11 @@ the first with the characteriser's units.
    * - figure
      - measured
      - bar
-   * - median error of 2296 table entries, tt_025C_1v80
-     - 8.35%
+   * - median error of 2784 table entries, tt_025C_1v80
+     - 8.29%
      - 10%
    * - furthest cell
-     - sky130_fd_sc_hd__inv_1, 9.13%
+     - sky130_fd_sc_hd__inv_1, 8.96%
      -
 
 The kit's tables are a reference for the median only. Its inv_1 rise delay lies
@@ -741,7 +811,7 @@ On the extraction the bench runs in ``signoff run signoff/cells.toml``, with
 ha_fa_ema_1 and ha_inv_1 from the netlists that ``signoff extract`` writes. The
 table below gives it from the ``make test`` run of commit 539a9d3, beside the
 prediction of ``python -m hazel_ring.rings``, which ``make test`` and ``make rings``
-print, from the Liberty of the same run.
+print, from the Liberty of a development build of commit 059d3b4 (section 5.3).
 
 .. list-table::
    :header-rows: 1
@@ -754,8 +824,8 @@ print, from the Liberty of the same run.
    * - tt_025C_1v80
      - 5
      - 396.0
-     - 386.2
-     - +2.5%
+     - 386.1
+     - +2.6%
    * - ss_100C_1v60
      - 3
      - 243.1
@@ -1130,7 +1200,7 @@ ha_fa_axa3_1 and ha_inv_1, each from A to COUT with B = 0 and CIN = 1. With that
 tie x is driven to a rail, so a low on A passes through the nfet leg and a high
 comes from CIN through the pfet leg, and both edges reach the rails (the one timed
 arc of A). The table below gives the ring on the extraction and the prediction of
-``make rings`` from the Liberty, from the same development run.
+``make rings`` from the Liberty, both from a development build of commit 059d3b4.
 
 .. list-table::
    :header-rows: 1
@@ -1143,13 +1213,13 @@ arc of A). The table below gives the ring on the extraction and the prediction o
    * - tt_025C_1v80
      - 6
      - 435.4
-     - 375.7
-     - +15.9%
+     - 375.1
+     - +16.1%
    * - ss_100C_1v60
      - 3
      - 249.4
-     - 214.3
-     - +16.4%
+     - 214.1
+     - +16.5%
 
 The ring meets ``ring_axa3`` (at least 3 full periods) at ss_100C_1v60 with
 exactly 3, so a slightly slower layout would fail it. The ring runs faster than

@@ -555,3 +555,9 @@ their Liberty. Table 5 lists them.
      - misleads a user
      - Fixed. doc/cells.rst, sections 9.3 and 9.5, name the load.
      - None; a change of documents.
+   * - R33
+     - ha_inv_1 and ha_fa_axa3_1 missed 5% or 2 ps between load points at
+       slow inputs.
+     - breaks a requirement
+     - Fixed. Every bent load segment gets its midpoint.
+     - signoff rows between_* (doc/cells.rst, section 5.4).
