@@ -13,16 +13,11 @@ calls ``make -j$(nproc) test``, which prints the wall time of each stage and the
 user and system time of every process that the stage waited for. The budgets are
 those of the architecture, section 15, in processor-minutes, which hold on any
 machine, with the wall time that they give on 8 cores. The figures below come from
-the run of commit f4a61d2 on a clean clone with an empty HOME on the 8-core
-development machine (``nproc`` 8), the first with ha_fa_axa3_1 in the cell list. It
-passed, and ``make test`` took 1034 s of wall time and 1980 s of processor time
-(33.0 processor-minutes). Its swing and restored-level benches still walked the 56
-ordered pairs. In the run of commit 6eb7bd4 all four walked every run of three
-vectors, and the signoff stage took 351 s of wall time and 1348 s of processor
-time (22.5 processor-minutes, over its 18). Each restored-level bench took 170 s
-to 247 s there, because it holds the kit's flip-flops. Since then only the
-benches of ha_fa_axa3_1, whose outputs float, walk the runs of three vectors, and
-those of ha_fa_axa3r_1 walk the pairs again (doc/cells.rst, section 10.3).
+the run of commit df9ca08 on a clean clone with an empty HOME on the 8-core
+development machine (``nproc`` 8), the first with the added load points and the
+benches between load points (doc/cells.rst, sections 5.3 and 5.4). It passed, and
+``make test`` took 1269 s of wall time and 3166 s of processor time (52.8
+processor-minutes).
 
 .. list-table::
    :header-rows: 1
@@ -33,86 +28,88 @@ those of ha_fa_axa3r_1 walk the pairs again (doc/cells.rst, section 10.3).
      - budget, processor-minutes
      - budget, wall time on 8 cores
    * - set-up (venv, OR-Tools, pytest)
-     - 13 s
-     - 12 s
+     - 18 s
+     - 18 s
      - 2
      - 3 min
    * - engine and stream: ha_inv_1, ha_fa_bxfa_1, ha_fa_ema_1, ha_fa_axa3_1 and
-       the six engine cases in parallel (ha_fa_ema_1 616 s)
-     - 618 s
-     - 734 s (12.2 min)
+       the six engine cases in parallel (ha_fa_ema_1 710 s)
+     - 713 s
+     - 886 s (14.8 min)
      - 20 (whole library)
      - 8 min
    * - extraction (``signoff extract``), library and kit cells
-     - 2 s
-     - 9 s
+     - 3 s
+     - 12 s
      - 1
      - 1 min
    * - characterisation, library and kit reference cells
-     - 82 s
-     - 505 s (8.4 min)
+     - 104 s
+     - 809 s (13.5 min)
      - 60 (whole library)
      - 12 min
    * - Liberty, Verilog and the table of ha_fa_ema_1 beside fa_1
-     - 2 s
-     - 2 s
+     - 3 s
+     - 7 s
      -
      -
    * - routed block (``make block``)
-     - 92 s
-     - 251 s
+     - 56 s
+     - 73 s
      - 6
      - 5 min
-   * - pytest (479 passed)
-     - 112 s
-     - 113 s
+   * - pytest (532 passed)
+     - 107 s
+     - 109 s
      - 3
      - 2 min
    * - engine cases (``signoff/engine.toml``, drc and lvs)
      - 7 s
-     - 14 s
+     - 16 s
      -
      -
    * - ``signoff run signoff/cells.toml`` with three faults, the routed check and
        the benches, the ring comparison and the check of the logic levels
-     - 91 s
-     - 317 s (5.3 min)
+     - 243 s
+     - 1215 s (20.2 min)
      - 18
      - 10 min
    * - ha_fa_axa3_1 beside fa_1 and ha_fa_ema_1, and its check
-     - 2 s
-     - 2 s
+     - 1 s
+     - 1 s
      -
      -
    * - kit reference (``signoff run signoff/kitref.toml``)
-     - 6 s
-     - 14 s
+     - 5 s
+     - 13 s
      -
      -
    * - ``make test`` as a whole
-     - 1034 s (17.2 min)
-     - 1980 s (33.0 min)
+     - 1269 s (21.1 min)
+     - 3166 s (52.8 min)
      - 110
      - 45 min
 
-Every stage is within its budget in processor-minutes. The engine stage misses its wall time on 8 cores, because ha_fa_ema_1 takes 616 s on
-one thread against its own 3 minutes (spec:budget:engine_ha_fa_ema_1), and the
-architecture counts a one-thread stage at its wall time. Counted that way the whole
-run still fits the 110 processor-minutes. The engine's wall time varies from run to
-run on this machine: the same search took 590 s to 702 s in development runs of
-2026-12-21, and 1081 s in the CI run of commit 4179002, where every stage ran
-slower (1597 s for the whole of ``make test``, with the same figures).
+The signoff stage misses its 18 processor-minutes. Its benches between load points
+run the characteriser's deck on every unit of the four cells at three corners,
+about 6 processor-minutes (the stage took 846 s without them in the run of commit
+1df8751), most of it ha_fa_ema_1 at about 100 s a corner. The miss stands in
+signoff/pending (spec:budget:signoff_stage). The engine stage misses its wall time
+on 8 cores, because ha_fa_ema_1 takes 710 s on one thread against its own 3 minutes
+(spec:budget:engine_ha_fa_ema_1), and the architecture counts a one-thread stage at
+its wall time. Counted that way the whole run still fits the 110
+processor-minutes. The engine's wall time varies from run to run on this machine:
+the same search took 616 s in the CI run of commit f4a61d2 and 1081 s in that of
+commit 4179002, for the same deterministic time.
 
 1.1 Characterisation
 ~~~~~~~~~~~~~~~~~~~~
 
 The characterisation stage is one process, ``python -m hazel_ring.charz``, that
 runs every unit of the listed cells at three corners and of the kit's inv_1 and
-fa_1 at tt_025C_1v80 on one queue over 8 workers (doc/cells.rst, section 5). Before
-the units, the same stage took 886 s of wall time in the CI run of commit 72aec21,
-almost all of it the kit's fa_1 in one ngspice process. The table below gives the
-units and ngspice processor time of each cell in the run of commit f4a61d2, as the
-characteriser prints them.
+fa_1 at tt_025C_1v80 on one queue over 8 workers (doc/cells.rst, section 5). The
+table below gives the units and ngspice processor time of each cell in the run of
+commit df9ca08, as the characteriser prints them.
 
 .. list-table::
    :header-rows: 1
@@ -123,37 +120,37 @@ characteriser prints them.
      - processor time
    * - ha_fa_ema_1
      - tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
-     - 25, 13, 25
-     - 108 s, 85 s, 120 s (313 s)
+     - 25, 25, 25
+     - 173 s, 142 s, 196 s (511 s)
    * - ha_fa_bxfa_1
      - the same
      - 18, 10, 18
-     - 22 s, 16 s, 23 s (62 s)
+     - 26 s, 20 s, 38 s (84 s)
    * - ha_fa_axa3_1
      - the same
      - 6, 6, 6
-     - 6 s, 6 s, 6 s (18 s)
+     - 11 s, 13 s, 15 s (39 s)
    * - ha_inv_1
      - the same
      - 3, 3, 3
-     - 3 s
+     - 5 s
    * - sky130_fd_sc_hd__fa_1
      - tt_025C_1v80
      - 25
-     - 106 s
+     - 164 s
    * - sky130_fd_sc_hd__inv_1
      - tt_025C_1v80
      - 3
-     - 1 s
+     - 2 s
    * - the stage
      -
-     - 164
-     - 502 s (8.4 min) in 81 s of wall time
+     - 176
+     - 804 s (13.4 min) in 103 s of wall time
 
-ha_fa_ema_1 at three corners takes 5.2 processor-minutes, within the 37 minutes
-that the plan gives the five adders. At ss_100C_1v60 its grid needs no points
-added at bends, so it runs 13 units instead of 25. ha_fa_axa3_1 runs only the
-units of its two timed arcs and the capacitance of CIN (doc/cells.rst, section
+ha_fa_ema_1 at three corners takes 8.5 processor-minutes, within the 37 minutes
+that the plan gives the five adders. Its added load (41.6 fF) gives every corner a
+second wave, so it runs 25 units at ss_100C_1v60 as well. ha_fa_axa3_1 runs only
+the units of its two timed arcs and the capacitance of CIN (doc/cells.rst, section
 9.5).
 
 2 Engine

@@ -254,7 +254,7 @@ def test_header_without_the_fet_models_is_refused(tmp_path):
 
 
 def test_header_models_refuse_an_unknown_device(tmp_path):
-    with pytest.raises(BetweenError, match="no device nokit_fet"):
+    with pytest.raises(models.ModelError, match="no device nokit_fet"):
         between.header_models(header(tmp_path), "tt", {"nokit_fet": 1},
                               tmp_path / "models.spice")
 

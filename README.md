@@ -16,7 +16,9 @@ On a fresh machine, from the project's root:
 verilog/). The cells are characterised with ngspice on the netlists that
 `signoff extract` writes, at the three corners of signoff/cells.limits.toml, in one
 queue of single-copy units over every core (doc/cells.rst, section 5), and
-`signoff run signoff/kitref.toml` checks the characteriser on two kit cells.
+`signoff run signoff/kitref.toml` checks the characteriser on two kit cells. The
+signoff benches between_CELL run `python -m hazel_ring.between CELL`, which holds
+each delay and slew table between its load points to 5% or 2 ps (section 5.4).
 `python -m hazel_ring.libdiff OLD.lib NEW.lib` prints the largest change in delay
 and slew between two Liberty files, such as a rebuilt library and the committed one.
 `make block` places and routes a block of every listed cell with
