@@ -549,3 +549,21 @@ def test_kit_model(tmp_path, kit, name):
                              round(rise * 1000), round(fall * 1000)))
     assert specify(text) == sorted(expected)
     assert len(expected) == 1
+
+
+def test_grid_of_a_cell_by_hand(tmp_path):
+    path = write(tmp_path, liberty([LOGICS["ha_inv_1"]])[0])
+    assert liberty_reader.grid(liberty_reader.read(path), "ha_inv_1") == (
+        (0.01, 0.02, 0.04, 0.08), (0.01, 0.02, 0.04, 0.08))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('cell ("ha_inv_1")', 'cell ("ha_fa_bxfa_1")', "no delay table of ha_inv_1"),
+    ('index_2("0.0100, 0.0200', 'index_2("0.0100, 0.02x0', "bad index_2"),
+])
+def test_grid_refuses(tmp_path, old, new, words):
+    text = liberty([LOGICS["ha_inv_1"]])[0]
+    assert old in text
+    path = write(tmp_path, text.replace(old, new))
+    with pytest.raises(LibertyError, match=words):
+        liberty_reader.grid(liberty_reader.read(path), "ha_inv_1")
