@@ -7,7 +7,6 @@ from __future__ import annotations
 import argparse
 import csv
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -54,16 +53,6 @@ def allowance(ngspice_ps: float) -> float:
 # Liberty timing groups
 # ----------------------------------------------------------------------------
 
-def _index(group, axis):
-    found = group.complex_attribute(axis)
-    if not found or len(found) != 1:
-        raise BetweenError(f"{group.where()}: {group.kind} has no {axis}")
-    try:
-        return [float(word) for word in found[0].split(",")]
-    except ValueError:
-        raise BetweenError(f"{group.where()}: {group.kind}: bad {axis} {found[0]!r}") from None
-
-
 def timing_groups(library, logic) -> dict[tuple, dict]:
     """Every timing group of the cell by (pin, output, sense), with its tables."""
     cell = library.named("cell", logic.name)
@@ -84,7 +73,8 @@ def timing_groups(library, logic) -> dict[tuple, dict]:
                     if len(groups) != 1:
                         raise BetweenError(f"{timing.where()}: {key[0]} to {key[1]} has "
                                            f"{len(groups)} {name} tables")
-                    tables[name] = (_index(groups[0], "index_1"), _index(groups[0], "index_2"),
+                    tables[name] = (liberty_reader.axis(groups[0], "index_1"),
+                                    liberty_reader.axis(groups[0], "index_2"),
                                     liberty_reader.table(groups[0]))
             found[key] = tables
     return found
@@ -284,9 +274,7 @@ def main(argv=None):
             raise BetweenError(f"{args.truth}: no entry for {args.cell}")
         library = liberty_reader.read(args.lib.format(corner=corner["name"]))
         netlist = Path(found["SIGNOFF_NETLIST"])
-        if not re.search(rf"^\.subckt\s+{re.escape(args.cell)}\s", netlist.read_text(
-                encoding="utf-8"), re.MULTILINE | re.IGNORECASE):
-            raise BetweenError(f"{netlist}: no .subckt {args.cell}")
+        decks.subckt_ports(netlist, args.cell)
         rows, seconds = run(logic, corner, library, netlist, found["SIGNOFF_HEADER"],
                             found["SIGNOFF_DIR"])
         top = worst(rows)

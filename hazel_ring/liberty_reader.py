@@ -217,13 +217,15 @@ def grid(library: Group, cell: str) -> tuple[tuple[float, ...], tuple[float, ...
               for timing in pin.subgroups("timing") for table in timing.subgroups("cell_rise")]
     if not tables:
         raise LibertyError(f"{library.where()}: no delay table of {cell}")
-    axes = []
-    for axis in ("index_1", "index_2"):
-        found = tables[0].complex_attribute(axis)
-        if not found or len(found) != 1:
-            raise LibertyError(f"{tables[0].where()}: cell_rise of {cell} has no {axis}")
-        try:
-            axes.append(tuple(float(x) for x in found[0].split(",")))
-        except ValueError:
-            raise LibertyError(f"{tables[0].where()}: bad {axis} {found[0]!r}") from None
-    return axes[0], axes[1]
+    return tuple(axis(tables[0], "index_1")), tuple(axis(tables[0], "index_2"))
+
+
+def axis(group: Group, name: str) -> list[float]:
+    """The numbers of a table's index_1 or index_2."""
+    found = group.complex_attribute(name)
+    if not found or len(found) != 1:
+        raise LibertyError(f"{group.where()}: {group.kind} has no {name}")
+    try:
+        return [float(word) for word in found[0].split(",")]
+    except ValueError:
+        raise LibertyError(f"{group.where()}: {group.kind}: bad {name} {found[0]!r}") from None

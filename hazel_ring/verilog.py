@@ -138,11 +138,7 @@ def _delay(group, kind, arc, point):
     rows = liberty_reader.table(tables[0])
     found = []
     for axis, value in zip(("index_1", "index_2"), point):
-        index = tables[0].complex_attribute(axis) or ("",)
-        try:
-            numbers = [float(word) for word in index[0].split(",")]
-        except ValueError:
-            numbers = []
+        numbers = liberty_reader.axis(tables[0], axis)
         found += [k for k, number in enumerate(numbers) if abs(number - value) <= 1e-5 * value]
     if len(found) != 2:
         raise VerilogError(f"{tables[0].where()}: {arc}: {kind} has no entry at "
